@@ -1,0 +1,72 @@
+# funnel-rail build
+
+PDK_ROOT ?= /opt/pdk
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+LOGIC_DIR := build/logic
+LOGIC_RTL := rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
+IVERILOG_FLAGS := -g2012 -Wall
+
+# Example activity for logic-power (rated load, bursts near half duty)
+FR_FIRE_RATE ?= 0.5
+FR_CMP_TOGGLE_RATE ?= 0.5
+
+.PHONY: cosim synth logic-test logic-power cosim-smoke
+
+# Control logic
+cosim: $(LOGIC_DIR)/fr_control.vvp
+
+synth: $(LOGIC_DIR)/fr_control_syn.v
+
+logic-test: $(LOGIC_DIR)/fr_control_tb.vvp
+	vvp -n $<
+
+logic-power: $(LOGIC_DIR)/fr_control_syn.v
+	FR_FIRE_RATE=$(FR_FIRE_RATE) FR_CMP_TOGGLE_RATE=$(FR_CMP_TOGGLE_RATE) \
+	  sta -no_init -exit scripts/logic_power.tcl
+
+cosim-smoke: $(LOGIC_DIR)/fr_control.vvp
+	ngspice -b tests/logic/cosim_smoke.sp > $(LOGIC_DIR)/cosim_smoke.log
+	sed -n '/^period/,/failed$$/p' $(LOGIC_DIR)/cosim_smoke.log | grep -v '^w_'
+	grep -q '^13 passed 0 failed' $(LOGIC_DIR)/cosim_smoke.log
+
+$(LOGIC_DIR):
+	mkdir -p $@
+
+$(LOGIC_DIR)/fr_control.vvp: $(LOGIC_RTL) | $(LOGIC_DIR)
+	iverilog $(IVERILOG_FLAGS) -s fr_control -o $@ $(LOGIC_RTL)
+
+$(LOGIC_DIR)/fr_control_tb.vvp: $(LOGIC_RTL) tests/logic/fr_control_tb.sv | $(LOGIC_DIR)
+	iverilog $(IVERILOG_FLAGS) -s fr_control_tb -o $@ $(LOGIC_RTL) tests/logic/fr_control_tb.sv
+
+# The Yosys script reads the Liberty from the run folder
+$(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
+	ln -sf $(LIBERTY_TT) $(LOGIC_DIR)/
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log -s scripts/synth.ys
+
+# Converter runs
+SIGNOFF_CONFIG := signoff/funnel_rail.toml
+CORNER ?= tt_27C_1v80
+
+.PHONY: all typical check unit-test signoff ron
+
+all: cosim synth
+
+# Typical closed-loop start-up and regulation
+typical: all
+	signoff sim $(SIGNOFF_CONFIG) startup --corner $(CORNER)
+
+# Everything that CI runs
+check: all unit-test signoff
+
+unit-test: logic-test cosim-smoke
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+	@echo "Pending rows (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# Switch on-resistance against node voltage at three corners
+ron:
+	bash benches/stage_ron.sh

@@ -1,0 +1,47 @@
+* funnel_rail bench harness
+
+* Pins of one macro as the system drives them. The supply comes in on vin so
+* that a bench can add its own ripple. ratio: 0 = 1/4, 1 = 1/3, 2 = 1/2,
+* 3 = 2/3. trim is the signed code. The load is 1 nF and a current sink that
+* steps from iload to istep at tstep, and fades out below 20 mV so that the
+* operating point from VOUT = 0 is defined.
+.subckt fr_harness vin vout cmp vref=0.55 ratio=2 trim=0 iload=5u istep=5u tstep=1
++ trst=0.2u ten=0.5u
+
+* clock, 8 MHz with 1 ns edges through 50 ohm
+Vclock clock_src 0 pulse(0 {vdd} 20n 1n 1n 61.5n 125n)
+Rclock clock_src clk 50
+
+* reference, 1 kohm from a quiet source
+Vref vref_src 0 {vref}
+Rref vref_src vref 1k
+Cref vref 0 2p
+
+* reset and enable
+Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+Rrst rst_src rst_n 1k
+Ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+Ren en_src en 1k
+
+* ratio and trim pins, static
+Vratio0 ratio0 0 {(ratio == 1 || ratio == 3) ? vdd : 0}
+Vratio1 ratio1 0 {(ratio >= 2) ? vdd : 0}
+.param tcode = {trim < 0 ? trim + 64 : trim}
+Vtrim0 trim0 0 {vdd * (floor(tcode / 1) - 2 * floor(tcode / 2))}
+Vtrim1 trim1 0 {vdd * (floor(tcode / 2) - 2 * floor(tcode / 4))}
+Vtrim2 trim2 0 {vdd * (floor(tcode / 4) - 2 * floor(tcode / 8))}
+Vtrim3 trim3 0 {vdd * (floor(tcode / 8) - 2 * floor(tcode / 16))}
+Vtrim4 trim4 0 {vdd * (floor(tcode / 16) - 2 * floor(tcode / 32))}
+Vtrim5 trim5 0 {vdd * (floor(tcode / 32) - 2 * floor(tcode / 64))}
+
+* macro, with an ammeter in its supply pin
+Vsense vin vin_pin 0
+Xdut vin_pin 0 vout vref clk rst_n en ratio0 ratio1 trim0 trim1 trim2 trim3 trim4 trim5 cmp
++ funnel_rail
+
+* domain load
+Cload vout 0 1n
+Bload vout 0 i = (time < tstep ? iload : istep) * tanh(max(v(vout), 0) / 0.02)
+Ccmp cmp 0 5f
+
+.ends fr_harness

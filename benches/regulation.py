@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""funnel-rail regulation after trim"""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fr_bench as bench
+import fr_measure as measure
+
+TOOL = "regulation"
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+
+
+def fail(message):
+    bench.fail(TOOL, message)
+
+
+def ratio_for(vref, vdd):
+    """Ratio code from the datasheet table: 0 = 1/4, 1 = 1/3, 2 = 1/2, 3 = 2/3."""
+    if vref < 0.45:
+        return 0
+    if vref < 0.8:
+        return 1 if vdd > 1.9 else 2
+    return 3
+
+
+def plate_start(ratio, vref):
+    """Top-plate voltages of C1 and C2 near the steady state, bottoms at 0."""
+    return {0: (2 * vref, vref), 1: (vref, vref), 2: (vref, vref), 3: (vref / 2, vref / 2)}[ratio]
+
+
+def trim_header(header):
+    """The run's header at the trim conditions: same die and process, 27 C and 1.8 V."""
+    text, count_temp = re.subn(r"(?m)^\.temp .*$", f".temp {TRIM_TEMP}", header)
+    text, count_vdd = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={TRIM_VDD}", text)
+    if count_temp != 1 or count_vdd != 1:
+        fail("the header has no single .temp and .param vdd line to set the trim conditions")
+    return text
+
+
+def main():
+    run_dir = bench.environment(TOOL, "SIGNOFF_DIR")
+    vdd = float(bench.environment(TOOL, "SIGNOFF_VDD"))
+    vref = float(bench.environment(TOOL, "SIGNOFF_VREF"))
+    with open(bench.environment(TOOL, "SIGNOFF_HEADER")) as handle:
+        header = handle.read()
+    with open(bench.environment(TOOL, "SIGNOFF_NETLIST")) as handle:
+        netlist = handle.read()
+
+    # Search the trim code on this die at the trim conditions
+    trim_deck = os.path.join(run_dir, "trim", "trim.sp")
+    bench.write_deck(trim_deck, "* funnel_rail trim search", trim_header(header), netlist,
+                     bench.expand("benches/trim.sp"))
+    trim_log = bench.run_ngspice(TOOL, trim_deck)
+    trim = measure.figures(trim_log).get("trim_code")
+    if trim is None or trim != int(trim) or not -32 <= trim <= 31:
+        fail(f"the trim search gave no code in range: {trim}")
+    trim = int(trim)
+    print(f"trim_code = {trim}", flush=True)
+
+    # Regulate at the run's corner with that code held
+    ratio = ratio_for(vref, vdd)
+    rated = 50e-6 if ratio == 0 else 100e-6
+    top_plate_1, top_plate_2 = plate_start(ratio, vref)
+    params = {"ratio": ratio, "trim": trim, "irated": rated,
+              "ic_a1": f"{top_plate_1:.4f}", "ic_a2": f"{top_plate_2:.4f}"}
+    deck = os.path.join(run_dir, "regulation", "regulation.sp")
+    bench.write_deck(deck, "* funnel_rail regulation", header, netlist,
+                     bench.expand("benches/regulation.sp"), params)
+    bench.run_ngspice(TOOL, deck)
+    data = measure.read_columns(os.path.join(run_dir, "regulation", "regulation.txt"), ["vout", "cmp", "clk"])
+
+    # Judge each load over whole burst cycles
+    threshold = 0.5 * vdd
+    errors = []
+    for label, start, stop, load in (("light", 2.5e-6, 7e-6, 5e-6), ("rated", 9e-6, 13e-6, rated)):
+        times = data["time"]
+        begin, end = measure.steady_window(times, data["clk"], data["cmp"], threshold, start, stop)
+        mean = measure.mean(times, data["vout"], begin, end)
+        fired, periods = measure.fired_periods(times, data["clk"], data["cmp"], threshold, begin, end)
+        if fired == 0:
+            fail(f"no phase fired at the {label} load")
+        errors.append((mean - vref) * 1e3)
+        print(f"mean_{label}_mv = {errors[-1]:.3f}")
+        print(f"duty_{label} = {fired / periods:.4f}")
+        print(f"packet_{label}_pc = {load * (end - begin) / fired * 1e12:.3f}")
+    print(f"error_mv = {abs(measure.worst_abs(errors)):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        fail(str(error))

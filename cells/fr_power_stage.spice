@@ -1,0 +1,122 @@
+* fr_power_stage
+
+* MIM row of eight 30 x 30 um units
+.subckt fr_mim_row TOP BOT VSS
+XU0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU3 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU4 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU5 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU6 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XU7 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Estimate of the met3 bottom plate to substrate, 16.1 fF a unit (12.4 aF/um2 over 900 um2
+* plus 41 aF/um over 120 um). The kit model carries none, and its met3 field model mcm3f has
+* no parameters in the combined library, so a plain capacitor stands in until extraction.
+CBP BOT VSS 128.6f
+.ends fr_mim_row
+
+* Flying capacitor of 88 units (160 pF)
+.subckt fr_flying_cap TOP BOT VSS
+XR0 TOP BOT VSS fr_mim_row
+XR1 TOP BOT VSS fr_mim_row
+XR2 TOP BOT VSS fr_mim_row
+XR3 TOP BOT VSS fr_mim_row
+XR4 TOP BOT VSS fr_mim_row
+XR5 TOP BOT VSS fr_mim_row
+XR6 TOP BOT VSS fr_mim_row
+XR7 TOP BOT VSS fr_mim_row
+XR8 TOP BOT VSS fr_mim_row
+XR9 TOP BOT VSS fr_mim_row
+XR10 TOP BOT VSS fr_mim_row
+.ends fr_flying_cap
+
+* Binary throttle switch from VIN to a top plate
+* The unit segment is W 0.42 L 0.5, so code 1 stays near 17 kohm at ff and limits the
+* light-load packet. Segments 8 to 32 use L 0.15 at matched conductance, because long-L
+* big segments would cost gate energy in every cycle.
+.subckt fr_throttle VIN TOP G0 G1 G2 G3 G4 G5
+XM0 TOP G0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weight 1, sets the weakest code
+XM1 TOP G1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; weight 2, twice the unit at its L
+XM2 TOP G2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.82 l=0.5 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 ; weight 4, four units at its L
+XM3 TOP G3 VIN VIN sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; weight 8 at L 0.15, matched in the R6 sweep
+XM4 TOP G4 VIN VIN sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 ; weight 16
+XM5 TOP G5 VIN VIN sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36 ; weight 32, source strips on VIN
+* Estimate of the gate routes
+CW0 G0 VIN 1f
+CW1 G1 VIN 1f
+CW2 G2 VIN 1f
+CW3 G3 VIN 1.5f
+CW4 G4 VIN 2f
+CW5 G5 VIN 3f
+.ends fr_throttle
+
+* Switch network, plates as ports for the on-resistance testbench
+.subckt fr_stage_switches VIN VOUT VSS a1 b1 a2 b2
++ G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5
++ G3N G3P G4N G4P G5N G5P G6N G6P G7 G8 G9N G9P G10
+
+* Throttle switches S1 and S2
+XS1 VIN a1 G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 fr_throttle
+XS2 VIN a2 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 fr_throttle
+
+* S3 to S6, halves on their own gates
+* The NMOS halves carry VOUT up to 0.55 V. The lvt PMOS halves carry 1.0 V on 2/3, where a
+* standard PMOS has almost no overdrive at ss, -40 C, 1.62 V.
+XS3N a1 G3N VOUT VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/3 and 1/2 phase 2 at 0.55 V, near 220 ohm at ss
+XS3P a1 G3P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 2/3 phase 2 at 1.0 V, near 600 ohm at ss
+XS4N a2 G4N VOUT VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1/4 phase 3 carries 2q at 0.35 V
+XS4P a2 G4P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; S4 never carries 1.0 V, so the PMOS half is kept small
+XS5N b1 G5N VOUT VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/2 phase 1 at 0.55 V
+XS5P b1 G5P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 2/3 phase 1 loop under 1.1 kohm with S1 at ss
+XS6N b2 G6N VOUT VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1/4 phases 1 and 2 at 0.35 V, near 80 ohm at ss
+XS6P b2 G6P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; same loop as S5P on the other capacitor
+
+* Ground switches S7 and S8
+XS7 b1 G7 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; near 75 ohm at VSS and ss
+XS8 b2 G8 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/4 phase 3 carries 2q
+
+* Mid-rail switches S9 and S10
+* At ss, -40 C, 1.62 V the nodes sit at 2 VOUT (0.7 to 0.8 V) with under 0.3 V of overdrive,
+* so both are lvt NMOS sized at that corner. The lvt bins start at W 0.42 per finger.
+XS9N b1 G9N a2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 1/4 phase 1 at 2 VOUT, near 100 ohm at 0.75 V and ss
+XS9P b1 G9P a2 VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/3 phase 1 at 2/3 VIN
+XS10 a1 G10 a2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 1/4 phase 2 at 2 VOUT, carries q like S9
+
+* Estimate of the gate routes
+CG3N G3N VSS 3f
+CG3P G3P VSS 4f
+CG4N G4N VSS 3f
+CG4P G4P VSS 2f
+CG5N G5N VSS 3f
+CG5P G5P VSS 4f
+CG6N G6N VSS 3f
+CG6P G6P VSS 4f
+CG7 G7 VSS 2f
+CG8 G8 VSS 2f
+CG9N G9N VSS 5f
+CG9P G9P VSS 2f
+CG10 G10 VSS 5f
+.ends fr_stage_switches
+
+.subckt fr_power_stage VIN VOUT VSS
++ G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5
++ G3N G3P G4N G4P G5N G5P G6N G6P G7 G8 G9N G9P G10
+
+* Flying capacitors, bottom plates on b1 and b2
+XC1 a1 b1 VSS fr_flying_cap
+XC2 a2 b2 VSS fr_flying_cap
+
+* Switches
+XSW VIN VOUT VSS a1 b1 a2 b2
++ G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5
++ G3N G3P G4N G4P G5N G5P G6N G6P G7 G8 G9N G9P G10 fr_stage_switches
+
+* Estimate of the plate wiring
+CWA1 a1 VSS 150f
+CWA2 a2 VSS 150f
+CWB1 b1 VSS 100f
+CWB2 b2 VSS 100f
+CWOUT VOUT VSS 100f
+
+.ends fr_power_stage

@@ -1,0 +1,89 @@
+funnel-rail design review
+=========================
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R1
+     - 12 pC packets at 8 MHz carry 96 uA, under the 100 uA rated load, and packets larger than the hysteresis band bias the mean by 5 to 8 mV.
+     - Serious
+     - The packet is the largest charge of a fired phase, 18 to 25 pC at rated load and about 5 pC at 5 uA. Each ratio has a rated and a light-load throttle level.
+     - ``regulation`` prints the mean, the charge per fired phase and the duty at 5 uA and at rated load, at every corner and sample.
+   * - R2
+     - After a 5 to 100 uA step at a light-load packet the burst never ends, so a rule based on finished bursts never raises the strength, and VOUT passes -30 mV in about 5 clocks.
+     - Serious
+     - The third phase of a burst runs at the rated level, and the comparator decision gates the phase in the same clock period.
+     - ``line_load_step`` at every corner, and the logic testbench case that checks the third phase at rated. The sweep of the step time over a clock period is pending.
+   * - R3
+     - On 1/2 at 0.55 V and 100 uA, switching both capacitors in every cycle and 2 uW of logic leave the efficiency near 54%.
+     - Serious
+     - 1/2 uses one capacitor per cycle, and only the conducting half of each transmission gate toggles (the NMOS half on 1/2, because the PMOS half is off at 0.55 V).
+     - ``efficiency_055``, which prints the logic's OpenSTA power. The run with the throttle forced to 16, 20 and 25 pC is pending.
+   * - R4
+     - 93 closed-loop transients at 4 CPU minutes each take 46 minutes on 8 cores.
+     - Serious
+     - Benches other than start-up begin near the steady state, the trim search and the regulation transient share one command run, and each transient is limited in length.
+     - CPU time of a regulation run and of a whole sign-off run in the design notes.
+   * - R5
+     - A throttle on the ground switches pulls B1 and B2 below VSS and stresses S7 and S8.
+     - Serious
+     - Only S1 and S2 are throttled. S7 and S8 are full strength.
+     - ``efficiency_055`` prints the lowest V(B1) and V(B2) and the largest gate-to-terminal voltage of any switch.
+   * - R6
+     - At ss, -40 C and 1.62 V the switches at 2 VOUT and the 1.0 V PMOS halves have no overdrive.
+     - Serious
+     - S9N and S10 are lvt NMOS, and the PMOS halves that carry 1.0 V are lvt, all sized at that corner.
+     - ``make ron``: on-resistance of every switch against its node voltage at three corners.
+   * - R7
+     - A rail-to-rail input splits the offset between two pairs, so a die trimmed at one VREF is off at another.
+     - Serious
+     - One input pair that works from 0 to 1.05 V, and a trim at one stated VREF.
+     - ``make comparator`` at 0.35, 0.55 and 1.0 V common mode.
+   * - R8
+     - The slow-switching impedance of 1/4 was overstated.
+     - Minor
+     - 0.25/(C f), and C lowered to 160 pF.
+     - ``benches/stage_open_loop.sp`` measures the output impedance at full rate.
+   * - R9
+     - TRIM plus H wrapped in a 6-bit DAC.
+     - Minor
+     - A 7-bit DAC with a 6-bit TRIM.
+     - Logic testbench cases at TRIM = +31 and -32, bursting and idle.
+   * - R10
+     - A ratio change while running stacks stale capacitor voltages against VIN.
+     - Minor
+     - RATIO is read while EN is low, and EN rising starts at the light-load level with the pointer at phase 1.
+     - Logic testbench case that a RATIO change is ignored while EN is high. The transistor-level ratio change is pending.
+   * - R11
+     - The logic's idle power was under-budgeted.
+     - Minor
+     - 0.9 uW idle and 2.0 uW at rated load, from the kit's Liberty.
+     - The efficiency and no-load post scripts print the logic's OpenSTA power.
+   * - C1
+     - Each accuracy run searched its own trim code at its own VREF, so one code was never tested across VREF.
+     - Serious
+     - Every trim search runs at VREF = 0.55 V, 27 C and 1.8 V on the run's die, and the code is then held at every VREF and corner.
+     - ``regulation`` (trim search in the same command run).
+   * - C2
+     - A load step just after an idle sample, with the in-burst doubling rule, takes VOUT more than 30 mV low, and a single step time can miss it.
+     - Serious
+     - The third phase of a burst goes straight to the rated level, and the light-load packet stays near 5 pC.
+     - ``line_load_step`` at every corner. The sweep of the step time is pending.
+   * - C3
+     - On 2/3 and 1/3 the throttle stays at twice the light-load packet after a heavy load, because two-phase bursts never step it down.
+     - Serious
+     - A two-phase burst followed by 16 idle clocks also steps the level down.
+     - Logic testbench cases with 15 and 16 idle clocks. A 5 uA run after rated load on transistors is pending.
+   * - C4
+     - With EN tied high the RATIO pins are never read, and the reset value 1/4 cannot reach 0.55 V.
+     - Serious
+     - Reset counts as EN low: RATIO is loaded on the first clock after RST_N rises, and no phase fires before it.
+     - Logic testbench case with EN high through reset.

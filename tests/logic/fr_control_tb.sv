@@ -1,0 +1,312 @@
+// fr_control directed testbench
+
+`timescale 1ns / 1ps
+
+module fr_control_tb;
+
+  localparam logic [1:0] QUARTER = 2'b00;
+  localparam logic [1:0] THIRD = 2'b01;
+  localparam logic [1:0] HALF = 2'b10;
+  localparam logic [1:0] TWO_THIRDS = 2'b11;
+  localparam logic [5:0] RATED_CODE = 6'b111111;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        en = 1'b0;
+  logic        cmp = 1'b0;
+  logic        rdy = 1'b0;
+  logic [1:0]  ratio = QUARTER;
+  logic [5:0]  trim = 6'd0;
+  logic [31:0] ctl_out;
+
+  logic [31:0] product_out;
+  logic [24:0] held;
+  logic [24:0] held_product;
+  int passed = 0;
+  int failed = 0;
+  int break_errors = 0;
+  int unknown_errors = 0;
+  int periods = 0;
+
+  // Put every rated level at the top code and every light-load level at the
+  // bottom one, so the step-down walk covers all six steps
+  fr_control #(
+    .RATED_QUARTER(6),
+    .RATED_THIRD(6),
+    .RATED_HALF(6),
+    .RATED_TWO_THIRDS(6),
+    .LIGHT_QUARTER(0),
+    .LIGHT_THIRD(0),
+    .LIGHT_HALF(0),
+    .LIGHT_TWO_THIRDS(0)
+  ) dut (
+    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_out(ctl_out)
+  );
+
+  // The same logic with the product's own rated and light-load levels
+  fr_control product (
+    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_out(product_out)
+  );
+
+  // Record one check
+  task automatic check(input string name, input bit ok, input string detail = "");
+    if (ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s %s", name, detail);
+    end
+  endtask
+
+  // Switches of each phase, bit i - 1 = Si
+  function automatic logic [10:1] phase_switches(input logic [1:0] r, input int phase);
+    logic [10:1] s = '0;
+    case (r)
+      QUARTER:
+        case (phase)
+          0: s = 10'b01_0010_0001;
+          1: s = 10'b10_0110_0000;
+          2: s = 10'b00_1000_1000;
+          default: ;
+        endcase
+      THIRD:
+        case (phase)
+          0: s = 10'b01_0010_0001;
+          1: s = 10'b00_1100_1100;
+          default: ;
+        endcase
+      HALF:
+        case (phase)
+          0: s = 10'b00_0001_0001;
+          1: s = 10'b00_0100_0100;
+          2: s = 10'b00_0010_0010;
+          3: s = 10'b00_1000_1000;
+          default: ;
+        endcase
+      TWO_THIRDS:
+        case (phase)
+          0: s = 10'b00_0011_0011;
+          1: s = 10'b01_1000_0100;
+          default: ;
+        endcase
+    endcase
+    return s;
+  endfunction
+
+  // Expand switches to the gate enables of the output word
+  function automatic logic [24:0] expected_gates(input logic [1:0] r, input int phase,
+                                                 input logic [5:0] code);
+    logic [10:1] s = phase_switches(r, phase);
+    logic nmos_half = (r == QUARTER || r == THIRD || r == HALF);
+    logic pmos_half = (r == TWO_THIRDS);
+    logic [24:0] g = '0;
+    g[5:0] = s[1] ? code : 6'd0;
+    g[11:6] = s[2] ? code : 6'd0;
+    g[13:12] = {s[3] & pmos_half, s[3] & nmos_half};
+    g[15:14] = {s[4] & pmos_half, s[4] & nmos_half};
+    g[17:16] = {s[5] & pmos_half, s[5] & nmos_half};
+    g[19:18] = {s[6] & pmos_half, s[6] & nmos_half};
+    g[20] = s[7];
+    g[21] = s[8];
+    g[22] = s[9] & (r != THIRD);
+    g[23] = s[9] & (r == THIRD);
+    g[24] = s[10];
+    return g;
+  endfunction
+
+  function automatic logic [5:0] level_code(input int level);
+    return (level >= 6) ? RATED_CODE : 6'(1 << level);
+  endfunction
+
+  // Run one 125 ns clock period with the given decision
+  // The edge opens every switch, the decision arrives 10 ns later with rdy,
+  // and rdy falls 1 ns after the clock. held is the low-half sample.
+  task automatic run_period(input logic decision);
+    logic [24:0] high_sample;
+    clk = 1'b1;
+    rdy = 1'b0;
+    #1;
+    if (ctl_out[24:0] !== '0) break_errors++;
+    #9 cmp = decision;
+    rdy = 1'b1;
+    #20 high_sample = ctl_out[24:0];
+    if ($isunknown(ctl_out) && rst_n) unknown_errors++;
+    #32.5 clk = 1'b0;
+    #1 rdy = 1'b0;
+    #30 held = ctl_out[24:0];
+    held_product = product_out[24:0];
+    if ($isunknown(ctl_out) && rst_n) unknown_errors++;
+    if (held !== high_sample) break_errors++;
+    #31.5;
+    periods++;
+  endtask
+
+  task automatic idle_periods(input int count);
+    for (int i = 0; i < count; i++) run_period(1'b0);
+  endtask
+
+  // Start a ratio from EN low, as the pin rule requires
+  task automatic start(input logic [1:0] r);
+    en = 1'b0;
+    ratio = r;
+    run_period(1'b0);
+    run_period(1'b0);
+    en = 1'b1;
+  endtask
+
+  // Check a fired period against the table
+  task automatic expect_phase(input string name, input logic [1:0] r, input int phase,
+                              input logic [5:0] code);
+    logic [24:0] want = expected_gates(r, phase, code);
+    check(name, held === want, $sformatf("got %h want %h", held, want));
+  endtask
+
+  initial begin
+    $display("fr_control testbench");
+
+    // Reset with EN high and a decision pending
+    // rst_n falls after time 0 so that the asynchronous reset sees an edge.
+    en = 1'b1;
+    cmp = 1'b1;
+    ratio = THIRD;
+    #1 rst_n = 1'b0;
+    #4;
+    check("outputs known in reset", !$isunknown(ctl_out));
+    check("no enable in reset", ctl_out[24:0] === '0);
+    run_period(1'b1);
+    check("no phase while reset", held === '0);
+    fork
+      run_period(1'b1);
+      #90 rst_n = 1'b1;
+    join
+    check("no phase after reset before the first clock", held === '0);
+    run_period(1'b1);
+    expect_phase("ratio 1/3 loaded on the first clock, phase 1", THIRD, 0, level_code(0));
+    run_period(1'b1);
+    expect_phase("ratio 1/3 phase 2 after reset", THIRD, 1, level_code(0));
+    idle_periods(2);
+
+    // Walk every ratio through two cycles of a long burst
+    for (int i = 0; i < 4; i++) begin
+      logic [1:0] r;
+      int phases;
+      r = 2'(i);
+      phases = (r == QUARTER) ? 3 : (r == HALF) ? 4 : 2;
+      start(r);
+      for (int k = 0; k < 2 * phases; k++) begin
+        run_period(1'b1);
+        expect_phase($sformatf("ratio %0d burst step %0d", r, k), r, k % phases,
+                     (k >= 2) ? RATED_CODE : level_code(0));
+      end
+      idle_periods(1);
+    end
+
+    // Hold the ratio while EN is high
+    start(HALF);
+    run_period(1'b1);
+    ratio = THIRD;
+    run_period(1'b1);
+    expect_phase("RATIO change ignored while EN is high", HALF, 1, level_code(0));
+    idle_periods(1);
+
+    // Check that EN low opens every switch
+    en = 1'b0;
+    run_period(1'b1);
+    check("EN low opens every switch", held === '0);
+
+    // Stop a 1/4 burst after one phase and resume at phase 2
+    start(QUARTER);
+    run_period(1'b1);
+    expect_phase("1/4 single phase", QUARTER, 0, level_code(0));
+    idle_periods(3);
+    check("idle after a single phase", held === '0);
+    run_period(1'b1);
+    expect_phase("1/4 pointer held, next burst at phase 2", QUARTER, 1, level_code(0));
+    idle_periods(1);
+
+    // Raise 2/3 to rated and step down after single-phase bursts
+    start(TWO_THIRDS);
+    run_period(1'b1);
+    expect_phase("2/3 burst phase 1 at level 0", TWO_THIRDS, 0, level_code(0));
+    run_period(1'b1);
+    run_period(1'b1);
+    expect_phase("2/3 third phase at rated", TWO_THIRDS, 0, RATED_CODE);
+    idle_periods(1);
+    run_period(1'b1);
+    expect_phase("2/3 single phase 2", TWO_THIRDS, 1, RATED_CODE);
+    idle_periods(1);
+    run_period(1'b1);
+    expect_phase("single-phase burst steps rated down to 5", TWO_THIRDS, 0, level_code(5));
+    idle_periods(1);
+    run_period(1'b1);
+    idle_periods(1);
+
+    // Step down after a two-phase burst and 16 idle clocks
+    run_period(1'b1);
+    expect_phase("two-phase burst at level 3", TWO_THIRDS, 0, level_code(3));
+    run_period(1'b1);
+    expect_phase("two-phase burst second phase", TWO_THIRDS, 1, level_code(3));
+    idle_periods(15);
+    run_period(1'b1);
+    expect_phase("level held after 15 idle clocks", TWO_THIRDS, 0, level_code(3));
+    run_period(1'b1);
+    idle_periods(16);
+    run_period(1'b1);
+    expect_phase("level lowered after 16 idle clocks", TWO_THIRDS, 0, level_code(2));
+    idle_periods(1);
+
+    // Hold the product's 1/2 throttle between its light-load and rated levels
+    start(HALF);
+    run_period(1'b1);
+    check("product 1/2 starts at its light-load code",
+          held_product[5:0] === level_code(product.LIGHT_HALF), $sformatf("got %b", held_product[5:0]));
+    run_period(1'b1);
+    run_period(1'b1);
+    check("product 1/2 third phase at its rated code",
+          held_product[11:6] === level_code(product.RATED_HALF), $sformatf("got %b", held_product[11:6]));
+    for (int i = 0; i < 8; i++) begin
+      idle_periods(2);
+      run_period(1'b1);
+    end
+    check("product 1/2 steps down no lower than its light-load code",
+          (held_product[5:0] | held_product[11:6]) === level_code(product.LIGHT_HALF),
+          $sformatf("got %b %b", held_product[5:0], held_product[11:6]));
+    idle_periods(1);
+
+    // Check the DAC at both ends of the trim range
+    for (int i = 0; i < 2; i++) begin
+      logic signed [5:0] t;
+      logic signed [6:0] want;
+      t = (i == 0) ? 6'sd31 : -6'sd32;
+      trim = t;
+      en = 1'b0;
+      run_period(1'b0);
+      want = 7'(t);
+      check($sformatf("DAC with EN low at trim %0d", t), $signed(ctl_out[31:25]) == want,
+            $sformatf("got %0d", $signed(ctl_out[31:25])));
+      start(QUARTER);
+      run_period(1'b1);
+      want = 7'(t) + 7'sd2;
+      check($sformatf("DAC bursting at trim %0d", t), $signed(ctl_out[31:25]) == want,
+            $sformatf("got %0d", $signed(ctl_out[31:25])));
+      run_period(1'b0);
+      want = 7'(t) - 7'sd2;
+      check($sformatf("DAC idle at trim %0d", t), $signed(ctl_out[31:25]) == want,
+            $sformatf("got %0d", $signed(ctl_out[31:25])));
+    end
+
+    // Summarise the per-period checks
+    check($sformatf("every switch open at each rising edge, %0d periods", periods),
+          break_errors == 0, $sformatf("%0d errors", break_errors));
+    check("no unknown output after reset", unknown_errors == 0,
+          $sformatf("%0d samples", unknown_errors));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "fr_control testbench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,210 @@
+"""Known-answer tests of the bench measurements"""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import fr_measure as m
+
+
+def write(tmp_path, rows, name="wave.txt"):
+    path = tmp_path / name
+    path.write_text("\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return str(path)
+
+
+def ramp(count, stop):
+    return [stop * index / (count - 1) for index in range(count)]
+
+
+# read_columns
+
+def test_read_two_vectors(tmp_path):
+    path = write(tmp_path, [(0, 1, 0, 2), (1e-9, 1.5, 1e-9, 2.5)])
+    data = m.read_columns(path, ["a", "b"])
+    assert data["time"] == [0, 1e-9]
+    assert data["a"] == [1, 1.5]
+    assert data["b"] == [2, 2.5]
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(tmp_path / "absent.txt"), ["a"])
+
+
+def test_read_wrong_column_count_fails(tmp_path):
+    path = write(tmp_path, [(0, 1, 0), (1, 2, 1)])
+    with pytest.raises(m.MeasureError):
+        m.read_columns(path, ["a", "b"])
+
+
+def test_read_garbled_number_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 x.5\n")
+    with pytest.raises(m.MeasureError):
+        m.read_columns(str(path), ["a"])
+
+
+def test_read_time_backwards_fails(tmp_path):
+    path = write(tmp_path, [(1e-9, 1), (0, 2)])
+    with pytest.raises(m.MeasureError):
+        m.read_columns(path, ["a"])
+
+
+# mean
+
+def test_mean_of_ramp_is_midpoint():
+    times = ramp(11, 10e-6)
+    values = [0.5 + 0.1 * t / 10e-6 for t in times]
+    assert m.mean(times, values, 0, 10e-6) == pytest.approx(0.55, abs=1e-12)
+
+
+def test_mean_weights_time_not_samples():
+    # 0.4 V for 9 us sampled twice, 0.6 V for 1 us sampled many times
+    times = [0, 9e-6 - 1e-12] + [9e-6 + k * 1e-7 for k in range(0, 11)]
+    values = [0.4, 0.4] + [0.6] * 11
+    assert m.mean(times, values, 0, 10e-6) == pytest.approx(0.42, abs=1e-4)
+
+
+def test_mean_window_inside_run_only():
+    times = ramp(5, 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.mean(times, [1] * 5, 0, 2e-6)
+    with pytest.raises(m.MeasureError):
+        m.mean(times, [1] * 5, 0.5e-6, 0.5e-6)
+
+
+# clock edges and fired periods
+
+def square(period, count, high, low=0.0, edge=1e-9, delay=0.0):
+    times, values = [0.0], [low]
+    for k in range(count):
+        start = delay + k * period
+        times += [start, start + edge, start + period / 2, start + period / 2 + edge]
+        values += [low, high, high, low]
+    return times, values
+
+
+def test_rising_edges_count_and_place():
+    times, values = square(125e-9, 8, 1.8)
+    edges = m.rising_edges(times, values, 0.9, 0, 930e-9)
+    assert len(edges) == 8
+    assert edges[1] == pytest.approx(125e-9 + 0.5e-9)
+
+
+def test_falling_edges_are_not_rising():
+    times, values = square(125e-9, 8, 1.8)
+    inverted = [1.8 - value for value in values]
+    edges = m.rising_edges(times, inverted, 0.9, 10e-9, 930e-9)
+    assert len(edges) == 7
+    assert all(abs((edge - 62.5e-9 - 0.5e-9) % 125e-9) < 1e-12 or
+               abs((edge - 62.5e-9 - 0.5e-9) % 125e-9 - 125e-9) < 1e-12 for edge in edges)
+
+
+def test_fired_periods_counts_decision_at_edge():
+    clock_t, clock_v = square(125e-9, 9, 1.8)
+    # decision high during periods 2, 3 and 6 (it changes 5 ns after an edge)
+    times = sorted(set(clock_t + [k * 125e-9 + 5e-9 for k in range(10)] +
+                       [k * 125e-9 + 6e-9 for k in range(10)]))
+    high_periods = {2, 3, 6}
+
+    def decision(t):
+        period = int((t - 5.5e-9) // 125e-9) if t >= 5.5e-9 else -1
+        return 1.8 if period in high_periods else 0.0
+
+    clock = [m._value_at(clock_t, clock_v, t) for t in times]
+    values = [decision(t) for t in times]
+    fired, total = m.fired_periods(times, clock, values, 0.9, 0, 1.06e-6)
+    assert (fired, total) == (3, 8)
+
+
+def burst_pattern(high_periods, count=10):
+    clock_t, clock_v = square(125e-9, count, 1.8)
+    times = sorted(set(clock_t + [k * 125e-9 + 5e-9 for k in range(count + 1)] +
+                       [k * 125e-9 + 6e-9 for k in range(count + 1)]))
+
+    def decision(t):
+        period = int((t - 5.5e-9) // 125e-9) if t >= 5.5e-9 else -1
+        return 1.8 if period in high_periods else 0.0
+
+    clock = [m._value_at(clock_t, clock_v, t) for t in times]
+    return times, clock, [decision(t) for t in times]
+
+
+def test_burst_starts_and_steady_window():
+    # bursts in periods 1-2 and 5-7
+    times, clock, decision = burst_pattern({1, 2, 5, 6, 7})
+    starts = m.burst_starts(times, clock, decision, 0.9, 0, 1.17e-6)
+    assert starts == pytest.approx([125.5e-9, 625.5e-9])
+    assert m.steady_window(times, clock, decision, 0.9, 0, 1.17e-6) == pytest.approx((125.5e-9, 625.5e-9))
+
+
+def test_steady_window_needs_two_bursts():
+    times, clock, decision = burst_pattern({2, 3, 4})
+    with pytest.raises(m.MeasureError):
+        m.steady_window(times, clock, decision, 0.9, 0, 1.17e-6)
+
+
+def test_fired_periods_needs_edges():
+    times = ramp(10, 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.fired_periods(times, [0] * 10, [0] * 10, 0.9, 0, 1e-6)
+
+
+def test_toggles_counts_both_directions():
+    times, values = square(125e-9, 4, 1.8)
+    assert m.toggles(times, values, 0.9, 0, 430e-9) == 7
+
+
+# worst and figures
+
+def test_worst_abs_both_orders():
+    assert m.worst_abs([3.0, -5.0]) == -5.0
+    assert m.worst_abs([-5.0, 3.0]) == -5.0
+    assert m.worst_abs([2.0, 7.0]) == 7.0
+    assert m.worst_abs([7.0, 2.0]) == 7.0
+
+
+def test_worst_abs_empty_fails():
+    with pytest.raises(m.MeasureError):
+        m.worst_abs([])
+
+
+def test_figures_parse_and_garbled():
+    text = "noise\nerror_mv = 3.5\n settle_us=1.2e+00 \n"
+    assert m.figures(text) == {"error_mv": 3.5, "settle_us": 1.2}
+    with pytest.raises(m.MeasureError):
+        m.figures("error_mv = 3.5.1\n")
+
+
+def test_efficiency_known_answer_and_factor_two():
+    assert m.efficiency_pct(17.5e-6, 30e-6, 5e-6) == pytest.approx(50.0)
+    assert m.efficiency_pct(17.5e-6, 30e-6, 5e-6) != pytest.approx(100.0)
+
+
+def test_efficiency_rejects_swapped_powers():
+    with pytest.raises(m.MeasureError):
+        m.efficiency_pct(35e-6, 17.5e-6, 0)
+    with pytest.raises(m.MeasureError):
+        m.efficiency_pct(-1e-6, 30e-6, 0)
+
+
+# gate stress
+
+def test_gate_stress_known_answer_both_orders():
+    columns = {"time": [0, 1, 2], "g": [1.8, 0.0, 1.8], "a": [0.5, 0.5, -0.3], "b": [0.2, 1.6, 0.2],
+               "h": [0.0, 1.8, 0.0]}
+    switches = {"first": ("g", "a", "b"), "second": ("h", "a", "0")}
+    assert m.largest_gate_stress(columns, switches)[:2] == (pytest.approx(2.1), "first")
+    reordered = {"second": ("h", "a", "0"), "first": ("g", "a", "b")}
+    assert m.largest_gate_stress(columns, reordered)[:2] == (pytest.approx(2.1), "first")
+    columns["h"] = [0.0, 2.5, 0.0]
+    assert m.largest_gate_stress(columns, switches)[:2] == (pytest.approx(2.5), "second")
+
+
+def test_gate_stress_needs_switches():
+    with pytest.raises(m.MeasureError):
+        m.largest_gate_stress({"time": [0, 1]}, {})
