@@ -7,11 +7,7 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-# Example activity for logic-power (rated load, bursts near half duty)
-FR_FIRE_RATE ?= 0.5
-FR_CMP_TOGGLE_RATE ?= 0.5
-
-.PHONY: cosim synth logic-test logic-power cosim-smoke
+.PHONY: cosim synth logic-test cosim-smoke
 
 # Control logic
 cosim: $(LOGIC_DIR)/fr_control.vvp
@@ -20,10 +16,6 @@ synth: $(LOGIC_DIR)/fr_control_syn.v
 
 logic-test: $(LOGIC_DIR)/fr_control_tb.vvp
 	vvp -n $<
-
-logic-power: $(LOGIC_DIR)/fr_control_syn.v
-	FR_FIRE_RATE=$(FR_FIRE_RATE) FR_CMP_TOGGLE_RATE=$(FR_CMP_TOGGLE_RATE) \
-	  sta -no_init -exit scripts/logic_power.tcl
 
 cosim-smoke: $(LOGIC_DIR)/fr_control.vvp
 	ngspice -b tests/logic/cosim_smoke.sp > $(LOGIC_DIR)/cosim_smoke.log
@@ -48,7 +40,7 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all typical check unit-test signoff ron
+.PHONY: all typical check unit-test signoff ron step-sweep
 
 all: cosim synth
 
@@ -70,3 +62,7 @@ signoff: all
 # Switch on-resistance against node voltage at three corners
 ron:
 	bash benches/stage_ron.sh
+
+# Load step at eight times over a clock period and a burst
+step-sweep: all
+	python3 benches/step_sweep.py --corner $(CORNER)

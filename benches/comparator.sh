@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Comparator testbench at named corners, then a fixed-seed mismatch run
-# Usage: benches/comparator.sh [corner ...] [--samples N]
+# Usage: benches/comparator.sh [corner ...] [--samples N] [--mismatch-only]
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -11,6 +11,7 @@ samples=8
 while [ $# -gt 0 ]; do
     case "$1" in
         --samples) samples="$2"; shift 2 ;;
+        --mismatch-only) corners=(none); shift ;;
         *) corners+=("$1"); shift ;;
     esac
 done
@@ -45,6 +46,8 @@ run_deck() {
 
 status=0
 for corner in "${corners[@]}"; do
+    [ "$corner" = none ] && continue
+
     # Map the corner name to model section, temperature and supply
     case "$corner" in
         tt_27C_1v80) section=tt; temp=27; vdd=1.8 ;;
@@ -60,14 +63,27 @@ done
 # Run the mismatch samples at the typical corner
 if [ "$samples" -gt 0 ]; then
     echo "running $samples mismatch samples at tt_27C_1v80"
-    for seed in $(seq 1 "$samples"); do
-        run_deck "comparator_mm_$seed" tt_mm 27 1.8 1 "$seed" || status=1
+    pids=()
+    # Run two samples at a time, then repeat the first seed to show that a seed gives the same draw
+    for seed in $(seq 1 "$samples") repeat; do
+        if [ "$seed" = repeat ]; then
+            run_deck comparator_mm_repeat tt_mm 27 1.8 1 1 &
+        else
+            run_deck "comparator_mm_$seed" tt_mm 27 1.8 1 "$seed" &
+        fi
+        if [ $((${#pids[@]} + 1)) -ge 2 ]; then
+            wait "${pids[0]}" || status=1
+            wait $! || status=1
+            pids=()
+        else
+            pids=($!)
+        fi
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    for seed in $(seq 1 "$samples") repeat; do
         grep -E "^(offset_055_mv|trim_code|residual_0[0-9]+_mv|residual_100_mv) = " \
             "$out/comparator_mm_$seed.log" | sed "s/^/  sample $seed /" || true
     done
-
-    # Repeat the first seed to show that a seed gives the same draw
-    run_deck comparator_mm_repeat tt_mm 27 1.8 1 1 || status=1
 
     # Summarise offset sigma and the worst residuals
     awk '

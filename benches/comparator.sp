@@ -83,47 +83,45 @@ while icm < 3
   * Find the threshold at each code by bisection of V(INP) - VREF
   let icode = 0
   while icode < 3
-    let skip = (runmode eq 1) and (icm ne 1)
-    if skip
-      let icode = icode + 1
-      continue
-    end
-    let code = codes[icode]
-    let u = code + 128 * (code lt 0)
-    let bit = (floor(u / 1) - 2 * floor(u / 2)) * vddv
-    alter vc0 dc = $&bit
-    let bit = (floor(u / 2) - 2 * floor(u / 4)) * vddv
-    alter vc1 dc = $&bit
-    let bit = (floor(u / 4) - 2 * floor(u / 8)) * vddv
-    alter vc2 dc = $&bit
-    let bit = (floor(u / 8) - 2 * floor(u / 16)) * vddv
-    alter vc3 dc = $&bit
-    let bit = (floor(u / 16) - 2 * floor(u / 32)) * vddv
-    alter vc4 dc = $&bit
-    let bit = (floor(u / 32) - 2 * floor(u / 64)) * vddv
-    alter vc5 dc = $&bit
-    let bit = (floor(u / 64) - 2 * floor(u / 128)) * vddv
-    alter vc6 dc = $&bit
-    let lo = -0.12
-    let hi = 0.12
-    let iteration = 0
-    while iteration < 13
-      let mid = (lo + hi) / 2
-      let vin = cm + mid
-      alter vinp dc = $&vin
-      tran 0.1n 200n
-      let lowlevel = v(low)[length(v(low)) - 1]
-      if lowlevel gt half
-        let lo = mid
-      else
-        let hi = mid
+    let wanted = (runmode eq 0) or (icm eq 1)
+    if wanted
+      let code = codes[icode]
+      let u = code + 128 * (code lt 0)
+      let bit = (floor(u / 1) - 2 * floor(u / 2)) * vddv
+      alter vc0 dc = $&bit
+      let bit = (floor(u / 2) - 2 * floor(u / 4)) * vddv
+      alter vc1 dc = $&bit
+      let bit = (floor(u / 4) - 2 * floor(u / 8)) * vddv
+      alter vc2 dc = $&bit
+      let bit = (floor(u / 8) - 2 * floor(u / 16)) * vddv
+      alter vc3 dc = $&bit
+      let bit = (floor(u / 16) - 2 * floor(u / 32)) * vddv
+      alter vc4 dc = $&bit
+      let bit = (floor(u / 32) - 2 * floor(u / 64)) * vddv
+      alter vc5 dc = $&bit
+      let bit = (floor(u / 64) - 2 * floor(u / 128)) * vddv
+      alter vc6 dc = $&bit
+      let lo = -0.12
+      let hi = 0.12
+      let iteration = 0
+      while iteration < 13
+        let mid = (lo + hi) / 2
+        let vin = cm + mid
+        alter vinp dc = $&vin
+        tran 0.1n 200n
+        let lowlevel = v(low)[length(v(low)) - 1]
+        if lowlevel gt half
+          let lo = mid
+        else
+          let hi = mid
+        end
+        destroy tran1
+        let iteration = iteration + 1
       end
-      destroy tran1
-      let iteration = iteration + 1
+      let thresholds[3 * icm + icode] = (lo + hi) / 2
+      let value = (lo + hi) / 2 * 1000
+      echo "  code $&code threshold $&value mV"
     end
-    let thresholds[3 * icm + icode] = (lo + hi) / 2
-    let value = (lo + hi) / 2 * 1000
-    echo "  code $&code threshold $&value mV"
     let icode = icode + 1
   end
   let icm = icm + 1

@@ -4,13 +4,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fr_measure as measure
+import logic_replay
 
-LIBERTY_VOLTS = 1.8
 VECTORS = ["vout", "vin", "iin", "cmp", "clk"]
 
 # Stage nodes and switch gates as efficiency_run.spice writes them
@@ -33,22 +32,11 @@ def fail(message):
     sys.exit(1)
 
 
-def logic_power(fire_rate, toggle_rate, supply):
-    """OpenSTA power of the synthesised logic at the run's activity, in watts.
-
-    The kit's typical Liberty is characterised at 1.8 V, so the figure is
-    scaled by the square of the run's supply over 1.8 V.
-    """
-    environment = dict(os.environ, FR_FIRE_RATE=f"{fire_rate:.6f}", FR_CMP_TOGGLE_RATE=f"{toggle_rate:.6f}")
-    result = subprocess.run(["sta", "-no_init", "-exit", "scripts/logic_power.tcl"],
-                            env=environment, capture_output=True, text=True)
-    found = measure.figures(result.stdout).get("logic_power_uw")
-    if result.returncode != 0 or found is None:
-        fail(f"OpenSTA power failed: {result.stdout[-400:]} {result.stderr[-400:]}")
-    return found * 1e-6 * (supply / LIBERTY_VOLTS) ** 2
-
-
 def operating_point(path, load, start, stop, whole_bursts):
+    """Powers of one run over its window, the logic's from a replay of its inputs.
+
+    The logic inputs are in logic.txt beside the file.
+    """
     data = measure.read_columns(path, VECTORS)
     times = data["time"]
     supply = measure.mean(times, data["vin"], start, stop)
@@ -56,11 +44,10 @@ def operating_point(path, load, start, stop, whole_bursts):
     if whole_bursts:
         start, stop = measure.steady_window(times, data["clk"], data["cmp"], threshold, start, stop)
     fired, periods = measure.fired_periods(times, data["clk"], data["cmp"], threshold, start, stop)
-    toggles = measure.toggles(times, data["cmp"], threshold, start, stop)
     power_in = measure.mean(times, [v * i for v, i in zip(data["vin"], data["iin"])], start, stop)
     current_in = measure.mean(times, data["iin"], start, stop)
     vout = measure.mean(times, data["vout"], start, stop)
-    logic = logic_power(fired / periods, min(1.0, toggles / periods), supply)
+    logic = logic_replay.replay_power(os.path.join(os.path.dirname(path), "logic.txt"), supply, (start, stop))
     return {"vout": vout, "power_in": power_in, "current_in": current_in, "power_out": vout * load,
             "logic": logic, "supply": supply, "fire_rate": fired / periods}
 

@@ -121,17 +121,6 @@ def steady_window(times, clock, decision, threshold, start, stop):
     return starts[0], starts[-1]
 
 
-def toggles(times, values, threshold, start, stop):
-    """Crossings of threshold in either direction inside the window."""
-    _check_window(times, start, stop)
-    count = 0
-    for index in range(1, len(times)):
-        if start <= times[index] < stop:
-            if (values[index - 1] < threshold) != (values[index] < threshold):
-                count += 1
-    return count
-
-
 def largest_gate_stress(columns, switches):
     """Largest |Vgs| or |Vgd| over every switch, as (volts, switch, time).
 

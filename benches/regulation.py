@@ -76,7 +76,7 @@ def main():
     # Judge each load over whole burst cycles
     threshold = 0.5 * vdd
     errors = []
-    for label, start, stop, load in (("light", 2.5e-6, 7e-6, 5e-6), ("rated", 9e-6, 13e-6, rated)):
+    for label, start, stop, load in (("light", 2e-6, 8e-6, 5e-6), ("rated", 10e-6, 14e-6, rated)):
         times = data["time"]
         begin, end = measure.steady_window(times, data["clk"], data["cmp"], threshold, start, stop)
         mean = measure.mean(times, data["vout"], begin, end)

@@ -43,6 +43,6 @@ for corner in "${corners[@]}"; do
         echo "errors in $out/$name.log" >&2
         status=1
     fi
-    grep -E "^(stage_ron|driver|open_loop): |^(s[0-9]|G[0-9])|^switch " "$out/$name.log" | sed "s/^/  /" || true
+    grep -E "^(stage_ron|driver|open_loop): |^(s[0-9]|G[0-9])|^(switch|state) |^[qh][0-9] " "$out/$name.log" | sed "s/^/  /" || true
 done
 exit $status

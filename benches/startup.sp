@@ -28,14 +28,14 @@ if t_en > 0 and t_reach > t_en
   echo "settle_us = $&settle_us"
 end
 
-* mean over the last 8 us, once regulating
+* mean over the last 6 us, once regulating
 let vmean = -1
-meas tran vmean avg v(vout) from=4u to=12u
+meas tran vmean avg v(vout) from=6u to=12u
 let vmin = 0
 let vmax = 0
-meas tran vmin min v(vout) from=4u to=12u
-meas tran vmax max v(vout) from=4u to=12u
-if vmean > 0 and t_reach > 0 and t_reach < 4u
+meas tran vmin min v(vout) from=6u to=12u
+meas tran vmax max v(vout) from=6u to=12u
+if vmean > 0 and t_reach > 0 and t_reach < 6u
   let error_mv = abs(vmean - 0.55) * 1000
   let mean_mv = (vmean - 0.55) * 1000
   let ripple_mv = (vmax - vmin) * 1000

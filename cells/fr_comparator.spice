@@ -46,8 +46,8 @@ XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .subckt fr_comparator INP INM CLK D0 D1 D2 D3 D4 D5 D6 LOW RDY VDD VSS
 
 * Clock phases
-* CLKB and CLKD open the sampling switch before the rails move the DAC plates, so no DAC
-* charge leaks to INP.
+* CLKB and CLKD open the sampling switches before RAILD moves the DAC plates, so no DAC
+* charge leaks to INP or INM. XCK3 drives up to 64 units on RAILD.
 XCK1 CLK CLKB VDD VSS fr_comparator_inv
 XCK2 CLKB CLKD VDD VSS fr_comparator_inv
 XCK3 CLKD RAILD VDD VSS fr_comparator_inv wn=0.64 wp=1.28
@@ -56,11 +56,12 @@ XCK5 RAILX DELAY VDD VSS fr_comparator_inv
 XCK6 CLKB DELAY CLKT VDD VSS fr_comparator_nor2
 
 * Tail gate delay
-* The poly line holds the tail off for about 2 ns while the DAC plates settle. XMTO pulls the
+* The poly line holds the tail off for about 1 ns more while the DAC plates settle. XMTO pulls the
 * gate down straight from CLKB, so the tail is off before the precharge starts.
 XRT CLKT TAILG VSS sky130_fd_pr__res_high_po_0p35 l=200 ; sets the settling delay with the tail gate
 XMTO TAILG CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast turn-off, light load on CLKB
 CRD RAILD VSS 3f ; wire estimate, rail runs along the DAC
+CTG TAILG VSS 1f ; wire estimate
 
 * Sampling switches
 * A native NMOS with an lvt PMOS conducts from 0 to 1.05 V at ss, -40 C, 1.62 V. INM is
@@ -146,7 +147,10 @@ CBN5 BN5 VSS 6.8f
 CBS BS VSS 1.2f
 
 * Latch core
-XMT TAIL TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail switch, decision near 10 ns at large overdrive
+* The tail is weak on purpose. With a strong tail the native pair's overdrive follows the
+* common mode, its gain falls near 1 at 1.0 V, and the latch's own mismatch then moved the
+* trimmed threshold by up to 13 mV between 0.55 and 1.0 V.
+XMT TAIL TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak on purpose, keeps the pair gain up at 1.0 V
 XM1 DP GP TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L, area traded against tail energy
 XM2 DM GM TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L, area traded against tail energy
 XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch NMOS, longer L for matching
@@ -164,8 +168,12 @@ COM OUTM VSS 1f ; wire estimate
 CTL TAIL VSS 1f ; wire estimate
 
 * Output latch and ready
-XSR1 OUTM LOWB LOW VDD VSS fr_comparator_nand2
-XSR2 OUTP LOW LOWB VDD VSS fr_comparator_nand2
+* Equal inverters isolate OUTP and OUTM from the SR latch. Loading them with the latch directly
+* let its stored state steer the next decision by several mV at tt.
+XOP OUTP ABOVE VDD VSS fr_comparator_inv
+XOM OUTM BELOW VDD VSS fr_comparator_inv
+XSR1 BELOW LOW LOWB VDD VSS fr_comparator_nor2
+XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_nor2
 XRDY OUTP OUTM RDY VDD VSS fr_comparator_nand2
 CLOW LOW VSS 3f ; wire estimate to the next cell
 CRDY RDY VSS 3f ; wire estimate to the next cell

@@ -6,7 +6,7 @@
 * resistor sets the dead time with almost no switched capacitance, where a long-channel
 * device of the same delay would cost several times the gate energy in every cycle.
 .subckt fr_delay EN END VDD VSS ldelay=190
-XRP x EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset of x
+XRP x EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast reset of x, hvt because it is off while the switch is on
 XRN y EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the resistor limits the current
 XR x y VSS sky130_fd_pr__res_high_po w=0.35 l={ldelay} ; about 175 kohm, its distributed RC sets the dead time
 * Restore with long channels to limit the crowbar current on the slow edge of x
@@ -19,8 +19,8 @@ CWE END VSS 0.5f
 
 * NAND of EN and its delayed copy
 .subckt fr_gate_nand EN END NB VDD VSS
-XPA NB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one small inverter
-XPB NB END VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XPA NB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum hvt, drives one small stage
+XPB NB END VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum hvt
 XNA NB EN s VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked, twice the minimum
 XNB s END VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; stacked, twice the minimum
 CWN NB VSS 0.5f
@@ -31,7 +31,9 @@ CWN NB VSS 0.5f
 XD EN END VDD VSS fr_delay ldelay={ldelay}
 XN EN END NB VDD VSS fr_gate_nand
 * Output stage sized for the switch gate
-XOP G NB VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; turn-on edge
+* Every PMOS at L 0.15 is hvt. A standard PMOS at that length leaks about 57 nA/um at ff,
+* 85 C and 1.98 V, which is most of the idle current of 25 drivers.
+XOP G NB VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; turn-on edge
 XON G NB VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; turn-off edge
 * Estimate of the route to the switch
 CWG G VSS 2f
@@ -42,11 +44,11 @@ CWG G VSS 2f
 XD EN END VDD VSS fr_delay ldelay={ldelay}
 XN EN END NB VDD VSS fr_gate_nand
 * Middle inverter restores the polarity
-XMP M NB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper between the NAND and the output
+XMP M NB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper between the NAND and the output, hvt for leakage
 XMN M NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; taper between the NAND and the output
 CWM M VSS 0.5f
 * Output stage sized for the switch gate
-XOP G M VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; turn-off edge
+XOP G M VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; turn-off edge
 XON G M VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; turn-on edge
 * Estimate of the route to the switch
 CWG G VSS 2f

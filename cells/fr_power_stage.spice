@@ -34,14 +34,15 @@ XR10 TOP BOT VSS fr_mim_row
 * Binary throttle switch from VIN to a top plate
 * The unit segment is W 0.42 L 0.5, so code 1 stays near 17 kohm at ff and limits the
 * light-load packet. Segments 8 to 32 use L 0.15 at matched conductance, because long-L
-* big segments would cost gate energy in every cycle.
+* big segments would cost gate energy in every cycle. They are hvt, because a standard PMOS
+* at L 0.15 leaks about 57 nA/um at ff, 85 C with VIN across it while the stage idles.
 .subckt fr_throttle VIN TOP G0 G1 G2 G3 G4 G5
 XM0 TOP G0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weight 1, sets the weakest code
 XM1 TOP G1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; weight 2, twice the unit at its L
 XM2 TOP G2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.82 l=0.5 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 ; weight 4, four units at its L
-XM3 TOP G3 VIN VIN sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; weight 8 at L 0.15, matched in the R6 sweep
-XM4 TOP G4 VIN VIN sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.7395 as=0.7395 pd=5.68 ps=5.68 ; weight 16
-XM5 TOP G5 VIN VIN sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 nf=2 ad=0.7395 as=1.479 pd=5.68 ps=11.36 ; weight 32, source strips on VIN
+XM3 TOP G3 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; weight 8 at L 0.15, hvt, matched in the R6 sweep
+XM4 TOP G4 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=3.05 l=0.15 nf=2 ad=0.4422 as=0.8845 pd=3.63 ps=7.26 ; weight 16, source strips on VIN
+XM5 TOP G5 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=6.78 ps=13.56 ; weight 32, source strips on VIN
 * Estimate of the gate routes
 CW0 G0 VIN 1f
 CW1 G1 VIN 1f
@@ -64,13 +65,13 @@ XS2 VIN a2 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 fr_throttle
 * The NMOS halves carry VOUT up to 0.55 V. The lvt PMOS halves carry 1.0 V on 2/3, where a
 * standard PMOS has almost no overdrive at ss, -40 C, 1.62 V.
 XS3N a1 G3N VOUT VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/3 and 1/2 phase 2 at 0.55 V, near 220 ohm at ss
-XS3P a1 G3P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 2/3 phase 2 at 1.0 V, near 600 ohm at ss
+XS3P a1 G3P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; 2/3 phase 2 at 1.0 V, near 390 ohm at ss
 XS4N a2 G4N VOUT VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1/4 phase 3 carries 2q at 0.35 V
 XS4P a2 G4P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; S4 never carries 1.0 V, so the PMOS half is kept small
 XS5N b1 G5N VOUT VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/2 phase 1 at 0.55 V
-XS5P b1 G5P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 2/3 phase 1 loop under 1.1 kohm with S1 at ss
+XS5P b1 G5P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; 2/3 phase 1 loop near 810 ohm with S1 at ss, cheaper in gate energy than a stronger S1
 XS6N b2 G6N VOUT VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1/4 phases 1 and 2 at 0.35 V, near 80 ohm at ss
-XS6P b2 G6P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; same loop as S5P on the other capacitor
+XS6P b2 G6P VOUT VIN sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; same loop as S5P on the other capacitor
 
 * Ground switches S7 and S8
 XS7 b1 G7 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; near 75 ohm at VSS and ss
@@ -79,9 +80,11 @@ XS8 b2 G8 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12
 * Mid-rail switches S9 and S10
 * At ss, -40 C, 1.62 V the nodes sit at 2 VOUT (0.7 to 0.8 V) with under 0.3 V of overdrive,
 * so both are lvt NMOS sized at that corner. The lvt bins start at W 0.42 per finger.
-XS9N b1 G9N a2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 1/4 phase 1 at 2 VOUT, near 100 ohm at 0.75 V and ss
+* Both gates toggle in every 1/4 cycle, so they are sized for the 1/4 output impedance at ss
+* (846 ohm) with some margin rather than for the lowest resistance.
+XS9N b1 G9N a2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 1/4 phase 1 at 2 VOUT, near 290 ohm at 0.75 V and ss
 XS9P b1 G9P a2 VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/3 phase 1 at 2/3 VIN
-XS10 a1 G10 a2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 1/4 phase 2 at 2 VOUT, carries q like S9
+XS10 a1 G10 a2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1/4 phase 2 at 2 VOUT, narrower leaves phase 2 unsettled at ss
 
 * Estimate of the gate routes
 CG3N G3N VSS 3f

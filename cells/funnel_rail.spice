@@ -105,9 +105,9 @@ Xd6n e6n g6n VIN VSS fr_driver wn=1 wp=2
 Xd6p e6p g6p VIN VSS fr_driver_p wn=1.5 wp=3
 Xd7 e7 g7 VIN VSS fr_driver wn=0.84 wp=1.68
 Xd8 e8 g8 VIN VSS fr_driver wn=0.84 wp=1.68
-Xd9n e9n g9n VIN VSS fr_driver wn=1.5 wp=3
+Xd9n e9n g9n VIN VSS fr_driver wn=1 wp=2
 Xd9p e9p g9p VIN VSS fr_driver_p wn=0.84 wp=1.68
-Xd10 e10 g10 VIN VSS fr_driver wn=1.5 wp=3
+Xd10 e10 g10 VIN VSS fr_driver wn=1 wp=2
 
 * power stage
 Xstage VIN VOUT VSS g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g2_0 g2_1 g2_2 g2_3 g2_4 g2_5

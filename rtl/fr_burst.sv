@@ -80,8 +80,11 @@ module fr_burst #(
   end
 
   // Count fired phases up to the third and clear after an idle clock
-  assign run_next = fired ? {|run, ~run[1]} : QUIET;
-  assign run_load = fired || run != QUIET;
+  // EN low parks the count in the unloaded mark, as reset does, so a decision
+  // latched while EN was low is never counted as a fired phase and the first
+  // phase after EN rises starts on a clock edge.
+  assign run_next = !en ? MORE : fired ? {|run, ~run[1]} : QUIET;
+  assign run_load = run_next != run;
 
   always_ff @(posedge run_clk or negedge rst_n) begin
     if (!rst_n)
@@ -92,7 +95,7 @@ module fr_burst #(
 
   // Count 16 idle clocks after a two-phase burst
   always_comb begin
-    idle_next = 4'd0;
+    idle_next = en ? 4'd0 : IDLE_RESET;
     if (en && loaded && !fired) begin
       if (run == TWO)
         idle_next = 4'd1;
@@ -101,7 +104,7 @@ module fr_burst #(
     end
   end
 
-  assign idle_load = (en && loaded && !fired && run == TWO) || idle != 4'd0;
+  assign idle_load = idle_next != idle;
   assign step_down = en && loaded && !fired && (run == ONE || idle == IDLE_LAST);
 
   // Raise to rated from the third phase and step down after short bursts

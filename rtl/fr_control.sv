@@ -10,11 +10,11 @@ module fr_control #(
   parameter int RATED_QUARTER = 5,
   parameter int RATED_THIRD = 5,
   parameter int RATED_HALF = 3,
-  parameter int RATED_TWO_THIRDS = 5,
-  parameter int LIGHT_QUARTER = 1,
+  parameter int RATED_TWO_THIRDS = 4,
+  parameter int LIGHT_QUARTER = 3,
   parameter int LIGHT_THIRD = 2,
   parameter int LIGHT_HALF = 2,
-  parameter int LIGHT_TWO_THIRDS = 1
+  parameter int LIGHT_TWO_THIRDS = 2
 ) (
   input  logic [12:0] ctl_in,
   output logic [31:0] ctl_out

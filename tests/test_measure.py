@@ -1,6 +1,5 @@
 """Known-answer tests of the bench measurements"""
 
-import math
 import os
 import sys
 
@@ -152,11 +151,6 @@ def test_fired_periods_needs_edges():
     times = ramp(10, 1e-6)
     with pytest.raises(m.MeasureError):
         m.fired_periods(times, [0] * 10, [0] * 10, 0.9, 0, 1e-6)
-
-
-def test_toggles_counts_both_directions():
-    times, values = square(125e-9, 4, 1.8)
-    assert m.toggles(times, values, 0.9, 0, 430e-9) == 7
 
 
 # worst and figures

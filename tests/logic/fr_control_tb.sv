@@ -149,12 +149,14 @@ module fr_control_tb;
   endtask
 
   // Start a ratio from EN low, as the pin rule requires
+  // EN is a synchronous pin, so it rises 5 ns ahead of the next clock edge.
   task automatic start(input logic [1:0] r);
     en = 1'b0;
     ratio = r;
     run_period(1'b0);
     run_period(1'b0);
     en = 1'b1;
+    #5;
   endtask
 
   // Check a fired period against the table
@@ -256,6 +258,25 @@ module fr_control_tb;
     idle_periods(16);
     run_period(1'b1);
     expect_phase("level lowered after 16 idle clocks", TWO_THIRDS, 0, level_code(2));
+    idle_periods(1);
+
+    // Raise EN in the middle of a period with a decision latched while EN was low
+    en = 1'b0;
+    ratio = HALF;
+    run_period(1'b1);
+    run_period(1'b1);
+    clk = 1'b1;
+    rdy = 1'b0;
+    #10 cmp = 1'b1;
+    rdy = 1'b1;
+    #20 en = 1'b1;
+    #1 check("no phase in the period in which EN rises", ctl_out[24:0] === '0);
+    #31.5 clk = 1'b0;
+    #1 rdy = 1'b0;
+    #30 check("no phase in its low half either", ctl_out[24:0] === '0);
+    #31.5;
+    run_period(1'b1);
+    expect_phase("first phase after EN is phase 1", HALF, 0, level_code(0));
     idle_periods(1);
 
     // Hold the product's 1/2 throttle between its light-load and rated levels

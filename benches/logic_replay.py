@@ -1,0 +1,187 @@
+"""fr_control power from a gate-level replay"""
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+import fr_measure as measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TESTBENCH = os.path.join(ROOT, "benches", "fr_logic_replay_tb.sv")
+SCRIPT = os.path.join(ROOT, "scripts", "logic_replay_power.tcl")
+NETLIST = os.path.join(ROOT, "build", "logic", "fr_control_syn.v")
+SCOPE = "fr_logic_replay_tb/dut"
+
+# Nets of logic.txt in ctl_in bit order
+NETS = (["clk_core", "rst_n_buf", "en_buf", "low_buf", "rdy_buf", "ratio0_buf", "ratio1_buf"] +
+        [f"trim{bit}_buf" for bit in range(6)])
+
+LIBERTY_VOLTS = 1.8
+LEAST_ANNOTATED = 0.9
+TOOL_SECONDS = 600
+
+# The kit models put this delay on the flop outputs only, and the gates
+# switch in zero time. 100 ps is near the kit's clock-to-output delay, so an
+# input that moves just after a clock edge meets the state it would in silicon.
+UNIT_DELAY = "#0.1"
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def say(message):
+    print(f"logic_replay: {message}", flush=True)
+
+
+def picoseconds(seconds):
+    return int(round(seconds * 1e12))
+
+
+def crossings(times, values, threshold):
+    """Initial level and the (time, level) changes of one net."""
+    level = values[0] >= threshold
+    changes = []
+    for index in range(1, len(times)):
+        v0, v1 = values[index - 1], values[index]
+        if (v0 >= threshold) != (v1 >= threshold):
+            t0, t1 = times[index - 1], times[index]
+            changes.append((t0 + (threshold - v0) / (v1 - v0) * (t1 - t0), v1 >= threshold))
+    return level, changes
+
+
+def input_words(columns, threshold, stop):
+    """ctl_in as (time in ps, word) pairs from time zero to the stop time.
+
+    Changes that fall in the same picosecond are merged, and a net that
+    crosses back within it is dropped.
+    """
+    word = 0
+    events = []
+    stop_ps = picoseconds(stop)
+    for bit, name in enumerate(NETS):
+        level, changes = crossings(columns["time"], columns[name], threshold)
+        word |= level << bit
+        events += [(picoseconds(at), bit, high) for at, high in changes if picoseconds(at) < stop_ps]
+    events.sort()
+
+    words = [(0, word)]
+    for index, (at, bit, high) in enumerate(events):
+        word = (word & ~(1 << bit)) | (high << bit)
+        last = index + 1 == len(events) or events[index + 1][0] != at
+        if last and word != words[-1][1]:
+            if at == words[-1][0]:
+                words[-1] = (at, word)
+            else:
+                words.append((at, word))
+    return words
+
+
+def run(command, work, environment=None):
+    try:
+        result = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True,
+                                timeout=TOOL_SECONDS)
+    except OSError as error:
+        raise measure.MeasureError(f"cannot run {command[0]}: {error}")
+    except subprocess.TimeoutExpired:
+        raise measure.MeasureError(f"{command[0]} took longer than {TOOL_SECONDS} s")
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|Error)\b", output, re.MULTILINE):
+        raise measure.MeasureError(f"{command[0]} failed in {work}: {output.strip()[-600:]}")
+    return result.stdout
+
+
+def simulate(words, start, stop, netlist, work):
+    """Replay the input words on the netlist and return the VCD path."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise measure.MeasureError(f"{tool} is not on the PATH")
+    models = os.path.join(pdk_root(), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    sources = [TESTBENCH, netlist, os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v")]
+    for source in sources:
+        if not os.path.isfile(source):
+            raise measure.MeasureError(f"missing {source}")
+
+    # Write the stimulus
+    stimulus = os.path.join(work, "stimulus.txt")
+    with open(stimulus, "w") as handle:
+        handle.writelines(f"{at} {word:013b}\n" for at, word in words)
+
+    # Compile and run
+    program = os.path.join(work, "replay.vvp")
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", f"-DUNIT_DELAY={UNIT_DELAY}", "-s", "fr_logic_replay_tb",
+         "-o", program] + sources, work)
+    vcd = os.path.join(work, "replay.vcd")
+    log = run(["vvp", "-n", program, f"+stimulus={stimulus}", f"+vcd={vcd}",
+               f"+start={picoseconds(start)}", f"+stop={picoseconds(stop)}"], work)
+    if f"done at {picoseconds(stop)} ps" not in log:
+        raise measure.MeasureError(f"the replay stopped early: {log.strip()[-400:]}")
+    if not os.path.isfile(vcd) or os.path.getsize(vcd) == 0:
+        raise measure.MeasureError(f"the replay wrote no VCD in {work}")
+    return vcd
+
+
+def estimate(vcd, netlist, work):
+    """OpenSTA power at 1.8 V from the VCD, in watts."""
+    if shutil.which("sta") is None:
+        raise measure.MeasureError("sta is not on the PATH")
+    environment = dict(os.environ, PDK_ROOT=pdk_root(), FR_NETLIST=netlist, FR_VCD=vcd, FR_SCOPE=SCOPE)
+    output = run(["sta", "-no_init", "-exit", SCRIPT], work, environment)
+
+    # Check the annotation
+    annotated = re.search(r"^Annotated (\d+) pin activities", output, re.MULTILINE)
+    unannotated = re.search(r"^unannotated\s+(\d+)\s*$", output, re.MULTILINE)
+    if annotated is None or unannotated is None:
+        raise measure.MeasureError(f"OpenSTA reported no annotation: {output.strip()[-400:]}")
+    pins = int(annotated.group(1)) + int(unannotated.group(1))
+    if pins == 0 or int(annotated.group(1)) < LEAST_ANNOTATED * pins:
+        raise measure.MeasureError(f"the VCD annotates {annotated.group(1)} of {pins} pins, "
+                                   f"fewer than {LEAST_ANNOTATED:.0%}")
+    say(f"{annotated.group(1)} of {pins} pins annotated")
+
+    found = measure.figures(output).get("logic_replay_power_uw")
+    if found is None or not found >= 0:
+        raise measure.MeasureError(f"OpenSTA printed no power figure: {output.strip()[-400:]}")
+    return found * 1e-6
+
+
+def replay_power(path, supply, window, folder=None, netlist=NETLIST):
+    """Power of fr_control over the window of a run, in watts.
+
+    path is the run's logic.txt, supply the run's VIN in volts and window
+    (start, stop) in seconds. The work is done in a temporary folder under
+    folder, or under the folder of path, and is removed when it succeeds.
+    """
+    start, stop = window
+    if not 0.5 < supply < 3.0:
+        raise measure.MeasureError(f"implausible supply {supply} V")
+    columns = measure.read_columns(path, NETS)
+    times = columns["time"]
+    if not stop > start or start < times[0] or stop > times[-1]:
+        raise measure.MeasureError(f"window {start} to {stop} outside the run {times[0]} to {times[-1]}")
+
+    # Digitise the inputs
+    words = input_words(columns, 0.5 * supply, stop)
+    say(f"{len(words) - 1} ctl_in changes up to {stop * 1e6:.3f} us from {path}")
+
+    # Replay and estimate
+    if not os.path.isfile(netlist):
+        raise measure.MeasureError(f"missing {netlist}, run make synth")
+    netlist = os.path.abspath(netlist)
+    try:
+        work = tempfile.mkdtemp(prefix="logic_replay_", dir=folder or os.path.dirname(os.path.abspath(path)))
+    except OSError as error:
+        raise measure.MeasureError(f"cannot make a work folder: {error}")
+    vcd = simulate(words, start, stop, netlist, work)
+    power = estimate(vcd, netlist, work)
+    shutil.rmtree(work, ignore_errors=True)
+
+    # Scale to the supply
+    # The kit's tt Liberty is characterised at 1.8 V. Both the switching and
+    # the internal energy go with the square of the supply, so the figure is
+    # scaled by (supply / 1.8 V)^2.
+    scaled = power * (supply / LIBERTY_VOLTS) ** 2
+    say(f"{power * 1e6:.4f} uW at {LIBERTY_VOLTS} V, {scaled * 1e6:.4f} uW at {supply:.3f} V")
+    return scaled

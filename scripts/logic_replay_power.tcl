@@ -1,0 +1,52 @@
+# fr_control power from a replay VCD
+
+proc fail {message} {
+  puts stderr "logic_replay_power: $message"
+  exit 1
+}
+
+# Read the environment
+foreach name {PDK_ROOT FR_NETLIST FR_VCD FR_SCOPE} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    fail "$name is not set"
+  }
+}
+set netlist $::env(FR_NETLIST)
+set vcd $::env(FR_VCD)
+set scope $::env(FR_SCOPE)
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Load the design
+puts "logic_replay_power: reading $liberty"
+if {[catch {read_liberty $liberty} message]} {
+  fail "cannot read the Liberty: $message"
+}
+puts "logic_replay_power: reading $netlist"
+if {[catch {read_verilog $netlist} message]} {
+  fail "cannot read the netlist: $message"
+}
+if {[catch {link_design fr_control} message] || $message == 0} {
+  fail "cannot link fr_control: $message"
+}
+
+# Set a virtual clock
+# read_vcd needs a clock, but OpenSTA gives the pins of a clock with a source
+# the ideal clock activity in place of the VCD. The clock is therefore left
+# without a source, so that the replayed clock counts with its own edges.
+create_clock -name clk -period 125
+
+# Annotate the activities
+puts "logic_replay_power: reading $vcd"
+if {[catch {read_vcd -scope $scope $vcd} message]} {
+  fail "cannot read the VCD: $message"
+}
+report_activity_annotation
+
+# Report
+report_power
+set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+if {![string is double -strict $total]} {
+  fail "no power figure"
+}
+puts [format "logic_replay_power_uw = %.4f" [expr {$total * 1e6}]]
+exit 0
