@@ -40,7 +40,7 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all typical check unit-test signoff ron step-sweep
+.PHONY: all typical check unit-test signoff ron step-sweep comparator
 
 all: cosim synth
 
@@ -62,6 +62,10 @@ signoff: all
 # Switch on-resistance against node voltage at three corners
 ron:
 	bash benches/stage_ron.sh
+
+# Comparator at three common-mode levels and three corners, then mismatch
+comparator:
+	bash benches/comparator.sh tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98
 
 # Load step at eight times over a clock period and a burst
 step-sweep: all

@@ -14,6 +14,26 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 
 **The driver bench measured no gate energy from a ramp.** A timed ramp source gives back on its falling edge what it gave on the rising one. The energy is now taken as the gate charge drawn times VIN, which is what a driver pays.
 
+**The drivers and the throttle leaked microamps at ff, 85 C.** A standard PMOS at L 0.15 um leaks about 57 nA/um there. The 25 drivers drew 1.44 uA and the throttle segments up to 308 nA from VIN, against an output of 17.5 uW at 0.35 V. Every short-channel PMOS of the drivers and of the throttle is now sky130_fd_pr__pfet_01v8_hvt, widened to keep its conductance, which gives 19 nA for all drivers and under 1 nA from VIN in the stage (`benches/driver.sp`, `benches/stage_ron.sp` at ff_85C_1v98).
+
+**Ratio 2/3 missed its output impedance at ss.** The open-loop stage gave 692 ohm at 1.0 V and 1.62 V against about 615 ohm. Widening the lvt PMOS halves S3P, S5P and S6P from 24 to 36 um gave 596 ohm and left the other ratios alone. Doubling S1 and S2 instead gave 588 ohm but cost gate energy on every ratio and doubled the light-load packet.
+
+**S9N and S10 cost most of the gate energy on 1/4.** They were halved (S9N 20 um, S10 16 um), which keeps the 1/4 impedance at ss at 754 ohm against 846 ohm needed. Going further to 12 um on S10 left phase 2 unsettled (831 ohm). The gate energy on 1/4 at tt is 0.76 pJ a cycle, still above the 0.6 pJ the budget leaves.
+
+## Comparator
+
+**The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead: binary MIM units on the sampled gates GP and GM, switched from one rail after the sampling switches open, so the step is a capacitor ratio times VDD. It holds within 0.8% from 0.35 to 1.0 V (`benches/comparator.sp`). It still scales with the supply, from 1.14 mV at 1.62 V to 1.39 mV at 1.98 V, so a code found at 1.8 V moves the threshold by about 1.7 mV at code 14 and 1.62 V.
+
+**Negative DAC steps were short.** The negative set rose on a PMOS-driven rail that had not settled at ss and -40 C when the tail turned on (14.7 mV against 22.9 mV for 16 codes). Both sets now fall with the same rail, the negative one on GM.
+
+**The offset followed the common mode by several millivolts.** The tail kick landed on 3.8 pF at GP but on 2 pF behind 1 kohm at INM (+3.3, +3.5 and -6.7 mV at 0.35, 0.55 and 1.0 V at tt). INM is now sampled onto the same capacitor as INP.
+
+**The latch steered the next decision.** OUTP and OUTM fed NAND latch inputs directly, so the stored state loaded one side and gave about 7 mV of history-dependent offset. Equal isolation inverters now sit in front of a NOR latch.
+
+**The residual after trim reached 13 mV at 1.0 V.** With a strong tail the native pair's gain fell to about 1 at 1.0 V, so the latch's own mismatch was barely divided down. A weak tail (W 0.42, L 2) brought the worst of eight samples to 3.9 mV, at the cost of decision time (6.4 ns at tt, 7.7 ns at ss at 1 mV overdrive).
+
+**Cheap delay elements gave no delay.** A long-channel series NMOS and a poly resistor in the pull-down path both shared their channel or distributed capacitance with the output. The tail gate is driven through a res_high_po_0p35 line instead, with a fast turn-off on CLKB.
+
 ## Logic
 
 **The pointer skipped phase 1 after reset.** The next-pointer logic advanced whenever the shared load enable was high, and the unloaded state raised it. The pointer now advances only on a fired period.
