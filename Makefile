@@ -40,7 +40,7 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all typical check unit-test signoff ron step-sweep comparator
+.PHONY: all typical check unit-test signoff ron step-sweep comparator plots
 
 all: cosim synth
 
@@ -70,3 +70,7 @@ comparator:
 # Load step at eight times over a clock period and a burst
 step-sweep: all
 	python3 benches/step_sweep.py --corner $(CORNER)
+
+# Datasheet plot of the typical start-up (needs matplotlib)
+plots: typical
+	python3 scripts/plot_startup.py

@@ -17,6 +17,7 @@ Xbench vin vout cmp fr_harness vref=0.55 ratio={vdd > 1.9 ? 1 : 2} iload=50u ist
 set num_threads=1
 save v(vout) v(vin) i(vsupply) v(xbench.en)
 tran 1n 12u 0 10n
+wrdata startup.txt v(vout) v(xbench.en)
 
 * enable edge and first arrival within 8 mV
 let t_en = -1

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - After a 5 to 100 uA step at a light-load packet the burst never ends, so a rule based on finished bursts never raises the strength, and VOUT passes -30 mV in about 5 clocks.
      - Serious
      - The third phase of a burst runs at the rated level, and the comparator decision gates the phase in the same clock period.
-     - ``line_load_step`` at every corner, and the logic testbench case that checks the third phase at rated. The sweep of the step time over a clock period is pending.
+     - ``line_load_step`` at every corner, and the logic testbench case that checks the third phase at rated. ``make step-sweep`` moves the step over eight times across a clock period and a burst; it has run at tt only.
    * - R3
      - On 1/2 at 0.55 V and 100 uA, switching both capacitors in every cycle and 2 uW of logic leave the efficiency near 54%.
      - Serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A load step just after an idle sample, with the in-burst doubling rule, takes VOUT more than 30 mV low, and a single step time can miss it.
      - Serious
      - The third phase of a burst goes straight to the rated level, and the light-load packet stays near 5 pC.
-     - ``line_load_step`` at every corner. The sweep of the step time is pending.
+     - ``line_load_step`` at every corner and ``make step-sweep`` at tt.
    * - C3
      - On 2/3 and 1/3 the throttle stays at twice the light-load packet after a heavy load, because two-phase bursts never step it down.
      - Serious

@@ -50,21 +50,40 @@ Hold EN low, drive VREF to 0.55 V, force VOUT to VREF, and run the part at 27 C 
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (transistor level, estimated wire loads, no layout extracted yet) in the whole `signoff run signoff/funnel_rail.toml` of this revision, with the logic cosimulated and its power added from a gate-level replay through OpenSTA. The limits are the specification's. The verdict of that run is not SIGNOFF PASS, and every row that misses stands in `signoff/pending` with its reason.
+
+| row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 | run | status |
+|---|---|---|---|---|---|---|
+| output_accuracy, worst of 4 samples | 8 mV | 8.2 mV | no value at 0.55 and 1.0 V, 4.4 mV at 0.35 V | 9.5 mV | regulation | missed |
+| efficiency at 0.35 V, 50 uA, 1/4 | 45% | 51.6% | 54.4% | 41.7% | efficiency_035 | missed at ff, stage not drawn |
+| 1/4 over 1/3 at 0.35 V | 10 points | 11.0 | | | quarter_gain | met |
+| efficiency at 0.55 V, 100 uA | 55% | 50.5% | no value | 58.3% | efficiency_055 | missed, stage not drawn |
+| line ripple and load step | 30 mV | 19.5 mV | 94.4 mV | 27.0 mV | line_load_step | missed at ss |
+| no-load supply current | 5 uA | 2.36 uA | | | noload | met |
+| start-up error at 0.55 V, 50 uA | 8 mV | 0.23 mV | | | startup | met |
+| start-up time | 20 us | 4.2 us | does not reach 0.55 V | 1.4 us | startup | missed at ss |
+| model agreement | 4 points | | | | | model not built |
+| peak efficiency (stretch) | 75% | 69.2% | | | peak_efficiency | missed |
+
+The load step swept over eight times across a clock period and a burst (`make step-sweep`, tt) gave 20.2 mV at worst. At tt the comparator decides in 6.4 ns at 1 mV overdrive, its DAC step is 1.26 mV within 0.8% from 0.35 to 1.0 V common mode, and its offset before trim is 9.2 mV sigma over eight samples (`make comparator`, schematic).
+
+The plot below is made by `make plots` (scripts/plot_startup.py) from the typical start-up run.
+
+![Start-up at 0.55 V and 50 uA, tt_27C_1v80, schematic](doc/startup_tt.png)
 
 ## Using it
 
 The project needs the `signoff` command, the sign-off tool of this machine, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim Icarus plug-in, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`) and the SKY130 PDK under `PDK_ROOT`.
 
-Run the typical closed-loop start-up and regulation (the whole circuit at tt_27C_1v80):
+Run the typical closed-loop start-up and regulation (the whole circuit at tt_27C_1v80, about three CPU minutes):
 
     make typical
 
-Run the tests that CI runs (build, unit tests, logic tests, the whole sign-off run and the pending list):
+Run the tests that CI runs. The script installs the Python test runner and then runs `make check`, which builds the logic, runs the unit and logic tests, runs the whole sign-off and prints the pending list (about 35 minutes on 8 cores):
 
-    make check
+    bash .ci/run
 
-Other targets are `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels) and `make logic-test`.
+Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
 
 | folder | contents |
 |---|---|

@@ -61,3 +61,27 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 **The command bench's netlist held only the listed cells.** fr_driver_p lives in the same file as fr_driver, but signoff takes each listed cell with its own subcircuits only, so fr_driver_p is listed as a cell of its own.
 
 **The rated packet at the full throttle code gave 66 mV of ripple.** With every ratio's rated level at code 63, the start-up run at 0.55 V and 50 uA on 1/2 showed 66 mV peak to peak and a mean 6.7 mV high. The rated level is now set for each ratio (code 8 on 1/4 and 1/2, code 32 on 1/3 and 2/3), which gave 36 mV and 0.2 mV in the same run.
+
+## Open rows and their attempts
+
+Figures in this section come from the schematic (transistor level with estimated wire loads) unless a line says otherwise. "Run" names the bench and corner.
+
+**The stage cannot carry the rated load at ss on the rated throttle level.** In the whole sign-off run, regulation at 0.55 V and 1.0 V at ss_n40C_1v62 fires in every period at 100 uA and never forms steady bursts, the start-up at 0.55 V and 50 uA stops near 0.45 V, and line_load_step falls 94.4 mV. The rated level is one code for each ratio (code 8 on 1/2, code 16 on 2/3), chosen for 17 to 25 pC packets at tt, and the third phase of a burst jumps to it and no further. At 1.62 V and -40 C the same code gives too little charge. The fix to try first is to let a burst that is still running after its third phase keep doubling the strength up to code 63, so the weak corner reaches the charge it needs while tt keeps its packets.
+
+**efficiency_055 (limit 55%).**
+1. First cut, rated code 8 on 1/2, vectorless logic estimate: 53.3% at tt (efficiency_055, tt). The logic took 7.2 uW, against a 2.0 uW budget.
+2. Rated code 16 on 1/2: 51.0% at tt. The larger packets raised the charge-sharing loss more than they saved in fired periods, so code 8 was kept.
+3. hvt drivers, the capacitive-DAC comparator and the replayed logic power: 50.5% at tt, 58.3% at ff (1/3 at 1.98 V), no value at ss. The macro draws 101.7 uW at tt, of which the ideal 1/2 stage needs 90 uW. The comparator (2.7 uW), the logic (7.1 uW) and about 5 uW of gate, bottom-plate and driver energy make up the rest. Without the logic the figure is 54%, so the row needs both a cheaper logic and a cheaper comparator.
+
+**efficiency_035 (limit 45%).**
+1. Rated code 8 on 1/4: 49.2% at tt, and 45.3% in the quarter_gain run.
+2. Rated code 32 on 1/4: 51.9% at tt. Larger packets mean fewer fired periods, each of which costs logic, gate and bottom-plate energy.
+3. With the final cells: 51.6% at tt, 54.4% at ss, 41.7% at ff. At ff the logic (6.9 uW) and the comparator (5.5 uW) together are more than a third of the 17.5 uW output.
+
+**quarter_over_third (limit 10 points).** With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt). With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which meets the row.
+
+**output_accuracy (limit 8 mV).** Of 36 runs, 28 give a figure. At tt the worst is 8.2 mV at 1.0 V and rated load, where the duty is near 0.7 and the mean sits below VREF. At ff the worst is 9.5 mV at 0.35 V and 5 uA, where the light-load packet on 1/4 is larger than at tt. The ss runs at 0.55 and 1.0 V fail as described above.
+
+## CPU time
+
+One regulation run at ss_n40C_1v62 with a mismatch sample (vref 0.35, sample 1) took 53 s for the trim search and 303 s for the 14 us transient, so about 6 CPU minutes against the 2 minutes the plan allows for one closed-loop transient. The whole `signoff run` took 33 minutes on 8 cores and 253 CPU minutes (15207 s user), above the 30-minute aim and under the 60-minute limit. Both were measured on this machine during the first whole run.
