@@ -35,12 +35,13 @@ $(LOGIC_DIR)/fr_control_tb.vvp: $(LOGIC_RTL) tests/logic/fr_control_tb.sv | $(LO
 $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 	ln -sf $(LIBERTY_TT) $(LOGIC_DIR)/
 	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log -s scripts/synth.ys
+	cat $(LOGIC_DIR)/fr_control_cells.txt
 
 # Converter runs
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all typical check unit-test signoff ron step-sweep comparator plots
+.PHONY: all typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
 
 all: cosim synth
 
@@ -70,6 +71,10 @@ comparator:
 # Load step at eight times over a clock period and a burst
 step-sweep: all
 	python3 benches/step_sweep.py --corner $(CORNER)
+
+# Efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32
+throttle-sweep: all
+	python3 benches/throttle_sweep.py --corner $(CORNER)
 
 # Datasheet plot of the typical start-up (needs matplotlib)
 plots: typical

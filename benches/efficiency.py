@@ -49,7 +49,8 @@ def operating_point(path, load, start, stop, whole_bursts):
     vout = measure.mean(times, data["vout"], start, stop)
     logic = logic_replay.replay_power(os.path.join(os.path.dirname(path), "logic.txt"), supply, (start, stop))
     return {"vout": vout, "power_in": power_in, "current_in": current_in, "power_out": vout * load,
-            "logic": logic, "supply": supply, "fire_rate": fired / periods}
+            "logic": logic, "supply": supply, "fire_rate": fired / periods,
+            "packet": load * (stop - start) / fired if fired else 0.0}
 
 
 def report(prefix, point):
@@ -57,6 +58,7 @@ def report(prefix, point):
     print(f"{prefix}input_power_uw = {point['power_in'] * 1e6:.4f}")
     print(f"{prefix}logic_power_uw = {point['logic'] * 1e6:.4f}")
     print(f"{prefix}fire_rate = {point['fire_rate']:.4f}")
+    print(f"{prefix}packet_pc = {point['packet'] * 1e12:.3f}")
 
 
 def main():

@@ -64,3 +64,27 @@ def run_ngspice(tool, deck):
     if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|fatal|mismatched xspice", text):
         fail(tool, f"ngspice failed on {os.path.basename(deck)}, see {log}")
     return text
+
+
+def variant_config(folder, benches):
+    """A configuration in folder beside the project's, with one bench for each deck.
+
+    benches is a list of (name, deck text, post command or None). The leaf
+    cells are the project's own, so the decks simulate the same circuit.
+    """
+    with open(os.path.join(ROOT, "signoff/funnel_rail.toml")) as handle:
+        project = handle.read()
+    library = project[project.index("[library]"):project.index("[[bench]]")]
+    lines = ['include = "signoff/funnel_rail.limits.toml"', "", library.strip(), ""]
+    os.makedirs(os.path.join(ROOT, folder), exist_ok=True)
+    for name, text, post in benches:
+        with open(os.path.join(ROOT, folder, f"{name}.sp"), "w") as handle:
+            handle.write(text)
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{folder}/{name}.sp"']
+        if post:
+            lines.append(f'post = "{post}"')
+        lines.append("")
+    path = os.path.join(folder, "funnel_rail.toml")
+    with open(os.path.join(ROOT, path), "w") as handle:
+        handle.write("\n".join(lines))
+    return path

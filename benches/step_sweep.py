@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fr_bench as bench
 import fr_measure as measure
 
 ROOT = os.getcwd()
@@ -25,24 +26,14 @@ def step_times():
 
 
 def write_config(times):
-    """A configuration beside the project's, with one bench for each step time."""
+    """One bench for each step time."""
     with open(os.path.join(ROOT, SOURCE)) as handle:
         deck = handle.read()
     if len(re.findall(r"(?m)^\.param tstep=\S+$", deck)) != 1:
         raise measure.MeasureError(f"{SOURCE} has no single .param tstep line")
-    with open(os.path.join(ROOT, "signoff/funnel_rail.toml")) as handle:
-        project = handle.read()
-    library = project[project.index("[library]"):project.index("[[bench]]")]
-    lines = ['include = "signoff/funnel_rail.limits.toml"', "", library.strip(), ""]
-    for index, time in enumerate(times):
-        name = f"step_{index}"
-        with open(os.path.join(ROOT, FOLDER, f"{name}.sp"), "w") as handle:
-            handle.write(re.sub(r"(?m)^\.param tstep=\S+$", f".param tstep={time:.6e}", deck))
-        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{FOLDER}/{name}.sp"', ""]
-    path = os.path.join(FOLDER, "funnel_rail.toml")
-    with open(os.path.join(ROOT, path), "w") as handle:
-        handle.write("\n".join(lines))
-    return path
+    benches = [(f"step_{index}", re.sub(r"(?m)^\.param tstep=\S+$", f".param tstep={time:.6e}", deck), None)
+               for index, time in enumerate(times)]
+    return bench.variant_config(FOLDER, benches)
 
 
 def run_step(config, index, corner):
@@ -59,7 +50,6 @@ def main():
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args()
-    os.makedirs(os.path.join(ROOT, FOLDER), exist_ok=True)
     times = step_times()
     config = write_config(times)
 

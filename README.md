@@ -83,7 +83,7 @@ Run the tests that CI runs. The script installs the Python test runner and then 
 
     bash .ci/run
 
-Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
+Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
 
 | folder | contents |
 |---|---|

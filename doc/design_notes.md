@@ -72,6 +72,7 @@ Figures in this section come from the schematic (transistor level with estimated
 1. First cut, rated code 8 on 1/2, vectorless logic estimate: 53.3% at tt (efficiency_055, tt). The logic took 7.2 uW, against a 2.0 uW budget.
 2. Rated code 16 on 1/2: 51.0% at tt. The larger packets raised the charge-sharing loss more than they saved in fired periods, so code 8 was kept.
 3. hvt drivers, the capacitive-DAC comparator and the replayed logic power: 50.5% at tt, 58.3% at ff (1/3 at 1.98 V), no value at ss. The macro draws 101.7 uW at tt, of which the ideal 1/2 stage needs 90 uW. The comparator (2.7 uW), the logic (7.1 uW) and about 5 uW of gate, bottom-plate and driver energy make up the rest. Without the logic the figure is 54%, so the row needs both a cheaper logic and a cheaper comparator.
+4. The throttle held at one code on 1/2 (`make throttle-sweep`, tt): code 8 gives 17.2 pC packets and 51.9%, code 16 gives 31.5 pC and 55.2%, code 32 gives 54.8 pC and 53.3%, and code 4 cannot carry 100 uA. Holding code 16 fires fewer periods (5.6 uW of logic against 7.0 uW at code 8) and avoids the steps between the light-load and rated levels. Its packet is above the 25 pC of the packet budget, so the rated level on 1/2 stays at code 8 until the accuracy at rated load has been run with code 16.
 
 **efficiency_035 (limit 45%).**
 1. Rated code 8 on 1/4: 49.2% at tt, and 45.3% in the quarter_gain run.
