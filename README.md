@@ -30,7 +30,7 @@ funnel-rail is a SKY130 hard macro that powers a microcontroller's always-on dom
 | VREF | analog input | target for VOUT |
 | CLK | input | 8 MHz |
 | RST_N | input | reset, active low. The first clock after reset loads RATIO, so EN may be tied high |
-| EN | input | enable. EN low opens every switch and keeps the comparator running for the trim |
+| EN | input | enable, sampled on the rising edge of CLK. EN low opens every switch at once and keeps the comparator running for the trim, and the first phase after EN rises starts on a clock edge |
 | RATIO[1:0] | input | 00 = 1/4, 01 = 1/3, 10 = 1/2, 11 = 2/3, read while EN is low |
 | TRIM[5:0] | input | comparator offset code, two's complement |
 | CMP | output | comparator decision, for the trim procedure |
@@ -63,6 +63,7 @@ Every figure below comes from the schematic (transistor level, estimated wire lo
 | start-up error at 0.55 V, 50 uA | 8 mV | 0.23 mV | | | startup | met |
 | start-up time | 20 us | 4.2 us | does not reach 0.55 V | 1.4 us | startup | missed at ss |
 | model agreement | 4 points | | | | | model not built |
+| logic bench, reset test, route and slack | 0 failures, 0 unknown outputs, 0 violations, 0 ns | | | | | not built |
 | peak efficiency (stretch) | 75% | 69.2% | | | peak_efficiency | missed |
 
 The load step swept over eight times across a clock period and a burst (`make step-sweep`, tt) gave 20.2 mV at worst. At tt the comparator decides in 6.4 ns at 1 mV overdrive, its DAC step is 1.26 mV within 0.8% from 0.35 to 1.0 V common mode, and its offset before trim is 9.2 mV sigma over eight samples (`make comparator`, schematic).
