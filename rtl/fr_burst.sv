@@ -55,10 +55,10 @@ module fr_burst #(
   logic signed [6:0] dac_up;
   logic signed [6:0] dac_down;
 
-  // Mark the state after reset with a long burst and a late idle count
-  // The pair never occurs in operation, because the first fired clock of a
-  // burst and EN low both clear the idle count. It holds every switch open
-  // until the first clock has loaded the ratio.
+  // Mark reset and EN low with a long burst and a late idle count
+  // The pair never occurs while running, because the first fired clock of a
+  // burst clears the idle count. It holds every switch open until the first
+  // clock edge with EN high has loaded the ratio.
   assign loaded = !(run[1] && idle[3]);
   assign fired = cmp & en & loaded;
   assign long_burst = run[1];

@@ -6,6 +6,9 @@
 // input node is ctl_in[12] (trim[5]), the last is ctl_in[0] (clk), and the
 // first output node is ctl_out[31] (dac[6]).
 
+// Throttle levels are codes 1, 2, 4, 8, 16, 32 and 63 for levels 0 to 6. The
+// defaults give about 5 pC at light load and 15 to 25 pC at rated load at tt,
+// from the regulation runs.
 module fr_control #(
   parameter int RATED_QUARTER = 5,
   parameter int RATED_THIRD = 5,
