@@ -50,7 +50,7 @@ def operating_point(path, load, start, stop, whole_bursts):
     logic = logic_replay.replay_power(os.path.join(os.path.dirname(path), "logic.txt"), supply, (start, stop))
     return {"vout": vout, "power_in": power_in, "current_in": current_in, "power_out": vout * load,
             "logic": logic, "supply": supply, "fire_rate": fired / periods,
-            "packet": load * (stop - start) / fired if fired else 0.0}
+            "packet": measure.charge_per_phase(load, start, stop, fired) if fired else 0.0}
 
 
 def report(prefix, point):

@@ -121,6 +121,13 @@ def steady_window(times, clock, decision, threshold, start, stop):
     return starts[0], starts[-1]
 
 
+def charge_per_phase(load, start, stop, fired):
+    """Mean charge a fired phase delivers, from the load over whole burst cycles."""
+    if fired <= 0 or not stop > start or load < 0:
+        raise MeasureError(f"no charge per phase from {fired} fired phases over {start} to {stop}")
+    return load * (stop - start) / fired
+
+
 def largest_gate_stress(columns, switches):
     """Largest |Vgs| or |Vgd| over every switch, as (volts, switch, time).
 

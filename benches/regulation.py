@@ -86,7 +86,7 @@ def main():
         errors.append((mean - vref) * 1e3)
         print(f"mean_{label}_mv = {errors[-1]:.3f}")
         print(f"duty_{label} = {fired / periods:.4f}")
-        print(f"packet_{label}_pc = {load * (end - begin) / fired * 1e12:.3f}")
+        print(f"packet_{label}_pc = {measure.charge_per_phase(load, begin, end, fired) * 1e12:.3f}")
     print(f"error_mv = {abs(measure.worst_abs(errors)):.3f}")
 
 

@@ -202,3 +202,18 @@ def test_gate_stress_known_answer_both_orders():
 def test_gate_stress_needs_switches():
     with pytest.raises(m.MeasureError):
         m.largest_gate_stress({"time": [0, 1]}, {})
+
+
+# charge per phase
+
+def test_charge_per_phase_known_answer():
+    # 100 uA over 2.5 us is 250 pC, spread over 10 fired phases
+    assert m.charge_per_phase(100e-6, 1e-6, 3.5e-6, 10) == pytest.approx(25e-12)
+    assert m.charge_per_phase(100e-6, 1e-6, 3.5e-6, 20) == pytest.approx(12.5e-12)
+
+
+def test_charge_per_phase_needs_fired_phases_and_a_window():
+    with pytest.raises(m.MeasureError):
+        m.charge_per_phase(100e-6, 1e-6, 3.5e-6, 0)
+    with pytest.raises(m.MeasureError):
+        m.charge_per_phase(100e-6, 3.5e-6, 1e-6, 10)
