@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - On 1/2 at 0.55 V and 100 uA, switching both capacitors in every cycle and 2 uW of logic leave the efficiency near 54%.
      - Serious
      - 1/2 uses one capacitor per cycle, and only the conducting half of each transmission gate toggles (the NMOS half on 1/2, because the PMOS half is off at 0.55 V).
-     - ``efficiency_055``, which prints the logic's power, and ``make throttle-sweep``, which holds the 1/2 throttle at codes 8, 16 and 32 (17, 32 and 55 pC at tt). The level table has no code between 8 and 16, so 20 and 25 pC are not run.
+     - ``efficiency_055``, which prints the logic's power, and ``make throttle-sweep``, which holds the 1/2 throttle at codes 8, 16 and 32 (17, 32 and 55 pC at tt, schematic). The level table has no code between 8 and 16, so 20 and 25 pC are not run.
    * - R4
      - 93 closed-loop transients at 4 CPU minutes each take 46 minutes on 8 cores.
      - Serious

@@ -58,6 +58,8 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 
 **Two macros in one deck left the second without logic.** The first quarter_gain deck put ratio 1/4 and ratio 1/3 side by side, and the second d_cosim instance reported "mismatched XSPICE/co-simulator input counts: 13/0". quarter_gain is now a command bench that runs each ratio in its own ngspice process.
 
+**The CI log lost everything before synthesis.** The Yosys script printed its cell count with `tee -o /dev/stdout`, which opens standard output afresh and truncates a log that it is redirected to. The count now goes only to build/logic/fr_control_cells.txt, and the Makefile prints that file.
+
 **The command bench's netlist held only the listed cells.** fr_driver_p lives in the same file as fr_driver, but signoff takes each listed cell with its own subcircuits only, so fr_driver_p is listed as a cell of its own.
 
 **The rated packet at the full throttle code gave 66 mV of ripple.** With every ratio's rated level at code 63, the start-up run at 0.55 V and 50 uA on 1/2 showed 66 mV peak to peak and a mean 6.7 mV high. The rated level is now set for each ratio (code 8 on 1/4 and 1/2, code 32 on 1/3 and 2/3), which gave 36 mV and 0.2 mV in the same run.
