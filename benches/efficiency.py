@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fr_measure as measure
 import logic_replay
 
+STAGE_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "fr_power_stage.spice")
+
 VECTORS = ["vout", "vin", "iin", "cmp", "clk"]
 
 # Stage nodes and switch gates as efficiency_run.spice writes them
@@ -27,6 +29,19 @@ SWITCHES = dict(
      ("S9N", ("g9n", "b1", "a2")), ("S9P", ("g9p", "b1", "a2")), ("S10", ("g10", "a1", "a2"))])
 
 
+# Ratio of each RATIO code, as regulation.ratio_for picks it
+RATIO_VALUE = {0: 1 / 4, 1: 1 / 3, 2: 1 / 2, 3: 2 / 3}
+
+# Gate capacitance per area and per width of the kit's 1.8 V devices (4.15 nm oxide,
+# 0.28 fF/um overlap on each side), an estimate for the loss table
+GATE_F_PER_UM2 = 8.3e-15
+OVERLAP_F_PER_UM = 0.56e-15
+
+# Plate parasitics of the schematic, 11 rows of 128.6 fF plus 100 fF of wire on each
+# bottom plate and 150 fF on each top plate
+PLATE_ESTIMATE_F = {"a1": 150e-15, "a2": 150e-15, "b1": 1514.6e-15, "b2": 1514.6e-15}
+
+
 def fail(message):
     print(f"efficiency: {message}", flush=True)
     sys.exit(1)
@@ -42,7 +57,11 @@ def operating_point(path, load, start, stop, whole_bursts):
     supply = measure.mean(times, data["vin"], start, stop)
     threshold = 0.5 * supply
     if whole_bursts:
-        start, stop = measure.steady_window(times, data["clk"], data["cmp"], threshold, start, stop)
+        gates = measure.read_columns(os.path.join(os.path.dirname(path), "stress.txt"), STRESS_VECTORS)
+        if gates["time"] != times:
+            raise measure.MeasureError("stress.txt and the efficiency data have different time points")
+        first_phase = [vin - min(levels) for vin, *levels in zip(gates["vin"], *(gates[f"g1_{k}"] for k in range(6)))]
+        start, stop = measure.cycle_window(times, data["clk"], data["cmp"], first_phase, threshold, start, stop)
     fired, periods = measure.fired_periods(times, data["clk"], data["cmp"], threshold, start, stop)
     power_in = measure.mean(times, [v * i for v, i in zip(data["vin"], data["iin"])], start, stop)
     current_in = measure.mean(times, data["iin"], start, stop)
@@ -50,7 +69,79 @@ def operating_point(path, load, start, stop, whole_bursts):
     logic = logic_replay.replay_power(os.path.join(os.path.dirname(path), "logic.txt"), supply, (start, stop))
     return {"vout": vout, "power_in": power_in, "current_in": current_in, "power_out": vout * load,
             "logic": logic, "supply": supply, "fire_rate": fired / periods,
-            "packet": measure.charge_per_phase(load, start, stop, fired) if fired else 0.0}
+            "packet": measure.charge_per_phase(load, start, stop, fired) if fired else 0.0,
+            "window": (start, stop)}
+
+
+def gate_capacitance(path):
+    """Estimated gate capacitance of each stage gate net, from the stage's netlist."""
+    sizes = {}
+    subcircuit = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                subcircuit = words[1]
+            parameters = dict(word.split("=", 1) for word in words if "=" in word)
+            if words and words[0][:1] == "X" and "w" in parameters and "l" in parameters:
+                sizes[(subcircuit, words[0])] = (float(parameters["w"]), float(parameters["l"]))
+    capacitance = {}
+    for name, (gate, _, _) in SWITCHES.items():
+        if name.startswith("S1_") or name.startswith("S2_"):
+            key = ("fr_throttle", f"XM{name[-1]}")
+        else:
+            key = ("fr_stage_switches", f"X{name}")
+        if key not in sizes:
+            raise measure.MeasureError(f"{path}: no device {key[1]} in {key[0]}")
+        width, length = sizes[key]
+        capacitance[gate] = GATE_F_PER_UM2 * width * length + OVERLAP_F_PER_UM * width
+    return capacitance
+
+
+def loss_table(run_dir, point, load, ratio, start, stop, stage_netlist):
+    """Input power split by supply branch and by loss, in watts.
+
+    The stage branch is predicted as the ideal stage, the switching loss of the
+    plate parasitics and the leakage; the other branches are measured. Gate
+    charge is the part of the drivers' branch that the switch gates take.
+    """
+    branches = measure.read_columns(os.path.join(run_dir, "branches.txt"), ["stage", "drive", "cells", "cmp"])
+    nodes = measure.read_columns(os.path.join(run_dir, "stress.txt"), STRESS_VECTORS)
+    times = branches["time"]
+    vin = nodes["vin"]
+    measured = {name: measure.mean(times, [v * i for v, i in zip(vin, branches[name])], start, stop)
+                for name in ("stage", "drive", "cells", "cmp")}
+    supply = point["supply"]
+    gates = gate_capacitance(stage_netlist)
+    table = {
+        "ideal stage": load * ratio * supply,
+        "plate parasitics": sum(capacitance * measure.switching_loss(times, nodes[node], start, stop)
+                                for node, capacitance in PLATE_ESTIMATE_F.items()),
+        "stage leakage": measure.mean(times, [v * i for v, i in zip(vin, branches["stage"])], 0.25e-6, 0.45e-6),
+        "gate charge": sum(capacitance * measure.switching_loss(times, nodes[gate], start, stop)
+                           for gate, capacitance in gates.items()),
+    }
+    table["drivers"] = measured["drive"] - table["gate charge"]
+    table["kit cells"] = measured["cells"]
+    table["comparator"] = measured["cmp"]
+    table["logic"] = point["logic"]
+    return table, measured
+
+
+def report_table(table, measured, point):
+    predicted = sum(table.values())
+    drawn = point["power_in"] + point["logic"]
+    print(f"efficiency: loss table over the window, uW")
+    for name, value in table.items():
+        print(f"efficiency:   {name:<17} {value * 1e6:8.3f}")
+    print(f"efficiency:   {'sum':<17} {predicted * 1e6:8.3f}")
+    print(f"efficiency:   {'measured':<17} {drawn * 1e6:8.3f}")
+    print(f"efficiency:   stage branch {measured['stage'] * 1e6:.3f}, drivers branch {measured['drive'] * 1e6:.3f}")
+    print(f"output_power_uw = {point['power_out'] * 1e6:.4f}")
+    print(f"comparator_power_uw = {table['comparator'] * 1e6:.4f}")
+    print(f"drive_power_uw = {measured['drive'] * 1e6:.4f}")
+    print(f"cells_power_uw = {table['kit cells'] * 1e6:.4f}")
+    print(f"table_error_pct = {100 * (predicted - drawn) / drawn:.3f}")
 
 
 def report(prefix, point):
@@ -69,6 +160,8 @@ def main():
     parser.add_argument("--stop", type=float, required=True, help="window stop, s")
     parser.add_argument("--noload", action="store_true", help="print the supply current instead")
     parser.add_argument("--stress", help="wrdata file of the stage nodes and switch gates")
+    parser.add_argument("--table", type=float, metavar="RATIO_CODE_OR_MINUS_ONE",
+                        help="print the loss table for this RATIO code (-1: the datasheet's 1/2 or 1/3 at 0.55 V)")
     arguments = parser.parse_args()
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     paths = [os.path.join(run_dir, name) for name in arguments.data]
@@ -87,6 +180,13 @@ def main():
         efficiency = measure.efficiency_pct(point["power_out"], point["power_in"], point["logic"])
         report(prefix, point)
         print(f"{prefix}efficiency_pct = {efficiency:.3f}")
+        if arguments.table is not None:
+            code = int(arguments.table)
+            if code < 0:
+                code = 1 if point["supply"] > 1.9 else 2
+            table, measured = loss_table(os.path.dirname(path), point, arguments.load, RATIO_VALUE[code],
+                                         *point["window"], STAGE_NETLIST)
+            report_table(table, measured, point)
     if arguments.stress:
         columns = measure.read_columns(os.path.join(run_dir, arguments.stress), STRESS_VECTORS)
         volts, switch, _ = measure.largest_gate_stress(columns, SWITCHES)

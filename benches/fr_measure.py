@@ -121,6 +121,24 @@ def steady_window(times, clock, decision, threshold, start, stop):
     return starts[0], starts[-1]
 
 
+def cycle_window(times, clock, decision, first_phase, threshold, start, stop):
+    """From the first to the last burst that opens with the ratio's first phase.
+
+    first_phase is high while the input switch of the first phase conducts.
+    Between two such starts the flying capacitors run whole ratio cycles and
+    VOUT sits at the same point of its ripple, so no charge stored in the
+    stage or the load counts as drawn or delivered.
+    """
+    edges = rising_edges(times, clock, threshold, start, stop)
+    phase_starts = rising_edges(times, first_phase, threshold, start, stop)
+    starts = set(burst_starts(times, clock, decision, threshold, start, stop))
+    opening = [edge for edge, following in zip(edges, edges[1:])
+               if edge in starts and any(edge <= t < following for t in phase_starts)]
+    if len(opening) < 2:
+        raise MeasureError(f"fewer than two bursts open with the first phase between {start} and {stop}")
+    return opening[0], opening[-1]
+
+
 def charge_per_phase(load, start, stop, fired):
     """Mean charge a fired phase delivers, from the load over whole burst cycles."""
     if fired <= 0 or not stop > start or load < 0:
@@ -175,3 +193,27 @@ def efficiency_pct(output_power, input_power, logic_power):
     if output_power > drawn:
         raise MeasureError(f"output power {output_power} exceeds the input {drawn}")
     return 100.0 * output_power / drawn
+
+
+def switching_loss(times, values, start, stop):
+    """Sum of the squares of the rises of a waveform over the window, per second.
+
+    Each rise is one run of rising samples. A node capacitance C that is
+    charged between two potentials and discharged again through switches
+    loses C times the square of the swing per cycle, so C times this figure
+    is its loss in watts.
+    """
+    _check_window(times, start, stop)
+    points = [_value_at(times, values, start)]
+    points += [v for t, v in zip(times, values) if start < t < stop]
+    points.append(_value_at(times, values, stop))
+    total = 0.0
+    run = 0.0
+    for v0, v1 in zip(points, points[1:]):
+        if v1 > v0:
+            run += v1 - v0
+        elif v1 < v0:
+            total += run * run
+            run = 0.0
+    total += run * run
+    return total / (stop - start)

@@ -34,10 +34,14 @@ Vtrim3 trim3 0 {vdd * (floor(tcode / 8) - 2 * floor(tcode / 16))}
 Vtrim4 trim4 0 {vdd * (floor(tcode / 16) - 2 * floor(tcode / 32))}
 Vtrim5 trim5 0 {vdd * (floor(tcode / 32) - 2 * floor(tcode / 64))}
 
-* macro, with an ammeter in its supply pin
+* macro core, with an ammeter in its supply pin and one in each branch
 Vsense vin vin_pin 0
-Xdut vin_pin 0 vout vref clk rst_n en ratio0 ratio1 trim0 trim1 trim2 trim3 trim4 trim5 cmp
-+ funnel_rail
+Vstage vin_pin vin_stage 0
+Vdrive vin_pin vin_drive 0
+Vcells vin_pin vin_cells 0
+Vcmp vin_pin vin_cmp 0
+Xdut vin_stage vin_drive vin_cells vin_cmp 0 vout vref clk rst_n en ratio0 ratio1
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp funnel_rail_core
 
 * domain load
 Cload vout 0 1n

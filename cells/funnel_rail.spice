@@ -2,28 +2,37 @@
 
 .subckt funnel_rail VIN VSS VOUT VREF CLK RST_N EN RATIO0 RATIO1
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP
+Xcore VIN VIN VIN VIN VSS VOUT VREF CLK RST_N EN RATIO0 RATIO1
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP funnel_rail_core
+.ends funnel_rail
+
+* Macro core with the supply split by branch
+* The four supply pins are one net in the macro. Benches that split the input power by
+* block instantiate the core directly, with an ammeter on each pin.
+.subckt funnel_rail_core VIN_STAGE VIN_DRIVE VIN_CELLS VIN_CMP VSS VOUT VREF CLK RST_N EN
++ RATIO0 RATIO1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP
 
 * comparator first, so a die's mismatch draw does not depend on the bench around it
-Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 low rdy VIN VSS fr_comparator
+Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 low rdy VIN_CMP VSS fr_comparator
 
 * clock buffer
-Xclock CLK VSS VSS VIN VIN clk_core sky130_fd_sc_hd__clkbuf_2
+Xclock CLK VSS VSS VIN_CELLS VIN_CELLS clk_core sky130_fd_sc_hd__clkbuf_2
 Cclk_core clk_core VSS 10f
 
 * pin and comparator receivers
-Xrst_n RST_N VSS VSS VIN VIN rst_n_buf sky130_fd_sc_hd__buf_1
-Xen EN VSS VSS VIN VIN en_buf sky130_fd_sc_hd__buf_1
-Xratio0 RATIO0 VSS VSS VIN VIN ratio0_buf sky130_fd_sc_hd__buf_1
-Xratio1 RATIO1 VSS VSS VIN VIN ratio1_buf sky130_fd_sc_hd__buf_1
-Xtrim0 TRIM0 VSS VSS VIN VIN trim0_buf sky130_fd_sc_hd__buf_1
-Xtrim1 TRIM1 VSS VSS VIN VIN trim1_buf sky130_fd_sc_hd__buf_1
-Xtrim2 TRIM2 VSS VSS VIN VIN trim2_buf sky130_fd_sc_hd__buf_1
-Xtrim3 TRIM3 VSS VSS VIN VIN trim3_buf sky130_fd_sc_hd__buf_1
-Xtrim4 TRIM4 VSS VSS VIN VIN trim4_buf sky130_fd_sc_hd__buf_1
-Xtrim5 TRIM5 VSS VSS VIN VIN trim5_buf sky130_fd_sc_hd__buf_1
-Xlow low VSS VSS VIN VIN low_buf sky130_fd_sc_hd__buf_1
-Xrdy rdy VSS VSS VIN VIN rdy_buf sky130_fd_sc_hd__buf_1
-Xcmp_pin low_buf VSS VSS VIN VIN CMP sky130_fd_sc_hd__buf_2
+Xrst_n RST_N VSS VSS VIN_CELLS VIN_CELLS rst_n_buf sky130_fd_sc_hd__buf_1
+Xen EN VSS VSS VIN_CELLS VIN_CELLS en_buf sky130_fd_sc_hd__buf_1
+Xratio0 RATIO0 VSS VSS VIN_CELLS VIN_CELLS ratio0_buf sky130_fd_sc_hd__buf_1
+Xratio1 RATIO1 VSS VSS VIN_CELLS VIN_CELLS ratio1_buf sky130_fd_sc_hd__buf_1
+Xtrim0 TRIM0 VSS VSS VIN_CELLS VIN_CELLS trim0_buf sky130_fd_sc_hd__buf_1
+Xtrim1 TRIM1 VSS VSS VIN_CELLS VIN_CELLS trim1_buf sky130_fd_sc_hd__buf_1
+Xtrim2 TRIM2 VSS VSS VIN_CELLS VIN_CELLS trim2_buf sky130_fd_sc_hd__buf_1
+Xtrim3 TRIM3 VSS VSS VIN_CELLS VIN_CELLS trim3_buf sky130_fd_sc_hd__buf_1
+Xtrim4 TRIM4 VSS VSS VIN_CELLS VIN_CELLS trim4_buf sky130_fd_sc_hd__buf_1
+Xtrim5 TRIM5 VSS VSS VIN_CELLS VIN_CELLS trim5_buf sky130_fd_sc_hd__buf_1
+Xlow low VSS VSS VIN_CELLS VIN_CELLS low_buf sky130_fd_sc_hd__buf_1
+Xrdy rdy VSS VSS VIN_CELLS VIN_CELLS rdy_buf sky130_fd_sc_hd__buf_1
+Xcmp_pin low_buf VSS VSS VIN_CELLS VIN_CELLS CMP sky130_fd_sc_hd__buf_2
 
 * logic boundary
 * The bridges only translate levels at cell outputs and inputs, so each one
@@ -49,68 +58,68 @@ Adrive [d_s1_0 d_s1_1 d_s1_2 d_s1_3 d_s1_4 d_s1_5 d_s2_0 d_s2_1 d_s2_2 d_s2_3 d_
 .model fr_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fr_control.vvp"] delay=1n
 
 * output cells of the logic
-Xb_s1_0 l_s1_0 VSS VSS VIN VIN e1_0 sky130_fd_sc_hd__buf_2
-Xb_s1_1 l_s1_1 VSS VSS VIN VIN e1_1 sky130_fd_sc_hd__buf_2
-Xb_s1_2 l_s1_2 VSS VSS VIN VIN e1_2 sky130_fd_sc_hd__buf_2
-Xb_s1_3 l_s1_3 VSS VSS VIN VIN e1_3 sky130_fd_sc_hd__buf_2
-Xb_s1_4 l_s1_4 VSS VSS VIN VIN e1_4 sky130_fd_sc_hd__buf_2
-Xb_s1_5 l_s1_5 VSS VSS VIN VIN e1_5 sky130_fd_sc_hd__buf_2
-Xb_s2_0 l_s2_0 VSS VSS VIN VIN e2_0 sky130_fd_sc_hd__buf_2
-Xb_s2_1 l_s2_1 VSS VSS VIN VIN e2_1 sky130_fd_sc_hd__buf_2
-Xb_s2_2 l_s2_2 VSS VSS VIN VIN e2_2 sky130_fd_sc_hd__buf_2
-Xb_s2_3 l_s2_3 VSS VSS VIN VIN e2_3 sky130_fd_sc_hd__buf_2
-Xb_s2_4 l_s2_4 VSS VSS VIN VIN e2_4 sky130_fd_sc_hd__buf_2
-Xb_s2_5 l_s2_5 VSS VSS VIN VIN e2_5 sky130_fd_sc_hd__buf_2
-Xb_s3n l_s3n VSS VSS VIN VIN e3n sky130_fd_sc_hd__buf_2
-Xb_s3p l_s3p VSS VSS VIN VIN e3p sky130_fd_sc_hd__buf_2
-Xb_s4n l_s4n VSS VSS VIN VIN e4n sky130_fd_sc_hd__buf_2
-Xb_s4p l_s4p VSS VSS VIN VIN e4p sky130_fd_sc_hd__buf_2
-Xb_s5n l_s5n VSS VSS VIN VIN e5n sky130_fd_sc_hd__buf_2
-Xb_s5p l_s5p VSS VSS VIN VIN e5p sky130_fd_sc_hd__buf_2
-Xb_s6n l_s6n VSS VSS VIN VIN e6n sky130_fd_sc_hd__buf_2
-Xb_s6p l_s6p VSS VSS VIN VIN e6p sky130_fd_sc_hd__buf_2
-Xb_s7 l_s7 VSS VSS VIN VIN e7 sky130_fd_sc_hd__buf_2
-Xb_s8 l_s8 VSS VSS VIN VIN e8 sky130_fd_sc_hd__buf_2
-Xb_s9n l_s9n VSS VSS VIN VIN e9n sky130_fd_sc_hd__buf_2
-Xb_s9p l_s9p VSS VSS VIN VIN e9p sky130_fd_sc_hd__buf_2
-Xb_s10 l_s10 VSS VSS VIN VIN e10 sky130_fd_sc_hd__buf_2
-Xb_dac0 l_dac0 VSS VSS VIN VIN dac0 sky130_fd_sc_hd__buf_2
-Xb_dac1 l_dac1 VSS VSS VIN VIN dac1 sky130_fd_sc_hd__buf_2
-Xb_dac2 l_dac2 VSS VSS VIN VIN dac2 sky130_fd_sc_hd__buf_2
-Xb_dac3 l_dac3 VSS VSS VIN VIN dac3 sky130_fd_sc_hd__buf_2
-Xb_dac4 l_dac4 VSS VSS VIN VIN dac4 sky130_fd_sc_hd__buf_2
-Xb_dac5 l_dac5 VSS VSS VIN VIN dac5 sky130_fd_sc_hd__buf_2
-Xb_dac6 l_dac6 VSS VSS VIN VIN dac6 sky130_fd_sc_hd__buf_2
+Xb_s1_0 l_s1_0 VSS VSS VIN_CELLS VIN_CELLS e1_0 sky130_fd_sc_hd__buf_2
+Xb_s1_1 l_s1_1 VSS VSS VIN_CELLS VIN_CELLS e1_1 sky130_fd_sc_hd__buf_2
+Xb_s1_2 l_s1_2 VSS VSS VIN_CELLS VIN_CELLS e1_2 sky130_fd_sc_hd__buf_2
+Xb_s1_3 l_s1_3 VSS VSS VIN_CELLS VIN_CELLS e1_3 sky130_fd_sc_hd__buf_2
+Xb_s1_4 l_s1_4 VSS VSS VIN_CELLS VIN_CELLS e1_4 sky130_fd_sc_hd__buf_2
+Xb_s1_5 l_s1_5 VSS VSS VIN_CELLS VIN_CELLS e1_5 sky130_fd_sc_hd__buf_2
+Xb_s2_0 l_s2_0 VSS VSS VIN_CELLS VIN_CELLS e2_0 sky130_fd_sc_hd__buf_2
+Xb_s2_1 l_s2_1 VSS VSS VIN_CELLS VIN_CELLS e2_1 sky130_fd_sc_hd__buf_2
+Xb_s2_2 l_s2_2 VSS VSS VIN_CELLS VIN_CELLS e2_2 sky130_fd_sc_hd__buf_2
+Xb_s2_3 l_s2_3 VSS VSS VIN_CELLS VIN_CELLS e2_3 sky130_fd_sc_hd__buf_2
+Xb_s2_4 l_s2_4 VSS VSS VIN_CELLS VIN_CELLS e2_4 sky130_fd_sc_hd__buf_2
+Xb_s2_5 l_s2_5 VSS VSS VIN_CELLS VIN_CELLS e2_5 sky130_fd_sc_hd__buf_2
+Xb_s3n l_s3n VSS VSS VIN_CELLS VIN_CELLS e3n sky130_fd_sc_hd__buf_2
+Xb_s3p l_s3p VSS VSS VIN_CELLS VIN_CELLS e3p sky130_fd_sc_hd__buf_2
+Xb_s4n l_s4n VSS VSS VIN_CELLS VIN_CELLS e4n sky130_fd_sc_hd__buf_2
+Xb_s4p l_s4p VSS VSS VIN_CELLS VIN_CELLS e4p sky130_fd_sc_hd__buf_2
+Xb_s5n l_s5n VSS VSS VIN_CELLS VIN_CELLS e5n sky130_fd_sc_hd__buf_2
+Xb_s5p l_s5p VSS VSS VIN_CELLS VIN_CELLS e5p sky130_fd_sc_hd__buf_2
+Xb_s6n l_s6n VSS VSS VIN_CELLS VIN_CELLS e6n sky130_fd_sc_hd__buf_2
+Xb_s6p l_s6p VSS VSS VIN_CELLS VIN_CELLS e6p sky130_fd_sc_hd__buf_2
+Xb_s7 l_s7 VSS VSS VIN_CELLS VIN_CELLS e7 sky130_fd_sc_hd__buf_2
+Xb_s8 l_s8 VSS VSS VIN_CELLS VIN_CELLS e8 sky130_fd_sc_hd__buf_2
+Xb_s9n l_s9n VSS VSS VIN_CELLS VIN_CELLS e9n sky130_fd_sc_hd__buf_2
+Xb_s9p l_s9p VSS VSS VIN_CELLS VIN_CELLS e9p sky130_fd_sc_hd__buf_2
+Xb_s10 l_s10 VSS VSS VIN_CELLS VIN_CELLS e10 sky130_fd_sc_hd__buf_2
+Xb_dac0 l_dac0 VSS VSS VIN_CELLS VIN_CELLS dac0 sky130_fd_sc_hd__buf_2
+Xb_dac1 l_dac1 VSS VSS VIN_CELLS VIN_CELLS dac1 sky130_fd_sc_hd__buf_2
+Xb_dac2 l_dac2 VSS VSS VIN_CELLS VIN_CELLS dac2 sky130_fd_sc_hd__buf_2
+Xb_dac3 l_dac3 VSS VSS VIN_CELLS VIN_CELLS dac3 sky130_fd_sc_hd__buf_2
+Xb_dac4 l_dac4 VSS VSS VIN_CELLS VIN_CELLS dac4 sky130_fd_sc_hd__buf_2
+Xb_dac5 l_dac5 VSS VSS VIN_CELLS VIN_CELLS dac5 sky130_fd_sc_hd__buf_2
+Xb_dac6 l_dac6 VSS VSS VIN_CELLS VIN_CELLS dac6 sky130_fd_sc_hd__buf_2
 
 * gate drivers
-Xd1_0 e1_0 g1_0 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd1_1 e1_1 g1_1 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd1_2 e1_2 g1_2 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd1_3 e1_3 g1_3 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd1_4 e1_4 g1_4 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd1_5 e1_5 g1_5 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd2_0 e2_0 g2_0 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd2_1 e2_1 g2_1 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd2_2 e2_2 g2_2 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd2_3 e2_3 g2_3 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd2_4 e2_4 g2_4 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd2_5 e2_5 g2_5 VIN VSS fr_driver_p wn=0.42 wp=0.84
-Xd3n e3n g3n VIN VSS fr_driver wn=0.84 wp=1.68
-Xd3p e3p g3p VIN VSS fr_driver_p wn=1.5 wp=3
-Xd4n e4n g4n VIN VSS fr_driver wn=1 wp=2
-Xd4p e4p g4p VIN VSS fr_driver_p wn=0.84 wp=1.68
-Xd5n e5n g5n VIN VSS fr_driver wn=0.84 wp=1.68
-Xd5p e5p g5p VIN VSS fr_driver_p wn=1.5 wp=3
-Xd6n e6n g6n VIN VSS fr_driver wn=1 wp=2
-Xd6p e6p g6p VIN VSS fr_driver_p wn=1.5 wp=3
-Xd7 e7 g7 VIN VSS fr_driver wn=0.84 wp=1.68
-Xd8 e8 g8 VIN VSS fr_driver wn=0.84 wp=1.68
-Xd9n e9n g9n VIN VSS fr_driver wn=1 wp=2
-Xd9p e9p g9p VIN VSS fr_driver_p wn=0.84 wp=1.68
-Xd10 e10 g10 VIN VSS fr_driver wn=1 wp=2
+Xd1_0 e1_0 g1_0 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd1_1 e1_1 g1_1 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd1_2 e1_2 g1_2 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd1_3 e1_3 g1_3 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd1_4 e1_4 g1_4 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd1_5 e1_5 g1_5 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd2_0 e2_0 g2_0 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd2_1 e2_1 g2_1 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd2_2 e2_2 g2_2 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd2_3 e2_3 g2_3 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd2_4 e2_4 g2_4 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd2_5 e2_5 g2_5 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84
+Xd3n e3n g3n VIN_DRIVE VSS fr_driver wn=0.84 wp=1.68
+Xd3p e3p g3p VIN_DRIVE VSS fr_driver_p wn=1.5 wp=3
+Xd4n e4n g4n VIN_DRIVE VSS fr_driver wn=1 wp=2
+Xd4p e4p g4p VIN_DRIVE VSS fr_driver_p wn=0.84 wp=1.68
+Xd5n e5n g5n VIN_DRIVE VSS fr_driver wn=0.84 wp=1.68
+Xd5p e5p g5p VIN_DRIVE VSS fr_driver_p wn=1.5 wp=3
+Xd6n e6n g6n VIN_DRIVE VSS fr_driver wn=1 wp=2
+Xd6p e6p g6p VIN_DRIVE VSS fr_driver_p wn=1.5 wp=3
+Xd7 e7 g7 VIN_DRIVE VSS fr_driver wn=0.84 wp=1.68
+Xd8 e8 g8 VIN_DRIVE VSS fr_driver wn=0.84 wp=1.68
+Xd9n e9n g9n VIN_DRIVE VSS fr_driver wn=1 wp=2
+Xd9p e9p g9p VIN_DRIVE VSS fr_driver_p wn=0.84 wp=1.68
+Xd10 e10 g10 VIN_DRIVE VSS fr_driver wn=1 wp=2
 
 * power stage
-Xstage VIN VOUT VSS g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g2_0 g2_1 g2_2 g2_3 g2_4 g2_5
+Xstage VIN_STAGE VOUT VSS g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g2_0 g2_1 g2_2 g2_3 g2_4 g2_5
 + g3n g3p g4n g4p g5n g5p g6n g6p g7 g8 g9n g9p g10 fr_power_stage
 
-.ends funnel_rail
+.ends funnel_rail_core

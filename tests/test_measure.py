@@ -217,3 +217,58 @@ def test_charge_per_phase_needs_fired_phases_and_a_window():
         m.charge_per_phase(100e-6, 1e-6, 3.5e-6, 0)
     with pytest.raises(m.MeasureError):
         m.charge_per_phase(100e-6, 3.5e-6, 1e-6, 10)
+
+
+def test_switching_loss_squares_each_rise():
+    # three 1 V square pulses in 3 us, each rise in two samples: 3 V^2 in 3 us
+    times = [0.0]
+    values = [0.0]
+    for k in range(3):
+        base = k * 1e-6
+        times += [base + 0.1e-6, base + 0.105e-6, base + 0.11e-6, base + 0.5e-6, base + 0.51e-6]
+        values += [0.0, 0.5, 1.0, 1.0, 0.0]
+    times.append(3e-6)
+    values.append(0.0)
+    assert m.switching_loss(times, values, 0.0, 3e-6) == pytest.approx(1e6)
+    inverted = [1.0 - v for v in values]
+    assert m.switching_loss(times, inverted, 0.0, 3e-6) == pytest.approx(1e6)
+    assert m.switching_loss(times, [2 * v for v in values], 0.0, 3e-6) == pytest.approx(4e6)
+
+
+def test_switching_loss_splits_at_a_fall():
+    # 0 to 1 V, back to 0.5 V, up to 1.5 V: rises of 1 V and 1 V, never one of 1.5 V
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    values = [0.0, 1.0, 0.5, 1.5]
+    assert m.switching_loss(times, values, 0.0, 3e-6) == pytest.approx(2.0 / 3e-6)
+
+
+def test_switching_loss_needs_a_window():
+    with pytest.raises(m.MeasureError):
+        m.switching_loss([0.0, 1e-6], [0.0, 1.0], 0.5e-6, 2e-6)
+
+
+def first_phase_pattern(high_periods, rising):
+    """Bursts as burst_pattern, and an input switch on from 20 ns into period 1 (and 9) to
+    20 ns into the next period, which opens no burst."""
+    times, clock, decision = burst_pattern(high_periods, count=11)
+    marks = [145e-9, 145.5e-9, 269.5e-9, 270e-9, 1145e-9, 1145.5e-9, 1269.5e-9, 1270e-9]
+    grid = sorted(set(times + marks))
+    clock = [m._value_at(times, clock, t) for t in grid]
+    decision = [m._value_at(times, decision, t) for t in grid]
+    on = [(145.5e-9 <= t < 270e-9) or (1145.5e-9 <= t < 1270e-9) for t in grid]
+    first = [1.8 if level == rising else 0.0 for level in on]
+    return grid, clock, decision, first
+
+
+def test_cycle_window_keeps_bursts_that_open_with_the_first_phase():
+    # bursts in periods 1-2, 5-7 and 9; only those of periods 1 and 9 open with the first phase
+    times, clock, decision, first = first_phase_pattern({1, 2, 5, 6, 7, 9}, rising=True)
+    window = m.cycle_window(times, clock, decision, first, 0.9, 0, 1.3e-6)
+    assert window == pytest.approx((125.5e-9, 1125.5e-9))
+
+
+def test_cycle_window_ignores_a_falling_first_phase():
+    # the inverted switch rises only in periods 2 and 10, which open no burst
+    times, clock, decision, first = first_phase_pattern({1, 2, 5, 6, 7, 9}, rising=False)
+    with pytest.raises(m.MeasureError):
+        m.cycle_window(times, clock, decision, first, 0.9, 0, 1.3e-6)
