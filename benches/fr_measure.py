@@ -146,6 +146,19 @@ def charge_per_phase(load, start, stop, fired):
     return load * (stop - start) / fired
 
 
+def burst_figures(data, vref, threshold, start, stop, load):
+    """Mean error in volts, duty and charge per fired phase over whole bursts.
+
+    data holds time, vout, cmp and clk as read_columns gives them.
+    """
+    times = data["time"]
+    begin, end = steady_window(times, data["clk"], data["cmp"], threshold, start, stop)
+    fired, periods = fired_periods(times, data["clk"], data["cmp"], threshold, begin, end)
+    if fired == 0:
+        raise MeasureError(f"no phase fired between {start} and {stop}")
+    return mean(times, data["vout"], begin, end) - vref, fired / periods, charge_per_phase(load, begin, end, fired)
+
+
 def largest_gate_stress(columns, switches):
     """Largest |Vgs| or |Vgd| over every switch, as (volts, switch, time).
 

@@ -4,9 +4,11 @@
 * that a bench can add its own ripple. ratio: 0 = 1/4, 1 = 1/3, 2 = 1/2,
 * 3 = 2/3. trim is the signed code. The load is 1 nF and a current sink that
 * steps from iload to istep at tstep, and fades out below 20 mV so that the
-* operating point from VOUT = 0 is defined.
+* operating point from VOUT = 0 is defined. EN rises at ten, and a bench that
+* changes the ratio drops EN at toff, sets ratio_after at tratio and raises EN
+* again at ton.
 .subckt fr_harness vin vout cmp vref=0.55 ratio=2 trim=0 iload=5u istep=5u tstep=1
-+ trst=0.2u ten=0.5u
++ trst=0.2u ten=0.5u toff=1 ton=2 ratio_after=-1 tratio=1
 
 * clock, 8 MHz with 1 ns edges through 50 ohm
 Vclock clock_src 0 pulse(0 {vdd} 20n 1n 1n 61.5n 125n)
@@ -20,12 +22,15 @@ Cref vref 0 2p
 * reset and enable
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 Rrst rst_src rst_n 1k
-Ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+Ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 Ren en_src en 1k
 
-* ratio and trim pins, static
-Vratio0 ratio0 0 {(ratio == 1 || ratio == 3) ? vdd : 0}
-Vratio1 ratio1 0 {(ratio >= 2) ? vdd : 0}
+* ratio pins, and trim pins, static
+.param ratio_next = {ratio_after < 0 ? ratio : ratio_after}
+Vratio0 ratio0 0 pwl(0 {(ratio == 1 || ratio == 3) ? vdd : 0} {tratio} {(ratio == 1 || ratio == 3) ? vdd : 0}
++ {tratio+1n} {(ratio_next == 1 || ratio_next == 3) ? vdd : 0})
+Vratio1 ratio1 0 pwl(0 {(ratio >= 2) ? vdd : 0} {tratio} {(ratio >= 2) ? vdd : 0}
++ {tratio+1n} {(ratio_next >= 2) ? vdd : 0})
 .param tcode = {trim < 0 ? trim + 64 : trim}
 Vtrim0 trim0 0 {vdd * (floor(tcode / 1) - 2 * floor(tcode / 2))}
 Vtrim1 trim1 0 {vdd * (floor(tcode / 2) - 2 * floor(tcode / 4))}

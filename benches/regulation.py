@@ -74,19 +74,13 @@ def main():
     data = measure.read_columns(os.path.join(run_dir, "regulation", "regulation.txt"), ["vout", "cmp", "clk"])
 
     # Judge each load over whole burst cycles
-    threshold = 0.5 * vdd
     errors = []
     for label, start, stop, load in (("light", 2e-6, 8e-6, 5e-6), ("rated", 10e-6, 14e-6, rated)):
-        times = data["time"]
-        begin, end = measure.steady_window(times, data["clk"], data["cmp"], threshold, start, stop)
-        mean = measure.mean(times, data["vout"], begin, end)
-        fired, periods = measure.fired_periods(times, data["clk"], data["cmp"], threshold, begin, end)
-        if fired == 0:
-            fail(f"no phase fired at the {label} load")
-        errors.append((mean - vref) * 1e3)
+        error, duty, packet = measure.burst_figures(data, vref, 0.5 * vdd, start, stop, load)
+        errors.append(error * 1e3)
         print(f"mean_{label}_mv = {errors[-1]:.3f}")
-        print(f"duty_{label} = {fired / periods:.4f}")
-        print(f"packet_{label}_pc = {measure.charge_per_phase(load, begin, end, fired) * 1e12:.3f}")
+        print(f"duty_{label} = {duty:.4f}")
+        print(f"packet_{label}_pc = {packet * 1e12:.3f}")
     print(f"error_mv = {abs(measure.worst_abs(errors)):.3f}")
 
 

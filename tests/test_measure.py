@@ -272,3 +272,22 @@ def test_cycle_window_ignores_a_falling_first_phase():
     times, clock, decision, first = first_phase_pattern({1, 2, 5, 6, 7, 9}, rising=False)
     with pytest.raises(m.MeasureError):
         m.cycle_window(times, clock, decision, first, 0.9, 0, 1.3e-6)
+
+
+def test_burst_figures_known_answer():
+    # bursts in periods 1-2 and 5-7: the window from 125.5 ns up to the edge at 625.5 ns
+    # holds three whole periods, two of them fired
+    times, clock, decision = burst_pattern({1, 2, 5, 6, 7})
+    vout = [0.552 + 0.001 * (k % 2) for k in range(len(times))]
+    data = {"time": times, "clk": clock, "cmp": decision, "vout": vout}
+    error, duty, packet = m.burst_figures(data, 0.55, 0.9, 0, 1.17e-6, 100e-6)
+    assert error == pytest.approx(0.0025, abs=0.0006)
+    assert duty == pytest.approx(2 / 3)
+    assert packet == pytest.approx(100e-6 * 500e-9 / 2)
+
+
+def test_burst_figures_sign_follows_vout():
+    times, clock, decision = burst_pattern({1, 2, 5, 6, 7})
+    data = {"time": times, "clk": clock, "cmp": decision, "vout": [0.54] * len(times)}
+    error, _, _ = m.burst_figures(data, 0.55, 0.9, 0, 1.17e-6, 100e-6)
+    assert error == pytest.approx(-0.01)
