@@ -16,7 +16,7 @@ Xcore VIN VIN VIN VIN VSS VOUT VREF CLK RST_N EN RATIO0 RATIO1
 Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 low rdy VIN_CMP VSS fr_comparator
 
 * clock buffer
-Xclock CLK VSS VSS VIN_CELLS VIN_CELLS clk_core sky130_fd_sc_hd__clkbuf_2
+Xclock CLK VSS VSS VIN_CELLS VIN_CELLS clk_core sky130_fd_sc_hd__clkbuf_1
 Cclk_core clk_core VSS 10f
 
 * pin and comparator receivers
@@ -58,38 +58,40 @@ Adrive [d_s1_0 d_s1_1 d_s1_2 d_s1_3 d_s1_4 d_s1_5 d_s2_0 d_s2_1 d_s2_2 d_s2_3 d_
 .model fr_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fr_control.vvp"] delay=1n
 
 * output cells of the logic
-Xb_s1_0 l_s1_0 VSS VSS VIN_CELLS VIN_CELLS e1_0 sky130_fd_sc_hd__buf_2
-Xb_s1_1 l_s1_1 VSS VSS VIN_CELLS VIN_CELLS e1_1 sky130_fd_sc_hd__buf_2
-Xb_s1_2 l_s1_2 VSS VSS VIN_CELLS VIN_CELLS e1_2 sky130_fd_sc_hd__buf_2
-Xb_s1_3 l_s1_3 VSS VSS VIN_CELLS VIN_CELLS e1_3 sky130_fd_sc_hd__buf_2
-Xb_s1_4 l_s1_4 VSS VSS VIN_CELLS VIN_CELLS e1_4 sky130_fd_sc_hd__buf_2
-Xb_s1_5 l_s1_5 VSS VSS VIN_CELLS VIN_CELLS e1_5 sky130_fd_sc_hd__buf_2
-Xb_s2_0 l_s2_0 VSS VSS VIN_CELLS VIN_CELLS e2_0 sky130_fd_sc_hd__buf_2
-Xb_s2_1 l_s2_1 VSS VSS VIN_CELLS VIN_CELLS e2_1 sky130_fd_sc_hd__buf_2
-Xb_s2_2 l_s2_2 VSS VSS VIN_CELLS VIN_CELLS e2_2 sky130_fd_sc_hd__buf_2
-Xb_s2_3 l_s2_3 VSS VSS VIN_CELLS VIN_CELLS e2_3 sky130_fd_sc_hd__buf_2
-Xb_s2_4 l_s2_4 VSS VSS VIN_CELLS VIN_CELLS e2_4 sky130_fd_sc_hd__buf_2
-Xb_s2_5 l_s2_5 VSS VSS VIN_CELLS VIN_CELLS e2_5 sky130_fd_sc_hd__buf_2
-Xb_s3n l_s3n VSS VSS VIN_CELLS VIN_CELLS e3n sky130_fd_sc_hd__buf_2
-Xb_s3p l_s3p VSS VSS VIN_CELLS VIN_CELLS e3p sky130_fd_sc_hd__buf_2
-Xb_s4n l_s4n VSS VSS VIN_CELLS VIN_CELLS e4n sky130_fd_sc_hd__buf_2
-Xb_s4p l_s4p VSS VSS VIN_CELLS VIN_CELLS e4p sky130_fd_sc_hd__buf_2
-Xb_s5n l_s5n VSS VSS VIN_CELLS VIN_CELLS e5n sky130_fd_sc_hd__buf_2
-Xb_s5p l_s5p VSS VSS VIN_CELLS VIN_CELLS e5p sky130_fd_sc_hd__buf_2
-Xb_s6n l_s6n VSS VSS VIN_CELLS VIN_CELLS e6n sky130_fd_sc_hd__buf_2
-Xb_s6p l_s6p VSS VSS VIN_CELLS VIN_CELLS e6p sky130_fd_sc_hd__buf_2
-Xb_s7 l_s7 VSS VSS VIN_CELLS VIN_CELLS e7 sky130_fd_sc_hd__buf_2
-Xb_s8 l_s8 VSS VSS VIN_CELLS VIN_CELLS e8 sky130_fd_sc_hd__buf_2
-Xb_s9n l_s9n VSS VSS VIN_CELLS VIN_CELLS e9n sky130_fd_sc_hd__buf_2
-Xb_s9p l_s9p VSS VSS VIN_CELLS VIN_CELLS e9p sky130_fd_sc_hd__buf_2
-Xb_s10 l_s10 VSS VSS VIN_CELLS VIN_CELLS e10 sky130_fd_sc_hd__buf_2
-Xb_dac0 l_dac0 VSS VSS VIN_CELLS VIN_CELLS dac0 sky130_fd_sc_hd__buf_2
-Xb_dac1 l_dac1 VSS VSS VIN_CELLS VIN_CELLS dac1 sky130_fd_sc_hd__buf_2
-Xb_dac2 l_dac2 VSS VSS VIN_CELLS VIN_CELLS dac2 sky130_fd_sc_hd__buf_2
-Xb_dac3 l_dac3 VSS VSS VIN_CELLS VIN_CELLS dac3 sky130_fd_sc_hd__buf_2
-Xb_dac4 l_dac4 VSS VSS VIN_CELLS VIN_CELLS dac4 sky130_fd_sc_hd__buf_2
-Xb_dac5 l_dac5 VSS VSS VIN_CELLS VIN_CELLS dac5 sky130_fd_sc_hd__buf_2
-Xb_dac6 l_dac6 VSS VSS VIN_CELLS VIN_CELLS dac6 sky130_fd_sc_hd__buf_2
+* Each drives one driver input of a few fF, so the smallest buffer will do. buf_2 cost
+* about 0.1 uW more at rated load for no gain in edge rate that the drivers need.
+Xb_s1_0 l_s1_0 VSS VSS VIN_CELLS VIN_CELLS e1_0 sky130_fd_sc_hd__buf_1
+Xb_s1_1 l_s1_1 VSS VSS VIN_CELLS VIN_CELLS e1_1 sky130_fd_sc_hd__buf_1
+Xb_s1_2 l_s1_2 VSS VSS VIN_CELLS VIN_CELLS e1_2 sky130_fd_sc_hd__buf_1
+Xb_s1_3 l_s1_3 VSS VSS VIN_CELLS VIN_CELLS e1_3 sky130_fd_sc_hd__buf_1
+Xb_s1_4 l_s1_4 VSS VSS VIN_CELLS VIN_CELLS e1_4 sky130_fd_sc_hd__buf_1
+Xb_s1_5 l_s1_5 VSS VSS VIN_CELLS VIN_CELLS e1_5 sky130_fd_sc_hd__buf_1
+Xb_s2_0 l_s2_0 VSS VSS VIN_CELLS VIN_CELLS e2_0 sky130_fd_sc_hd__buf_1
+Xb_s2_1 l_s2_1 VSS VSS VIN_CELLS VIN_CELLS e2_1 sky130_fd_sc_hd__buf_1
+Xb_s2_2 l_s2_2 VSS VSS VIN_CELLS VIN_CELLS e2_2 sky130_fd_sc_hd__buf_1
+Xb_s2_3 l_s2_3 VSS VSS VIN_CELLS VIN_CELLS e2_3 sky130_fd_sc_hd__buf_1
+Xb_s2_4 l_s2_4 VSS VSS VIN_CELLS VIN_CELLS e2_4 sky130_fd_sc_hd__buf_1
+Xb_s2_5 l_s2_5 VSS VSS VIN_CELLS VIN_CELLS e2_5 sky130_fd_sc_hd__buf_1
+Xb_s3n l_s3n VSS VSS VIN_CELLS VIN_CELLS e3n sky130_fd_sc_hd__buf_1
+Xb_s3p l_s3p VSS VSS VIN_CELLS VIN_CELLS e3p sky130_fd_sc_hd__buf_1
+Xb_s4n l_s4n VSS VSS VIN_CELLS VIN_CELLS e4n sky130_fd_sc_hd__buf_1
+Xb_s4p l_s4p VSS VSS VIN_CELLS VIN_CELLS e4p sky130_fd_sc_hd__buf_1
+Xb_s5n l_s5n VSS VSS VIN_CELLS VIN_CELLS e5n sky130_fd_sc_hd__buf_1
+Xb_s5p l_s5p VSS VSS VIN_CELLS VIN_CELLS e5p sky130_fd_sc_hd__buf_1
+Xb_s6n l_s6n VSS VSS VIN_CELLS VIN_CELLS e6n sky130_fd_sc_hd__buf_1
+Xb_s6p l_s6p VSS VSS VIN_CELLS VIN_CELLS e6p sky130_fd_sc_hd__buf_1
+Xb_s7 l_s7 VSS VSS VIN_CELLS VIN_CELLS e7 sky130_fd_sc_hd__buf_1
+Xb_s8 l_s8 VSS VSS VIN_CELLS VIN_CELLS e8 sky130_fd_sc_hd__buf_1
+Xb_s9n l_s9n VSS VSS VIN_CELLS VIN_CELLS e9n sky130_fd_sc_hd__buf_1
+Xb_s9p l_s9p VSS VSS VIN_CELLS VIN_CELLS e9p sky130_fd_sc_hd__buf_1
+Xb_s10 l_s10 VSS VSS VIN_CELLS VIN_CELLS e10 sky130_fd_sc_hd__buf_1
+Xb_dac0 l_dac0 VSS VSS VIN_CELLS VIN_CELLS dac0 sky130_fd_sc_hd__buf_1
+Xb_dac1 l_dac1 VSS VSS VIN_CELLS VIN_CELLS dac1 sky130_fd_sc_hd__buf_1
+Xb_dac2 l_dac2 VSS VSS VIN_CELLS VIN_CELLS dac2 sky130_fd_sc_hd__buf_1
+Xb_dac3 l_dac3 VSS VSS VIN_CELLS VIN_CELLS dac3 sky130_fd_sc_hd__buf_1
+Xb_dac4 l_dac4 VSS VSS VIN_CELLS VIN_CELLS dac4 sky130_fd_sc_hd__buf_1
+Xb_dac5 l_dac5 VSS VSS VIN_CELLS VIN_CELLS dac5 sky130_fd_sc_hd__buf_1
+Xb_dac6 l_dac6 VSS VSS VIN_CELLS VIN_CELLS dac6 sky130_fd_sc_hd__buf_1
 
 * gate drivers
 Xd1_0 e1_0 g1_0 VIN_DRIVE VSS fr_driver_p wn=0.42 wp=0.84

@@ -58,11 +58,36 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 
 **Two macros in one deck left the second without logic.** The first quarter_gain deck put ratio 1/4 and ratio 1/3 side by side, and the second d_cosim instance reported "mismatched XSPICE/co-simulator input counts: 13/0". quarter_gain is now a command bench that runs each ratio in its own ngspice process.
 
+**Efficiency over burst starts counted stored charge.** The efficiency window ran from the first to the last burst start, and a burst can start at any phase of the ratio. On 1/4 only phase 1 draws from VIN, so a window that opened after a phase 1 and closed after a phase 3 missed up to one ninth of the input charge in an 8 us run. efficiency_035 at tt read 51.6% this way and 49.2% over whole ratio cycles. The window now runs between bursts that open with phase 1 (S1 turning on), where the flying capacitors have run whole cycles and VOUT sits at the bottom of its ripple.
+
 **The CI log lost everything before synthesis.** The Yosys script printed its cell count with `tee -o /dev/stdout`, which opens standard output afresh and truncates a log that it is redirected to. The count now goes only to build/logic/fr_control_cells.txt, and the Makefile prints that file.
 
 **The command bench's netlist held only the listed cells.** fr_driver_p lives in the same file as fr_driver, but signoff takes each listed cell with its own subcircuits only, so fr_driver_p is listed as a cell of its own.
 
 **The rated packet at the full throttle code gave 66 mV of ripple.** With every ratio's rated level at code 63, the start-up run at 0.55 V and 50 uA on 1/2 showed 66 mV peak to peak and a mean 6.7 mV high. The rated level is now set for each ratio (code 8 on 1/4 and 1/2, code 32 on 1/3 and 2/3), which gave 36 mV and 0.2 mV in the same run.
+
+## Loss table
+
+The efficiency benches split the input power by supply branch. The macro core (`funnel_rail_core`) has one supply pin for the stage, the drivers, the kit cells and the comparator, and the bench harness puts an ammeter on each. The post script (`benches/efficiency.py --table`) adds the logic's OpenSTA power and predicts the stage branch as the ideal stage (load current times ratio times VIN), the switching loss of the plate parasitics (each plate capacitance times the sum of the squares of its rises, from the simulated node voltages) and the leakage (the stage branch while EN is low). The gate charge is the part of the drivers' branch that the switch gates take, from the gate area of each switch and its simulated gate swing. The terms are taken over whole ratio cycles.
+
+First-cut blocks, schematic with estimated plate and wire capacitance, uW:
+
+| term | efficiency_055, tt | efficiency_035, tt | efficiency_035, ff |
+|---|---|---|---|
+| ideal stage | 90.00 | 22.50 | 24.75 |
+| plate parasitics | 1.68 | 1.53 | 1.28 |
+| stage leakage | 0.01 | 0.00 | 0.00 |
+| gate charge | 0.70 | 0.76 | 0.66 |
+| drivers | 0.73 | 0.52 | 0.51 |
+| kit cells | 1.32 | 1.19 | 1.62 |
+| comparator | 3.64 | 3.54 | 6.24 |
+| logic (OpenSTA) | 7.11 | 6.67 | 6.87 |
+| sum of terms | 105.19 | 36.71 | 41.93 |
+| measured input | 105.89 | 35.83 | 42.59 |
+| output | 54.95 | 17.63 | 17.77 |
+| efficiency | 51.9% | 49.2% | 41.7% |
+
+The terms add up within 0.7% and 1.6% of the measured input at 0.55 V and at ff, and within 2.5% at 0.35 V at tt, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. The logic and the comparator are the largest losses at every point, so they were cut first. The plate parasitics follow next, and they fall with the packet size because they are paid once per ratio cycle.
 
 ## Open rows and their attempts
 
