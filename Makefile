@@ -42,6 +42,7 @@ SIGNOFF_CONFIG := signoff/funnel_rail.toml
 CORNER ?= tt_27C_1v80
 
 .PHONY: all typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
+.PHONY: ratio-change light-after-rated crossings
 
 all: cosim synth
 
@@ -75,6 +76,23 @@ step-sweep: all
 # Efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32
 throttle-sweep: all
 	python3 benches/throttle_sweep.py --corner $(CORNER)
+
+# Design-review runs outside sign-off
+REVIEW_CONFIG := benches/review.toml
+
+# Ratio change from 1/2 to 1/3 at 0.55 V through EN low, at 1.98 V where the table changes
+ratio-change: all
+	signoff sim $(REVIEW_CONFIG) ratio_change --corner ff_85C_1v98 --out build/review/ratio_change
+
+# 5 uA after rated load on 1/3 at 0.55 V and on 2/3 at 1.0 V
+light-after-rated: all
+	signoff sim $(REVIEW_CONFIG) light_after_rated --corner ff_85C_1v98 --at vref=0.55 --out build/review/light_third
+	signoff sim $(REVIEW_CONFIG) light_after_rated --corner $(CORNER) --at vref=1.0 --out build/review/light_two_thirds
+
+# Start-up of the whole circuit at the crossings of process, supply and temperature
+crossings: all
+	signoff sim $(REVIEW_CONFIG) startup --corner ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc \
+		--out build/review/crossings
 
 # Datasheet plot of the typical start-up (needs matplotlib)
 plots: typical

@@ -1,7 +1,7 @@
 funnel-rail design review
 =========================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4, and a review of the plan for closing the corners, drawing the stage and building the model added cases S1 to S7. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,38 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Serious
      - Reset counts as EN low: RATIO is loaded on the first clock after RST_N rises, and no phase fires before it.
      - Logic testbench case with EN high through reset.
+   * - S1
+     - At ss, -40 C and 1.62 V the rated throttle code cannot carry the rated load, and a burst that doubles up to code 63 fires 32 to 55 pC packets at tt, where the budget is 18 to 25 pC.
+     - Serious
+     - The burst control's adaptation rule was changed (see its own row below), and regulation, startup and line_load_step judge it at every corner.
+     - ``regulation`` prints duty and packet at both loads at every corner and sample. ``startup`` and ``line_load_step`` at every corner.
+   * - S2
+     - The stage's locked row allowed a stage that fires in almost every clock at exactly rated load, where no steady bursts form.
+     - Serious
+     - stage_rated_load is taken at 1.3 times rated load at the strongest code that burst control selects.
+     - ``stage_load`` in ``signoff/fr_power_stage.toml`` on the extracted stage at every corner.
+   * - S3
+     - The first whole run took 253 CPU minutes and one ss regulation run 6 CPU minutes, while the drawn checks and nine stage runs were still to come.
+     - Serious
+     - The start-up run ends 6 us after arrival, the regulation transient is 10.5 us with its load step at 6 us, and faults aim at short benches.
+     - CPU time of every bench in the design notes.
+   * - S4
+     - A slip that reaches the model through its block runs is carried by the transistors too, so model_agreement cannot catch it.
+     - Serious
+     - The model's planted fault is chosen together with a short locked row that catches it.
+     - Pending with the model.
+   * - S5
+     - A model with the macro's pins would copy the control into the model and hide a fault planted in the RTL.
+     - Serious
+     - The model is an analog part driven by fr_control's output vector, with a wrapper that holds both.
+     - Pending with the model.
+   * - S6
+     - The start-up deck stopped at 12 us, so an ss start-up of 15 us gave no value against the 20 us limit.
+     - Minor
+     - The run goes on until VOUT arrives or 20.6 us have passed, and takes its mean over 2 to 6 us after arrival.
+     - ``startup`` at every corner.
+   * - S7
+     - The routed logic adds clock-tree and wire power after the efficiency margins are set.
+     - Minor
+     - The efficiency aims keep that margin until the logic's power comes from the routed netlist.
+     - Pending with the OpenROAD flow.
