@@ -1,7 +1,7 @@
 * fr_power_stage
 
 * MIM row of eight 30 x 30 um units
-.subckt fr_mim_row TOP BOT VSS
+.subckt fr_mim_row TOP BOT
 XU0 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -10,25 +10,21 @@ XU4 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU5 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU6 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XU7 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Estimate of the met3 bottom plate to substrate, 16.1 fF a unit (12.4 aF/um2 over 900 um2
-* plus 41 aF/um over 120 um). The kit model carries none, and its met3 field model mcm3f has
-* no parameters in the combined library, so a plain capacitor stands in until extraction.
-CBP BOT VSS 128.6f
 .ends fr_mim_row
 
 * Flying capacitor of 88 units (160 pF)
-.subckt fr_flying_cap TOP BOT VSS
-XR0 TOP BOT VSS fr_mim_row
-XR1 TOP BOT VSS fr_mim_row
-XR2 TOP BOT VSS fr_mim_row
-XR3 TOP BOT VSS fr_mim_row
-XR4 TOP BOT VSS fr_mim_row
-XR5 TOP BOT VSS fr_mim_row
-XR6 TOP BOT VSS fr_mim_row
-XR7 TOP BOT VSS fr_mim_row
-XR8 TOP BOT VSS fr_mim_row
-XR9 TOP BOT VSS fr_mim_row
-XR10 TOP BOT VSS fr_mim_row
+.subckt fr_flying_cap TOP BOT
+XR0 TOP BOT fr_mim_row
+XR1 TOP BOT fr_mim_row
+XR2 TOP BOT fr_mim_row
+XR3 TOP BOT fr_mim_row
+XR4 TOP BOT fr_mim_row
+XR5 TOP BOT fr_mim_row
+XR6 TOP BOT fr_mim_row
+XR7 TOP BOT fr_mim_row
+XR8 TOP BOT fr_mim_row
+XR9 TOP BOT fr_mim_row
+XR10 TOP BOT fr_mim_row
 .ends fr_flying_cap
 
 * Binary throttle switch from VIN to a top plate
@@ -43,13 +39,6 @@ XM2 TOP G2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.82 l=0.5 ad=0.5278 as=0.5278 pd=4
 XM3 TOP G3 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=1.55 l=0.15 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 ; weight 8 at L 0.15, hvt, matched in the R6 sweep
 XM4 TOP G4 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=3.05 l=0.15 nf=2 ad=0.4422 as=0.8845 pd=3.63 ps=7.26 ; weight 16, source strips on VIN
 XM5 TOP G5 VIN VIN sky130_fd_pr__pfet_01v8_hvt w=6.2 l=0.15 nf=2 ad=0.899 as=1.798 pd=6.78 ps=13.56 ; weight 32, source strips on VIN
-* Estimate of the gate routes
-CW0 G0 VIN 1f
-CW1 G1 VIN 1f
-CW2 G2 VIN 1f
-CW3 G3 VIN 1.5f
-CW4 G4 VIN 2f
-CW5 G5 VIN 3f
 .ends fr_throttle
 
 * Switch network, plates as ports for the on-resistance testbench
@@ -86,20 +75,6 @@ XS9N b1 G9N a2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 p
 XS9P b1 G9P a2 VIN sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1/3 phase 1 at 2/3 VIN
 XS10 a1 G10 a2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 1/4 phase 2 at 2 VOUT, narrower leaves phase 2 unsettled at ss
 
-* Estimate of the gate routes
-CG3N G3N VSS 3f
-CG3P G3P VSS 4f
-CG4N G4N VSS 3f
-CG4P G4P VSS 2f
-CG5N G5N VSS 3f
-CG5P G5P VSS 4f
-CG6N G6N VSS 3f
-CG6P G6P VSS 4f
-CG7 G7 VSS 2f
-CG8 G8 VSS 2f
-CG9N G9N VSS 5f
-CG9P G9P VSS 2f
-CG10 G10 VSS 5f
 .ends fr_stage_switches
 
 .subckt fr_power_stage VIN VOUT VSS
@@ -107,19 +82,12 @@ CG10 G10 VSS 5f
 + G3N G3P G4N G4P G5N G5P G6N G6P G7 G8 G9N G9P G10
 
 * Flying capacitors, bottom plates on b1 and b2
-XC1 a1 b1 VSS fr_flying_cap
-XC2 a2 b2 VSS fr_flying_cap
+XC1 a1 b1 fr_flying_cap
+XC2 a2 b2 fr_flying_cap
 
 * Switches
 XSW VIN VOUT VSS a1 b1 a2 b2
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5
 + G3N G3P G4N G4P G5N G5P G6N G6P G7 G8 G9N G9P G10 fr_stage_switches
-
-* Estimate of the plate wiring
-CWA1 a1 VSS 150f
-CWA2 a2 VSS 150f
-CWB1 b1 VSS 100f
-CWB2 b2 VSS 100f
-CWOUT VOUT VSS 100f
 
 .ends fr_power_stage
