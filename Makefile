@@ -41,9 +41,16 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
+.PHONY: all layout typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
 
-all: cosim synth
+all: cosim synth layout
+
+# Power stage layout from the kit's generators
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/fr_power_stage.tcl > build/layout/magic.log 2>&1
+	tail -n 1 build/layout/magic.log
 
 # Typical closed-loop start-up and regulation
 typical: all

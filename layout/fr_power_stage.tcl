@@ -4,7 +4,7 @@
 drc off
 snap internal
 load fr_power_stage -silent
-set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout/fr_power_stage.gds"}]
+set out build/layout/fr_power_stage.gds
 
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
