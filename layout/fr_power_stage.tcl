@@ -41,7 +41,7 @@ proc bounds {name} {
     return $result
 }
 
-# Flying capacitors
+# Place the flying capacitors
 # Each array is 8 columns by 11 rows of 30 x 30 um units. The generator joins each column's
 # top plates with a met4 strip down its middle and its bottom plates with a met4 strip on its
 # right edge, and both strips run out of the array at the top and at the bottom.
@@ -77,19 +77,19 @@ proc plate_buses {array} {
 plate_buses $c1
 plate_buses $c2
 
-# A2 runs up the gap to a landing above C1's right end for S9
+# Run A2 up the gap to a landing above C1's right end for S9
 set gap_x [expr {[lindex $c1 2] + $gap / 2}]
 rect metal4 [lindex $c2 0] [expr {$array_bottom - 1.0}] [expr {$gap_x - 2.0}] [expr {$array_bottom - 3.0}]
 rect metal4 [expr {$gap_x - 2.0}] [expr {$array_bottom - 3.0}] [expr {$gap_x + 2.0}] [expr {$array_top + 8.0}]
 rect metal4 [expr {$gap_x + 2.0}] [expr {$array_top + 5.5}] [expr {$gap_x - 30.0}] [expr {$array_top + 8.0}]
 
-# Plate nets
+# Label the plate nets
 pin a1 metal4 [lindex $c1 0] [expr {$array_bottom - 3.0}] [expr {[lindex $c1 0] + 2.0}] [expr {$array_bottom - 1.0}]
 pin b1 metal4 [lindex $c1 0] [expr {$array_top + 1.0}] [expr {[lindex $c1 0] + 2.0}] [expr {$array_top + 3.0}]
 pin a2 metal4 [expr {[lindex $c2 2] - 2.0}] [expr {$array_bottom - 3.0}] [lindex $c2 2] [expr {$array_bottom - 1.0}]
 pin b2 metal4 [expr {[lindex $c2 2] - 2.0}] [expr {$array_top + 1.0}] [lindex $c2 2] [expr {$array_top + 3.0}]
 
-# Switch rows
+# Set up the switch rows
 # Devices hang below the top-plate buses (side 1) and stand above the bottom-plate buses
 # (side -1), ring edges aligned 12 um from the array. Strips of even index are the rail or
 # far terminal and strips of odd index the plate terminal.
@@ -102,6 +102,8 @@ set top_row [expr {$array_top + $row_gap}]
 # Draw one switch with its gate, strips and body tie, and remember its terminals
 proc switch_device {name model width length fingers gate x side} {
     global bottom_row top_row devices
+    # Follow the generator's geometry: strip pitch, gate pad offset and guard ring
+    # The half finger is rounded up to the 5 nm grid as the generator rounds it (1.525 um fingers).
     set pmos [string match pfet* $model]
     set interleaved [expr {$length < 0.26 && $fingers > 1}]
     set finger_width [expr {double($width) / $fingers}]
@@ -158,7 +160,7 @@ proc switch_device {name model width length fingers gate x side} {
         body $body]
 }
 
-# Rails, nearest first: VOUT, VIN, VSS
+# Find the span of a rail, nearest first: VOUT, VIN, VSS
 proc rail_span {side rail} {
     global bottom_row top_row rail_width rail_pitch lowest highest
     set order [lsearch {VOUT VIN VSS} $rail]
@@ -212,9 +214,7 @@ proc to_plate {name terminal bus_low bus_high {jog ""}} {
 }
 
 set devices [dict create]
-set spacing 3.0
-
-# Below C1: S1, S3 and S10
+# Place S1, S3 and S10 below C1
 set segments {
     0 pfet_01v8 0.42 0.5 1
     1 pfet_01v8 0.9 0.5 1
@@ -234,7 +234,7 @@ switch_device S3P pfet_01v8_lvt 36 0.35 4 G3P $x 1
 set s10_jog [expr {$x + 5.5}]
 switch_device S10 nfet_01v8_lvt 16 0.15 4 G10 [expr {$gap_x + 6.0}] 1
 
-# Below C2: S4 and S2
+# Place S4 and S2 below C2
 set x [expr {[lindex $c2 0] + 40.0}]
 switch_device S4N nfet_01v8 16 0.15 4 G4N $x 1
 set x [expr {$x + 7.0}]
@@ -245,7 +245,7 @@ foreach {bit model width length fingers} $segments {
     set x [expr {$x + 6.0}]
 }
 
-# Above C1: S7, S5 and S9
+# Place S7, S5 and S9 above C1
 set x [expr {[lindex $c1 2] - 70.0}]
 switch_device S7 nfet_01v8 10 0.15 2 G7 $x -1
 set x [expr {$x + 7.0}]
@@ -256,7 +256,7 @@ set s9_jog [expr {$x + 5.5}]
 switch_device S9N nfet_01v8_lvt 20 0.15 4 G9N [expr {$gap_x - 20.0}] -1
 switch_device S9P pfet_01v8 12 0.15 2 G9P [expr {$gap_x - 12.0}] -1
 
-# Above C2: S6 and S8
+# Place S6 and S8 above C2
 set x [expr {[lindex $c2 0] + 40.0}]
 switch_device S6N nfet_01v8 16 0.15 4 G6N $x -1
 set x [expr {$x + 7.0}]
@@ -273,7 +273,7 @@ dict for {name device} $devices {
     set highest [expr {max($highest, $edge)}]
 }
 
-# Rails of both rows, joined on the left of C1
+# Draw the rails of both rows and join them left of C1
 set rail_left [expr {[lindex $c1 0] - 20.0}]
 set rail_right [expr {[lindex $c2 2] + 5.0}]
 set column [expr {[lindex $c1 0] - 6.0}]
@@ -289,7 +289,7 @@ foreach rail {VOUT VIN VSS} {
     set column [expr {$column - 4.0}]
 }
 
-# Bus spans of the plates
+# Take the bus spans of the plates
 set a_bus [list [expr {$array_bottom - 3.0}] [expr {$array_bottom - 1.0}]]
 set b_bus [list [expr {$array_top + 1.0}] [expr {$array_top + 3.0}]]
 set a2_landing [list [expr {$array_top + 5.5}] [expr {$array_top + 8.0}]]

@@ -20,6 +20,48 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 
 **S9N and S10 cost most of the gate energy on 1/4.** They were halved (S9N 20 um, S10 16 um), which keeps the 1/4 impedance at ss at 754 ohm against 846 ohm needed. Going further to 12 um on S10 left phase 2 unsettled (831 ohm). The gate energy on 1/4 at tt is 0.76 pJ a cycle, still above the 0.6 pJ the budget leaves.
 
+## Power stage layout
+
+The stage is drawn by `layout/fr_power_stage.tcl` from the kit's Magic generators, and `make layout` writes build/layout/fr_power_stage.gds. C1 and C2 are each one generated array of 30 x 30 um cap_mim_m3_1 units, 8 columns by 11 rows, placed side by side with a 24 um gap. The generator joins the top plates of each column with a met4 strip down its middle and the bottom plates with a met4 strip on its right edge. The script extends the top-plate strips to a met4 bus below each array (A1, A2) and the bottom-plate strips to a met4 bus above it (B1, B2). The switches of the top plates therefore sit below the arrays and those of the bottom plates above them, and nothing is drawn under the plates. A2 also runs up the gap on met4 to a landing above the right end of C1, where S9 reaches it.
+
+Each switch is one generated device with the schematic's W, L and finger count and its own guard ring. Its source and drain strips are carried on met2 to one bar on the plate side and one on the rail side. Short met3 straps join the bars to the plate bus and to the met3 rails (VOUT, VIN, VSS) that run along each row, and the rails of the two rows are joined on met4 left of C1. The 25 gate pins are labelled on met1 beside their devices, VIN, VOUT and VSS on the lower rails, and the plate nets a1, b1, a2 and b2 on their buses, so a testbench can probe them on the extracted netlist.
+
+![fr_power_stage layout, build/layout/fr_power_stage.gds](fr_power_stage_layout.png)
+
+The picture is made by `layout/plot.py` after `make layout`. The lvs check of `signoff run signoff/fr_power_stage.toml` gives an area of 244,420 um2 (575.6 x 424.7 um).
+
+### Extracted capacitance
+
+The table compares the extracted layout (`signoff extract signoff/fr_power_stage.toml`, capacitance only) with the estimates that the schematic carried before the layout was drawn and with the budget of the plan. The last column but one leaves out the flying capacitor itself.
+
+| net | to VSS | to every other net | schematic estimate | budget |
+|---|---|---|---|---|
+| B1 | 1.239 pF | 1.266 pF | 1.515 pF (11 x 128.6 fF + 100 fF) | 1.6 pF (1% of C) |
+| B2 | 1.232 pF | 1.246 pF | 1.515 pF | 1.6 pF |
+| A1 | 83.6 fF | 112.7 fF | 150 fF | 0.2 pF |
+| A2 | 123.6 fF | 151.6 fF | 150 fF | 0.2 pF |
+
+A2 carries more than A1 because of its route up the gap. Note that the extraction also puts 7.09 pF between A1 and B1, and the same between A2 and B2, beside the 88 MIM devices of each capacitor. That is about 80 fF a unit, or 4.4% of C, from the met4 strips and plates over the met3 bottom plates. Whether part of it repeats the perimeter term of the kit's MIM model was not checked.
+
+### Stage at rated load
+
+`benches/stage_load.sp` runs the stage open loop through its drivers at code 63, every phase of the ratio at 8 MHz, at 1.3 times the rated load, and prints the mean of VOUT less VREF (limit: at least 0). These figures come from the extracted layout in the whole `signoff run signoff/fr_power_stage.toml`, which passed.
+
+| VREF | ratio | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|---|
+| 0.35 V | 1/4 | 61.5 mV | 10.8 mV | 103.9 mV |
+| 0.55 V | 1/2, and 1/3 at 1.98 V | 267.2 mV | 104.6 mV | 51.6 mV |
+| 1.0 V | 2/3 | 139.0 mV | 5.9 mV | 259.3 mV |
+
+The least margin is on 2/3 at ss_n40C_1v62, so a weaker input switch shows there first. The planted faults of this configuration are both caught in the same run.
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/s9_strap_on_b1.patch | the plate strap of S9N lands on the B1 bus instead of the A2 landing | lvs, unmatched nets a2 and b1 |
+| tests/faults/long_weight32_segment.patch | the weight-32 throttle segment of S1 and S2 drawn at L 0.5 um in the schematic and the layout, so LVS still matches | stage_rated_load, -9.2 mV at ss_n40C_1v62 and 1.0 V |
+
+**Via1 on the device strips broke the enclosure rules.** The generated source and drain strips are 0.23 um of met1, narrower than a via1 contact (0.26 um), and the first contacts reached the strip ends. Magic reported 180 met1 and met2 overlap errors and KLayout 15 m2.5 errors. Each strip is now widened to 0.26 um under its contact, the contact stops 60 nm short of the strip ends, and the met2 strap covers the whole strip.
+
 ## Comparator
 
 **The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead: binary MIM units on the sampled gates GP and GM, switched from one rail after the sampling switches open, so the step is a capacitor ratio times VDD. It holds within 0.8% from 0.35 to 1.0 V (`benches/comparator.sp`). It still scales with the supply, from 1.14 mV at 1.62 V to 1.39 mV at 1.98 V, so a code found at 1.8 V moves the threshold by about 1.7 mV at code 14 and 1.62 V.
@@ -61,6 +103,8 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 **The CI log lost everything before synthesis.** The Yosys script printed its cell count with `tee -o /dev/stdout`, which opens standard output afresh and truncates a log that it is redirected to. The count now goes only to build/logic/fr_control_cells.txt, and the Makefile prints that file.
 
 **The command bench's netlist held only the listed cells.** fr_driver_p lives in the same file as fr_driver, but signoff takes each listed cell with its own subcircuits only, so fr_driver_p is listed as a cell of its own.
+
+**A deck parameter could not be read in the control section.** `let headroom_mv = (vmean - vref) * 1000` failed in the first stage_load run, because a `.param` is not a vector. `.csparam target = {vref}` passes the value to the control section.
 
 **The rated packet at the full throttle code gave 66 mV of ripple.** With every ratio's rated level at code 63, the start-up run at 0.55 V and 50 uA on 1/2 showed 66 mV peak to peak and a mean 6.7 mV high. The rated level is now set for each ratio (code 8 on 1/4 and 1/2, code 32 on 1/3 and 2/3), which gave 36 mV and 0.2 mV in the same run.
 
