@@ -119,6 +119,7 @@ Figures in this section come from the schematic (transistor level with estimated
 2. Rated code 16 on 1/2: 51.0% at tt. The larger packets raised the charge-sharing loss more than they saved in fired periods, so code 8 was kept.
 3. hvt drivers, the capacitive-DAC comparator and the replayed logic power: 50.5% at tt, 58.3% at ff (1/3 at 1.98 V), no value at ss. The macro draws 101.7 uW at tt, of which the ideal 1/2 stage needs 90 uW. The comparator (2.7 uW), the logic (7.1 uW) and about 5 uW of gate, bottom-plate and driver energy make up the rest. Without the logic the figure is 54%, so the row needs both a cheaper logic and a cheaper comparator.
 4. The throttle held at one code on 1/2 (`make throttle-sweep`, tt): code 8 gives 17.2 pC packets and 51.9%, code 16 gives 31.5 pC and 55.2%, code 32 gives 54.8 pC and 53.3%, and code 4 cannot carry 100 uA. Holding code 16 fires fewer periods (5.6 uW of logic against 7.0 uW at code 8) and avoids the steps between the light-load and rated levels. Its packet is above the 25 pC of the packet budget, so the rated level on 1/2 stays at code 8 until the accuracy at rated load has been run with code 16.
+5. The power stage extracted from its layout, every other block schematic (`signoff sim signoff/funnel_rail.toml efficiency_055 --corner tt_27C_1v80` after `make all`): 50.7% at tt, with 101.2 uW drawn, 7.1 uW of logic and 17.2 pC packets. The same run on the schematic, which no longer carries the estimated plate and wire capacitors, gives 52.8% (96.6 uW drawn). Nothing else differs between the two runs, so the 4.6 uW between them comes from the extracted capacitance and junction geometry of the stage.
 
 **efficiency_035 (limit 45%).**
 1. Rated code 8 on 1/4: 49.2% at tt, and 45.3% in the quarter_gain run.
@@ -132,3 +133,5 @@ Figures in this section come from the schematic (transistor level with estimated
 ## CPU time
 
 One regulation run at ss_n40C_1v62 with a mismatch sample (vref 0.35, sample 1) took 53 s for the trim search and 303 s for the 14 us transient, so about 6 CPU minutes against the 2 minutes the plan allows for one closed-loop transient. The whole `signoff run` took 33 minutes on 8 cores and 253 CPU minutes (15207 s user), above the 30-minute aim and under the 60-minute limit. Both were measured on this machine during the first whole run.
+
+The whole `signoff run signoff/fr_power_stage.toml` (DRC, LVS, extraction, stage_load at three corners and three VREF, and both planted faults) took 2 minutes 43 s on this machine and 5.9 CPU minutes (338 s user, 15 s system), of which the DRC took about 2 minutes. One stage_load run takes about 8 s. One efficiency_055 run at tt took 405 CPU seconds with the extracted stage and 371 s with the schematic.
