@@ -134,4 +134,4 @@ Figures in this section come from the schematic (transistor level with estimated
 
 One regulation run at ss_n40C_1v62 with a mismatch sample (vref 0.35, sample 1) took 53 s for the trim search and 303 s for the 14 us transient, so about 6 CPU minutes against the 2 minutes the plan allows for one closed-loop transient. The whole `signoff run` took 33 minutes on 8 cores and 253 CPU minutes (15207 s user), above the 30-minute aim and under the 60-minute limit. Both were measured on this machine during the first whole run.
 
-The whole `signoff run signoff/fr_power_stage.toml` (DRC, LVS, extraction, stage_load at three corners and three VREF, and both planted faults) took 2 minutes 43 s on this machine and 5.9 CPU minutes (338 s user, 15 s system), of which the DRC took about 2 minutes. One stage_load run takes about 8 s. One efficiency_055 run at tt took 405 CPU seconds with the extracted stage and 371 s with the schematic.
+The whole `signoff run signoff/fr_power_stage.toml` (DRC, LVS, extraction, stage_load at three corners and three VREF, and both planted faults) took 3 minutes 2 s on this machine and 6.2 CPU minutes (358 s user, 14 s system), of which the DRC took 134 s on one thread. The machine was shared with other runs at the time. One stage_load run takes about 8 s. One efficiency_055 run at tt took 405 CPU seconds with the extracted stage and 371 s with the schematic.
