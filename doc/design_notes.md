@@ -53,7 +53,7 @@ A2 carries more than A1 because of its route up the gap. Note that the extractio
 | 0.55 V | 1/2, and 1/3 at 1.98 V | 267.2 mV | 104.6 mV | 51.6 mV |
 | 1.0 V | 2/3 | 139.0 mV | 5.9 mV | 259.3 mV |
 
-The least margin is on 2/3 at ss_n40C_1v62, so a weaker input switch shows there first. The planted faults of this configuration are both caught in the same run.
+The schematic, which has no plate or wire capacitance now, gives figures within 3 mV of these in the same bench (`signoff sim signoff/fr_power_stage.toml stage_load --schematic` at each corner): 60.9, 268.2 and 140.1 mV at tt, 11.5, 107.2 and 7.6 mV at ss, and 102.9, 52.4 and 260.4 mV at ff. The least margin is on 2/3 at ss_n40C_1v62, so a weaker input switch shows there first. The planted faults of this configuration are both caught in the same run.
 
 | fault | slip | caught by |
 |---|---|---|
