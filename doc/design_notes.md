@@ -32,7 +32,7 @@ The picture is made by `layout/plot.py` after `make layout`. The lvs check of `s
 
 ### Extracted capacitance
 
-The table compares the extracted layout (`signoff extract signoff/fr_power_stage.toml`, capacitance only) with the estimates that the schematic carried before the layout was drawn and with the budget of the plan. The last column but one leaves out the flying capacitor itself.
+The table compares the extracted layout (`signoff extract signoff/fr_power_stage.toml`, capacitance only) with the estimates that the schematic carried before the layout was drawn and with the budget of the plan. The column of every other net leaves out the flying capacitor itself. Wire resistance is not extracted, so no run here includes it.
 
 | net | to VSS | to every other net | schematic estimate | budget |
 |---|---|---|---|---|
