@@ -39,12 +39,20 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 
 # Converter runs
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
+STAGE_CONFIG := signoff/fr_power_stage.toml
 CORNER ?= tt_27C_1v80
 
-.PHONY: all typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
+.PHONY: all layout typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
 .PHONY: ratio-change light-after-rated crossings
 
-all: cosim synth
+all: cosim synth layout
+
+# Power stage layout from the kit's generators
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/fr_power_stage.tcl > build/layout/magic.log 2>&1
+	tail -n 1 build/layout/magic.log
 
 # Typical closed-loop start-up and regulation
 typical: all
@@ -58,6 +66,7 @@ unit-test: logic-test cosim-smoke
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run $(STAGE_CONFIG)
 	@echo "Pending rows (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 

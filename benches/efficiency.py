@@ -37,9 +37,9 @@ RATIO_VALUE = {0: 1 / 4, 1: 1 / 3, 2: 1 / 2, 3: 2 / 3}
 GATE_F_PER_UM2 = 8.3e-15
 OVERLAP_F_PER_UM = 0.56e-15
 
-# Plate parasitics of the schematic, 11 rows of 128.6 fF plus 100 fF of wire on each
-# bottom plate and 150 fF on each top plate
-PLATE_ESTIMATE_F = {"a1": 150e-15, "a2": 150e-15, "b1": 1514.6e-15, "b2": 1514.6e-15}
+# Plate parasitics of the drawn stage to every other net, from its capacitance extraction
+# (`signoff extract signoff/fr_power_stage.toml`)
+PLATE_ESTIMATE_F = {"a1": 112.7e-15, "a2": 151.6e-15, "b1": 1266e-15, "b2": 1246e-15}
 
 
 def fail(message):
