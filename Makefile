@@ -98,8 +98,10 @@ light-after-rated: all
 	signoff sim $(REVIEW_CONFIG) light_after_rated --corner ff_85C_1v98 --at vref=0.55 --out build/review/light_third
 	signoff sim $(REVIEW_CONFIG) light_after_rated --corner $(CORNER) --at vref=1.0 --out build/review/light_two_thirds
 
-# Start-up of the whole circuit at the crossings of process, supply and temperature
+# Stage and start-up of the whole circuit at the crossings of process, supply and temperature
 crossings: all
+	signoff sim $(REVIEW_CONFIG) stage_load --corner ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc \
+		--at vref=0.35,0.55,1.0 --out build/review/crossings_stage
 	signoff sim $(REVIEW_CONFIG) startup --corner ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc \
 		--out build/review/crossings
 

@@ -133,6 +133,21 @@ First-cut blocks, schematic with estimated plate and wire capacitance, uW:
 
 The terms add up within 0.7% and 1.6% of the measured input at 0.55 V and at ff, and within 2.5% at 0.35 V at tt, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. The logic and the comparator are the largest losses at every point, so they were cut first. The plate parasitics follow next, and they fall with the packet size because they are paid once per ratio cycle.
 
+## Crossings
+
+`make crossings` runs the stage's own bench and the whole circuit's start-up at the crossings that the specification's ranges allow: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, and each of the two extreme corners with the passives of the other (`benches/review.toml`).
+
+stage_load headroom in mV, extracted stage, at code 63 and 1.3 times rated load:
+
+| corner | 0.35 V (1/4) | 0.55 V | 1.0 V (2/3) |
+|---|---|---|---|
+| ss_n40C_1v98 | 110.7 | 44.5 (1/3) | 264.4 |
+| ff_85C_1v62 | 11.9 | 163.9 (1/2) | 11.8 |
+| ss_n40C_1v62_low_rc | 5.2 | 104.5 (1/2) | 0.2 |
+| ff_85C_1v98_high_rc | 111.1 | 58.6 (1/3) | 266.5 |
+
+The stage carries 1.3 times the rated load at every crossing. Slow transistors with low capacitors are the tightest case, with 0.2 mV to spare at 1.0 V, because the smaller MIM capacitance raises the slow-switching impedance at the corner where the switches are weakest. The start-up crossings are recorded with the final logic below.
+
 ## Open rows and their attempts
 
 Figures in this section come from the schematic (transistor level with estimated wire loads) unless a line says otherwise. "Run" names the bench and corner.
