@@ -1,6 +1,6 @@
 # funnel-rail
 
-funnel-rail is a SKY130 hard macro that powers a microcontroller's always-on domain. It is a reconfigurable switched-capacitor step-down converter from 1.62 to 1.98 V to a regulated 0.35 to 1.0 V at up to 100 uA, with a 1 nF domain load. A ten-switch stage with two 160 pF MIM flying capacitors gives the ratios 2/3, 1/2, 1/3 and 1/4. Ratio 1/4 uses a three-phase binary sequence (both capacitors in series with the output across the input, then the first capacitor across the second plus the output, then the second across the output), which holds the capacitors at twice VOUT and at VOUT and keeps the efficiency up at the bottom of the range. A clocked comparator with a trimmed offset compares VOUT with VREF at every rising edge of the 8 MHz clock, and hysteretic burst control fires one phase of the selected ratio in every clock period that starts with VOUT low.
+funnel-rail is a SKY130 hard macro that powers a microcontroller's always-on domain. It is a reconfigurable switched-capacitor step-down converter from 1.62 to 1.98 V to a regulated 0.35 to 1.0 V at up to 100 uA, with a 1 nF domain load. A ten-switch stage with two 160 pF MIM flying capacitors gives the ratios 2/3, 1/2, 1/3 and 1/4. The stage is drawn by a Magic script from the kit's device generators and is simulated extracted. Ratio 1/4 uses a three-phase binary sequence (both capacitors in series with the output across the input, then the first capacitor across the second plus the output, then the second across the output), which holds the capacitors at twice VOUT and at VOUT and keeps the efficiency up at the bottom of the range. A clocked comparator with a trimmed offset compares VOUT with VREF at every rising edge of the 8 MHz clock, and hysteretic burst control fires one phase of the selected ratio in every clock period that starts with VOUT low.
 
 ```
             VIN                                      VOUT
@@ -74,23 +74,24 @@ The plot below is made by `make plots` (scripts/plot_startup.py) from the typica
 
 ## Using it
 
-The project needs the `signoff` command, the sign-off tool of this machine, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim Icarus plug-in, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`) and the SKY130 PDK under `PDK_ROOT`.
+The project needs the `signoff` command, the sign-off tool of this machine, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim Icarus plug-in, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen and KLayout (for the stage's layout, DRC and LVS) and the SKY130 PDK under `PDK_ROOT`.
 
 Run the typical closed-loop start-up and regulation (the whole circuit at tt_27C_1v80, about three CPU minutes):
 
     make typical
 
-Run the tests that CI runs. The script installs the Python test runner and then runs `make check`, which builds the logic, runs the unit and logic tests, runs the whole sign-off and prints the pending list (about 35 minutes on 8 cores):
+Run the tests that CI runs. The script installs the Python test runner and then runs `make check`, which builds the logic and the stage layout, runs the unit and logic tests, runs the whole sign-off of the converter and of the drawn stage, and prints the pending list (about 35 minutes on 8 cores):
 
     bash .ci/run
 
-Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
+Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32), `make ratio-change` (1/2 to 1/3 at 0.55 V through EN low), `make light-after-rated` (5 uA after rated load on 1/3 and 2/3), `make crossings` (the stage and the start-up at the crossings of process, supply, temperature and passives, from `benches/review.toml`), `make layout` (the stage's GDS under build/layout), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
 
 | folder | contents |
 |---|---|
 | cells/ | hand-written SPICE of the blocks and the top level |
+| layout/ | the Magic script that draws fr_power_stage, and its plot |
 | rtl/ | the control logic in SystemVerilog |
 | benches/ | ngspice testbenches and their measurement scripts |
-| tests/ | unit tests of the measurement scripts and the logic testbenches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts, the logic testbenches and the planted faults |
+| signoff/ | the sign-off configurations of the converter and of the drawn stage, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
