@@ -75,7 +75,7 @@ def main():
 
     # Judge each load over whole burst cycles
     errors = []
-    for label, start, stop, load in (("light", 1.5e-6, 6e-6, 5e-6), ("rated", 7.5e-6, 10.5e-6, rated)):
+    for label, start, stop, load in (("light", 1.5e-6, 7e-6, 5e-6), ("rated", 8.5e-6, 11.5e-6, rated)):
         error, duty, packet = measure.burst_figures(data, vref, 0.5 * vdd, start, stop, load)
         errors.append(error * 1e3)
         print(f"mean_{label}_mv = {errors[-1]:.3f}")

@@ -11,7 +11,7 @@ Rsupply vin_src vin 1
 Csupply vin 0 2n
 
 Xbench vin vout cmp fr_harness vref={vref} ratio={ratio} trim={trim} iload=5u istep={irated}
-+ tstep=6u
++ tstep=7u
 
 * start near the steady state, so the run needs no start-up
 .ic v(vout)={vref} v(xbench.xdut.xstage.a1)={ic_a1} v(xbench.xdut.xstage.b1)=0
@@ -20,7 +20,7 @@ Xbench vin vout cmp fr_harness vref={vref} ratio={ratio} trim={trim} iload=5u is
 .control
 set num_threads=1
 save v(vout) v(cmp) v(xbench.clk)
-tran 1n 10.5u 0 10n
+tran 1n 11.5u 0 10n
 wrdata regulation.txt v(vout) v(cmp) v(xbench.clk)
 .endc
 .end

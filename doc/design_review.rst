@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S3
      - The first whole run took 253 CPU minutes and one ss regulation run 6 CPU minutes, while the drawn checks and nine stage runs were still to come.
      - Serious
-     - The start-up run ends 6 us after arrival, the regulation transient is 10.5 us with its load step at 6 us, and faults aim at short benches.
+     - The start-up run ends 6 us after arrival, the regulation transient is 11.5 us with its load step at 7 us, and faults aim at short benches.
      - CPU time of every bench in the design notes.
    * - S4
      - A slip that reaches the model through its block runs is carried by the transistors too, so model_agreement cannot catch it.
