@@ -6,18 +6,24 @@
 // input node is ctl_in[12] (trim[5]), the last is ctl_in[0] (clk), and the
 // first output node is ctl_out[31] (dac[6]).
 
-// Throttle levels are codes 1, 2, 4, 8, 16, 32 and 63 for levels 0 to 6. The
-// defaults give about 5 pC at light load and 15 to 25 pC at rated load at tt,
-// from the regulation runs.
+// Throttle levels 0 to 11 are the codes 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48
+// and 63. The light-load level of each ratio is the floor of its throttle and
+// the strongest level its ceiling, and a climb from below the rated level
+// goes straight to it. Holding the floor and the ceiling at one level holds
+// the code.
 module fr_control #(
-  parameter int RATED_QUARTER = 5,
-  parameter int RATED_THIRD = 5,
-  parameter int RATED_HALF = 3,
-  parameter int RATED_TWO_THIRDS = 4,
-  parameter int LIGHT_QUARTER = 3,
-  parameter int LIGHT_THIRD = 2,
-  parameter int LIGHT_HALF = 2,
-  parameter int LIGHT_TWO_THIRDS = 2
+  parameter int RATED_QUARTER = 9,
+  parameter int RATED_THIRD = 8,
+  parameter int RATED_HALF = 6,
+  parameter int RATED_TWO_THIRDS = 7,
+  parameter int LIGHT_QUARTER = 2,
+  parameter int LIGHT_THIRD = 3,
+  parameter int LIGHT_HALF = 3,
+  parameter int LIGHT_TWO_THIRDS = 3,
+  parameter int STRONGEST_QUARTER = 11,
+  parameter int STRONGEST_THIRD = 11,
+  parameter int STRONGEST_HALF = 11,
+  parameter int STRONGEST_TWO_THIRDS = 11
 ) (
   input  logic [12:0] ctl_in,
   output logic [31:0] ctl_out
@@ -42,10 +48,9 @@ module fr_control #(
   logic [6:2] dac_step;
   logic [24:0] gates;
   logic [6:0] dac;
-  logic       run_load;
   logic       pointer_load;
   logic       level_load;
-  logic       idle_load;
+  logic       ran_load;
   logic       ratio_load;
   logic [2:0] clock_enable;
   logic [2:0] gated_clock;
@@ -60,9 +65,9 @@ module fr_control #(
   assign trim = ctl_in[12:7];
 
   // Clock each register group only when it changes
-  assign clock_enable[0] = run_load | pointer_load;
+  assign clock_enable[0] = pointer_load;
   assign clock_enable[1] = level_load | ratio_load;
-  assign clock_enable[2] = idle_load;
+  assign clock_enable[2] = ran_load;
 
   // Gate the clock of each register group
   // The behavioural gate latches the enable while the clock is low, as the
@@ -96,21 +101,24 @@ module fr_control #(
     .LIGHT_QUARTER(LIGHT_QUARTER),
     .LIGHT_THIRD(LIGHT_THIRD),
     .LIGHT_HALF(LIGHT_HALF),
-    .LIGHT_TWO_THIRDS(LIGHT_TWO_THIRDS)
+    .LIGHT_TWO_THIRDS(LIGHT_TWO_THIRDS),
+    .STRONGEST_QUARTER(STRONGEST_QUARTER),
+    .STRONGEST_THIRD(STRONGEST_THIRD),
+    .STRONGEST_HALF(STRONGEST_HALF),
+    .STRONGEST_TWO_THIRDS(STRONGEST_TWO_THIRDS)
   ) burst (
-    .run_clk(gated_clock[0]),
     .level_clk(gated_clock[1]),
-    .idle_clk(gated_clock[2]),
+    .ran_clk(gated_clock[2]),
     .rst_n(rst_n),
     .en(en),
     .cmp(cmp),
+    .ratio(ratio),
     .ratio_q(ratio_q),
     .trim(trim),
     .loaded(loaded),
     .fired(fired),
-    .run_load(run_load),
     .level_load(level_load),
-    .idle_load(idle_load),
+    .ran_load(ran_load),
     .throttle(throttle),
     .dac_base(dac_base),
     .dac_step(dac_step)

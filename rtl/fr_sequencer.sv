@@ -47,7 +47,7 @@ module fr_sequencer (
   end
 
   // Load the ratio while idle and step the pointer after a fired phase
-  assign pointer_next = !en ? PHASE_1 : fired ? step : pointer;
+  assign pointer_next = !en ? PHASE_1 : step;
   assign pointer_load = fired || (!en && pointer != PHASE_1);
   assign ratio_next = (!en || !loaded) ? ratio : ratio_q;
   assign ratio_load = ratio_next != ratio_q;

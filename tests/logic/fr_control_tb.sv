@@ -8,7 +8,7 @@ module fr_control_tb;
   localparam logic [1:0] THIRD = 2'b01;
   localparam logic [1:0] HALF = 2'b10;
   localparam logic [1:0] TWO_THIRDS = 2'b11;
-  localparam logic [5:0] RATED_CODE = 6'b111111;
+  localparam int STRONGEST = 11;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -27,14 +27,15 @@ module fr_control_tb;
   int break_errors = 0;
   int unknown_errors = 0;
   int periods = 0;
+  logic [5:0] last_code = '0;  // S1 code of the last period that closed S1
 
-  // Put every rated level at the top code and every light-load level at the
-  // bottom one, so the step-down walk covers all six steps
+  // Put every rated and light-load level at the bottom, so that the climb and
+  // the fall walk the whole table one level at a time
   fr_control #(
-    .RATED_QUARTER(6),
-    .RATED_THIRD(6),
-    .RATED_HALF(6),
-    .RATED_TWO_THIRDS(6),
+    .RATED_QUARTER(0),
+    .RATED_THIRD(0),
+    .RATED_HALF(0),
+    .RATED_TWO_THIRDS(0),
     .LIGHT_QUARTER(0),
     .LIGHT_THIRD(0),
     .LIGHT_HALF(0),
@@ -117,8 +118,10 @@ module fr_control_tb;
     return g;
   endfunction
 
+  // Throttle code of each level
   function automatic logic [5:0] level_code(input int level);
-    return (level >= 6) ? RATED_CODE : 6'(1 << level);
+    int codes[12] = '{1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 63};
+    return 6'(codes[(level > STRONGEST) ? STRONGEST : level]);
   endfunction
 
   // Run one 125 ns clock period with the given decision
@@ -138,6 +141,7 @@ module fr_control_tb;
     #1 rdy = 1'b0;
     #30 held = ctl_out[24:0];
     held_product = product_out[24:0];
+    if (held[5:0] != 6'd0) last_code = held[5:0];
     if ($isunknown(ctl_out) && rst_n) unknown_errors++;
     if (held !== high_sample) break_errors++;
     #31.5;
@@ -192,6 +196,8 @@ module fr_control_tb;
     idle_periods(2);
 
     // Walk every ratio through two cycles of a long burst
+    // The level climbs after each fired period that follows a fired one, so
+    // the third phase of a burst runs one level up.
     for (int i = 0; i < 4; i++) begin
       logic [1:0] r;
       int phases;
@@ -201,7 +207,7 @@ module fr_control_tb;
       for (int k = 0; k < 2 * phases; k++) begin
         run_period(1'b1);
         expect_phase($sformatf("ratio %0d burst step %0d", r, k), r, k % phases,
-                     (k >= 2) ? RATED_CODE : level_code(0));
+                     level_code((k > 0) ? k - 1 : 0));
       end
       idle_periods(1);
     end
@@ -229,35 +235,55 @@ module fr_control_tb;
     expect_phase("1/4 pointer held, next burst at phase 2", QUARTER, 1, level_code(0));
     idle_periods(1);
 
-    // Raise 2/3 to rated and step down after single-phase bursts
+    // Climb to the strongest code in a burst that does not end
+    // A stage too weak for its load fires in every period, as at the slow
+    // corner, and must reach code 63 by its 13th fired period and stay there.
     start(TWO_THIRDS);
+    for (int k = 0; k < 16; k++) begin
+      run_period(1'b1);
+      if (k % 2 == 0)
+        expect_phase($sformatf("2/3 climb, fired period %0d", k + 1), TWO_THIRDS, 0,
+                     level_code((k > 0) ? k - 1 : 0));
+    end
+    check("2/3 climb stops at code 63", last_code === 6'd63,
+          $sformatf("got %b", last_code));
+
+    // Hold the level while fired and idle periods alternate
+    // Half duty is the rule's settling point, so the level persists across
+    // single-phase bursts with single idle clocks between them.
+    for (int k = 0; k < 12; k++) begin
+      idle_periods(1);
+      run_period(1'b1);
+      if (k % 2 == 0)
+        expect_phase($sformatf("2/3 level held at half duty, burst %0d", k + 1), TWO_THIRDS, 0, 6'd63);
+    end
+
+    // Fall one level on every idle period after the first
+    idle_periods(2);
     run_period(1'b1);
-    expect_phase("2/3 burst phase 1 at level 0", TWO_THIRDS, 0, level_code(0));
+    expect_phase("2/3 one level down after two idle periods", TWO_THIRDS, 0, level_code(10));
+    idle_periods(4);
     run_period(1'b1);
-    run_period(1'b1);
-    expect_phase("2/3 third phase at rated", TWO_THIRDS, 0, RATED_CODE);
     idle_periods(1);
     run_period(1'b1);
-    expect_phase("2/3 single phase 2", TWO_THIRDS, 1, RATED_CODE);
+    expect_phase("2/3 three more levels down after four idle periods", TWO_THIRDS, 0, level_code(7));
+    idle_periods(20);
+    run_period(1'b1);
     idle_periods(1);
     run_period(1'b1);
-    expect_phase("single-phase burst steps rated down to 5", TWO_THIRDS, 0, level_code(5));
-    idle_periods(1);
-    run_period(1'b1);
+    expect_phase("2/3 falls to the light-load level and no lower", TWO_THIRDS, 0, level_code(0));
     idle_periods(1);
 
-    // Step down after a two-phase burst and 16 idle clocks
+    // Restart at the lowest strength after EN low
+    start(TWO_THIRDS);
+    for (int k = 0; k < 8; k++) run_period(1'b1);
+    idle_periods(1);
+    en = 1'b0;
+    run_period(1'b0);
+    start(TWO_THIRDS);
     run_period(1'b1);
-    expect_phase("two-phase burst at level 3", TWO_THIRDS, 0, level_code(3));
-    run_period(1'b1);
-    expect_phase("two-phase burst second phase", TWO_THIRDS, 1, level_code(3));
-    idle_periods(15);
-    run_period(1'b1);
-    expect_phase("level held after 15 idle clocks", TWO_THIRDS, 0, level_code(3));
-    run_period(1'b1);
-    idle_periods(16);
-    run_period(1'b1);
-    expect_phase("level lowered after 16 idle clocks", TWO_THIRDS, 0, level_code(2));
+    expect_phase("EN low and high again restarts at phase 1 and the lowest code",
+                 TWO_THIRDS, 0, level_code(0));
     idle_periods(1);
 
     // Raise EN in the middle of a period with a decision latched while EN was low
@@ -279,20 +305,27 @@ module fr_control_tb;
     expect_phase("first phase after EN is phase 1", HALF, 0, level_code(0));
     idle_periods(1);
 
-    // Hold the product's 1/2 throttle between its light-load and rated levels
+    // Keep the product's 1/2 throttle between its light-load and strongest codes
     start(HALF);
     run_period(1'b1);
     check("product 1/2 starts at its light-load code",
           held_product[5:0] === level_code(product.LIGHT_HALF), $sformatf("got %b", held_product[5:0]));
     run_period(1'b1);
     run_period(1'b1);
-    check("product 1/2 third phase at its rated code",
+    check("product 1/2 third phase jumps to its rated code",
           held_product[11:6] === level_code(product.RATED_HALF), $sformatf("got %b", held_product[11:6]));
-    for (int i = 0; i < 8; i++) begin
-      idle_periods(2);
-      run_period(1'b1);
-    end
-    check("product 1/2 steps down no lower than its light-load code",
+    run_period(1'b1);
+    run_period(1'b1);
+    check("product 1/2 fifth phase two levels above its rated code",
+          held_product[5:0] === level_code(product.RATED_HALF + 2), $sformatf("got %b", held_product[5:0]));
+    for (int k = 0; k < 8; k++) run_period(1'b1);
+    check("product 1/2 reaches code 63",
+          held_product[5:0] === 6'd63, $sformatf("got %b", held_product[5:0]));
+    idle_periods(20);
+    run_period(1'b1);
+    idle_periods(1);
+    run_period(1'b1);
+    check("product 1/2 falls no lower than its light-load code",
           (held_product[5:0] | held_product[11:6]) === level_code(product.LIGHT_HALF),
           $sformatf("got %b %b", held_product[5:0], held_product[11:6]));
     idle_periods(1);
