@@ -3,21 +3,22 @@
 `timescale 1ns / 1ps
 
 module fr_burst #(
-  parameter int RATED_QUARTER = 9,
-  parameter int RATED_THIRD = 8,
-  parameter int RATED_HALF = 6,
-  parameter int RATED_TWO_THIRDS = 7,
+  parameter int RATED_QUARTER = 12,
+  parameter int RATED_THIRD = 11,
+  parameter int RATED_HALF = 7,
+  parameter int RATED_TWO_THIRDS = 9,
   parameter int LIGHT_QUARTER = 2,
   parameter int LIGHT_THIRD = 3,
-  parameter int LIGHT_HALF = 3,
+  parameter int LIGHT_HALF = 1,
   parameter int LIGHT_TWO_THIRDS = 3,
-  parameter int STRONGEST_QUARTER = 11,
-  parameter int STRONGEST_THIRD = 11,
-  parameter int STRONGEST_HALF = 11,
-  parameter int STRONGEST_TWO_THIRDS = 11
+  parameter int STRONGEST_QUARTER = 14,
+  parameter int STRONGEST_THIRD = 14,
+  parameter int STRONGEST_HALF = 14,
+  parameter int STRONGEST_TWO_THIRDS = 14
 ) (
   input  logic       level_clk,
-  input  logic       ran_clk,
+  input  logic       run_clk,
+  input  logic       pointer_clk,
   input  logic       rst_n,
   input  logic       en,
   input  logic       cmp,
@@ -27,7 +28,7 @@ module fr_burst #(
   output logic       loaded,
   output logic       fired,
   output logic       level_load,
-  output logic       ran_load,
+  output logic       run_load,
   output logic [5:0] throttle,
   output logic [6:0] dac_base,
   output logic [6:2] dac_step
@@ -39,41 +40,25 @@ module fr_burst #(
 
   logic [3:0] level;
   logic [3:0] level_next;
+  logic [3:0] level_step;
   logic [3:0] rated;
   logic [3:0] light;
   logic [3:0] strongest;
   logic [3:0] start;
-  logic       ran;
+  logic       once;
+  logic       twice;
   logic       step;
-  logic [3:0] level_step;
   logic signed [6:0] trim_wide;
   logic signed [6:0] dac_up;
   logic signed [6:0] dac_down;
 
-  function automatic logic [3:0] light_level(input logic [1:0] code);
+  function automatic logic [3:0] pick(input logic [1:0] code, input int quarter, input int third,
+                                      input int half, input int two_thirds);
     case (code)
-      2'b00:   return 4'(LIGHT_QUARTER);
-      2'b01:   return 4'(LIGHT_THIRD);
-      2'b10:   return 4'(LIGHT_HALF);
-      default: return 4'(LIGHT_TWO_THIRDS);
-    endcase
-  endfunction
-
-  function automatic logic [3:0] rated_level(input logic [1:0] code);
-    case (code)
-      2'b00:   return 4'(RATED_QUARTER);
-      2'b01:   return 4'(RATED_THIRD);
-      2'b10:   return 4'(RATED_HALF);
-      default: return 4'(RATED_TWO_THIRDS);
-    endcase
-  endfunction
-
-  function automatic logic [3:0] strongest_level(input logic [1:0] code);
-    case (code)
-      2'b00:   return 4'(STRONGEST_QUARTER);
-      2'b01:   return 4'(STRONGEST_THIRD);
-      2'b10:   return 4'(STRONGEST_HALF);
-      default: return 4'(STRONGEST_TWO_THIRDS);
+      2'b00:   return 4'(quarter);
+      2'b01:   return 4'(third);
+      2'b10:   return 4'(half);
+      default: return 4'(two_thirds);
     endcase
   endfunction
 
@@ -81,35 +66,50 @@ module fr_burst #(
   assign loaded = level != UNLOADED;
 
   // Remember whether the last period fired
-  always_ff @(posedge ran_clk or negedge rst_n) begin
+  always_ff @(posedge run_clk or negedge rst_n) begin
     if (!rst_n)
-      ran <= 1'b0;
+      once <= 1'b0;
     else
-      ran <= fired;
+      once <= fired;
   end
 
-  // Climb on a second fired period in a row and fall on a second idle one
-  // The level persists across bursts, so it settles where fired and idle
-  // periods alternate, which is half duty at any load the stage can carry.
-  // A climb from below the rated level goes straight to it, so that a load
-  // step is met within three clocks. The loaded ratio's light-load level is
-  // the floor, and the pins' one is the start, because the ratio loads on the
-  // same edge.
-  assign rated = rated_level(ratio_q);
-  assign light = light_level(ratio_q);
-  assign strongest = strongest_level(ratio_q);
-  assign start = light_level(ratio);
+  // Remember whether the period before it fired too
+  // This register moves with the pointer, on fired periods only, so it is
+  // stale after an idle period. It is only read together with once, which is
+  // low then.
+  always_ff @(posedge pointer_clk or negedge rst_n) begin
+    if (!rst_n)
+      twice <= 1'b0;
+    else
+      twice <= once;
+  end
+
+  // Climb on a third fired period in a row and fall on a second idle one
+  // The level persists across bursts. Bursts of one and two phases with single
+  // idle clocks between them hold it, which is a duty of 1/2 to 2/3, so the
+  // level settles where the packet is 2 to 1.5 times the load's charge per
+  // clock. The second fired period of a burst at the light-load level goes
+  // straight to the rated level, so that a load step is met within three
+  // clocks. The loaded ratio's light-load level is the floor, and the pins'
+  // one is the start, because the ratio loads on the same edge.
+  assign rated = pick(ratio_q, RATED_QUARTER, RATED_THIRD, RATED_HALF, RATED_TWO_THIRDS);
+  assign light = pick(ratio_q, LIGHT_QUARTER, LIGHT_THIRD, LIGHT_HALF, LIGHT_TWO_THIRDS);
+  assign strongest = pick(ratio_q, STRONGEST_QUARTER, STRONGEST_THIRD, STRONGEST_HALF,
+                          STRONGEST_TWO_THIRDS);
+  assign start = pick(ratio, LIGHT_QUARTER, LIGHT_THIRD, LIGHT_HALF, LIGHT_TWO_THIRDS);
 
   fr_decide decide (
     .cmp(cmp),
-    .ran(ran),
+    .once(once),
+    .twice(twice),
     .ready(en & loaded),
+    .at_light(level == light),
     .can_climb(level < strongest),
     .can_fall(level > light),
-    .level_up((level < rated) ? rated : level + 4'd1),
+    .level_up((level == light && rated > light) ? rated : level + 4'd1),
     .level_down(level - 4'd1),
     .fired(fired),
-    .ran_load(ran_load),
+    .run_load(run_load),
     .step(step),
     .level_step(level_step)
   );
@@ -124,7 +124,7 @@ module fr_burst #(
       level <= level_next;
   end
 
-  // Drive the throttle segments, in steps of about half an octave
+  // Drive the throttle segments
   always_comb begin
     case (level)
       4'd0:    throttle = 6'd1;
@@ -133,11 +133,14 @@ module fr_burst #(
       4'd3:    throttle = 6'd4;
       4'd4:    throttle = 6'd6;
       4'd5:    throttle = 6'd8;
-      4'd6:    throttle = 6'd12;
-      4'd7:    throttle = 6'd16;
-      4'd8:    throttle = 6'd24;
-      4'd9:    throttle = 6'd32;
-      4'd10:   throttle = 6'd48;
+      4'd6:    throttle = 6'd10;
+      4'd7:    throttle = 6'd12;
+      4'd8:    throttle = 6'd14;
+      4'd9:    throttle = 6'd16;
+      4'd10:   throttle = 6'd20;
+      4'd11:   throttle = 6'd24;
+      4'd12:   throttle = 6'd32;
+      4'd13:   throttle = 6'd48;
       default: throttle = 6'd63;
     endcase
   end
@@ -153,31 +156,36 @@ module fr_burst #(
 
 endmodule
 
-// Synthesis keeps this module whole, so that the decision and the last
-// period's decision, which toggle in most periods, reach only these gates.
-// Everything else they steer is computed from the registers and stays still.
+// Synthesis keeps this module whole, so that the decision and the history,
+// which toggle in most periods, reach only these gates. Everything else they
+// steer is computed from the registers and stays still.
 (* keep_hierarchy *)
 module fr_decide (
   input  logic       cmp,
-  input  logic       ran,
+  input  logic       once,
+  input  logic       twice,
   input  logic       ready,
+  input  logic       at_light,
   input  logic       can_climb,
   input  logic       can_fall,
   input  logic [3:0] level_up,
   input  logic [3:0] level_down,
   output logic       fired,
-  output logic       ran_load,
+  output logic       run_load,
   output logic       step,
   output logic [3:0] level_step
 );
 
-  assign fired = cmp & ready;
-  assign ran_load = fired ^ ran;
+  logic climb;
 
-  // Step only when this period repeats the last one
+  assign fired = cmp & ready;
+  assign run_load = fired ^ once;
+
+  // Step only when the period extends a run of its own kind
   // The next level is chosen by a climb alone, so that it stays still while
-  // fired and idle periods alternate.
-  assign step = ready & (cmp ? ran & can_climb : !ran & can_fall);
-  assign level_step = (cmp & ran) ? level_up : level_down;
+  // the level holds.
+  assign climb = cmp & once & (twice | at_light);
+  assign step = ready & (cmp ? climb & can_climb : !once & can_fall);
+  assign level_step = climb ? level_up : level_down;
 
 endmodule

@@ -6,24 +6,25 @@
 // input node is ctl_in[12] (trim[5]), the last is ctl_in[0] (clk), and the
 // first output node is ctl_out[31] (dac[6]).
 
-// Throttle levels 0 to 11 are the codes 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48
-// and 63. The light-load level of each ratio is the floor of its throttle and
-// the strongest level its ceiling, and a climb from below the rated level
-// goes straight to it. Holding the floor and the ceiling at one level holds
-// the code.
+// Throttle levels 0 to 14 are the codes 1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20,
+// 24, 32, 48 and 63. The light-load level of each ratio is the floor of its
+// throttle and the strongest level its ceiling, and a climb from the floor
+// goes straight to the rated level. Holding the floor and the ceiling at one
+// level holds the code. The light-load levels keep the packet at 5 uA under
+// 5 pC, and the rated levels give about 18 to 25 pC at 100 uA at tt.
 module fr_control #(
-  parameter int RATED_QUARTER = 9,
-  parameter int RATED_THIRD = 8,
-  parameter int RATED_HALF = 6,
-  parameter int RATED_TWO_THIRDS = 7,
+  parameter int RATED_QUARTER = 12,
+  parameter int RATED_THIRD = 11,
+  parameter int RATED_HALF = 7,
+  parameter int RATED_TWO_THIRDS = 9,
   parameter int LIGHT_QUARTER = 2,
   parameter int LIGHT_THIRD = 3,
-  parameter int LIGHT_HALF = 3,
+  parameter int LIGHT_HALF = 1,
   parameter int LIGHT_TWO_THIRDS = 3,
-  parameter int STRONGEST_QUARTER = 11,
-  parameter int STRONGEST_THIRD = 11,
-  parameter int STRONGEST_HALF = 11,
-  parameter int STRONGEST_TWO_THIRDS = 11
+  parameter int STRONGEST_QUARTER = 14,
+  parameter int STRONGEST_THIRD = 14,
+  parameter int STRONGEST_HALF = 14,
+  parameter int STRONGEST_TWO_THIRDS = 14
 ) (
   input  logic [12:0] ctl_in,
   output logic [31:0] ctl_out
@@ -50,7 +51,7 @@ module fr_control #(
   logic [6:0] dac;
   logic       pointer_load;
   logic       level_load;
-  logic       ran_load;
+  logic       run_load;
   logic       ratio_load;
   logic [2:0] clock_enable;
   logic [2:0] gated_clock;
@@ -67,7 +68,7 @@ module fr_control #(
   // Clock each register group only when it changes
   assign clock_enable[0] = pointer_load;
   assign clock_enable[1] = level_load | ratio_load;
-  assign clock_enable[2] = ran_load;
+  assign clock_enable[2] = run_load;
 
   // Gate the clock of each register group
   // The behavioural gate latches the enable while the clock is low, as the
@@ -108,7 +109,8 @@ module fr_control #(
     .STRONGEST_TWO_THIRDS(STRONGEST_TWO_THIRDS)
   ) burst (
     .level_clk(gated_clock[1]),
-    .ran_clk(gated_clock[2]),
+    .run_clk(gated_clock[2]),
+    .pointer_clk(gated_clock[0]),
     .rst_n(rst_n),
     .en(en),
     .cmp(cmp),
@@ -118,7 +120,7 @@ module fr_control #(
     .loaded(loaded),
     .fired(fired),
     .level_load(level_load),
-    .ran_load(ran_load),
+    .run_load(run_load),
     .throttle(throttle),
     .dac_base(dac_base),
     .dac_step(dac_step)

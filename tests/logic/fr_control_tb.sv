@@ -8,7 +8,7 @@ module fr_control_tb;
   localparam logic [1:0] THIRD = 2'b01;
   localparam logic [1:0] HALF = 2'b10;
   localparam logic [1:0] TWO_THIRDS = 2'b11;
-  localparam int STRONGEST = 11;
+  localparam int STRONGEST = 14;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -120,7 +120,7 @@ module fr_control_tb;
 
   // Throttle code of each level
   function automatic logic [5:0] level_code(input int level);
-    int codes[12] = '{1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 63};
+    int codes[15] = '{1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20, 24, 32, 48, 63};
     return 6'(codes[(level > STRONGEST) ? STRONGEST : level]);
   endfunction
 
@@ -237,9 +237,9 @@ module fr_control_tb;
 
     // Climb to the strongest code in a burst that does not end
     // A stage too weak for its load fires in every period, as at the slow
-    // corner, and must reach code 63 by its 13th fired period and stay there.
+    // corner, and must reach code 63 by its 16th fired period and stay there.
     start(TWO_THIRDS);
-    for (int k = 0; k < 16; k++) begin
+    for (int k = 0; k < 18; k++) begin
       run_period(1'b1);
       if (k % 2 == 0)
         expect_phase($sformatf("2/3 climb, fired period %0d", k + 1), TWO_THIRDS, 0,
@@ -248,25 +248,35 @@ module fr_control_tb;
     check("2/3 climb stops at code 63", last_code === 6'd63,
           $sformatf("got %b", last_code));
 
-    // Hold the level while fired and idle periods alternate
-    // Half duty is the rule's settling point, so the level persists across
-    // single-phase bursts with single idle clocks between them.
+    // Hold the level while bursts of one and two phases alternate with single
+    // idle clocks, which is the rule's settling band
     for (int k = 0; k < 12; k++) begin
       idle_periods(1);
       run_period(1'b1);
       if (k % 2 == 0)
         expect_phase($sformatf("2/3 level held at half duty, burst %0d", k + 1), TWO_THIRDS, 0, 6'd63);
     end
+    for (int k = 0; k < 6; k++) begin
+      idle_periods(1);
+      run_period(1'b1);
+      expect_phase($sformatf("2/3 level held in two-phase bursts, burst %0d", k + 1), TWO_THIRDS, 0, 6'd63);
+      run_period(1'b1);
+    end
 
     // Fall one level on every idle period after the first
     idle_periods(2);
     run_period(1'b1);
-    expect_phase("2/3 one level down after two idle periods", TWO_THIRDS, 0, level_code(10));
+    expect_phase("2/3 one level down after two idle periods", TWO_THIRDS, 0, level_code(13));
     idle_periods(4);
     run_period(1'b1);
     idle_periods(1);
     run_period(1'b1);
-    expect_phase("2/3 three more levels down after four idle periods", TWO_THIRDS, 0, level_code(7));
+    expect_phase("2/3 three more levels down after four idle periods", TWO_THIRDS, 0, level_code(10));
+    run_period(1'b1);
+    idle_periods(1);
+    run_period(1'b1);
+    expect_phase("2/3 second fired period above the light-load level holds", TWO_THIRDS, 0,
+                 level_code(10));
     idle_periods(20);
     run_period(1'b1);
     idle_periods(1);
