@@ -20,6 +20,7 @@ module fr_control_tb;
   logic [31:0] ctl_out;
 
   logic [31:0] product_out;
+  logic [31:0] held_out;
   logic [24:0] held;
   logic [24:0] held_product;
   int passed = 0;
@@ -49,6 +50,15 @@ module fr_control_tb;
   fr_control product (
     .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
     .ctl_out(product_out)
+  );
+
+  // The same logic with the 1/2 throttle held at code 12, as a sweep holds it
+  fr_control #(
+    .LIGHT_HALF(7),
+    .STRONGEST_HALF(7)
+  ) holding (
+    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_out(held_out)
   );
 
   // Record one check
@@ -338,6 +348,18 @@ module fr_control_tb;
     check("product 1/2 falls no lower than its light-load code",
           (held_product[5:0] | held_product[11:6]) === level_code(product.LIGHT_HALF),
           $sformatf("got %b %b", held_product[5:0], held_product[11:6]));
+    idle_periods(1);
+
+    // Hold the code where the floor and the ceiling meet
+    start(HALF);
+    for (int k = 0; k < 9; k++) run_period(1'b1);
+    check("1/2 held at code 12 through a long burst", held_out[5:0] === 6'd12,
+          $sformatf("got %b", held_out[5:0]));
+    idle_periods(8);
+    run_period(1'b1);
+    run_period(1'b1);
+    check("1/2 held at code 12 after idle periods", held_out[11:6] === 6'd12,
+          $sformatf("got %b", held_out[11:6]));
     idle_periods(1);
 
     // Check the DAC at both ends of the trim range
