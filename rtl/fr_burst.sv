@@ -10,7 +10,7 @@ module fr_burst #(
   parameter int LIGHT_QUARTER = 2,
   parameter int LIGHT_THIRD = 3,
   parameter int LIGHT_HALF = 1,
-  parameter int LIGHT_TWO_THIRDS = 3,
+  parameter int LIGHT_TWO_THIRDS = 1,
   parameter int STRONGEST_QUARTER = 14,
   parameter int STRONGEST_THIRD = 14,
   parameter int STRONGEST_HALF = 14,
@@ -24,6 +24,7 @@ module fr_burst #(
   input  logic       cmp,
   input  logic [1:0] ratio,
   input  logic [1:0] ratio_q,
+  input  logic       throttled,
   input  logic [5:0] trim,
   output logic       loaded,
   output logic       fired,
@@ -84,14 +85,17 @@ module fr_burst #(
       twice <= once;
   end
 
-  // Climb on a third fired period in a row and fall on a second idle one
+  // Climb after a throttled phase that is the third fired period in a row,
+  // and fall on a second idle period in a row
   // The level persists across bursts. Bursts of one and two phases with single
   // idle clocks between them hold it, which is a duty of 1/2 to 2/3, so the
   // level settles where the packet is 2 to 1.5 times the load's charge per
-  // clock. The second fired period of a burst at the light-load level goes
-  // straight to the rated level, so that a load step is met within three
-  // clocks. The loaded ratio's light-load level is the floor, and the pins'
-  // one is the start, because the ratio loads on the same edge.
+  // clock. Only S1 and S2 carry the throttle, so a climb after a phase that
+  // does not use them would only skip a level. The second fired period of a
+  // burst at the light-load level goes straight to the rated level, so that a
+  // load step is met within three clocks. The loaded ratio's light-load level
+  // is the floor, and the pins' one is the start, because the ratio loads on
+  // the same edge.
   assign rated = pick(ratio_q, RATED_QUARTER, RATED_THIRD, RATED_HALF, RATED_TWO_THIRDS);
   assign light = pick(ratio_q, LIGHT_QUARTER, LIGHT_THIRD, LIGHT_HALF, LIGHT_TWO_THIRDS);
   assign strongest = pick(ratio_q, STRONGEST_QUARTER, STRONGEST_THIRD, STRONGEST_HALF,
@@ -102,6 +106,7 @@ module fr_burst #(
     .cmp(cmp),
     .once(once),
     .twice(twice),
+    .throttled(throttled),
     .ready(en & loaded),
     .at_light(level == light),
     .can_climb(level < strongest),
@@ -164,6 +169,7 @@ module fr_decide (
   input  logic       cmp,
   input  logic       once,
   input  logic       twice,
+  input  logic       throttled,
   input  logic       ready,
   input  logic       at_light,
   input  logic       can_climb,
@@ -184,7 +190,7 @@ module fr_decide (
   // Step only when the period extends a run of its own kind
   // The next level is chosen by a climb alone, so that it stays still while
   // the level holds.
-  assign climb = cmp & once & (twice | at_light);
+  assign climb = cmp & once & (twice & throttled | at_light);
   assign step = ready & (cmp ? climb & can_climb : !once & can_fall);
   assign level_step = climb ? level_up : level_down;
 

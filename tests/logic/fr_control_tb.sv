@@ -158,6 +158,22 @@ module fr_control_tb;
     periods++;
   endtask
 
+  // Level of the k-th fired period of a burst that starts at level 0, with
+  // every rated and light-load level at 0
+  // The second fired period climbs one level, and from the third on each
+  // fired phase that closes S1 or S2 climbs one more.
+  function automatic int walk_level(input logic [1:0] r, input int k);
+    int phases = (r == QUARTER) ? 3 : (r == HALF) ? 4 : 2;
+    int level = 0;
+    logic [10:1] s;
+    if (k >= 2) level = 1;
+    for (int j = 2; j < k; j++) begin
+      s = phase_switches(r, j % phases);
+      if (s[1] || s[2]) level++;
+    end
+    return (level > STRONGEST) ? STRONGEST : level;
+  endfunction
+
   task automatic idle_periods(input int count);
     for (int i = 0; i < count; i++) run_period(1'b0);
   endtask
@@ -206,8 +222,8 @@ module fr_control_tb;
     idle_periods(2);
 
     // Walk every ratio through two cycles of a long burst
-    // The level climbs after each fired period that follows a fired one, so
-    // the third phase of a burst runs one level up.
+    // The third phase of a burst runs one level up, and the level climbs
+    // again after each later phase that closes S1 or S2.
     for (int i = 0; i < 4; i++) begin
       logic [1:0] r;
       int phases;
@@ -217,7 +233,7 @@ module fr_control_tb;
       for (int k = 0; k < 2 * phases; k++) begin
         run_period(1'b1);
         expect_phase($sformatf("ratio %0d burst step %0d", r, k), r, k % phases,
-                     level_code((k > 0) ? k - 1 : 0));
+                     level_code(walk_level(r, k)));
       end
       idle_periods(1);
     end
@@ -247,13 +263,13 @@ module fr_control_tb;
 
     // Climb to the strongest code in a burst that does not end
     // A stage too weak for its load fires in every period, as at the slow
-    // corner, and must reach code 63 by its 16th fired period and stay there.
+    // corner, and must reach code 63 by its 29th fired period and stay there.
     start(TWO_THIRDS);
-    for (int k = 0; k < 18; k++) begin
+    for (int k = 0; k < 32; k++) begin
       run_period(1'b1);
       if (k % 2 == 0)
         expect_phase($sformatf("2/3 climb, fired period %0d", k + 1), TWO_THIRDS, 0,
-                     level_code((k > 0) ? k - 1 : 0));
+                     level_code(walk_level(TWO_THIRDS, k)));
     end
     check("2/3 climb stops at code 63", last_code === 6'd63,
           $sformatf("got %b", last_code));
@@ -336,9 +352,9 @@ module fr_control_tb;
           held_product[11:6] === level_code(product.RATED_HALF), $sformatf("got %b", held_product[11:6]));
     run_period(1'b1);
     run_period(1'b1);
-    check("product 1/2 fifth phase two levels above its rated code",
-          held_product[5:0] === level_code(product.RATED_HALF + 2), $sformatf("got %b", held_product[5:0]));
-    for (int k = 0; k < 8; k++) run_period(1'b1);
+    check("product 1/2 fifth phase one level above its rated code",
+          held_product[5:0] === level_code(product.RATED_HALF + 1), $sformatf("got %b", held_product[5:0]));
+    for (int k = 0; k < 12; k++) run_period(1'b1);
     check("product 1/2 reaches code 63",
           held_product[5:0] === 6'd63, $sformatf("got %b", held_product[5:0]));
     idle_periods(20);
