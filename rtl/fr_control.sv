@@ -18,7 +18,7 @@ module fr_control #(
   parameter int RATED_HALF = 7,
   parameter int RATED_TWO_THIRDS = 9,
   parameter int LIGHT_QUARTER = 2,
-  parameter int LIGHT_THIRD = 1,
+  parameter int LIGHT_THIRD = 2,
   parameter int LIGHT_HALF = 1,
   parameter int LIGHT_TWO_THIRDS = 0,
   parameter int STRONGEST_QUARTER = 14,
