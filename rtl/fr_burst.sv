@@ -10,7 +10,7 @@ module fr_burst #(
   parameter int LIGHT_QUARTER = 2,
   parameter int LIGHT_THIRD = 2,
   parameter int LIGHT_HALF = 1,
-  parameter int LIGHT_TWO_THIRDS = 0,
+  parameter int LIGHT_TWO_THIRDS = 1,
   parameter int STRONGEST_QUARTER = 14,
   parameter int STRONGEST_THIRD = 14,
   parameter int STRONGEST_HALF = 14,
