@@ -116,7 +116,7 @@ module fr_control #(
     .cmp(cmp),
     .ratio(ratio),
     .ratio_q(ratio_q),
-    .throttled(on[1] | on[2]),
+    .throttled(on[1] | on[2] | ratio_q == 2'b00),
     .trim(trim),
     .loaded(loaded),
     .fired(fired),

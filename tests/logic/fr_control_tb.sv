@@ -161,7 +161,8 @@ module fr_control_tb;
   // Level of the k-th fired period of a burst that starts at level 0, with
   // every rated and light-load level at 0
   // The second fired period climbs one level, and from the third on each
-  // fired phase that closes S1 or S2 climbs one more.
+  // fired phase that closes S1 or S2 climbs one more, as does every phase
+  // of 1/4.
   function automatic int walk_level(input logic [1:0] r, input int k);
     int phases = (r == QUARTER) ? 3 : (r == HALF) ? 4 : 2;
     int level = 0;
@@ -169,7 +170,7 @@ module fr_control_tb;
     if (k >= 2) level = 1;
     for (int j = 2; j < k; j++) begin
       s = phase_switches(r, j % phases);
-      if (s[1] || s[2]) level++;
+      if (s[1] || s[2] || r == QUARTER) level++;
     end
     return (level > STRONGEST) ? STRONGEST : level;
   endfunction
