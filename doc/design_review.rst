@@ -1,7 +1,7 @@
 funnel-rail design review
 =========================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4, and a review of the burst-control rule that replaced the first cut's added S1. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Serious
      - Reset counts as EN low: RATIO is loaded on the first clock after RST_N rises, and no phase fires before it.
      - Logic testbench case with EN high through reset.
+   * - S1
+     - At ss_n40C_1v62 the rated throttle level cannot carry the rated load, so regulation at 0.55 and 1.0 V fires in every period, the start-up stalls near 0.45 V and line_load_step falls 94.4 mV. A burst that doubles its strength up to code 63 instead fires 32 to 55 pC at tt, above the 25 pC packet budget.
+     - Serious
+     - The throttle level persists across bursts. A fired period that follows two fired periods and closed S1 or S2 climbs one level, and a second idle period in a row falls one, so bursts of one and two phases hold the level and the packet settles at 1.5 to 2 times the load's charge per clock (19 to 25 pC at 100 uA) wherever the stage can reach it, and at code 63 where it cannot. The second fired period of a burst at the light-load level jumps to the rated level, so a load step is still met in the third clock.
+     - ``regulation`` at the three VREF, ``startup`` and ``line_load_step`` at every corner. Logic testbench cases for the climb to code 63, the hold at half duty and in two-phase bursts, the fall to the light-load level and the jump to the rated level.

@@ -38,7 +38,7 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 
 **The pointer skipped phase 1 after reset.** The next-pointer logic advanced whenever the shared load enable was high, and the unloaded state raised it. The pointer now advances only on a fired period.
 
-**The first edge after EN rose counted a phase that never ran.** The comparator keeps deciding while EN is low, so at the first rising edge after EN rose, `fired` took the latched decision of a period in which every switch was open. The pointer skipped phase 1, the burst counter reached two, and the third period ran at the rated level. In the regulation runs at tt this showed as a 16 to 23 mV jump right after enable, and it also broke the rule that EN rising starts at phase 1. EN low now parks the burst counter and the idle count in the unloaded mark, as reset does, so no phase fires until the first clock edge after EN rises and that edge counts nothing. The logic testbench raises EN in the middle of a period with a decision latched and checks both. EN is a synchronous pin, with setup to the rising edge of CLK.
+**The first edge after EN rose counted a phase that never ran.** The comparator keeps deciding while EN is low, so at the first rising edge after EN rose, `fired` took the latched decision of a period in which every switch was open. The pointer skipped phase 1, the burst counter reached two, and the third period ran at the rated level. In the regulation runs at tt this showed as a 16 to 23 mV jump right after enable, and it also broke the rule that EN rising starts at phase 1. EN low now parks the burst counter and the idle count in the unloaded mark, as reset does, so no phase fires until the first clock edge after EN rises and that edge counts nothing. The rule that replaced the burst counter keeps this mark in its level register (level 15). The logic testbench raises EN in the middle of a period with a decision latched and checks both. EN is a synchronous pin, with setup to the rising edge of CLK.
 
 **A slow clock edge stepped the registers twice.** An adc_bridge with two thresholds sends an unknown between them, and Icarus counts 0 to X and X to 1 as two rising edges. Every bridge now has a single threshold at half the supply.
 
@@ -49,6 +49,73 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 **A two-rate activity model overstated the logic's power by a quarter.** OpenSTA treats clk and rdy as independent and spreads activity evenly over the flops. The logic's power is now taken from a gate-level replay of the run's own logic inputs (`benches/logic_replay.py`): the synthesised netlist runs in Icarus with the transitions recorded at the receivers, and OpenSTA reads its VCD. On the efficiency_035 run at tt this gave 3.96 uW where the two-rate model gave 5.26 uW.
 
 **Yosys could not read PDK_ROOT, mapped isolation cells, and split the clock gates.** The Makefile links the Liberty into the run folder, the lpflow cells are excluded from mapping, and three kit clock gates are placed in the RTL.
+
+**The rated throttle level could not carry the rated load at ss, and doubling up to code 63 broke the packet at tt.** In the first whole sign-off run the third fired phase of a burst jumped to the ratio's rated level and went no further. At ss_n40C_1v62 that level could not carry 100 uA, so regulation at 0.55 and 1.0 V fired in every period, the start-up at 0.55 V stalled near 0.45 V and line_load_step fell 94.4 mV. A burst that kept doubling up to code 63 would instead fire 32 to 55 pC at tt. The throttle level now persists across bursts and is steered by the run of fired and idle periods:
+
+- After a fired period that follows two fired periods and closed S1 or S2 (any phase on 1/4), the level climbs one step, up to level 14 (code 63).
+- After the second fired period of a burst that starts at the light-load level, the level goes straight to the rated level.
+- After an idle period that follows an idle period, the level falls one step, down to the light-load level.
+- Reset and EN low park the level at 15, which blocks every phase. The first clock with EN high loads RATIO and sets the light-load level.
+
+Bursts of one and two phases with single idle clocks between them therefore hold the level. That is a duty of 1/2 to 2/3, so the level settles where the packet is 1.5 to 2 times the load's charge per clock (19 to 25 pC at 100 uA) at every corner where the stage can reach it, and at code 63 where it cannot. The second rule is what meets a load step. The first counts only phases that use the throttle, because a climb after any other phase only skips a level, except on 1/4, where one phase in three would climb too slowly. The strongest code the rule can select is 63.
+
+| ratio | light-load level (code) | rated level (code) | strongest level (code) |
+|---|---|---|---|
+| 1/4 | 2 (3) | 12 (32) | 14 (63) |
+| 1/3 | 2 (3) | 11 (24) | 14 (63) |
+| 1/2 | 1 (2) | 7 (12) | 14 (63) |
+| 2/3 | 1 (2) | 9 (16) | 14 (63) |
+
+Levels 0 to 14 are the codes 1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20, 24, 32, 48 and 63. The rule was reached in six attempts, each run on the schematic with the logic cosimulated, on the nominal die and without mismatch (`signoff sim signoff/funnel_rail.toml BENCH --corner C --samples 0`, with `--at vref=V` for regulation). Packets below are the regulation bench's charge per fired phase.
+
+1. A second fired period in a row climbed one step and a second idle period in a row fell one, in half-octave steps (codes 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48 and 63), with no jump. At ss the stage carried the load: regulation at 0.55 V gave 25.0 pC at a duty of 0.52 and a mean of -0.6 mV at 100 uA, regulation at 1.0 V reached code 63 with 17.0 pC at a duty of 0.78 and a mean of -5.6 mV, and the start-up settled in 1.82 us. line_load_step at ss fell 31.3 mV. The climb from the light-load level began only at the third phase, and 1/2 throttles only phases 1 and 3, so the first four phases after the step ran at codes 4, 4, 6 and 6.
+2. The first climb of a burst went straight to the rated level, which brought line_load_step at ss to 26.1 mV. Regulation at 0.55 V at tt gave 25 pC at a duty of 0.52 and -1.6 mV at 100 uA, but 7.7 pC at 5 uA on code 4, and the replayed logic power on efficiency_055 at tt was 7.39 uW. 1/2 settled in bursts of two phases with two idle clocks between them, each of which climbed and fell once, so the level register was clocked in 59 of 64 clocks.
+3. A dead band: only a third fired period in a row climbed, and only the second fired period at the light-load level still jumped to the rated level. Levels were made finer between codes 8 and 24, and the light-load level on 1/2 became code 2. Regulation at 0.55 V at tt gave 21.9 pC at a duty of 0.59 and -0.6 mV at 100 uA and 4.0 pC at 5 uA, and efficiency_055 at tt rose to 52.0% with the logic at 6.98 uW. Regulation at 1.0 V gave 6.4 pC at 5 uA at tt on code 4, and +6.9 mV at 5 uA at ss, where bursts of four phases at the light-load level reached the rated level in their fourth phase.
+4. The climb after the third fired period counted only phases that close S1 or S2, and the light-load level on 2/3 became code 2. Regulation at 1.0 V gave 2.8 pC at 5 uA at tt and +3.8 mV at 5 uA at ss, and line_load_step stayed at 27.5 mV at tt and ss. At ff the packet at 5 uA was 6.1 pC on 2/3 (code 2) and 6.3 pC on 1/3 (code 4), where the second phase of 1/3 gave 9.7 pC.
+5. The light-load levels of 1/3 and 2/3 became codes 2 and 1. Regulation at 0.55 V at ff (1/3) and at 1.0 V at tt (2/3) then gave no figure. The first burst after enable reached a third phase at the light-load level, that phase ran at the rated level, and the charge it left in the flying capacitors came out 3 to 6 us later in one phase of 25 to 28 pC, so fewer than two bursts started in the light-load window. Regulation at 0.35 V on 1/4 ran at a duty of 0.80 with 8.3 pC at 50 uA at tt and 0.75 at ss, because only one phase in three counted toward a climb while every second idle period fell.
+6. The 1/3 light-load level became code 3, 2/3 went back to code 2, and every phase of 1/4 counts toward a climb. This is the rule now in place, and its runs are in the table below.
+
+The runs of the rule now in place (schematic, nominal die, logic cosimulated with the DAC hysteresis still in it) give the following. Means are VOUT less VREF, and packets are the regulation bench's charge per fired phase.
+
+| regulation | corner | mean at 5 uA | packet at 5 uA | mean at rated | duty at rated | packet at rated |
+|---|---|---|---|---|---|---|
+| 0.35 V, 1/4 | tt_27C_1v80 | -1.2 mV | 4.6 pC | -1.4 mV | 0.62 | 10.5 pC |
+| 0.35 V, 1/4 | ss_n40C_1v62 | +2.8 mV | 6.6 pC | -2.0 mV | 0.67 | 9.7 pC |
+| 0.35 V, 1/4 | ff_85C_1v98 | +1.3 mV | 6.9 pC | +2.7 mV | 0.38 | 17.4 pC |
+| 0.55 V, 1/2 | tt_27C_1v80 | -0.7 mV | 4.0 pC | -1.4 mV | 0.65 | 19.9 pC |
+| 0.55 V, 1/2 | ss_n40C_1v62 | +3.4 mV | 8.1 pC | -1.9 mV | 0.63 | 20.6 pC |
+| 0.55 V, 1/3 | ff_85C_1v98 | +0.9 mV | 4.8 pC | -1.6 mV | 0.64 | 20.1 pC |
+| 1.0 V, 2/3 | tt_27C_1v80 | -0.6 mV | 2.8 pC | -1.4 mV | 0.68 | 19.1 pC |
+| 1.0 V, 2/3 | ss_n40C_1v62 | +3.8 mV | 3.6 pC | -4.1 mV | 0.81 | 16.1 pC |
+| 1.0 V, 2/3 | ff_85C_1v98 | +0.0 mV | 6.1 pC | -1.9 mV | 0.62 | 21.1 pC |
+
+| bench | corner | figures |
+|---|---|---|
+| startup | tt_27C_1v80 | settles in 1.65 us, mean -0.5 mV, ripple 19.3 mV |
+| startup | ss_n40C_1v62 | settles in 2.31 us, mean -1.7 mV, ripple 18.6 mV |
+| startup | ff_85C_1v98 | settles in 1.41 us, mean -1.3 mV, ripple 19.7 mV |
+| line_load_step | tt_27C_1v80 | 27.5 mV (lowest -16.7 mV) |
+| line_load_step | ss_n40C_1v62 | 27.5 mV (lowest -27.5 mV) |
+| line_load_step | ff_85C_1v98 | 20.5 mV (lowest -20.3 mV) |
+
+Four cases stay short. At 5 uA on 1/2 at ss the light-load level (code 2) gives about 1.3 pC, so bursts there reach a third phase, which runs at the rated level. The packet at 5 uA is then 8.1 pC against the 5 pC budget, although the mean stays within 3.4 mV. The light-load level cannot be raised, because code 3 already gives about 5 pC at tt. On 1/4 the packet at 5 uA on code 3 is 6.9 pC at ff, where the third phase delivers twice the charge of the first, and 6.6 pC at ss, where light-load bursts reach the rated level as on 1/2. On 2/3 it is 6.1 pC at ff on code 2, and code 1 failed at tt (attempt 5). On 1/4 at 50 uA the largest packet, that of the third phase, is about 1.5 times the bench's charge per fired phase, so about 16 pC at tt, under the 18 pC of the budget. line_load_step keeps only 2.5 mV of margin at tt, where the highest point is an overshoot of +27.5 mV whose cause has not been traced in a waveform, and at ss, where it is the trough before the jump. `make step-sweep` has not been run with this rule.
+
+**The logic still takes about three times its power budget at rated load.** The rule has to know whether the last period fired, and at rated load the decision changes in most clocks, so that register and its clock gate work in most clocks. The pointer and the second history bit move in every fired period, every clock edge reaches three clock gates and the fire gate, and until the last revision the DAC's hysteresis bits flipped with every decision. OpenSTA on the replay of efficiency_055 at tt (schematic, the rule above, hysteresis still in the logic) splits the power as follows.
+
+| part | power |
+|---|---|
+| clock gates (three) | 1.41 uW |
+| pointer and second history flops | 0.87 uW |
+| last-decision flop | 0.41 uW |
+| level and ratio flops | 0.46 uW |
+| fire gate | 0.47 uW |
+| DAC hysteresis path | 0.56 uW |
+| other gates (next state, phase decode, switch enables) | 2.47 uW |
+| total | 6.64 uW |
+
+The logic has 10 flops (pointer 2, ratio 2, level 4, history 2) behind three clock gates. Two changes took what they could. The next level is computed from the registers alone, and only a small kept module (`fr_decide`) sees the decision and the history, which took a replayed half-duty pattern from 6.8 to 5.8 uW. The second history bit moved onto the pointer's clock gate. A last-decision flop on the free-running clock measured 4.7 uW on the same pattern and 0.84 uW idle, but it breaks the rule that state registers are clock-gated, so it is not used.
+
+With the hysteresis still in the logic, efficiency_055 at tt printed 6.74 uW of logic power at rated load (52.3%, packet 20.5 pC, fire rate 0.62), and noload at tt and 0.55 V printed 0.72 uW. The idle budget of 0.9 uW is met, and the 2.0 uW at rated load is not.
 
 ## Cosimulation and benches
 
