@@ -25,19 +25,15 @@ module fr_burst #(
   input  logic [1:0] ratio,
   input  logic [1:0] ratio_q,
   input  logic       throttled,
-  input  logic [5:0] trim,
   output logic       loaded,
   output logic       fired,
   output logic       level_load,
   output logic       run_load,
-  output logic [5:0] throttle,
-  output logic [6:0] dac_base,
-  output logic [6:2] dac_step
+  output logic [5:0] throttle
 );
 
   // Level 15 marks reset and EN low
   localparam logic [3:0] UNLOADED = 4'd15;
-  localparam logic signed [6:0] HYSTERESIS = 7'sd2;
 
   logic [3:0] level;
   logic [3:0] level_next;
@@ -49,9 +45,6 @@ module fr_burst #(
   logic       once;
   logic       twice;
   logic       step;
-  logic signed [6:0] trim_wide;
-  logic signed [6:0] dac_up;
-  logic signed [6:0] dac_down;
 
   function automatic logic [3:0] pick(input logic [1:0] code, input int quarter, input int third,
                                       input int half, input int two_thirds);
@@ -150,15 +143,6 @@ module fr_burst #(
       default: throttle = 6'd63;
     endcase
   end
-
-  // Offset the comparator by the hysteresis in the running direction
-  // The decision only flips the bits in dac_step, so the sums stay still
-  // while the comparator toggles. The two sums share bits 1 and 0.
-  assign trim_wide = 7'(signed'(trim));
-  assign dac_up = trim_wide + HYSTERESIS;
-  assign dac_down = trim_wide - HYSTERESIS;
-  assign dac_base = en ? dac_down : trim_wide;
-  assign dac_step = en ? dac_up[6:2] ^ dac_down[6:2] : 5'd0;
 
 endmodule
 

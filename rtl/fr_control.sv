@@ -10,8 +10,8 @@
 // 24, 32, 48 and 63. The light-load level of each ratio is the floor of its
 // throttle and the strongest level its ceiling, and a climb from the floor
 // goes straight to the rated level. Holding the floor and the ceiling at one
-// level holds the code. The light-load levels keep the packet at 5 uA under
-// 5 pC, and the rated levels give about 18 to 25 pC at 100 uA at tt.
+// level holds the code. The light-load levels aim at a packet under 5 pC at
+// 5 uA, and the rated levels at 18 to 25 pC at 100 uA at tt.
 module fr_control #(
   parameter int RATED_QUARTER = 12,
   parameter int RATED_THIRD = 11,
@@ -45,8 +45,6 @@ module fr_control #(
   logic       nmos_half;
   logic       pmos_half;
   logic       s9_nmos;
-  logic [6:0] dac_base;
-  logic [6:2] dac_step;
   logic [24:0] gates;
   logic [6:0] dac;
   logic       pointer_load;
@@ -117,14 +115,11 @@ module fr_control #(
     .ratio(ratio),
     .ratio_q(ratio_q),
     .throttled(on[1] | on[2] | ratio_q == 2'b00),
-    .trim(trim),
     .loaded(loaded),
     .fired(fired),
     .level_load(level_load),
     .run_load(run_load),
-    .throttle(throttle),
-    .dac_base(dac_base),
-    .dac_step(dac_step)
+    .throttle(throttle)
   );
 
   fr_sequencer sequencer (
@@ -147,28 +142,27 @@ module fr_control #(
   fr_drive drive (
     .clk(clk),
     .rdy(rdy),
-    .cmp(cmp),
     .fired(fired),
     .on(on),
     .throttle(throttle),
     .nmos_half(nmos_half),
     .pmos_half(pmos_half),
     .s9_nmos(s9_nmos),
-    .dac_base(dac_base),
-    .dac_step(dac_step),
-    .gates(gates),
-    .dac(dac)
+    .gates(gates)
   );
 
   // Pack the output vector
+  // The comparator carries its own hysteresis, so the DAC takes TRIM alone,
+  // sign-extended, in every state.
+  assign dac = 7'(signed'(trim));
   assign ctl_out = {dac, gates};
 
 endmodule
 
 // Synthesis keeps the next two modules whole. Fire then loads one gate per
 // switch, only the switches of the pointed phase carry it on to their
-// segments and halves, and the decoded phase, throttle and DAC sums stay
-// still while fire and the decision toggle.
+// segments and halves, and the decoded phase and throttle stay still while
+// fire and the decision toggle.
 (* keep_hierarchy *)
 module fr_fire (
   input  logic        clk,
@@ -205,17 +199,13 @@ endmodule
 module fr_drive (
   input  logic        clk,
   input  logic        rdy,
-  input  logic        cmp,
   input  logic        fired,
   input  logic [10:1] on,
   input  logic [5:0]  throttle,
   input  logic        nmos_half,
   input  logic        pmos_half,
   input  logic        s9_nmos,
-  input  logic [6:0]  dac_base,
-  input  logic [6:2]  dac_step,
-  output logic [24:0] gates,
-  output logic [6:0]  dac
+  output logic [24:0] gates
 );
 
   logic [10:1] closed;
@@ -244,9 +234,5 @@ module fr_drive (
   assign gates[22]    = closed[9] & s9_nmos;
   assign gates[23]    = closed[9] & !s9_nmos;
   assign gates[24]    = closed[10];
-
-  // Flip the DAC bits of the hysteresis with the decision
-  assign dac[1:0] = dac_base[1:0];
-  assign dac[6:2] = dac_base[6:2] ^ (dac_step & {5{cmp}});
 
 endmodule

@@ -380,23 +380,23 @@ module fr_control_tb;
     idle_periods(1);
 
     // Check the DAC at both ends of the trim range
+    // The comparator carries the hysteresis, so the DAC holds TRIM in every
+    // state.
     for (int i = 0; i < 2; i++) begin
       logic signed [5:0] t;
       logic signed [6:0] want;
       t = (i == 0) ? 6'sd31 : -6'sd32;
+      want = 7'(t);
       trim = t;
       en = 1'b0;
       run_period(1'b0);
-      want = 7'(t);
       check($sformatf("DAC with EN low at trim %0d", t), $signed(ctl_out[31:25]) == want,
             $sformatf("got %0d", $signed(ctl_out[31:25])));
       start(QUARTER);
       run_period(1'b1);
-      want = 7'(t) + 7'sd2;
       check($sformatf("DAC bursting at trim %0d", t), $signed(ctl_out[31:25]) == want,
             $sformatf("got %0d", $signed(ctl_out[31:25])));
       run_period(1'b0);
-      want = 7'(t) - 7'sd2;
       check($sformatf("DAC idle at trim %0d", t), $signed(ctl_out[31:25]) == want,
             $sformatf("got %0d", $signed(ctl_out[31:25])));
     end
