@@ -6,18 +6,25 @@
 // input node is ctl_in[12] (trim[5]), the last is ctl_in[0] (clk), and the
 // first output node is ctl_out[31] (dac[6]).
 
-// Throttle levels are codes 1, 2, 4, 8, 16, 32 and 63 for levels 0 to 6. The
-// defaults give about 5 pC at light load and 15 to 25 pC at rated load at tt,
-// from the regulation runs.
+// Throttle levels 0 to 14 are the codes 1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20,
+// 24, 32, 48 and 63. The light-load level of each ratio is the floor of its
+// throttle and the strongest level its ceiling, and a climb from the floor
+// goes straight to the rated level. Holding the floor and the ceiling at one
+// level holds the code. The light-load levels aim at a packet under 5 pC at
+// 5 uA, and the rated levels at 18 to 25 pC at 100 uA at tt.
 module fr_control #(
-  parameter int RATED_QUARTER = 5,
-  parameter int RATED_THIRD = 5,
-  parameter int RATED_HALF = 3,
-  parameter int RATED_TWO_THIRDS = 4,
-  parameter int LIGHT_QUARTER = 3,
+  parameter int RATED_QUARTER = 12,
+  parameter int RATED_THIRD = 11,
+  parameter int RATED_HALF = 7,
+  parameter int RATED_TWO_THIRDS = 9,
+  parameter int LIGHT_QUARTER = 2,
   parameter int LIGHT_THIRD = 2,
-  parameter int LIGHT_HALF = 2,
-  parameter int LIGHT_TWO_THIRDS = 2
+  parameter int LIGHT_HALF = 1,
+  parameter int LIGHT_TWO_THIRDS = 1,
+  parameter int STRONGEST_QUARTER = 14,
+  parameter int STRONGEST_THIRD = 14,
+  parameter int STRONGEST_HALF = 14,
+  parameter int STRONGEST_TWO_THIRDS = 14
 ) (
   input  logic [12:0] ctl_in,
   output logic [31:0] ctl_out
@@ -38,14 +45,11 @@ module fr_control #(
   logic       nmos_half;
   logic       pmos_half;
   logic       s9_nmos;
-  logic [6:0] dac_base;
-  logic [6:2] dac_step;
   logic [24:0] gates;
   logic [6:0] dac;
-  logic       run_load;
   logic       pointer_load;
   logic       level_load;
-  logic       idle_load;
+  logic       run_load;
   logic       ratio_load;
   logic [2:0] clock_enable;
   logic [2:0] gated_clock;
@@ -60,9 +64,9 @@ module fr_control #(
   assign trim = ctl_in[12:7];
 
   // Clock each register group only when it changes
-  assign clock_enable[0] = run_load | pointer_load;
+  assign clock_enable[0] = pointer_load;
   assign clock_enable[1] = level_load | ratio_load;
-  assign clock_enable[2] = idle_load;
+  assign clock_enable[2] = run_load;
 
   // Gate the clock of each register group
   // The behavioural gate latches the enable while the clock is low, as the
@@ -96,24 +100,26 @@ module fr_control #(
     .LIGHT_QUARTER(LIGHT_QUARTER),
     .LIGHT_THIRD(LIGHT_THIRD),
     .LIGHT_HALF(LIGHT_HALF),
-    .LIGHT_TWO_THIRDS(LIGHT_TWO_THIRDS)
+    .LIGHT_TWO_THIRDS(LIGHT_TWO_THIRDS),
+    .STRONGEST_QUARTER(STRONGEST_QUARTER),
+    .STRONGEST_THIRD(STRONGEST_THIRD),
+    .STRONGEST_HALF(STRONGEST_HALF),
+    .STRONGEST_TWO_THIRDS(STRONGEST_TWO_THIRDS)
   ) burst (
-    .run_clk(gated_clock[0]),
     .level_clk(gated_clock[1]),
-    .idle_clk(gated_clock[2]),
+    .run_clk(gated_clock[2]),
+    .pointer_clk(gated_clock[0]),
     .rst_n(rst_n),
     .en(en),
     .cmp(cmp),
+    .ratio(ratio),
     .ratio_q(ratio_q),
-    .trim(trim),
+    .throttled(on[1] | on[2] | ratio_q == 2'b00),
     .loaded(loaded),
     .fired(fired),
-    .run_load(run_load),
     .level_load(level_load),
-    .idle_load(idle_load),
-    .throttle(throttle),
-    .dac_base(dac_base),
-    .dac_step(dac_step)
+    .run_load(run_load),
+    .throttle(throttle)
   );
 
   fr_sequencer sequencer (
@@ -136,28 +142,27 @@ module fr_control #(
   fr_drive drive (
     .clk(clk),
     .rdy(rdy),
-    .cmp(cmp),
     .fired(fired),
     .on(on),
     .throttle(throttle),
     .nmos_half(nmos_half),
     .pmos_half(pmos_half),
     .s9_nmos(s9_nmos),
-    .dac_base(dac_base),
-    .dac_step(dac_step),
-    .gates(gates),
-    .dac(dac)
+    .gates(gates)
   );
 
   // Pack the output vector
+  // The comparator carries its own hysteresis, so the DAC takes TRIM alone,
+  // sign-extended, in every state.
+  assign dac = 7'(signed'(trim));
   assign ctl_out = {dac, gates};
 
 endmodule
 
 // Synthesis keeps the next two modules whole. Fire then loads one gate per
 // switch, only the switches of the pointed phase carry it on to their
-// segments and halves, and the decoded phase, throttle and DAC sums stay
-// still while fire and the decision toggle.
+// segments and halves, and the decoded phase and throttle stay still while
+// fire and the decision toggle.
 (* keep_hierarchy *)
 module fr_fire (
   input  logic        clk,
@@ -194,17 +199,13 @@ endmodule
 module fr_drive (
   input  logic        clk,
   input  logic        rdy,
-  input  logic        cmp,
   input  logic        fired,
   input  logic [10:1] on,
   input  logic [5:0]  throttle,
   input  logic        nmos_half,
   input  logic        pmos_half,
   input  logic        s9_nmos,
-  input  logic [6:0]  dac_base,
-  input  logic [6:2]  dac_step,
-  output logic [24:0] gates,
-  output logic [6:0]  dac
+  output logic [24:0] gates
 );
 
   logic [10:1] closed;
@@ -233,9 +234,5 @@ module fr_drive (
   assign gates[22]    = closed[9] & s9_nmos;
   assign gates[23]    = closed[9] & !s9_nmos;
   assign gates[24]    = closed[10];
-
-  // Flip the DAC bits of the hysteresis with the decision
-  assign dac[1:0] = dac_base[1:0];
-  assign dac[6:2] = dac_base[6:2] ^ (dac_step & {5{cmp}});
 
 endmodule
