@@ -19,16 +19,16 @@ FOLDER = "build/throttle_sweep"
 RTL = ["rtl/fr_sequencer.sv", "rtl/fr_burst.sv", "rtl/fr_control.sv"]
 POST = "python3 benches/efficiency.py efficiency.txt --load 100e-6 --start 2e-6 --stop 10e-6"
 
-# Throttle levels and their codes on S1 and S2: 3 = code 8, 4 = code 16, 5 = code 32
-# Code 4 cannot carry 100 uA at tt, so the sweep starts at code 8.
-LEVELS = [3, 4, 5]
+# Throttle levels and their codes on S1 and S2: 5 = code 8, 6 = code 10, 7 = code 12,
+# 9 = code 16, 12 = code 32. Code 4 cannot carry 100 uA at tt, so the sweep starts at code 8.
+LEVELS = [5, 6, 7, 9, 12]
 
 
 def build_logic(level):
-    """The logic with the light-load and rated levels of 1/2 both at one level."""
+    """The logic with the floor and the ceiling of 1/2 both at one level, which holds it."""
     output = os.path.join(FOLDER, f"fr_control_level{level}.vvp")
-    command = ["iverilog", "-g2012", "-s", "fr_control", f"-Pfr_control.RATED_HALF={level}",
-               f"-Pfr_control.LIGHT_HALF={level}", "-o", output] + RTL
+    command = ["iverilog", "-g2012", "-s", "fr_control", f"-Pfr_control.STRONGEST_HALF={level}",
+               f"-Pfr_control.LIGHT_HALF={level}", f"-Pfr_control.RATED_HALF={level}", "-o", output] + RTL
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"iverilog failed: {result.stderr[-300:]}")

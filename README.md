@@ -84,7 +84,7 @@ Run the tests that CI runs. The script installs the Python test runner and then 
 
     bash .ci/run
 
-Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32), `make ratio-change` (1/2 to 1/3 at 0.55 V through EN low), `make light-after-rated` (5 uA after rated load on 1/3 and 2/3), `make crossings` (the stage and the start-up at the crossings of process, supply, temperature and passives, from `benches/review.toml`), `make layout` (the stage's GDS under build/layout), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
+Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 10, 12, 16 and 32), `make ratio-change` (1/2 to 1/3 at 0.55 V through EN low), `make light-after-rated` (5 uA after rated load on 1/3 and 2/3), `make crossings` (the stage and the start-up at the crossings of process, supply, temperature and passives, from `benches/review.toml`), `make layout` (the stage's GDS under build/layout), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
 
 | folder | contents |
 |---|---|
