@@ -122,3 +122,28 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Minor
      - The efficiency aims keep that margin until the logic's power comes from the routed netlist.
      - Pending with the OpenROAD flow.
+   * - B1
+     - A 5 to 100 uA step that lands while the level decays from rated after a light-load burst finds it above the floor, so it climbs one level per throttled phase and never jumps. An arithmetic loop model of the stage gave -34 to -38 mV at tt, ss and on 1/3.
+     - Serious
+     - None yet. On transistors line_load_step gives 27.5 mV at tt and ss and 20.5 mV at ff (schematic, one step time), so the margin is 2.5 mV where the model found a miss. The step time is swept over a clock period and a burst by ``make step-sweep``.
+     - ``make step-sweep`` at every corner (pending as step_sweep_corners).
+   * - B2
+     - A light-load packet below the hysteresis band needs two fired periods, so every light-load burst at the floor jumps to the rated level, and at ss a third phase fires at rated. The model gave light-load packets of 9 to 24 pC and means up to +7 mV.
+     - Serious
+     - None yet. On transistors the 5 uA packet is 8.1 pC on 1/2 and 6.6 pC on 1/4 at ss and 6.9 and 6.1 pC at ff against the 5 pC budget, and the mean at 5 uA stays within 3.8 mV of VREF on the nominal die (schematic). output_accuracy with mismatch judges it.
+     - ``regulation`` prints the packet and mean at 5 uA at every corner and sample.
+   * - B3
+     - The light-load floor on 1/2 gives 4.25 to 4.5 pC at tt, so at ff it passes 5 pC, and phase 3 of 1/4 carries twice the phase-1 charge.
+     - Minor
+     - Covered by B2.
+     - As B2.
+   * - B4
+     - On 1/3 phase 2 delivers twice the charge of phase 1, so the largest packet at rated load can pass 25 pC (27.7 pC in the model at tt).
+     - Minor
+     - None. On transistors the rated packet on 1/3 at ff is 20.1 pC (mean per fired phase, schematic).
+     - ``regulation`` at 0.55 V on ff_85C_1v98.
+   * - B5
+     - A ratio change through EN low starts the new ratio at its light-load level, but on 1/4 only phase 1 is throttled, so capacitors left at their 2/3 voltages pull charge out of VOUT in phase 2 (-43.6 mV in the model for 2/3 at 1.0 V to 1/4 at 0.35 V).
+     - Minor
+     - None yet. The datasheet's ratio table changes ratio only with VREF or the supply, and a change of VREF is a start-up of the new output.
+     - ``make ratio-change`` runs 1/2 to 1/3 at 0.55 V only; 2/3 to 1/4 is not run.
