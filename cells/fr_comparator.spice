@@ -8,9 +8,9 @@ CY Y VSS 1f ; wire estimate
 .ends fr_comparator_inv
 
 * Two-input NAND
-.subckt fr_comparator_nand2 A B Y VDD VSS
-XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; minimum, static or light loads
-XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; minimum, static or light loads
+.subckt fr_comparator_nand2 A B Y VDD VSS wn=0.42
+XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.14} pd={2*wn+0.58} ps={wn+0.28} ; minimum unless it drives a rail
+XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.14} as={wn*0.29} pd={wn+0.28} ps={2*wn+0.58} ; minimum unless it drives a rail
 XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls up
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls up
 CY Y VSS 1f ; wire estimate
@@ -29,7 +29,7 @@ CY Y VSS 1f ; wire estimate
 .subckt fr_comparator_dac_pos D SIGNB RAIL BOT VDD VSS w=0.42
 XSELB D SIGNB SELB VDD VSS fr_comparator_nand2
 XSEL SELB SEL VDD VSS fr_comparator_inv
-XMN RAIL SEL BOT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; wider on the two big bits only, to keep the rail light
+XMN RAIL SEL BOT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; minimum except on the two large bits
 XMP RAIL SELB BOT VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; passes the high track level
 XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds an idle plate at its track level
 .ends fr_comparator_dac_pos
@@ -38,121 +38,155 @@ XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .subckt fr_comparator_dac_neg D SIGNB RAIL BOT VDD VSS w=0.42
 XSEL D SIGNB SEL VDD VSS fr_comparator_nor2
 XSELB SEL SELB VDD VSS fr_comparator_inv
-XMN RAIL SEL BOT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; wider on the two big bits only, to keep the rail light
+XMN RAIL SEL BOT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; minimum except on the two large bits
 XMP RAIL SELB BOT VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; passes the high track level
 XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds an idle plate at its track level
 .ends fr_comparator_dac_neg
 
-.subckt fr_comparator INP INM CLK D0 D1 D2 D3 D4 D5 D6 LOW RDY VDD VSS
+* Unit capacitor and its binary groups, plate first
+.subckt fr_comparator_cap1 PLATE GATE VSS
+XC PLATE GATE VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+.ends fr_comparator_cap1
+.subckt fr_comparator_cap2 PLATE GATE VSS
+XA PLATE GATE VSS fr_comparator_cap1
+XB PLATE GATE VSS fr_comparator_cap1
+.ends fr_comparator_cap2
+.subckt fr_comparator_cap4 PLATE GATE VSS
+XA PLATE GATE VSS fr_comparator_cap2
+XB PLATE GATE VSS fr_comparator_cap2
+.ends fr_comparator_cap4
+.subckt fr_comparator_cap8 PLATE GATE VSS
+XA PLATE GATE VSS fr_comparator_cap4
+XB PLATE GATE VSS fr_comparator_cap4
+.ends fr_comparator_cap8
+.subckt fr_comparator_cap16 PLATE GATE VSS
+XA PLATE GATE VSS fr_comparator_cap8
+XB PLATE GATE VSS fr_comparator_cap8
+.ends fr_comparator_cap16
+.subckt fr_comparator_cap32 PLATE GATE VSS
+XA PLATE GATE VSS fr_comparator_cap16
+XB PLATE GATE VSS fr_comparator_cap16
+.ends fr_comparator_cap32
+
+.subckt fr_comparator INP INM CLK D0 D1 D2 D3 D4 D5 D6 HYST LOW RDY VDD VSS
 
 * Clock phases
-* CLKB and CLKD open the sampling switches before RAILD moves the DAC plates, so no DAC
-* charge leaks to INP or INM. XCK3 drives up to 64 units on RAILD.
+* CLKB and CLKD open the sampling switches before the rails move the DAC plates, and the tail
+* turns on one gate later. Each rail toggles only when its set can be selected.
 XCK1 CLK CLKB VDD VSS fr_comparator_inv
 XCK2 CLKB CLKD VDD VSS fr_comparator_inv
-XCK3 CLKD RAILD VDD VSS fr_comparator_inv wn=0.64 wp=1.28
-XCK4 RAILD RAILX VDD VSS fr_comparator_inv
-XCK5 RAILX DELAY VDD VSS fr_comparator_inv
-XCK6 CLKB DELAY CLKT VDD VSS fr_comparator_nor2
+XCK3 CLKD LATE VDD VSS fr_comparator_inv
 
-* Tail gate delay
-* The poly line holds the tail off for about 1 ns more while the DAC plates settle. XMTO pulls the
-* gate down straight from CLKB, so the tail is off before the precharge starts.
-XRT CLKT TAILG VSS sky130_fd_pr__res_high_po_0p35 l=200 ; sets the settling delay with the tail gate
-XMTO TAILG CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast turn-off, light load on CLKB
-CRD RAILD VSS 3f ; wire estimate, rail runs along the DAC
+* Tail gate, NOR of CLKB and LATE
+* The pull-up runs through a long PMOS with its gate on VSS, so the tail switch turns on
+* softly and the DAC plates finish settling early in the integration.
+XTGN1 TAILG CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, fast turn-off
+XTGN2 TAILG LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, fast turn-off
+XTGW TGW VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow pull-up, static gate costs no charge
+XTGP1 TGM CLKB TGW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate load on CLKB
+XTGP2 TAILG LATE TGM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate load on LATE
 CTG TAILG VSS 1f ; wire estimate
+
+* DAC rails
+* The rail pull-downs and the two large bits' switches are doubled, so the plates settle
+* before the pair has integrated much. With minimum devices the step fell from 1.22 mV at
+* 0.35 V to 0.98 mV at 1.0 V, because the strong pair at 1.0 V decided on a partial step.
+XRP CLKD SIGNB RAILP VDD VSS fr_comparator_nand2 wn=0.84
+XRN CLKD D6 RAILN VDD VSS fr_comparator_nand2 wn=0.84
+XRH CLKD HYST RAILH VDD VSS fr_comparator_nand2
+CRP RAILP VSS 1f ; wire estimate
+CRN RAILN VSS 1f ; wire estimate
+CRH RAILH VSS 0.5f ; wire estimate
 
 * Sampling switches
 * A native NMOS with an lvt PMOS conducts from 0 to 1.05 V at ss, -40 C, 1.62 V. INM is
-* sampled exactly like INP, so the tail's kick lands on equal capacitance on both gates and
-* gives no offset that follows the common mode.
-XMSN INP CLKB GP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shortest native L, tracks VOUT with the PMOS
-XMSP INP CLKD GP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shortest lvt L, conducts at the top of the range
-XMRN INM CLKB GM VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches XMSN
-XMRP INM CLKD GM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches XMSP
+* sampled exactly like INP, so the tail's kick lands on equal capacitance on both gates.
+XMSN INP CLKB GP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shortest native L, tracks VOUT with the PMOS
+XMSP INP CLKD GP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shortest lvt L, conducts at the top of the range
+XMRN INM CLKB GM VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMSN
+XMRP INM CLKD GM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMSP
 
-* Sampling capacitor
-* GP carries about 3.8 pF, so a 2.645 fF unit (1 x 1 um MIM) moved by the supply shifts it by
-* about 1.25 mV at 1.8 V. The fixed part was set from the simulated step, because the pair's
-* gate and the kick of the tail add to the plain capacitor ratio.
-XCS1 GP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCS2 GP VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-CGP GP VSS 5f ; wire estimate
-
-* Dummy for the negative set's 64 units
-XCPD GP VSS sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
-
-* Reference side capacitor, with a dummy for the positive set's 63 units
-XCR1 GM VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCR2 GM VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCRD GM VSS sky130_fd_pr__cap_mim_m3_1 w=8.98 l=8.98
-CGM GM VSS 5f ; wire estimate
+* Sampling capacitors
+* GP carries about 1.12 pF in all, so one 0.78 fF unit moved by the supply shifts it by
+* about 1.25 mV at 1.8 V.
+XCS GP VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCR GM VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+CGP GP VSS 3f ; wire estimate
+CGM GM VSS 3f ; wire estimate
 
 * Offset DAC
-* A positive code pulls GP down and a negative code pulls GM down, both from RAILD, which
-* falls after the sampling switches open. Every plate sits at VDD while CLK is low whatever
-* the code, so the sampled charge never depends on the code, and a code change while CLK is
-* high only moves the gates after the decision. Bits use exact multiples of the unit area in
-* the model (unit arrays in layout).
+* A positive code pulls GP down and a negative code pulls GM down, both after the sampling
+* switches open. Every plate sits at VDD while CLK is low whatever the code.
 XSIGNB D6 SIGNB VDD VSS fr_comparator_inv
-XP0 D0 SIGNB RAILD BP0 VDD VSS fr_comparator_dac_pos
-XP1 D1 SIGNB RAILD BP1 VDD VSS fr_comparator_dac_pos
-XP2 D2 SIGNB RAILD BP2 VDD VSS fr_comparator_dac_pos
-XP3 D3 SIGNB RAILD BP3 VDD VSS fr_comparator_dac_pos
-XP4 D4 SIGNB RAILD BP4 VDD VSS fr_comparator_dac_pos w=0.84
-XP5 D5 SIGNB RAILD BP5 VDD VSS fr_comparator_dac_pos w=0.84
-XN0 D0 SIGNB RAILD BN0 VDD VSS fr_comparator_dac_neg
-XN1 D1 SIGNB RAILD BN1 VDD VSS fr_comparator_dac_neg
-XN2 D2 SIGNB RAILD BN2 VDD VSS fr_comparator_dac_neg
-XN3 D3 SIGNB RAILD BN3 VDD VSS fr_comparator_dac_neg
-XN4 D4 SIGNB RAILD BN4 VDD VSS fr_comparator_dac_neg w=0.84
-XN5 D5 SIGNB RAILD BN5 VDD VSS fr_comparator_dac_neg w=0.84
-
-* Sign unit, the extra LSB of a negative two's complement code
-XMSGN RAILD D6 BS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit load
-XMSGP RAILD SIGNB BS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit load
+XP0 D0 SIGNB RAILP BP0 VDD VSS fr_comparator_dac_pos
+XP1 D1 SIGNB RAILP BP1 VDD VSS fr_comparator_dac_pos
+XP2 D2 SIGNB RAILP BP2 VDD VSS fr_comparator_dac_pos
+XP3 D3 SIGNB RAILP BP3 VDD VSS fr_comparator_dac_pos
+XP4 D4 SIGNB RAILP BP4 VDD VSS fr_comparator_dac_pos w=0.84
+XP5 D5 SIGNB RAILP BP5 VDD VSS fr_comparator_dac_pos w=0.84
+XN0 D0 SIGNB RAILN BN0 VDD VSS fr_comparator_dac_neg
+XN1 D1 SIGNB RAILN BN1 VDD VSS fr_comparator_dac_neg
+XN2 D2 SIGNB RAILN BN2 VDD VSS fr_comparator_dac_neg
+XN3 D3 SIGNB RAILN BN3 VDD VSS fr_comparator_dac_neg
+XN4 D4 SIGNB RAILN BN4 VDD VSS fr_comparator_dac_neg w=0.84
+XN5 D5 SIGNB RAILN BN5 VDD VSS fr_comparator_dac_neg w=0.84
+XMSGN RAILN D6 BS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit load
+XMSGP RAILN SIGNB BS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit load
 XMSGH BS D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high
 
-* DAC capacitors, top plates on GP and GM
-XCP0 GP BP0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCP1 GP BP1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
-XCP2 GP BP2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCP3 GP BP3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
-XCP4 GP BP4 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCP5 GP BP5 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=9.05
-XCN0 GM BN0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCN1 GM BN1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
-XCN2 GM BN2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
-XCN3 GM BN3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=4.45
-XCN4 GM BN4 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
-XCN5 GM BN5 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=9.05
-XCS GM BS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* Hysteresis
+* While HYST is high, two units follow RAILH on GP while LOW is high (threshold up) and on
+* GM while LOW is low (threshold down). LOW changes only after the decision.
+XMHPN RAILH LOW BHP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
+XMHPP RAILH LOWB BHP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
+XMHPH BHP LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high
+XMHMN RAILH LOWB BHM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
+XMHMP RAILH LOW BHM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
+XMHMH BHM LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high
 
-* Bottom plates to substrate
-* Estimates of met3 over substrate for unit arrays (0.18 fF a unit) plus 1 fF of wire. The
-* kit model carries no bottom-plate capacitance.
-CBP0 BP0 VSS 1.2f
-CBP1 BP1 VSS 1.4f
-CBP2 BP2 VSS 1.7f
-CBP3 BP3 VSS 2.4f
-CBP4 BP4 VSS 3.9f
-CBP5 BP5 VSS 6.8f
-CBN0 BN0 VSS 1.2f
-CBN1 BN1 VSS 1.4f
-CBN2 BN2 VSS 1.7f
-CBN3 BN3 VSS 2.4f
-CBN4 BN4 VSS 3.9f
-CBN5 BN5 VSS 6.8f
-CBS BS VSS 1.2f
+* DAC and hysteresis capacitors, plates first
+XCP0 BP0 GP VSS fr_comparator_cap1
+XCP1 BP1 GP VSS fr_comparator_cap2
+XCP2 BP2 GP VSS fr_comparator_cap4
+XCP3 BP3 GP VSS fr_comparator_cap8
+XCP4 BP4 GP VSS fr_comparator_cap16
+XCP5 BP5 GP VSS fr_comparator_cap32
+XCHP BHP GP VSS fr_comparator_cap2
+XCPD VDD GP VSS fr_comparator_cap1 ; dummy for the sign unit
+XCN0 BN0 GM VSS fr_comparator_cap1
+XCN1 BN1 GM VSS fr_comparator_cap2
+XCN2 BN2 GM VSS fr_comparator_cap4
+XCN3 BN3 GM VSS fr_comparator_cap8
+XCN4 BN4 GM VSS fr_comparator_cap16
+XCN5 BN5 GM VSS fr_comparator_cap32
+XCHM BHM GM VSS fr_comparator_cap2
+XCS0 BS GM VSS fr_comparator_cap1
+
+* Plate wiring estimates
+CBP0 BP0 VSS 0.5f
+CBP1 BP1 VSS 0.5f
+CBP2 BP2 VSS 0.6f
+CBP3 BP3 VSS 0.8f
+CBP4 BP4 VSS 1.2f
+CBP5 BP5 VSS 2f
+CBHP BHP VSS 0.5f
+CBN0 BN0 VSS 0.5f
+CBN1 BN1 VSS 0.5f
+CBN2 BN2 VSS 0.6f
+CBN3 BN3 VSS 0.8f
+CBN4 BN4 VSS 1.2f
+CBN5 BN5 VSS 2f
+CBHM BHM VSS 0.5f
+CBS BS VSS 0.5f
 
 * Latch core
-* The tail is weak on purpose. With a strong tail the native pair's overdrive follows the
-* common mode, its gain falls near 1 at 1.0 V, and the latch's own mismatch then moved the
-* trimmed threshold by up to 13 mV between 0.55 and 1.0 V.
-XMT TAIL TAILG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak on purpose, keeps the pair gain up at 1.0 V
-XM1 DP GP TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L, area traded against tail energy
-XM2 DM GM TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L, area traded against tail energy
+* The tail current is set by a long device with its gate on VDD under a minimum switch, so
+* TAILG carries one small gate. A weak tail keeps the native pair's gain up at 1.0 V, where
+* a strong tail let the latch's own mismatch move the trimmed threshold by up to 13 mV.
+XMT TAIL TAILG FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum gate load on TAILG
+XMTL FOOT VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak on purpose, static gate costs no charge
+XM1 DP GP TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
+XM2 DM GM TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
 XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch NMOS, longer L for matching
 XM4 OUTM OUTP DM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch NMOS, longer L for matching
 XM5 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch PMOS, longer L for matching
@@ -168,10 +202,10 @@ COM OUTM VSS 1f ; wire estimate
 CTL TAIL VSS 1f ; wire estimate
 
 * Output latch and ready
-* Equal inverters isolate OUTP and OUTM from the SR latch. Loading them with the latch directly
-* let its stored state steer the next decision by several mV at tt.
-XOP OUTP ABOVE VDD VSS fr_comparator_inv
-XOM OUTM BELOW VDD VSS fr_comparator_inv
+* Equal inverters isolate OUTP and OUTM from the SR latch, whose stored state would
+* otherwise steer the next decision.
+XOP OUTP ABOVE VDD VSS fr_comparator_inv wp=0.42
+XOM OUTM BELOW VDD VSS fr_comparator_inv wp=0.42
 XSR1 BELOW LOW LOWB VDD VSS fr_comparator_nor2
 XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_nor2
 XRDY OUTP OUTM RDY VDD VSS fr_comparator_nand2

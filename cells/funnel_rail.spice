@@ -4,7 +4,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP
 
 * comparator first, so a die's mismatch draw does not depend on the bench around it
-Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 low rdy VIN VSS fr_comparator
+Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 en_buf low rdy VIN VSS fr_comparator
 
 * clock buffer
 Xclock CLK VSS VSS VIN VIN clk_core sky130_fd_sc_hd__clkbuf_2
