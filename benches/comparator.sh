@@ -44,51 +44,65 @@ run_deck() {
     fi
 }
 
+# Keep at most two ngspice processes running
 status=0
+running=()
+launch() {
+    if [ ${#running[@]} -ge 2 ]; then
+        wait "${running[0]}" || status=1
+        running=("${running[@]:1}")
+    fi
+    "$@" &
+    running+=($!)
+}
+
+# Map each corner name to model section, temperature and supply
 for corner in "${corners[@]}"; do
     [ "$corner" = none ] && continue
-
-    # Map the corner name to model section, temperature and supply
     case "$corner" in
         tt_27C_1v80) section=tt; temp=27; vdd=1.8 ;;
         ss_n40C_1v62) section=ss; temp=-40; vdd=1.62 ;;
         ff_85C_1v98) section=ff; temp=85; vdd=1.98 ;;
+        tt_27C_1v62) section=tt; temp=27; vdd=1.62 ;;
+        tt_27C_1v98) section=tt; temp=27; vdd=1.98 ;;
         *) echo "unknown corner $corner" >&2; exit 2 ;;
     esac
     echo "running $deck at $corner"
-    run_deck "comparator_$corner" "$section" "$temp" "$vdd" 0 1 || status=1
-    grep -E "^[a-z_0-9]+ = " "$out/comparator_$corner.log" | sed "s/^/  /" || true
+    launch run_deck "comparator_$corner" "$section" "$temp" "$vdd" 0 1
 done
 
-# Run the mismatch samples at the typical corner
+# Run the mismatch samples at the typical corner, then repeat the first seed
+# to show that a seed gives the same draw
 if [ "$samples" -gt 0 ]; then
     echo "running $samples mismatch samples at tt_27C_1v80"
-    pids=()
-    # Run two samples at a time, then repeat the first seed to show that a seed gives the same draw
-    for seed in $(seq 1 "$samples") repeat; do
-        if [ "$seed" = repeat ]; then
-            run_deck comparator_mm_repeat tt_mm 27 1.8 1 1 &
-        else
-            run_deck "comparator_mm_$seed" tt_mm 27 1.8 1 "$seed" &
-        fi
-        if [ $((${#pids[@]} + 1)) -ge 2 ]; then
-            wait "${pids[0]}" || status=1
-            wait $! || status=1
-            pids=()
-        else
-            pids=($!)
-        fi
+    for seed in $(seq 1 "$samples"); do
+        launch run_deck "comparator_mm_$seed" tt_mm 27 1.8 1 "$seed"
     done
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    launch run_deck comparator_mm_repeat tt_mm 27 1.8 1 1
+fi
+for pid in "${running[@]}"; do wait "$pid" || status=1; done
+
+# Print each corner's figures
+for corner in "${corners[@]}"; do
+    [ "$corner" = none ] && continue
+    echo "$corner"
+    grep -E "^[a-z_0-9]+ = |^  cm " "$out/comparator_$corner.log" | sed "s/^/  /" || true
+    grep -q "^failures = 0$" "$out/comparator_$corner.log" || status=1
+done
+
+if [ "$samples" -gt 0 ]; then
     for seed in $(seq 1 "$samples") repeat; do
-        grep -E "^(offset_055_mv|trim_code|residual_0[0-9]+_mv|residual_100_mv) = " \
+        grep -E "^(offset_0[0-9]+_mv|offset_100_mv|lsb_055_mv|trim_code|residual_0[0-9]+_mv|residual_100_mv|failures) = " \
             "$out/comparator_mm_$seed.log" | sed "s/^/  sample $seed /" || true
     done
 
     # Summarise offset sigma and the worst residuals
+    logs=()
+    for seed in $(seq 1 "$samples") repeat; do logs+=("$out/comparator_mm_$seed.log"); done
     awk '
         FNR == 1 { sample = FILENAME }
         /^offset_055_mv = / { offset[sample] = $3 }
+        /^failures = / { if ($3 != 0) bad++ }
         /^residual_035_mv = / { r035[sample] = $3 }
         /^residual_100_mv = / { r100[sample] = $3 }
         END {
@@ -100,13 +114,13 @@ if [ "$samples" -gt 0 ]; then
                 a = r035[s] < 0 ? -r035[s] : r035[s]; if (a > w035) w035 = a
                 a = r100[s] < 0 ? -r100[s] : r100[s]; if (a > w100) w100 = a
             }
-            if (n < 2 || repeat == "") { print "mismatch summary incomplete"; exit 1 }
+            if (n < 2 || repeat == "" || bad) { print "mismatch summary incomplete"; exit 1 }
             mean = sum / n
             printf "offset_mean_mv = %.3f\n", mean
             printf "offset_sigma_mv = %.3f\n", sqrt((sumsq - n * mean * mean) / (n - 1))
             printf "residual_035_worst_mv = %.3f\n", w035
             printf "residual_100_worst_mv = %.3f\n", w100
             printf "seed_repeat_diff_mv = %.4f\n", repeat - first
-        }' "$out"/comparator_mm_*.log | sed "s/^/  /" || status=1
+        }' "${logs[@]}" | sed "s/^/  /" || status=1
 fi
 exit $status

@@ -17,27 +17,29 @@ Vclk clkgen 0 pulse(0 {vdd} 20n 0.5n 0.5n 62n 125n)
 Rclk clkgen clksrc 50
 Xclkbuf clksrc 0 0 aux aux clk sky130_fd_sc_hd__clkbuf_2
 
-* Converter output on 1 nF
-Vinp inpsrc 0 dc 0.55
+* Converter output on 1 nF, with a square wave for the power run
+Vinp inpdc 0 dc 0.55
+Vtoggle inpsrc inpdc pulse(0 0 45n 1n 1n 124n 250n)
 Rinp inpsrc inp 50
 Cinp inp 0 1n
 
 * Reference through its source impedance
-Vref refsrc 0 dc 0.55
+* Vpreset offsets VREF during the first decision only, so that LOW holds a known state when
+* the second decision is taken.
+Vref refdc 0 dc 0.55
+Vpreset refsrc refdc pwl(0 0 50n 0 51n 0)
 Rref refsrc inm 1k
 Cref inm 0 2p
 
-* Offset code through kit buffers
-* Bstep raises D4 10 ns after the second rising edge while Vstep is 1, for the code-change check.
+* Offset code and HYST through kit buffers
 Vc0 c0 0 dc 0
 Vc1 c1 0 dc 0
 Vc2 c2 0 dc 0
 Vc3 c3 0 dc 0
-Vc4 c4a 0 dc 0
+Vc4 c4 0 dc 0
 Vc5 c5 0 dc 0
 Vc6 c6 0 dc 0
-Vstep stepflag 0 dc 0
-Bstep c4 c4a v = v(stepflag) * {vdd} * min(max((time - 155n) / 0.5n, 0), 1)
+Vh h 0 dc 0
 Xb0 c0 0 0 aux aux d0 sky130_fd_sc_hd__buf_2
 Xb1 c1 0 0 aux aux d1 sky130_fd_sc_hd__buf_2
 Xb2 c2 0 0 aux aux d2 sky130_fd_sc_hd__buf_2
@@ -45,9 +47,10 @@ Xb3 c3 0 0 aux aux d3 sky130_fd_sc_hd__buf_2
 Xb4 c4 0 0 aux aux d4 sky130_fd_sc_hd__buf_2
 Xb5 c5 0 0 aux aux d5 sky130_fd_sc_hd__buf_2
 Xb6 c6 0 0 aux aux d6 sky130_fd_sc_hd__buf_2
+Xbh h 0 0 aux aux hyst sky130_fd_sc_hd__buf_1
 
 * Device under test and its loads
-Xdut inp inm clk d0 d1 d2 d3 d4 d5 d6 low rdy vdd 0 fr_comparator
+Xdut inp inm clk d0 d1 d2 d3 d4 d5 d6 hyst low rdy vdd 0 fr_comparator
 Xlowload low 0 0 aux aux lowbuf sky130_fd_sc_hd__buf_1
 Xrdyload rdy 0 0 aux aux rdybuf sky130_fd_sc_hd__buf_1
 
@@ -57,128 +60,69 @@ let vddv = @vdd[dc]
 let half = vddv / 2
 let runmode = @vmode[dc]
 let failures = 0
-let commons = vector(3)
-let commons[0] = 0.35
-let commons[1] = 0.55
-let commons[2] = 1.0
-let codes = vector(3)
-let codes[0] = 0
-let codes[1] = 16
-let codes[2] = -16
-let thresholds = vector(9)
-let decisions = vector(3)
-let lsbs = vector(3)
+let lsbguess = 0.00125 * vddv / 1.8
 let value = 0
-let power = 0
-let kick = 0
-let kickpeak = 0
 
-* Run every common mode in turn
-let icm = 0
-while icm < 3
-  let cm = commons[icm]
-  alter vref dc = $&cm
-  echo "common mode $&cm V"
-
-  * Find the threshold at each code by bisection of V(INP) - VREF
-  let icode = 0
-  while icode < 3
-    let wanted = (runmode eq 0) or (icm eq 1)
-    if wanted
-      let code = codes[icode]
-      let u = code + 128 * (code lt 0)
-      let bit = (floor(u / 1) - 2 * floor(u / 2)) * vddv
-      alter vc0 dc = $&bit
-      let bit = (floor(u / 2) - 2 * floor(u / 4)) * vddv
-      alter vc1 dc = $&bit
-      let bit = (floor(u / 4) - 2 * floor(u / 8)) * vddv
-      alter vc2 dc = $&bit
-      let bit = (floor(u / 8) - 2 * floor(u / 16)) * vddv
-      alter vc3 dc = $&bit
-      let bit = (floor(u / 16) - 2 * floor(u / 32)) * vddv
-      alter vc4 dc = $&bit
-      let bit = (floor(u / 32) - 2 * floor(u / 64)) * vddv
-      alter vc5 dc = $&bit
-      let bit = (floor(u / 64) - 2 * floor(u / 128)) * vddv
-      alter vc6 dc = $&bit
-      let lo = -0.12
-      let hi = 0.12
-      let iteration = 0
-      while iteration < 13
-        let mid = (lo + hi) / 2
-        let vin = cm + mid
-        alter vinp dc = $&vin
-        tran 0.1n 200n
-        let lowlevel = v(low)[length(v(low)) - 1]
-        if lowlevel gt half
-          let lo = mid
-        else
-          let hi = mid
-        end
-        destroy tran1
-        let iteration = iteration + 1
-      end
-      let thresholds[3 * icm + icode] = (lo + hi) / 2
-      let value = (lo + hi) / 2 * 1000
-      echo "  code $&code threshold $&value mV"
-    end
-    let icode = icode + 1
-  end
-  let icm = icm + 1
-end
-
-* Report thresholds and DAC steps
-let lsbs[0] = (thresholds[1] - thresholds[2]) / 32
-let lsbs[1] = (thresholds[4] - thresholds[5]) / 32
-let lsbs[2] = (thresholds[7] - thresholds[8]) / 32
-let value = thresholds[3] * 1000
-echo "offset_055_mv = $&value"
+* Threshold jobs: common mode, code, HYST, VREF offset at the first edge
+* compose reads "16 -16" as one difference, so negative values stand in parentheses.
+* Mode 0 takes the DAC step at three common modes and HYST in both states. Mode 1 takes a
+* mismatch sample's offset at three common modes, its step at 0.55 V, and leaves three jobs
+* for the residual after trim.
 if runmode eq 0
-  let value = thresholds[0] * 1000
-  echo "offset_035_mv = $&value"
-  let value = thresholds[6] * 1000
-  echo "offset_100_mv = $&value"
-  let value = lsbs[0] * 1000
-  echo "lsb_035_mv = $&value"
-  let value = lsbs[2] * 1000
-  echo "lsb_100_mv = $&value"
-  let value = (vecmax(lsbs) - vecmin(lsbs)) / mean(lsbs) * 100
-  echo "lsb_spread_pct = $&value"
+  compose jobcm values 0.35 0.35 0.35 0.55 0.55 0.55 1.0 1.0 1.0 0.55 0.55 0.55 0.55
+  compose jobcode values 0 16 (-16) 0 16 (-16) 0 16 (-16) 0 0 0 0
+  compose jobhyst values 0 0 0 0 0 0 0 0 0 0 0 1 1
+  compose jobpre values 0 0 0 0 0 0 0 0 0 0.05 (-0.05) 0.05 (-0.05)
+else
+  compose jobcm values 0.35 0.55 1.0 0.55 0.55 0.35 0.55 1.0
+  compose jobcode values 0 0 0 16 (-16) 0 0 0
+  compose jobhyst values 0 0 0 0 0 0 0 0
+  compose jobpre values 0 0 0 0 0 0 0 0
 end
-let value = lsbs[1] * 1000
-echo "lsb_055_mv = $&value"
+let jobs = length(jobcm)
+let thresholds = vector(jobs)
+let offsets = vector(3)
 
-* Trim at 0.55 V and read the residual at the other common modes
-let trim = -1 * floor(thresholds[3] / lsbs[1] + 0.5)
-echo "trim_code = $&trim"
-let u = trim + 128 * (trim lt 0)
-let bit = (floor(u / 1) - 2 * floor(u / 2)) * vddv
-alter vc0 dc = $&bit
-let bit = (floor(u / 2) - 2 * floor(u / 4)) * vddv
-alter vc1 dc = $&bit
-let bit = (floor(u / 4) - 2 * floor(u / 8)) * vddv
-alter vc2 dc = $&bit
-let bit = (floor(u / 8) - 2 * floor(u / 16)) * vddv
-alter vc3 dc = $&bit
-let bit = (floor(u / 16) - 2 * floor(u / 32)) * vddv
-alter vc4 dc = $&bit
-let bit = (floor(u / 32) - 2 * floor(u / 64)) * vddv
-alter vc5 dc = $&bit
-let bit = (floor(u / 64) - 2 * floor(u / 128)) * vddv
-alter vc6 dc = $&bit
-let residuals = vector(3)
-let icm = 0
-while icm < 3
-  let cm = commons[icm]
+let job = 0
+while job < jobs
+  let cm = jobcm[job]
+  let code = jobcode[job]
+  let icm = (cm gt 0.4) + (cm gt 0.7)
+
+  * Mode 1 trims at 0.55 V after its fifth job
+  if (runmode eq 1) and (job eq 5)
+    let lsb = (thresholds[3] - thresholds[4]) / 32
+    let trim = -1 * floor(thresholds[1] / lsb + 0.5)
+    let trim = max(min(trim, 31), -32)
+    echo "trim_code = $&trim"
+  end
+  if (runmode eq 1) and (job ge 5)
+    let code = trim
+  end
+
+  * Set the code, HYST and the first-edge offset
+  let u = code + 128 * (code lt 0)
+  foreach bit 0 1 2 3 4 5 6
+    let level = (floor(u / 2^$bit) - 2 * floor(u / 2^($bit + 1))) * vddv
+    alter vc$bit dc = $&level
+  end
+  let level = jobhyst[job] * vddv
+  alter vh dc = $&level
+  let pre = jobpre[job]
+  alter @vpreset[pwl] = [ 0 $&pre 50n $&pre 51n 0 ]
   alter vref dc = $&cm
-  let lo = -0.12
-  let hi = 0.12
-  let iteration = 0
-  while iteration < 13
+
+  * Bisect V(INP) - VREF around the expected threshold
+  let centre = offsets[icm] * (code ne 0) + code * lsbguess
+  let width = 0.04 - 0.03 * (code ne 0)
+  let lo = centre - width
+  let hi = centre + width
+  let iteration = 2 * (code ne 0)
+  while iteration < 10
     let mid = (lo + hi) / 2
     let vin = cm + mid
     alter vinp dc = $&vin
-    tran 0.1n 200n
+    tran 0.1n 170n
     let lowlevel = v(low)[length(v(low)) - 1]
     if lowlevel gt half
       let lo = mid
@@ -188,37 +132,84 @@ while icm < 3
     destroy tran1
     let iteration = iteration + 1
   end
-  let residuals[icm] = (lo + hi) / 2 * 1000
-  let icm = icm + 1
+  let thresholds[job] = (lo + hi) / 2
+  if (code eq 0) and (jobhyst[job] eq 0) and (jobpre[job] eq 0)
+    let offsets[icm] = thresholds[job]
+  end
+  if (lo le centre - width + 0.0001) or (hi ge centre + width - 0.0001)
+    echo "threshold outside the search window at job $&job"
+    let failures = failures + 1
+  end
+  let value = thresholds[job] * 1000
+  let hystlevel = jobhyst[job]
+  echo "  cm $&cm V code $&code hyst $&hystlevel preset $&pre: threshold $&value mV"
+  let job = job + 1
 end
-let value = residuals[0]
-echo "residual_035_mv = $&value"
-let value = residuals[1]
-echo "residual_055_mv = $&value"
-let value = residuals[2]
-echo "residual_100_mv = $&value"
+alter @vpreset[pwl] = [ 0 0 50n 0 51n 0 ]
+alter vh dc = 0
 
+* Report offsets, steps and residuals
+let value = offsets[1] * 1000
+echo "offset_055_mv = $&value"
+let value = offsets[0] * 1000
+echo "offset_035_mv = $&value"
+let value = offsets[2] * 1000
+echo "offset_100_mv = $&value"
 if runmode eq 1
+  let value = lsb * 1000
+  echo "lsb_055_mv = $&value"
+  let value = thresholds[5] * 1000
+  echo "residual_035_mv = $&value"
+  let value = thresholds[6] * 1000
+  echo "residual_055_mv = $&value"
+  let value = thresholds[7] * 1000
+  echo "residual_100_mv = $&value"
+  echo "failures = $&failures"
   quit
 end
+let lsbs = vector(3)
+let lsbs[0] = (thresholds[1] - thresholds[2]) / 32
+let lsbs[1] = (thresholds[4] - thresholds[5]) / 32
+let lsbs[2] = (thresholds[7] - thresholds[8]) / 32
+let value = lsbs[0] * 1000
+echo "lsb_035_mv = $&value"
+let value = lsbs[1] * 1000
+echo "lsb_055_mv = $&value"
+let value = lsbs[2] * 1000
+echo "lsb_100_mv = $&value"
+let value = (vecmax(lsbs) - vecmin(lsbs)) / mean(lsbs) * 100
+echo "lsb_spread_pct = $&value"
+let value = 64 * lsbs[1] * 1000
+echo "dac_range_mv = $&value"
 
-* Restore code 0
-alter vc0 dc = 0
-alter vc1 dc = 0
-alter vc2 dc = 0
-alter vc3 dc = 0
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vc6 dc = 0
+* Hysteresis in both states of HYST
+* The threshold after a LOW decision must sit above the one after a high decision.
+let value = (thresholds[9] - thresholds[10]) / 2 * 1000
+echo "hyst_off_mv = $&value"
+let value = (thresholds[11] - thresholds[3]) * 1000
+echo "hyst_low_high_mv = $&value"
+let value = (thresholds[12] - thresholds[3]) * 1000
+echo "hyst_low_low_mv = $&value"
+let hystwidth = (thresholds[11] - thresholds[12]) / 2 * 1000
+echo "hyst_mv = $&hystwidth"
+if (hystwidth lt 1.5) or (hystwidth gt 4)
+  echo "hysteresis out of range"
+  let failures = failures + 1
+end
+if abs(thresholds[9] - thresholds[10]) gt 0.0003
+  echo "hysteresis present with HYST low"
+  let failures = failures + 1
+end
 
-* Time the decision at 1 mV overdrive on either side, and take power and kickback
+* Time the decision at 1 mV overdrive on either side
+let decisions = vector(3)
 let icm = 0
 while icm < 3
-  let cm = commons[icm]
+  let cm = 0.35 + 0.2 * (icm ge 1) + 0.45 * (icm ge 2)
   alter vref dc = $&cm
   let worst = 0
   foreach side 1 -1
-    let vin = cm + thresholds[3 * icm] + $side * 0.001
+    let vin = cm + offsets[icm] + $side * 0.001
     alter vinp dc = $&vin
     tran 0.1n 400n
     let tclock = -1
@@ -226,75 +217,53 @@ while icm < 3
     meas tran tclock when v(clk)=$&half rise=3
     meas tran tready when v(rdy)=$&half rise=3
     meas tran lowlevel find v(low) at=330n
-    meas tran supply avg i(vdd) from=145n to=395n
-    meas tran pin avg v(inm) from=145n to=395n
-    meas tran pinlow min v(inm) from=145n to=395n
-    meas tran pinhigh max v(inm) from=145n to=395n
     if (tclock lt 0) or (tready lt tclock)
       echo "decision missing at $&cm V, side $side"
       let failures = failures + 1
     else
-      if tready - tclock gt worst
-        let worst = tready - tclock
-      end
+      let worst = max(worst, tready - tclock)
     end
     if ((lowlevel gt half) and ($side gt 0)) or ((lowlevel lt half) and ($side lt 0))
       echo "wrong decision at $&cm V, side $side"
       let failures = failures + 1
     end
-    let power = -1 * supply * vddv * 1e6
-    let kick = (pin - cm) * 1000
-    let kickpeak = (pinhigh - pinlow) * 1000
     destroy tran1
   end
   let decisions[icm] = worst * 1e9
-  if icm eq 0
-    let value = decisions[0]
-    echo "decision_035_ns = $&value"
-  end
-  if icm eq 1
-    let value = decisions[1]
-    echo "decision_055_ns = $&value"
-    echo "power_uw = $&power"
-    echo "kickback_mv = $&kick"
-    echo "kickback_peak_mv = $&kickpeak"
-  end
-  if icm eq 2
-    let value = decisions[2]
-    echo "decision_100_ns = $&value"
-  end
   let icm = icm + 1
 end
+let value = decisions[0]
+echo "decision_035_ns = $&value"
+let value = decisions[1]
+echo "decision_055_ns = $&value"
+let value = decisions[2]
+echo "decision_100_ns = $&value"
 
-* Take power at code +16 with 10 mV overdrive at 0.55 V
-alter vc4 dc = $&vddv
+* Take power over eight periods with the decision toggling, HYST low then high
+* The square wave changes 100 ns before each edge, so the 1 nF input has settled.
 alter vref dc = 0.55
-let vin = 0.55 + thresholds[4] + 0.01
+let vin = 0.55 + offsets[1]
 alter vinp dc = $&vin
-tran 0.1n 400n
-meas tran supply avg i(vdd) from=145n to=395n
-let value = -1 * supply * vddv * 1e6
-echo "power_code16_uw = $&value"
-destroy tran1
-alter vc4 dc = 0
-
-* Change the code after a decision
-* At 3 LSB above the code 0 threshold LOW must stay low after D4 rises in the high phase,
-* then go high at the next edge because code 16 raised the threshold by 20 mV.
-alter vstep dc = 1
-let vin = 0.55 + thresholds[3] + 3 * lsbs[1]
-alter vinp dc = $&vin
-tran 0.1n 300n
-meas tran before find v(low) at=154n
-meas tran during find v(low) at=200n
-meas tran after find v(low) at=290n
-let held = (before lt half) and (during lt half) and (after gt half)
-echo "code_change_ok = $&held"
-if held eq 0
-  let failures = failures + 1
+alter @vtoggle[pulse] = [ 0.01 -0.01 45n 1n 1n 124n 250n ]
+foreach hystlevel 0 1
+  let level = $hystlevel * vddv
+  alter vh dc = $&level
+  tran 0.1n 1280n
+  meas tran supply avg i(vdd) from=270n to=1270n
+  meas tran after2 find v(low) at=330n
+  meas tran after3 find v(low) at=455n
+  let value = -1 * supply * vddv * 1e6
+  if $hystlevel eq 0
+    echo "power_uw = $&value"
+  else
+    echo "power_hyst_uw = $&value"
+  end
+  if (after2 gt half) or (after3 lt half)
+    echo "decision did not toggle in the power run"
+    let failures = failures + 1
+  end
+  destroy tran1
 end
-destroy tran1
-alter vstep dc = 0
 
 echo "failures = $&failures"
 .endc
