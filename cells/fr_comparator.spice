@@ -2,7 +2,7 @@
 
 * Inverter
 .subckt fr_comparator_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; minimum unless a rail needs more
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; minimum
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} ; twice the NMOS for balanced edges
 CY Y VSS 1f ; wire estimate
 .ends fr_comparator_inv
@@ -25,22 +25,69 @@ XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.14}
 CY Y VSS 1f ; wire estimate
 .ends fr_comparator_nor2
 
+* Output gates
+* They sit after the latch and toggle once a period, so hvt PMOS cost little delay and cut
+* their leakage at ff and 85 C.
+.subckt fr_comparator_out_inv A Y VDD VSS wp=0.84
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} ; hvt, low leakage
+CY Y VSS 1f ; wire estimate
+.ends fr_comparator_out_inv
+
+.subckt fr_comparator_out_nand2 A B Y VDD VSS
+XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; minimum
+XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; minimum
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
+CY Y VSS 1f ; wire estimate
+.ends fr_comparator_out_nand2
+
+.subckt fr_comparator_out_nor2 A B Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12 ; stacked pair at twice the NMOS, hvt
+XMPB Y B MID VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26 ; stacked pair at twice the NMOS, hvt
+CY Y VSS 1f ; wire estimate
+.ends fr_comparator_out_nor2
+
+* Static gates for the DAC selects
+* The offset code is static while running, so these gates use hvt PMOS and L 0.5 NMOS to
+* keep their leakage down at ff and 85 C. Their speed does not matter.
+.subckt fr_comparator_static_inv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
+.ends fr_comparator_static_inv
+
+.subckt fr_comparator_static_nand2 A B Y VDD VSS
+XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; long L, low leakage
+XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; long L, low leakage
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
+.ends fr_comparator_static_nand2
+
+.subckt fr_comparator_static_nor2 A B Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
+XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; hvt, low leakage
+XMPB Y B MID VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; hvt, low leakage
+.ends fr_comparator_static_nor2
+
 * Positive DAC bit, pulls its capacitor down with RAIL while selected
 .subckt fr_comparator_dac_pos D SIGNB RAIL BOT VDD VSS w=0.42
-XSELB D SIGNB SELB VDD VSS fr_comparator_nand2
-XSEL SELB SEL VDD VSS fr_comparator_inv
+XSELB D SIGNB SELB VDD VSS fr_comparator_static_nand2
+XSEL SELB SEL VDD VSS fr_comparator_static_inv
 XMN RAIL SEL BOT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; minimum except on the two large bits
 XMP RAIL SELB BOT VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; passes the high track level
-XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds an idle plate at its track level
+XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds an idle plate high, hvt for leakage
 .ends fr_comparator_dac_pos
 
 * Negative DAC bit, pulls its capacitor on GM down with RAIL while selected
 .subckt fr_comparator_dac_neg D SIGNB RAIL BOT VDD VSS w=0.42
-XSEL D SIGNB SEL VDD VSS fr_comparator_nor2
-XSELB SEL SELB VDD VSS fr_comparator_inv
+XSEL D SIGNB SEL VDD VSS fr_comparator_static_nor2
+XSELB SEL SELB VDD VSS fr_comparator_static_inv
 XMN RAIL SEL BOT VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; minimum except on the two large bits
 XMP RAIL SELB BOT VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58} ; passes the high track level
-XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds an idle plate at its track level
+XMH BOT SEL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds an idle plate high, hvt for leakage
 .ends fr_comparator_dac_neg
 
 * Unit capacitor and its binary groups, plate first
@@ -107,8 +154,8 @@ XMRN INM CLKB GM VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.121
 XMRP INM CLKD GM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMSP
 
 * Sampling capacitors
-* GP carries about 1.12 pF in all, so one 0.78 fF unit moved by the supply shifts it by
-* about 1.25 mV at 1.8 V.
+* GP carries about 1.09 pF in all, so one 0.78 fF unit moved by the supply shifts it by
+* about 1.29 mV at 1.8 V.
 XCS GP VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCR GM VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 CGP GP VSS 3f ; wire estimate
@@ -117,7 +164,7 @@ CGM GM VSS 3f ; wire estimate
 * Offset DAC
 * A positive code pulls GP down and a negative code pulls GM down, both after the sampling
 * switches open. Every plate sits at VDD while CLK is low whatever the code.
-XSIGNB D6 SIGNB VDD VSS fr_comparator_inv
+XSIGNB D6 SIGNB VDD VSS fr_comparator_static_inv
 XP0 D0 SIGNB RAILP BP0 VDD VSS fr_comparator_dac_pos
 XP1 D1 SIGNB RAILP BP1 VDD VSS fr_comparator_dac_pos
 XP2 D2 SIGNB RAILP BP2 VDD VSS fr_comparator_dac_pos
@@ -132,7 +179,7 @@ XN4 D4 SIGNB RAILN BN4 VDD VSS fr_comparator_dac_neg w=0.84
 XN5 D5 SIGNB RAILN BN5 VDD VSS fr_comparator_dac_neg w=0.84
 XMSGN RAILN D6 BS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit load
 XMSGP RAILN SIGNB BS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one unit load
-XMSGH BS D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high
+XMSGH BS D6 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high, hvt for leakage
 
 * Hysteresis
 * While HYST is high, two units follow RAILH on GP while LOW is high (threshold up) and on
@@ -204,11 +251,11 @@ CTL TAIL VSS 1f ; wire estimate
 * Output latch and ready
 * Equal inverters isolate OUTP and OUTM from the SR latch, whose stored state would
 * otherwise steer the next decision.
-XOP OUTP ABOVE VDD VSS fr_comparator_inv wp=0.42
-XOM OUTM BELOW VDD VSS fr_comparator_inv wp=0.42
-XSR1 BELOW LOW LOWB VDD VSS fr_comparator_nor2
-XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_nor2
-XRDY OUTP OUTM RDY VDD VSS fr_comparator_nand2
+XOP OUTP ABOVE VDD VSS fr_comparator_out_inv wp=0.42
+XOM OUTM BELOW VDD VSS fr_comparator_out_inv wp=0.42
+XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2
+XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2
+XRDY OUTP OUTM RDY VDD VSS fr_comparator_out_nand2
 CLOW LOW VSS 3f ; wire estimate to the next cell
 CRDY RDY VSS 3f ; wire estimate to the next cell
 

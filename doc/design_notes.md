@@ -22,17 +22,108 @@ Each design failure met on the way is kept here with its cause and fix. Figures 
 
 ## Comparator
 
-**The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead: binary MIM units on the sampled gates GP and GM, switched from one rail after the sampling switches open, so the step is a capacitor ratio times VDD. It holds within 0.8% from 0.35 to 1.0 V (`benches/comparator.sp`). It still scales with the supply, from 1.14 mV at 1.62 V to 1.39 mV at 1.98 V, so a code found at 1.8 V moves the threshold by about 1.7 mV at code 14 and 1.62 V.
+fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs are sampled onto about 1.09 pF (GP and GM) while CLK is low, and the decision is taken at the rising edge. The offset DAC and the hysteresis are MOM units (cap_vpp_01p8x01p8_m1m2_noshield, 0.78 fF) on GP and GM, whose plates are pulled from VDD to VSS by a rail after the sampling switches open, so the step is a capacitor ratio times VDD. A NOR latch holds the decision in LOW until the next edge, and RDY rises when the latch has decided.
 
-**Negative DAC steps were short.** The negative set rose on a PMOS-driven rail that had not settled at ss and -40 C when the tail turned on (14.7 mV against 22.9 mV for 16 codes). Both sets now fall with the same rail, the negative one on GM.
+| port | direction | function |
+|---|---|---|
+| INP, INM | analog input | VOUT and VREF |
+| CLK | input | decides at the rising edge |
+| D0 to D6 | input | offset code, two's complement, a positive code raises the threshold |
+| HYST | input | high: threshold VREF + H while LOW is high and VREF - H while LOW is low |
+| LOW | output | high when INP was below the threshold at the last decision |
+| RDY | output | high once the latch has decided, low while CLK is low |
+| VDD, VSS | supply | VIN and ground |
 
-**The offset followed the common mode by several millivolts.** The tail kick landed on 3.8 pF at GP but on 2 pF behind 1 kohm at INM (+3.3, +3.5 and -6.7 mV at 0.35, 0.55 and 1.0 V at tt). INM is now sampled onto the same capacitor as INP.
+The macro ties HYST to the buffered EN pin, so the trim search (EN low) sees the offset code alone, and the logic drives D0 to D6 with the sign-extended TRIM.
+
+Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic. Each threshold is V(INP) - VREF found by bisection over two clock periods, to 0.08 mV at code 0 and 0.02 mV elsewhere, and the step is the difference between codes 16 and -16 over 32. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| DAC step at 0.35 / 0.55 / 1.0 V | 1.289 / 1.289 / 1.284 mV | 1.164 / 1.164 / 1.159 mV | 1.409 / 1.404 / 1.392 mV |
+| DAC range (64 steps at 0.55 V) | +-82.5 mV | +-74.5 mV | +-89.9 mV |
+| hysteresis H, HYST high (after LOW high / low) | +2.66 / -2.58 mV | +2.34 / -2.27 mV | +2.81 / -2.81 mV |
+| threshold shift with HYST low | 0.04 mV | 0.04 mV | 0 mV |
+| decision at 1 mV overdrive, 0.35 / 0.55 / 1.0 V | 7.2 / 5.4 / 4.8 ns | 10.3 / 7.8 / 8.1 ns | 5.9 / 4.4 / 3.6 ns |
+| power, decision toggling, HYST low / high | 1.95 / 2.28 uW | 1.51 / 1.77 uW | 3.08 / 3.52 uW |
+
+Eight mismatch samples (tt_mm, seeds 1 to 8, 27 C, 1.8 V, schematic) are each trimmed at 0.55 V by rounding the offset over the sample's own step, with the code held to the 6-bit TRIM range. Seed 1 run twice gives the same thresholds.
+
+| sample | offset before trim at 0.35 / 0.55 / 1.0 V | trim code | residual after trim at 0.35 / 0.55 / 1.0 V |
+|---|---|---|---|
+| 1 | -1.52 / -1.13 / 1.68 mV | 1 | -0.23 / 0.16 / 2.97 mV |
+| 2 | 0.20 / 0.20 / 0.35 mV | 0 | 0.20 / 0.20 / 0.35 mV |
+| 3 | 0.66 / 0.74 / 0.74 mV | -1 | -0.62 / -0.62 / -0.55 mV |
+| 4 | -7.93 / -8.55 / -12.38 mV | 7 | 1.09 / 0.55 / -3.44 mV |
+| 5 | -12.54 / -12.38 / -11.21 mV | 10 | 0.39 / 0.55 / 1.72 mV |
+| 6 | -2.07 / -2.30 / -3.40 mV | 2 | 0.47 / 0.23 / -0.78 mV |
+| 7 | 4.10 / 4.18 / 5.43 mV | -3 | 0.16 / 0.31 / 1.56 mV |
+| 8 | 6.37 / 6.37 / 6.52 mV | -5 | -0.08 / -0.08 / 0.16 mV |
+
+The offset before trim at 0.55 V is 6.2 mV sigma (mean -1.6 mV). The worst residual is 1.1 mV at 0.35 V and 3.4 mV at 1.0 V (sample 4), so the 3 mV aim at 1.0 V is missed by one sample.
+
+The pair decides down to a common mode of about 0.05 V at ss_n40C_1v62 (`benches/comparator_range.sp`: 1 mV of overdrive gives 56 ns at 0.05 V, 33 ns at 0.1 V and 17 ns at 0.2 V, and no decision at 0 V). At 1.05 V it decides in 8.4 ns, and with VOUT at 0 and VREF at 0.35 V in 7.2 ns. At tt and ff it decides at 0 V in 27 and 15 ns.
+
+**The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead, so the step is a capacitor ratio times VDD. It still scales with the supply (1.164 mV at ss_n40C_1v62 and 1.404 mV at ff_85C_1v98 against 1.289 mV at tt), so a code found at 1.8 V moves the threshold by about 10% of its value at 1.62 or 1.98 V, for example 1.8 mV at code 14. Holding it would need a reference for the plate swing, which the comparator does not have.
+
+**Negative DAC steps were short.** The negative set rose on a PMOS-driven rail that had not settled at ss and -40 C when the tail turned on (14.7 mV against 22.9 mV for 16 codes). Both sets now fall, the negative one on GM.
+
+**The offset followed the common mode by several millivolts.** The tail kick landed on 3.8 pF at GP but on 2 pF behind 1 kohm at INM (+3.3, +3.5 and -6.7 mV at 0.35, 0.55 and 1.0 V at tt). INM is now sampled onto the same capacitance as INP.
 
 **The latch steered the next decision.** OUTP and OUTM fed NAND latch inputs directly, so the stored state loaded one side and gave about 7 mV of history-dependent offset. Equal isolation inverters now sit in front of a NOR latch.
 
-**The residual after trim reached 13 mV at 1.0 V.** With a strong tail the native pair's gain fell to about 1 at 1.0 V, so the latch's own mismatch was barely divided down. A weak tail (W 0.42, L 2) brought the worst of eight samples to 3.9 mV, at the cost of decision time (6.4 ns at tt, 7.7 ns at ss at 1 mV overdrive).
+**The residual after trim reached 13 mV at 1.0 V.** With a strong tail the native pair's gain fell to about 1 at 1.0 V, so the latch's own mismatch was barely divided down. A weak tail (W 0.42, L 2) brought the worst of eight samples to 3.9 mV.
 
-**Cheap delay elements gave no delay.** A long-channel series NMOS and a poly resistor in the pull-down path both shared their channel or distributed capacitance with the output. The tail gate is driven through a res_high_po_0p35 line instead, with a fast turn-off on CLKB.
+**The comparator took 2.8 uW.** The supply current was split by giving each group of devices its own source in a copy of the cell, with the decision toggling at tt (8 periods at 0.55 V, code 0, schematic):
+
+| group | first cut | now, HYST low | now, HYST high |
+|---|---|---|---|
+| clock inverters (CLKB, CLKD, LATE) | 1.08, with the tail gate and its delay line | 0.50 | 0.51 |
+| tail gate | | 0.09 | 0.09 |
+| DAC rails (RAILD, now RAILP, RAILN, RAILH) | 0.43 | 0.20 | 0.40 |
+| DAC selects and plate holds | 0.01 | 0.00 | 0.12 |
+| sampling switches | 0.00 | 0.00 | 0.00 |
+| latch core | 0.74 | 0.66 | 0.67 |
+| output inverters | 0.13 | 0.10 | 0.09 |
+| SR latch | 0.19 | 0.21 | 0.21 |
+| ready gate | 0.19 | 0.19 | 0.19 |
+| total (uW) | 2.77 | 1.95 | 2.27 |
+
+The clock inverters drove 3.8 pF worth of sampling switches, a poly delay line and a tail gate of W 0.42 um and L 2 um (about 15 fF together). The rail moved 26 switch diffusions every period whatever the code, and a selected unit cost 68 nW at 8 MHz, so a die trimmed to code 16 drew 1.2 uW more than one at code 0. The changes were:
+- MOM units of 0.78 fF on 1.09 pF in place of MIM units of 2.645 fF on 3.8 pF, which cuts the energy of a selected unit by 3.4 (20 nW a code) and lets the sampling switches shrink to minimum;
+- one rail for each set of plates (RAILP, RAILN, RAILH), each gated by its enable, so at most two of them move;
+- a tail made of a minimum switch above a long device whose gate sits on VDD, so TAILG carries one minimum gate and needs no delay line.
+
+**The DAC step fell at 1.0 V common mode.** With minimum rail drivers the step was 1.22 mV at 0.35 V and 0.98 mV at 1.0 V (22%). The gates had moved by only 86% of the step 0.4 ns after the rail fell, and at 1.0 V the native pair is strong enough to decide on a partial step. A soft tail turn-on (a long PMOS with its gate on VSS in the pull-up of the tail gate) brought this to 3.5%, and doubling the rail pull-downs and the switches of the two large bits to 0.6%.
+
+**The hysteresis moved into the comparator.** It was applied by the logic through the offset code, which moved seven buffers and the DAC select gates on VIN at every change of decision. Two units on each gate now follow RAILH, selected by LOW and LOWB directly. While HYST is low RAILH stays high, so the threshold holds within the 0.04 mV resolution of the bench whatever LOW was. With the decision toggling in every period, the two units swap while RAILH is low, so the hysteresis costs about 0.3 uW.
+
+**The bench lost its negative codes.** ngspice's compose reads "16 -16" as one difference, so the code list held zeros and the thresholds at codes 16 and -16 equalled the one at code 0. Negative values in the bench stand in parentheses.
+
+**The offset still moves with the common mode.** Without mismatch the threshold sits within 0.04 mV of VREF at all three common modes. To find what moves it, one device at a time was made 5% wider on the nominal schematic at tt, and the threshold taken at 0.35 and 1.0 V. These runs used the netlist before the rail drivers were doubled and the static gates moved to hvt, which leaves the code 0 threshold alone:
+
+| device widened | 0.35 V | 1.0 V |
+|---|---|---|
+| input device XM1 | -1.99 mV | -2.23 mV |
+| latch NMOS XM3 | +0.27 mV | +0.74 mV |
+| OUTP precharge XM7 | +0.27 mV | +0.66 mV |
+| DP precharge XM9 | +0.20 mV | +0.20 mV |
+| latch PMOS XM5 | -0.04 mV | -0.12 mV |
+| sampling NMOS XMSN (10%) | +0.12 mV | +0.04 mV |
+| GP capacitor XCS (1.8%) | +0.04 mV | -0.04 mV |
+
+The pair's own imbalance barely depends on the common mode, and neither do the sampling switches or the capacitors. Imbalance at OUTP and OUTM (the latch NMOS and the precharge devices) is divided by the pair's gain, and its effect grows by about 2.5 times from 0.35 to 1.0 V. A weaker tail (L 12 against L 6 on the static tail device) did not change the XM3 figure, so the tail current is not what sets that gain. This part of the offset is what a trim at 0.55 V leaves at 1.0 V.
+
+With the present netlist the worst of eight samples is 3.4 mV at 1.0 V (3.9 mV for the first cut), and seven of eight are within 3 mV. The samples are not the first cut's dies, because the mismatch draws follow the order of the devices in the netlist.
+
+**The comparator leaked about 2 uW at ff and 85 C.** The same split at ff_85C_1v98 gave 0.97 uW in the static DAC select gates alone, most of it leakage of standard PMOS at L 0.15 um. The select gates now use hvt PMOS and L 0.5 um NMOS, and the hold devices hvt PMOS (0.09 uW), and the output inverters, SR latch and ready gate use hvt PMOS (from 1.38 to 1.02 uW together). The whole comparator draws 3.08 uW at ff against 5.5 uW for the first cut.
+
+**The 1.0 uW budget is not met.** The comparator takes 1.95 uW at tt with HYST low and 2.28 uW with HYST high, against 2.77 uW for the first cut. The attempts were:
+1. MOM units, one gated rail for each set, and a tail switch over a static long device: 2.77 to 1.98 uW at tt with HYST low (split runs of the intermediate netlist). By the unit's energy a die at code 16 now adds about 0.3 uW, where it added 1.2 uW.
+2. Changes measured for power on the intermediate netlist and not kept: input pair W 4 to 2 um saves 0.15 uW, no precharge on DP and DM 0.10 uW, latch devices at W 0.42 um 0.07 uW, no PMOS sampling switches 0.01 uW. Each changes the pair's gain or the latch's matching, and so the offset and its common-mode dependence, and none of them has had a mismatch run.
+3. The soft tail turn-on, the doubled rail drivers and the hvt output gates together left the figure at 1.95 uW (`make comparator`, tt).
+
+The loads set a floor. RDY and LOW each drive a kit buf_1 (2.1 fF) plus 3 fF of wire, RDY toggles in every period, and LOW with LOWB in every period when the decision toggles, so the output gates take about 0.5 uW at tt. The pair's gate-source capacitance charges the tail node to about 0.7 V in every precharge, about a third of the latch's charge. A 1.0 uW comparator would leave about 0.5 uW (19 fF switched at 1.8 V) for the clock, the rails, the tail and the latch together. Getting there needs a smaller pair with its offset recovered elsewhere, or a latch that does not precharge the pair's drains, and a mismatch run for each.
 
 ## Logic
 
