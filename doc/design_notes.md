@@ -36,7 +36,7 @@ fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs a
 
 The macro ties HYST to the buffered EN pin, so the trim search (EN low) sees the offset code alone, and the logic drives D0 to D6 with the sign-extended TRIM.
 
-Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic. Each threshold is V(INP) - VREF found by bisection over two clock periods, to 0.08 mV at code 0 and 0.02 mV elsewhere, and the step is the difference between codes 16 and -16 over 32. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
+Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic. Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
