@@ -5,6 +5,7 @@ set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
 deck=benches/comparator.sp
+range_deck=benches/comparator_range.sp
 out="$root/build/comparator"
 corners=()
 samples=8
@@ -29,9 +30,9 @@ set norefvalue
 set numdgt=8
 INIT
 
-# Rewrite the deck's corner lines into the run folder and run it
+# Rewrite a deck's corner lines into the run folder and run it
 run_deck() {
-    local name="$1" section="$2" temp="$3" vdd="$4" mode="$5" seed="$6"
+    local name="$1" section="$2" temp="$3" vdd="$4" mode="$5" seed="$6" deck="${7:-$deck}"
     sed -e "s|^\.lib \(.*sky130.lib.spice\) tt\$|.lib \1 $section|" \
         -e "s|^\.temp 27\$|.temp $temp|" \
         -e "s|^\.param vdd=1.8\$|.param vdd=$vdd|" \
@@ -67,8 +68,9 @@ for corner in "${corners[@]}"; do
         tt_27C_1v98) section=tt; temp=27; vdd=1.98 ;;
         *) echo "unknown corner $corner" >&2; exit 2 ;;
     esac
-    echo "running $deck at $corner"
+    echo "running $deck and $range_deck at $corner"
     launch run_deck "comparator_$corner" "$section" "$temp" "$vdd" 0 1
+    launch run_deck "comparator_range_$corner" "$section" "$temp" "$vdd" 0 1 "$range_deck"
 done
 
 # Run the mismatch samples at the typical corner, then repeat the first seed
@@ -86,8 +88,10 @@ for pid in "${running[@]}"; do wait "$pid" || status=1; done
 for corner in "${corners[@]}"; do
     [ "$corner" = none ] && continue
     echo "$corner"
-    grep -E "^[a-z_0-9]+ = |^  cm " "$out/comparator_$corner.log" | sed "s/^/  /" || true
+    grep -E "^[a-z_0-9]+ = |^  cm |^case " "$out/comparator_$corner.log" "$out/comparator_range_$corner.log" \
+        | sed "s/^[^:]*://; s/^/  /" || true
     grep -q "^failures = 0$" "$out/comparator_$corner.log" || status=1
+    grep -q "^failures = 0$" "$out/comparator_range_$corner.log" || status=1
 done
 
 if [ "$samples" -gt 0 ]; then

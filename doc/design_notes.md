@@ -62,7 +62,7 @@ Eight mismatch samples (tt_mm, seeds 1 to 8, 27 C, 1.8 V, schematic) are each tr
 
 The offset before trim at 0.55 V is 6.2 mV sigma (mean -1.6 mV). The worst residual is 1.1 mV at 0.35 V and 3.4 mV at 1.0 V (sample 4), so the 3 mV aim at 1.0 V is missed by one sample.
 
-The pair decides down to a common mode of about 0.05 V at ss_n40C_1v62 (`benches/comparator_range.sp`: 1 mV of overdrive gives 56 ns at 0.05 V, 33 ns at 0.1 V and 17 ns at 0.2 V, and no decision at 0 V). At 1.05 V it decides in 8.4 ns, and with VOUT at 0 and VREF at 0.35 V in 7.2 ns. At tt and ff it decides at 0 V in 27 and 15 ns.
+The ends of the input range are checked by `benches/comparator_range.sp`, which `make comparator` runs at each corner. At ss_n40C_1v62 the pair gives no decision at 0 V common mode with 1 mV of overdrive, so `make comparator` fails there and the case stays in as a listed miss. The same deck with its cases moved gave 56 ns at 0.05 V, 33 ns at 0.1 V and 17 ns at 0.2 V at that corner. At 1.05 V it decides in 8.4 ns, and with VOUT at 0 and VREF at 0.35 V (start-up) in 7.2 ns. At tt and ff it decides at 0 V in 27 and 15 ns.
 
 **The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead, so the step is a capacitor ratio times VDD. It still scales with the supply (1.164 mV at ss_n40C_1v62 and 1.404 mV at ff_85C_1v98 against 1.289 mV at tt), so a code found at 1.8 V moves the threshold by about 10% of its value at 1.62 or 1.98 V, for example 1.8 mV at code 14. Holding it would need a reference for the plate swing, which the comparator does not have.
 
