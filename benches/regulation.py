@@ -13,6 +13,11 @@ TOOL = "regulation"
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 
+# DAC step at the trim conditions, from `make comparator` at tt. A positive code raises
+# the threshold, so the code that trims a die is its offset before trim over the step,
+# with the sign turned, within half a step.
+TRIM_STEP_MV = 1.289
+
 
 def fail(message):
     bench.fail(TOOL, message)
@@ -60,6 +65,7 @@ def main():
         fail(f"the trim search gave no code in range: {trim}")
     trim = int(trim)
     print(f"trim_code = {trim}", flush=True)
+    print(f"offset_before_trim_mv = {-trim * TRIM_STEP_MV:.2f}", flush=True)
 
     # Regulate at the run's corner with that code held
     ratio = ratio_for(vref, vdd)
