@@ -16,8 +16,8 @@ module fr_burst #(
   parameter int STRONGEST_HALF = 14,
   parameter int STRONGEST_TWO_THIRDS = 14
 ) (
+  input  logic       clk,
   input  logic       level_clk,
-  input  logic       run_clk,
   input  logic       pointer_clk,
   input  logic       rst_n,
   input  logic       en,
@@ -28,7 +28,6 @@ module fr_burst #(
   output logic       loaded,
   output logic       fired,
   output logic       level_load,
-  output logic       run_load,
   output logic [5:0] throttle
 );
 
@@ -60,7 +59,10 @@ module fr_burst #(
   assign loaded = level != UNLOADED;
 
   // Remember whether the last period fired
-  always_ff @(posedge run_clk or negedge rst_n) begin
+  // This register is clocked directly. At rated load the decision changes in
+  // most periods, so a clock gate would pass nearly every edge and cost more
+  // than the edges it blocks.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       once <= 1'b0;
     else
@@ -108,7 +110,6 @@ module fr_burst #(
     .level_up((level == light && rated > light) ? rated : level + 4'd1),
     .level_down(level - 4'd1),
     .fired(fired),
-    .run_load(run_load),
     .step(step),
     .level_step(level_step)
   );
@@ -162,7 +163,6 @@ module fr_decide (
   input  logic [3:0] level_up,
   input  logic [3:0] level_down,
   output logic       fired,
-  output logic       run_load,
   output logic       step,
   output logic [3:0] level_step
 );
@@ -170,7 +170,6 @@ module fr_decide (
   logic climb;
 
   assign fired = cmp & ready;
-  assign run_load = fired ^ once;
 
   // Step only when the period extends a run of its own kind
   // The next level is chosen by a climb alone, so that it stays still while

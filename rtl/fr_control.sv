@@ -49,10 +49,9 @@ module fr_control #(
   logic [6:0] dac;
   logic       pointer_load;
   logic       level_load;
-  logic       run_load;
   logic       ratio_load;
-  logic [2:0] clock_enable;
-  logic [2:0] gated_clock;
+  logic [1:0] clock_enable;
+  logic [1:0] gated_clock;
 
   // Unpack the input vector
   assign clk = ctl_in[0];
@@ -66,12 +65,11 @@ module fr_control #(
   // Clock each register group only when it changes
   assign clock_enable[0] = pointer_load;
   assign clock_enable[1] = level_load | ratio_load;
-  assign clock_enable[2] = run_load;
 
   // Gate the clock of each register group
   // The behavioural gate latches the enable while the clock is low, as the
   // kit cell does, so both see the same edges.
-  for (genvar i = 0; i < 3; i++) begin : clock_gate
+  for (genvar i = 0; i < 2; i++) begin : clock_gate
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__dlclkp_1 icg (
       .CLK(clk),
@@ -106,8 +104,8 @@ module fr_control #(
     .STRONGEST_HALF(STRONGEST_HALF),
     .STRONGEST_TWO_THIRDS(STRONGEST_TWO_THIRDS)
   ) burst (
+    .clk(clk),
     .level_clk(gated_clock[1]),
-    .run_clk(gated_clock[2]),
     .pointer_clk(gated_clock[0]),
     .rst_n(rst_n),
     .en(en),
@@ -118,7 +116,6 @@ module fr_control #(
     .loaded(loaded),
     .fired(fired),
     .level_load(level_load),
-    .run_load(run_load),
     .throttle(throttle)
   );
 
