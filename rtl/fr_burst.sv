@@ -25,6 +25,7 @@ module fr_burst #(
   input  logic [1:0] ratio,
   input  logic [1:0] ratio_q,
   input  logic       throttled,
+  input  logic       ratio_load,
   output logic       loaded,
   output logic       fired,
   output logic       level_load,
@@ -43,7 +44,7 @@ module fr_burst #(
   logic [3:0] start;
   logic       once;
   logic       twice;
-  logic       step;
+  logic       hold_load;
 
   function automatic logic [3:0] pick(input logic [1:0] code, input int quarter, input int third,
                                       input int half, input int two_thirds);
@@ -109,13 +110,16 @@ module fr_burst #(
     .can_fall(level > light),
     .level_up((level == light && rated > light) ? rated : level + 4'd1),
     .level_down(level - 4'd1),
+    .hold_load(hold_load),
     .fired(fired),
-    .step(step),
+    .level_load(level_load),
     .level_step(level_step)
   );
 
+  // Load the level and the ratio apart from a step
+  // The ratio shares the level's clock gate, so its load joins here.
   assign level_next = !en ? UNLOADED : !loaded ? start : level_step;
-  assign level_load = !en ? level != UNLOADED : !loaded | step;
+  assign hold_load = (!en ? level != UNLOADED : !loaded) | ratio_load;
 
   always_ff @(posedge level_clk or negedge rst_n) begin
     if (!rst_n)
@@ -162,12 +166,15 @@ module fr_decide (
   input  logic       can_fall,
   input  logic [3:0] level_up,
   input  logic [3:0] level_down,
+  input  logic       hold_load,
   output logic       fired,
-  output logic       step,
+  output logic       level_load,
   output logic [3:0] level_step
 );
 
   logic climb;
+  logic climb_load;
+  logic fall_load;
 
   assign fired = cmp & ready;
 
@@ -175,7 +182,26 @@ module fr_decide (
   // The next level is chosen by a climb alone, so that it stays still while
   // the level holds.
   assign climb = cmp & once & (twice & throttled | at_light);
-  assign step = ready & (cmp ? climb & can_climb : !once & can_fall);
   assign level_step = climb ? level_up : level_down;
+
+  // Resolve the history ahead of the decision
+  // Until the comparator decides, cmp repeats the last decision, which the
+  // history has just taken, so the enable pulses after every edge that ends
+  // an idle period. The decision therefore selects between two prepared
+  // enables in one kit cell, so that the pulse toggles no other node.
+  assign climb_load = ready & can_climb & once & (twice & throttled | at_light) | hold_load;
+  assign fall_load = ready & can_fall & !once | hold_load;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__a2bb2o_1 load_select (
+    .A1_N(cmp),
+    .A2_N(~fall_load),
+    .B1(cmp),
+    .B2(climb_load),
+    .X(level_load)
+  );
+`else
+  assign level_load = cmp ? climb_load : fall_load;
+`endif
 
 endmodule

@@ -64,7 +64,7 @@ module fr_control #(
 
   // Clock each register group only when it changes
   assign clock_enable[0] = pointer_load;
-  assign clock_enable[1] = level_load | ratio_load;
+  assign clock_enable[1] = level_load;
 
   // Gate the clock of each register group
   // The behavioural gate latches the enable while the clock is low, as the
@@ -113,6 +113,7 @@ module fr_control #(
     .ratio(ratio),
     .ratio_q(ratio_q),
     .throttled(on[1] | on[2] | ratio_q == 2'b00),
+    .ratio_load(ratio_load),
     .loaded(loaded),
     .fired(fired),
     .level_load(level_load),
