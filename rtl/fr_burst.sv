@@ -178,17 +178,16 @@ module fr_decide (
 
   assign fired = cmp & ready;
 
-  // Step only when the period extends a run of its own kind
-  // The next level is chosen by a climb alone, so that it stays still while
-  // the level holds.
+  // Choose the next level by a climb alone
+  // The next level then stays still while the level holds.
   assign climb = cmp & once & (twice & throttled | at_light);
   assign level_step = climb ? level_up : level_down;
 
-  // Resolve the history ahead of the decision
+  // Step only when the period extends a run of its own kind
   // Until the comparator decides, cmp repeats the last decision, which the
   // history has just taken, so the enable pulses after every edge that ends
-  // an idle period. The decision therefore selects between two prepared
-  // enables in one kit cell, so that the pulse toggles no other node.
+  // an idle period. The history prepares both enables and the decision
+  // selects one in a single kit cell, so the pulse reaches no other gate.
   assign climb_load = ready & can_climb & once & (twice & throttled | at_light) | hold_load;
   assign fall_load = ready & can_fall & !once | hold_load;
 
