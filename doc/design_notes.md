@@ -90,7 +90,7 @@ The schematic, which has no plate or wire capacitance now, gives figures within 
 
 **A two-rate activity model overstated the logic's power by a quarter.** OpenSTA treats clk and rdy as independent and spreads activity evenly over the flops. The logic's power is now taken from a gate-level replay of the run's own logic inputs (`benches/logic_replay.py`): the synthesised netlist runs in Icarus with the transitions recorded at the receivers, and OpenSTA reads its VCD. On the efficiency_035 run at tt this gave 3.96 uW where the two-rate model gave 5.26 uW.
 
-**Yosys could not read PDK_ROOT, mapped isolation cells, and split the clock gates.** The Makefile links the Liberty into the run folder, the lpflow cells are excluded from mapping, and three kit clock gates are placed in the RTL.
+**Yosys could not read PDK_ROOT, mapped isolation cells, and split the clock gates.** The Makefile links the Liberty into the run folder, the lpflow cells are excluded from mapping, and the kit's clock gates are placed in the RTL.
 
 **The rated throttle level could not carry the rated load at ss, and doubling up to code 63 broke the packet at tt.** In the first whole sign-off run the third fired phase of a burst jumped to the ratio's rated level and went no further. At ss_n40C_1v62 that level could not carry 100 uA, so regulation at 0.55 and 1.0 V fired in every period, the start-up at 0.55 V stalled near 0.45 V and line_load_step fell 94.4 mV. A burst that kept doubling up to code 63 would instead fire 32 to 55 pC at tt. The throttle level now persists across bursts and is steered by the run of fired and idle periods:
 
@@ -155,9 +155,31 @@ Four cases stay short. At 5 uA on 1/2 at ss the light-load level (code 2) gives 
 | other gates (next state, phase decode, switch enables) | 2.47 uW |
 | total | 6.64 uW |
 
-The logic has 10 flops (pointer 2, ratio 2, level 4, history 2) behind three clock gates. Two changes took what they could. The next level is computed from the registers alone, and only a small kept module (`fr_decide`) sees the decision and the history, which took a replayed half-duty pattern from 6.8 to 5.8 uW. The second history bit moved onto the pointer's clock gate. A last-decision flop on the free-running clock measured 4.7 uW on the same pattern and 0.84 uW idle, but it breaks the rule that state registers are clock-gated, so it is not used.
+The logic has 10 flops (pointer 2, ratio 2, level 4, history 2) behind three clock gates. Two changes took what they could. The next level is computed from the registers alone, and only a small kept module (`fr_decide`) sees the decision and the history, which took a replayed half-duty pattern from 6.8 to 5.8 uW. The second history bit moved onto the pointer's clock gate. A last-decision flop on the free-running clock measured 4.7 uW on the same pattern and 0.84 uW idle. It was left out at first because state registers are clock-gated, and it is now used, as described below.
 
 With the hysteresis still in the logic, efficiency_055 at tt printed 6.74 uW of logic power at rated load (52.3%, packet 20.5 pC, fire rate 0.62), and noload at tt and 0.55 V printed 0.72 uW. The idle budget of 0.9 uW is met, and the 2.0 uW at rated load is not. The DAC now takes TRIM alone, sign-extended, because the comparator carries the hysteresis, so until that comparator is in place the closed loop runs without hysteresis. In that state the same runs printed 5.66 uW at rated load (53.9%, packet 22.1 pC, fire rate 0.58) and 0.72 uW idle. Of the 5.60 uW that the replay gives, the three clock gates take 1.47 uW, the pointer and second history flops 0.79 uW, the last-decision flop 0.52 uW, the fire gate 0.45 uW, the level and ratio flops 0.16 uW and the other gates 2.21 uW. The rule's other figures above were all taken with the hysteresis in the logic.
+
+**Two enables worked in nearly every period for no saving.** At rated load the last decision changes in most periods, so its clock gate passed nearly every edge and cost more than the edges it blocked. The last-decision flop is now clocked directly by CLK, and its clock gate and the XOR that formed its enable are gone. It is the only state register without a clock gate, and the reason is given beside it in `rtl/fr_burst.sv`. The level enable had a cost of its own. Until the comparator decides, `cmp` repeats the last decision, which the last-decision flop has just taken, so after every edge that ends an idle period the enable reads as a fall for about 5 ns. No edge passes, because the clock gate latches its enable only while CLK is low, but the pulse ran through five gates. The history now prepares a climb enable and a fall enable, and the decision selects one of them in a single kit cell (a2bb2o_1) that drives the gate's enable. The behaviour is unchanged, and the logic testbench also passes on the synthesised netlist.
+
+The replay of efficiency_055 at tt over 2 to 10 us gives the figures below, which is why the first row differs from the 5.60 uW above. The recorded run has no idle window, so the idle figure is the replay of a clock with EN high and no decision (the pattern of `tests/test_logic_replay.py`).
+
+| netlist | rated load | idle |
+|---|---|---|
+| three clock gates | 5.90 uW | 0.73 uW |
+| last-decision flop clocked directly | 4.97 uW | 0.84 uW |
+| level enable selected in one cell | 4.81 uW | 0.84 uW |
+
+| part | power |
+|---|---|
+| clock gates (two) | 0.86 uW |
+| pointer and second history flops | 0.66 uW |
+| last-decision flop | 0.62 uW |
+| level and ratio flops | 0.11 uW |
+| fire gate | 0.70 uW |
+| other gates | 1.87 uW |
+| total | 4.81 uW |
+
+The logic keeps 10 flops, now behind two clock gates. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
 
 ## Cosimulation and benches
 
