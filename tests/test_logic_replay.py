@@ -45,9 +45,10 @@ def write_logic(tmp_path, busy, name="logic.txt", stop=RUN):
     return path
 
 
-# Idle power from the tt Liberty: the three dlclkp_1 clock gates and the
-# clock pins they load, clocked at 8 MHz with every enable low
-IDLE_WATTS = 0.72e-6
+# Idle power from the tt Liberty: the two dlclkp_1 clock gates, the flop
+# clocked on CLK directly and the clock pins they load, at 8 MHz with every
+# enable low
+IDLE_WATTS = 0.84e-6
 
 
 # input_words
