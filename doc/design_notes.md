@@ -272,6 +272,8 @@ The replay of efficiency_055 at tt over 2 to 10 us gives the figures below, whic
 
 The logic keeps 10 flops, now behind two clock gates. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
 
+**The switch enables pulse for under 0.1 ns after a fired period.** RDY is one NAND after the latch outputs, and LOW is an inverter and an SR latch further on, so in the efficiency run at tt the decision settles 40 to 90 ps after RDY rises. In a period that follows a fired one and does not fire, the fire gate follows the old decision for that long, and the enables of the pointed phase pulse with it. The gate-level replay puts about 0.6 uW of the logic's power on these pulses. The kit buffers and the drivers' delayed turn-on are expected to swallow a pulse this short, and no switch was seen to close in the closed-loop runs, but no run checks it. Taking RDY from the SR latch's outputs instead of the latch's would remove the race.
+
 ## Cosimulation and benches
 
 **A time step capped at 0.2 ns made a 3 us run take two minutes.** ngspice takes the smaller of the print step and a fiftieth of the run as its largest step. The closed-loop decks now give a 1 ns print step and a 10 ns largest step, and a 12 us start-up run at tt takes about 2.5 CPU minutes.
