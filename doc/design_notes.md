@@ -357,3 +357,20 @@ Figures in this section come from the schematic (transistor level with estimated
 One regulation run at ss_n40C_1v62 with a mismatch sample (vref 0.35, sample 1) took 53 s for the trim search and 303 s for the 14 us transient, so about 6 CPU minutes against the 2 minutes the plan allows for one closed-loop transient. The whole `signoff run` took 33 minutes on 8 cores and 253 CPU minutes (15207 s user), above the 30-minute aim and under the 60-minute limit. Both were measured on this machine during the first whole run.
 
 The whole `signoff run signoff/fr_power_stage.toml` (DRC, LVS, extraction, stage_load at three corners and three VREF, and both planted faults) took 3 minutes 2 s on this machine and 6.2 CPU minutes (358 s user, 14 s system), of which the DRC took 134 s on one thread. The machine was shared with other runs at the time. One stage_load run takes about 8 s. One efficiency_055 run at tt took 405 CPU seconds with the extracted stage and 371 s with the schematic.
+
+The whole `signoff run signoff/funnel_rail.toml` with the drawn stage extracted, the burst rule of this revision and the second comparator took 40 minutes on 7 cores and 259 CPU minutes. The times below are the wall time of each run from its folder's first and last file, which is close to its CPU time because every ngspice run uses one thread. The machine was shared by up to three other jobs during the run.
+
+| bench | runs | total | longest run |
+|---|---|---|---|
+| regulation (trim search and transient) | 36 | 185 min | 6.6 min |
+| efficiency_055 | 3 | 16.8 min | 6.7 min |
+| line_load_step | 3 | 13.7 min | 4.9 min |
+| efficiency_035 | 3 | 13.6 min | 5.1 min |
+| noload | 3 | 11.4 min | 4.2 min |
+| quarter_gain (two processes in turn) | 1 | 10.3 min | 10.3 min |
+| startup | 3 | 10.2 min | 3.5 min |
+| peak_efficiency | 1 | 4.3 min | 4.3 min |
+| fr_power_stage sign-off (DRC, LVS, extraction, nine stage_load runs, two faults) | 1 | 3 min wall, 6 CPU min | DRC 2 min |
+
+A regulation run at ss still takes up to 6.6 minutes against the 2 CPU minutes that the plan allows, so the whole run stays near 40 minutes, under the 45-minute limit and above the 30-minute aim.
+
