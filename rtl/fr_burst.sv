@@ -28,6 +28,7 @@ module fr_burst #(
   input  logic       ratio_load,
   output logic       loaded,
   output logic       fired,
+  output logic       fired_n,
   output logic       level_load,
   output logic [5:0] throttle
 );
@@ -112,6 +113,7 @@ module fr_burst #(
     .level_down(level - 4'd1),
     .hold_load(hold_load),
     .fired(fired),
+    .fired_n(fired_n),
     .level_load(level_load),
     .level_step(level_step)
   );
@@ -168,6 +170,7 @@ module fr_decide (
   input  logic [3:0] level_down,
   input  logic       hold_load,
   output logic       fired,
+  output logic       fired_n,
   output logic       level_load,
   output logic [3:0] level_step
 );
@@ -176,7 +179,24 @@ module fr_decide (
   logic climb_load;
   logic fall_load;
 
-  assign fired = cmp & ready;
+  // Take the decision in both polarities
+  // Each reader takes the polarity that enters its first stage, so a change
+  // of decision toggles one inverter and no inverter inside a kit cell.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__nand2_1 fire_decision (
+    .A(cmp),
+    .B(ready),
+    .Y(fired_n)
+  );
+
+  sky130_fd_sc_hd__inv_1 fire_polarity (
+    .A(fired_n),
+    .Y(fired)
+  );
+`else
+  assign fired_n = !(cmp & ready);
+  assign fired = !fired_n;
+`endif
 
   // Choose the next level by a climb alone
   // The next level then stays still while the level holds.

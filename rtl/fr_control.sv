@@ -40,6 +40,7 @@ module fr_control #(
   logic [1:0] ratio_q;
   logic       loaded;
   logic       fired;
+  logic       fired_n;
   logic [5:0] throttle;
   logic [10:1] on;
   logic       nmos_half;
@@ -116,6 +117,7 @@ module fr_control #(
     .ratio_load(ratio_load),
     .loaded(loaded),
     .fired(fired),
+    .fired_n(fired_n),
     .level_load(level_load),
     .throttle(throttle)
   );
@@ -127,7 +129,7 @@ module fr_control #(
     .en(en),
     .loaded(loaded),
     .ratio(ratio),
-    .fired(fired),
+    .fired_n(fired_n),
     .pointer_load(pointer_load),
     .ratio_load(ratio_load),
     .ratio_q(ratio_q),
@@ -141,6 +143,7 @@ module fr_control #(
     .clk(clk),
     .rdy(rdy),
     .fired(fired),
+    .fired_n(fired_n),
     .on(on),
     .throttle(throttle),
     .nmos_half(nmos_half),
@@ -166,24 +169,32 @@ module fr_fire (
   input  logic        clk,
   input  logic        rdy,
   input  logic        fired,
+  input  logic        fired_n,
   input  logic [10:1] on,
   output logic [10:1] closed
 );
 
   logic fire;
+  logic decided_n;
 
   // Enable the pointed phase from the decision until the next rising edge
-  // The kit cell takes the clock and rdy only behind the decision, so they
-  // toggle no node between bursts. Fire falls at the edge, ahead of the
+  // rdy enters only through a NAND with the decision, and the clock only
+  // beside the inverted decision, so neither toggles a node between bursts
+  // and no cell inverts them internally. Fire falls at the edge, ahead of the
   // pointer, because rdy is low then. Gating each switch last with it keeps
   // the enables from glitching while the pointer settles.
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__a2bb2o_1 fire_gate (
-    .A1_N(clk),
-    .A2_N(~fired),
-    .B1(rdy),
-    .B2(fired),
-    .X(fire)
+  sky130_fd_sc_hd__nand2_1 ready_gate (
+    .A(rdy),
+    .B(fired),
+    .Y(decided_n)
+  );
+
+  sky130_fd_sc_hd__o21ai_0 fire_gate (
+    .A1(fired_n),
+    .A2(clk),
+    .B1(decided_n),
+    .Y(fire)
   );
 `else
   assign fire = fired & (rdy | ~clk);
@@ -198,6 +209,7 @@ module fr_drive (
   input  logic        clk,
   input  logic        rdy,
   input  logic        fired,
+  input  logic        fired_n,
   input  logic [10:1] on,
   input  logic [5:0]  throttle,
   input  logic        nmos_half,
@@ -212,6 +224,7 @@ module fr_drive (
     .clk(clk),
     .rdy(rdy),
     .fired(fired),
+    .fired_n(fired_n),
     .on(on),
     .closed(closed)
   );

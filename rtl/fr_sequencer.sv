@@ -9,7 +9,7 @@ module fr_sequencer (
   input  logic       en,
   input  logic       loaded,
   input  logic [1:0] ratio,
-  input  logic       fired,
+  input  logic       fired_n,
   output logic       pointer_load,
   output logic       ratio_load,
   output logic [1:0] ratio_q,
@@ -48,7 +48,7 @@ module fr_sequencer (
 
   // Load the ratio while idle and step the pointer after a fired phase
   assign pointer_next = !en ? PHASE_1 : step;
-  assign pointer_load = fired || (!en && pointer != PHASE_1);
+  assign pointer_load = !fired_n || (!en && pointer != PHASE_1);
   assign ratio_next = (!en || !loaded) ? ratio : ratio_q;
   assign ratio_load = ratio_next != ratio_q;
 

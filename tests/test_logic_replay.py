@@ -48,7 +48,7 @@ def write_logic(tmp_path, busy, name="logic.txt", stop=RUN):
 # Idle power from the tt Liberty: the two dlclkp_1 clock gates, the flop
 # clocked on CLK directly and the clock pins they load, at 8 MHz with every
 # enable low
-IDLE_WATTS = 0.84e-6
+IDLE_WATTS = 0.75e-6
 
 
 # input_words

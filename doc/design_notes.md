@@ -260,19 +260,48 @@ The replay of efficiency_055 at tt over 2 to 10 us gives the figures below, whic
 | last-decision flop clocked directly | 4.97 uW | 0.84 uW |
 | level enable selected in one cell | 4.81 uW | 0.84 uW |
 
-| part | power |
-|---|---|
-| clock gates (two) | 0.86 uW |
-| pointer and second history flops | 0.66 uW |
-| last-decision flop | 0.62 uW |
-| level and ratio flops | 0.11 uW |
-| fire gate | 0.70 uW |
-| other gates | 1.87 uW |
-| total | 4.81 uW |
-
-The logic keeps 10 flops, now behind two clock gates. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
+The logic keeps 10 flops, now behind two clock gates. The split of its power by part is given below for the netlist now in place. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
 
 **The switch enables pulse for under 0.1 ns after a fired period.** RDY is one NAND after the latch outputs, and LOW is an inverter and an SR latch further on, so in the efficiency run at tt the decision settles 40 to 90 ps after RDY rises. In a period that follows a fired one and does not fire, the fire gate follows the old decision for that long, and the enables of the pointed phase pulse with it. The gate-level replay puts about 0.6 uW of the logic's power on these pulses. The kit buffers and the drivers' delayed turn-on are expected to swallow a pulse this short, and no switch was seen to close in the closed-loop runs, but no run checks it. Taking RDY from the SR latch's outputs instead of the latch's would remove the race.
+
+**The decision reached the fire gate and the pointer enable through inverters inside kit cells.** The fire gate (a2bb2o_1) took the clock on an inverting input and the decision in both polarities, from an AND and an inverter, and the pointer enable (o21bai_1) inverted the decision once more inside. Every change of decision and every edge of `fire` therefore moved a second stage in each of them. The decision is now taken once in a NAND (nand2_1), and an inverter (inv_1) gives the other polarity. Each reader takes the polarity that enters its first stage. The pointer enable and the fire gate take the inverted decision, and the last-decision flop and a NAND with RDY take the other. The fire gate is an OAI (o21ai_0) on the inverted decision, the clock and that NAND. Between bursts the inverted decision holds the OAI low and the NAND with RDY stays high, so neither the clock nor RDY moves a node of the logic. Fire still falls at the rising edge, one gate after the clock.
+
+The behaviour is unchanged. `tests/logic/fr_control_tb.sv` passes on the RTL and, through `tests/logic/gate_level.sh`, on the synthesised netlists of its three parameter sets. A random comparison of every output against the previous RTL, sampled every nanosecond with RDY and the decision in either order, found no difference in 200,000 periods of each parameter set on the RTL and in 100,000 periods of the new netlist.
+
+The figures below are the replay of the efficiency_055 run at tt_27C_1v80 (schematic, nominal die, logic cosimulated) over its whole-burst window of 3.15 to 9.15 us, where the fire rate is 0.51. For the second column every RDY crossing of the digitised stimulus, rising and falling, is moved 150 ps later before the replay, so that the decision has settled when RDY rises. Idle is the pattern of `tests/test_logic_replay.py`, a clock with EN high and no decision. The comparator raises RDY in every clock even without load, so the same pattern with RDY pulsing in every period is given as well.
+
+| netlist | rated load | rated load, RDY 150 ps later | idle | idle, RDY pulsing |
+|---|---|---|---|---|
+| level enable selected in one cell (145 cells) | 4.14 uW | 4.09 uW | 0.84 uW | 0.84 uW |
+| decision taken once in a NAND (140 cells) | 3.96 uW | 3.92 uW | 0.75 uW | 0.76 uW |
+
+A transistor-level run of the two decision and fire clusters, built from the kit's cell netlists at tt and 1.8 V with the decision alternating and 16 fF (ten and2_0 inputs) on `fire`, gives 0.57 uW for the new cluster against 0.72 uW for the old one. With RDY pulsing and no decision, both stay under 0.01 uW. The post-processing of the same efficiency_055 run with the new netlist gives 55.03% against 54.94%.
+
+The change was reached in the following attempts, each replayed as above (rated load with the recorded RDY and with RDY 150 ps later, then idle without and with RDY pulsing).
+
+1. The pointer clock gate was built from a kit latch (dlrtn_1) and an AND, and a second latch (dlrtp_1) after the first replaced the last-decision flop, with the gate's latch as its master. This gave 4.22 and 4.18 uW, idle 0.75 and 0.75 uW. The two latches cost more than the clock gate and the flop whenever the decision changes, so the change was not kept.
+2. The fire gate became an a21oi_1 with the clock on a plain input and RDY and the decision inverted in front of it. This gave 4.10 and 4.06 uW, idle 0.76 and 0.89 uW. The RDY inverter toggles in every clock, idle included.
+3. The fire gate became an o21a_1 behind an inverted clock. This gave 4.10 and 4.05 uW, idle 0.88 and 0.88 uW, and was not kept.
+4. The decision was taken in one NAND, with the a21oi_1 fire gate of attempt 2. This gave 4.01 and 3.97 uW, idle 0.76 and 0.89 uW, and was not kept because of the same RDY inverter.
+5. Attempt 4 with the a2bb2o_1 fire gate kept gave 4.12 and 4.07 uW, idle 0.84 uW, a saving under 0.05 uW.
+6. Attempt 4 with the last-decision flop as a dfsbp_1, whose two outputs remove two inverters, gave 3.89 and 3.85 uW, idle 0.76 and 0.88 uW. The kit's Liberty gives its two-output flops (dfrbp_1, dfsbp_1, dfxbp_1) 0.22 uW with the data toggling in every clock at 8 MHz, against 0.49 uW for dfrtp_1 and less than the 0.33 uW it gives them with the data still. A transistor-level run of the kit's cell netlists at tt and 1.8 V gives the opposite order, 0.39 uW for dfrbp_1 and 0.41 uW for dfsbp_1 against 0.33 uW for dfrtp_1 with the data toggling, and 0.14 uW for each with the data still. The saving exists only in the Liberty, so the flop was not used.
+7. The NAND decision with the NAND and OAI fire gate gave 3.99 and 3.95 uW, idle 0.75 and 0.76 uW.
+8. Attempt 7 with the pointer enable on the inverted decision gave 3.96 and 3.92 uW, idle 0.75 and 0.76 uW. This is the netlist now in place.
+9. The level enable was selected by an o22ai_1 on both decision polarities in place of the a2bb2o_1 on `cmp`. This gave 3.95 and 3.91 uW, a saving under 0.05 uW, and part of it only moves load from the `cmp` input, which the replay does not count, onto nets it does count. It was not kept.
+
+The same replay splits the power of the netlist now in place as follows.
+
+| part | rated load | rated load, RDY 150 ps later |
+|---|---|---|
+| clock gates (two) | 0.85 uW | 0.85 uW |
+| pointer and second history flops | 0.69 uW | 0.69 uW |
+| last-decision flop | 0.63 uW | 0.63 uW |
+| level and ratio flops | 0.00 uW | 0.00 uW |
+| fire gate (NAND and OAI) | 0.33 uW | 0.31 uW |
+| other gates | 1.46 uW | 1.44 uW |
+| total | 3.96 uW | 3.92 uW |
+
+The level does not move in this window, so its flops take nothing. The logic keeps 10 flops (pointer 2, ratio 2, level 4, history 2) and two clock gates in 140 cells. The 2.0 uW budget at rated load is still not met. About half of what remains is clocking that the rule needs, namely the two clock gates and the last-decision flop on every edge and three flops in every fired period. Note that the Liberty puts the clock of a dfrtp_1 at 0.33 uW at 8 MHz, where the transistor-level run above gives 0.14 uW, so the replayed figures overstate the clocking.
 
 ## Cosimulation and benches
 
