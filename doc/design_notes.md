@@ -260,7 +260,7 @@ The replay of efficiency_055 at tt over 2 to 10 us gives the figures below, whic
 | last-decision flop clocked directly | 4.97 uW | 0.84 uW |
 | level enable selected in one cell | 4.81 uW | 0.84 uW |
 
-The logic keeps 10 flops, now behind two clock gates. The split of its power by part is given below for the netlist now in place. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
+The logic keeps 10 flops, now behind two clock gates. The split of its power by part, for the netlist now in place, closes this section. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
 
 **The switch enables pulse for under 0.1 ns after a fired period.** RDY is one NAND after the latch outputs, and LOW is an inverter and an SR latch further on, so in the efficiency run at tt the decision settles 40 to 90 ps after RDY rises. In a period that follows a fired one and does not fire, the fire gate follows the old decision for that long, and the enables of the pointed phase pulse with it. The gate-level replay puts about 0.6 uW of the logic's power on these pulses. The kit buffers and the drivers' delayed turn-on are expected to swallow a pulse this short, and no switch was seen to close in the closed-loop runs, but no run checks it. Taking RDY from the SR latch's outputs instead of the latch's would remove the race.
 
@@ -268,14 +268,14 @@ The logic keeps 10 flops, now behind two clock gates. The split of its power by 
 
 The behaviour is unchanged. `tests/logic/fr_control_tb.sv` passes on the RTL and, through `tests/logic/gate_level.sh`, on the synthesised netlists of its three parameter sets. A random comparison of every output against the previous RTL, sampled every nanosecond with RDY and the decision in either order, found no difference in 200,000 periods of each parameter set on the RTL and in 100,000 periods of the new netlist.
 
-The figures below are the replay of the efficiency_055 run at tt_27C_1v80 (schematic, nominal die, logic cosimulated) over its whole-burst window of 3.15 to 9.15 us, where the fire rate is 0.51. For the second column every RDY crossing of the digitised stimulus, rising and falling, is moved 150 ps later before the replay, so that the decision has settled when RDY rises. Idle is the pattern of `tests/test_logic_replay.py`, a clock with EN high and no decision. The comparator raises RDY in every clock even without load, so the same pattern with RDY pulsing in every period is given as well.
+The figures below are the replay of the efficiency_055 run at tt_27C_1v80 (power stage extracted from its layout, the other blocks from their schematics, nominal die, logic cosimulated) over its whole-burst window of 3.15 to 9.15 us, where the fire rate is 0.51. For the second column every RDY crossing of the digitised stimulus, rising and falling, is moved 150 ps later before the replay, so that the decision has settled when RDY rises. Idle is the pattern of `tests/test_logic_replay.py`, a clock with EN high and no decision. The comparator raises RDY in every clock even without load, so the same pattern with RDY pulsing in every period is given as well.
 
 | netlist | rated load | rated load, RDY 150 ps later | idle | idle, RDY pulsing |
 |---|---|---|---|---|
 | level enable selected in one cell (145 cells) | 4.14 uW | 4.09 uW | 0.84 uW | 0.84 uW |
 | decision taken once in a NAND (140 cells) | 3.96 uW | 3.92 uW | 0.75 uW | 0.76 uW |
 
-A transistor-level run of the two decision and fire clusters, built from the kit's cell netlists at tt and 1.8 V with the decision alternating and 16 fF (ten and2_0 inputs) on `fire`, gives 0.57 uW for the new cluster against 0.72 uW for the old one. With RDY pulsing and no decision, both stay under 0.01 uW. The post-processing of the same efficiency_055 run with the new netlist gives 55.03% against 54.94%.
+A transistor-level run of the two decision and fire clusters, built from the kit's cell netlists at tt and 1.8 V with the decision alternating and 16 fF (ten and2_0 inputs) on `fire`, gives 0.57 uW for the new cluster against 0.72 uW for the old one. With RDY pulsing and no decision, both stay under 0.01 uW. Run again with the new logic (`signoff sim signoff/funnel_rail.toml efficiency_055 --corner tt_27C_1v80`, same views), efficiency_055 writes the same waveforms as with the previous logic, byte for byte, and gives 55.03% with 3.96 uW of logic power, where the previous logic gave 54.94% with 4.14 uW. The row is met with 0.03 points to spare.
 
 The change was reached in the following attempts, each replayed as above (rated load with the recorded RDY and with RDY 150 ps later, then idle without and with RDY pulsing).
 
