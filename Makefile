@@ -41,6 +41,7 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 STAGE_CONFIG := signoff/fr_power_stage.toml
 CORNER ?= tt_27C_1v80
+JOBS ?= 3
 
 .PHONY: all layout typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
 .PHONY: ratio-change light-after-rated crossings
@@ -80,11 +81,11 @@ comparator:
 
 # Load step at eight times over a clock period and a burst
 step-sweep: all
-	python3 benches/step_sweep.py --corner $(CORNER)
+	python3 benches/step_sweep.py --corner $(CORNER) --jobs $(JOBS)
 
-# Efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 16 and 32
+# Efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 10, 12, 16 and 32
 throttle-sweep: all
-	python3 benches/throttle_sweep.py --corner $(CORNER)
+	python3 benches/throttle_sweep.py --corner $(CORNER) --jobs $(JOBS)
 
 # Design-review runs outside sign-off
 REVIEW_CONFIG := benches/review.toml
@@ -98,12 +99,18 @@ light-after-rated: all
 	signoff sim $(REVIEW_CONFIG) light_after_rated --corner ff_85C_1v98 --at vref=0.55 --out build/review/light_third
 	signoff sim $(REVIEW_CONFIG) light_after_rated --corner $(CORNER) --at vref=1.0 --out build/review/light_two_thirds
 
-# Stage and start-up of the whole circuit at the crossings of process, supply and temperature
+# Stage, comparator, drivers and start-up of the whole circuit at the crossings of process,
+# supply and temperature
+CROSSINGS := ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc
+
 crossings: all
-	signoff sim $(REVIEW_CONFIG) stage_load --corner ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc \
-		--at vref=0.35,0.55,1.0 --out build/review/crossings_stage
-	signoff sim $(REVIEW_CONFIG) startup --corner ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc \
-		--out build/review/crossings
+	signoff sim $(REVIEW_CONFIG) stage_load --corner $(CROSSINGS) --at vref=0.35,0.55,1.0 -j $(JOBS) \
+		--out build/review/crossings_stage
+	signoff sim $(REVIEW_CONFIG) comparator_range --corner $(CROSSINGS),tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98 -j $(JOBS) \
+		--out build/review/crossings_comparator
+	signoff sim $(REVIEW_CONFIG) driver --corner $(CROSSINGS),tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98 -j $(JOBS) \
+		--out build/review/crossings_driver
+	signoff sim $(REVIEW_CONFIG) startup --corner $(CROSSINGS) -j $(JOBS) --out build/review/crossings
 
 # Datasheet plot of the typical start-up (needs matplotlib)
 plots: typical

@@ -1,6 +1,5 @@
 * comparator input range ends
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/fr_comparator.spice

@@ -201,14 +201,16 @@ def gate_levels(drivers, on, high, low="0"):
     return levels
 
 
-def header(title):
+def header(title, temperature=True):
     """Title, generator note and the corner lines."""
-    return [title, GENERATED, CORNER_LINES]
+    corner = CORNER_LINES if temperature else CORNER_LINES.replace("\n.temp 27", "")
+    return [title, GENERATED, corner]
 
 
 def driver_deck(drivers):
     """Every driver with its own supply, loaded by the switch gates."""
-    lines = header("* driver delay, dead time, edges and leakage")
+    # Leave the temperature to signoff, whose corner a .temp of the deck would override
+    lines = header("* driver delay, dead time, edges and leakage", temperature=False)
     lines += [
         ".include cells/fr_power_stage.spice",
         ".include cells/fr_driver.spice",

@@ -48,7 +48,7 @@ def run_step(config, index, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_27C_1v80")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args()
     times = step_times()
     config = write_config(times)

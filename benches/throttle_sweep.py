@@ -19,9 +19,10 @@ FOLDER = "build/throttle_sweep"
 RTL = ["rtl/fr_sequencer.sv", "rtl/fr_burst.sv", "rtl/fr_control.sv"]
 POST = "python3 benches/efficiency.py efficiency.txt --load 100e-6 --start 2e-6 --stop 10e-6"
 
-# Throttle levels and their codes on S1 and S2: 5 = code 8, 6 = code 10, 7 = code 12,
-# 9 = code 16, 12 = code 32. Code 4 cannot carry 100 uA at tt, so the sweep starts at code 8.
-LEVELS = [5, 6, 7, 9, 12]
+# Throttle levels and their codes on S1 and S2, as in the level table of rtl/fr_burst.sv
+# Code 4 cannot carry 100 uA at tt, so the sweep starts at code 8.
+CODES = {5: 8, 6: 10, 7: 12, 9: 16, 12: 32}
+LEVELS = list(CODES)
 
 
 def build_logic(level):
@@ -66,24 +67,25 @@ def run_level(config, level, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_27C_1v80")
+    parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args()
     config = write_config()
 
-    # Run every level at once, and report each
+    # Run the levels a few at a time, and report each
     def attempt(level):
         try:
             return run_level(config, level, arguments.corner)
         except measure.MeasureError as error:
             return error
 
-    with concurrent.futures.ThreadPoolExecutor(len(LEVELS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(attempt, LEVELS))
     for level, result in zip(LEVELS, results):
         if isinstance(result, measure.MeasureError):
-            print(f"level {level} (code {1 << level}): {result}", flush=True)
+            print(f"level {level} (code {CODES[level]}): {result}", flush=True)
         else:
             packet, efficiency, logic = result
-            print(f"level {level} (code {1 << level}): packet {packet:.1f} pC, efficiency {efficiency:.2f}%, "
+            print(f"level {level} (code {CODES[level]}): packet {packet:.1f} pC, efficiency {efficiency:.2f}%, "
                   f"logic {logic:.2f} uW", flush=True)
     if any(isinstance(result, measure.MeasureError) for result in results):
         sys.exit(1)
