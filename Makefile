@@ -7,7 +7,7 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: cosim synth logic-test cosim-smoke
+.PHONY: cosim synth logic-test logic-gate-test cosim-smoke
 
 # Control logic
 cosim: $(LOGIC_DIR)/fr_control.vvp
@@ -16,6 +16,10 @@ synth: $(LOGIC_DIR)/fr_control_syn.v
 
 logic-test: $(LOGIC_DIR)/fr_control_tb.vvp
 	vvp -n $<
+
+# The same testbench on the synthesised netlists of its three parameter sets
+logic-gate-test:
+	bash tests/logic/gate_level.sh
 
 cosim-smoke: $(LOGIC_DIR)/fr_control.vvp
 	ngspice -b tests/logic/cosim_smoke.sp > $(LOGIC_DIR)/cosim_smoke.log
@@ -62,7 +66,7 @@ typical: all
 # Everything that CI runs
 check: all unit-test signoff
 
-unit-test: logic-test cosim-smoke
+unit-test: logic-test logic-gate-test cosim-smoke
 	python3 -m pytest -q tests
 
 signoff: all
