@@ -88,12 +88,13 @@ module fr_burst #(
   // idle clocks between them hold it, which is a duty of 1/2 to 2/3, so the
   // level settles where the packet is 2 to 1.5 times the load's charge per
   // clock. Only S1 and S2 carry the throttle, so a climb after a phase that
-  // does not use them would only skip a level. On 1/4 every phase counts,
-  // because one phase in three climbs too slowly to follow a load step within
-  // 2 us. The second fired period of a burst at the light-load level goes
-  // straight to the rated level, so that a load step is met within three
-  // clocks. The loaded ratio's light-load level is the floor, and the pins'
-  // one is the start, because the ratio loads on the same edge.
+  // does not use them would only skip a level. On 1/4 and 2/3 every phase
+  // counts, because a climb on one phase in three, or in two on 2/3, follows a
+  // load step too slowly where the stage is weakest (ss, 1.0 V). The second
+  // fired period of a burst at the light-load level goes straight to the rated
+  // level, so that a load step is met within three clocks. The loaded ratio's
+  // light-load level is the floor, and the pins' one is the start, because the
+  // ratio loads on the same edge.
   assign rated = pick(ratio_q, RATED_QUARTER, RATED_THIRD, RATED_HALF, RATED_TWO_THIRDS);
   assign light = pick(ratio_q, LIGHT_QUARTER, LIGHT_THIRD, LIGHT_HALF, LIGHT_TWO_THIRDS);
   assign strongest = pick(ratio_q, STRONGEST_QUARTER, STRONGEST_THIRD, STRONGEST_HALF,

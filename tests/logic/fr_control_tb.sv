@@ -170,7 +170,7 @@ module fr_control_tb;
     if (k >= 2) level = 1;
     for (int j = 2; j < k; j++) begin
       s = phase_switches(r, j % phases);
-      if (s[1] || s[2] || r == QUARTER) level++;
+      if (s[1] || s[2] || r == QUARTER || r == TWO_THIRDS) level++;
     end
     return (level > STRONGEST) ? STRONGEST : level;
   endfunction
@@ -264,7 +264,7 @@ module fr_control_tb;
 
     // Climb to the strongest code in a burst that does not end
     // A stage too weak for its load fires in every period, as at the slow
-    // corner, and must reach code 63 by its 29th fired period and stay there.
+    // corner, and must reach code 63 by its 16th fired period and stay there.
     start(TWO_THIRDS);
     for (int k = 0; k < 32; k++) begin
       run_period(1'b1);
