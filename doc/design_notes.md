@@ -197,7 +197,7 @@ Bursts of one and two phases with single idle clocks between them therefore hold
 | 1/4 | 2 (3) | 12 (32) | 14 (63) |
 | 1/3 | 2 (3) | 11 (24) | 14 (63) |
 | 1/2 | 1 (2) | 7 (12) | 14 (63) |
-| 2/3 | 1 (2) | 9 (16) | 14 (63) |
+| 2/3 | 2 (3) | 9 (16) | 14 (63) |
 
 Levels 0 to 14 are the codes 1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20, 24, 32, 48 and 63. The rule was reached in six attempts, each run on the schematic with the logic cosimulated, on the nominal die and without mismatch (`signoff sim signoff/funnel_rail.toml BENCH --corner C --samples 0`, with `--at vref=V` for regulation). Packets below are the regulation bench's charge per fired phase.
 
@@ -232,6 +232,19 @@ The runs of the rule now in place (schematic, nominal die, logic cosimulated wit
 | line_load_step | ff_85C_1v98 | 20.5 mV (lowest -20.3 mV) |
 
 Four cases stay short. At 5 uA on 1/2 at ss the light-load level (code 2) gives about 1.3 pC, so bursts there reach a third phase, which runs at the rated level. The packet at 5 uA is then 8.1 pC against the 5 pC budget, although the mean stays within 3.4 mV. The light-load level cannot be raised, because code 3 already gives about 5 pC at tt. On 1/4 the packet at 5 uA on code 3 is 6.9 pC at ff, where the third phase delivers twice the charge of the first, and 6.6 pC at ss, where light-load bursts reach the rated level as on 1/2. On 2/3 it is 6.1 pC at ff on code 2, and code 1 failed at tt (attempt 5). On 1/4 at 50 uA the largest packet, that of the third phase, is about 1.5 times the bench's charge per fired phase, so about 16 pC at tt, under the 18 pC of the budget. line_load_step keeps only 2.5 mV of margin at tt, where the highest point is an overshoot of +27.5 mV whose cause has not been traced in a waveform, and at ss, where it is the trough before the jump. `make step-sweep` has not been run with this rule.
+
+**Light-load bursts on 2/3 jumped to the rated level, and the climb on 2/3 was too slow at ss.** In the whole sign-off run no regulation run at tt and 1.0 V gave a figure. The light-load packet on 2/3 at code 2 was about 2.5 pC, half the 5.2 mV hysteresis band on 1 nF, so every light-load burst needed a third phase, and the rule ran that phase at the rated level. The run then sat 27 mV high and idled for 6 us, and fewer than two bursts started in the light-load window. At ss the same runs showed a second cause. A step to 100 uA found the level at the light-load floor, and because only phase 1 of 2/3 counted toward a climb, the level took about 10 clocks to reach code 63 while the stage, which carries only about 1.2 times the rated load there, fell behind. VOUT dropped 56 mV and the loop fired in every clock for 3.1 us, past the start of the rated-load window. The light-load level on 2/3 is now code 3, so that one or two phases clear the hysteresis band at tt, and every phase of 2/3 now counts toward a climb, as on 1/4. Regulation at 1.0 V on the nominal die (`signoff sim signoff/funnel_rail.toml regulation --corner C --at vref=1.0 --samples 0`, stage extracted, other blocks schematic) gave:
+
+| change | corner | mean at 5 uA | packet at 5 uA | mean at rated | duty at rated | packet at rated | lowest VOUT after the step |
+|---|---|---|---|---|---|---|---|
+| before | tt_27C_1v80 | no figure | | | | | |
+| light-load level code 3 | tt_27C_1v80 | +0.5 mV | 4.8 pC | -0.9 mV | 0.65 | 20.2 pC | -36.0 mV |
+| light-load level code 3 | ss_n40C_1v62 | +3.9 mV | 3.9 pC | -6.5 mV | 1.00 | 14.6 pC | -56.2 mV |
+| light-load level code 3 | ff_85C_1v98 | +1.7 mV | 9.7 pC | 0.0 mV | 0.60 | 21.9 pC | -16.5 mV |
+| and the climb on every 2/3 phase | tt_27C_1v80 | +0.5 mV | 4.8 pC | -1.6 mV | 0.59 | 22.5 pC | -35.9 mV |
+| and the climb on every 2/3 phase | ss_n40C_1v62 | +3.9 mV | 3.9 pC | -5.9 mV | 0.86 | 16.7 pC | -42.8 mV |
+
+With the faster climb the loop at ss fires in every clock for 2.1 us after the step instead of 3.1 us. The light-load packet at ff (9.7 pC) is above the plan's 5 pC budget, but a one-phase burst leaves the mean at about half the packet less the hysteresis, so it costs 1.7 mV of the 8 mV row. The mean at rated load at ss is taken over steady bursts that fire in about six clocks of seven. The stage there lifts VOUT by only 2 to 5 mV in a clock, while one idle clock drops it by 12.5 mV, so the mean sits below VREF. The comparator adds to this at ss and 1.0 V, as its section describes.
 
 **The logic still takes about three times its power budget at rated load.** The rule has to know whether the last period fired, and at rated load the decision changes in most clocks, so that register and its clock gate work in most clocks. The pointer and the second history bit move in every fired period, every clock edge reaches three clock gates and the fire gate, and until the last revision the DAC's hysteresis bits flipped with every decision. OpenSTA on the replay of efficiency_055 at tt (schematic, the rule above, hysteresis still in the logic) splits the power as follows.
 
