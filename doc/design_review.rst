@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - After a 5 to 100 uA step at a light-load packet the burst never ends, so a rule based on finished bursts never raises the strength, and VOUT passes -30 mV in about 5 clocks.
      - Serious
      - The third phase of a burst runs at the rated level, and the comparator decision gates the phase in the same clock period.
-     - ``line_load_step`` at every corner, and the logic testbench case that checks the third phase at rated. ``make step-sweep`` moves the step over eight times across a clock period and a burst; it has run at tt only.
+     - ``line_load_step`` at every corner, and the logic testbench case that checks the third phase at rated. ``make step-sweep`` moves the step over eight times across a clock period and a burst (extracted stage, nominal die): 29.99 mV worst at ss_n40C_1v62 and 29.56 mV at ff_85C_1v98, within the 30 mV limit by 0.02 and 0.44 mV.
    * - R3
      - On 1/2 at 0.55 V and 100 uA, switching both capacitors in every cycle and 2 uW of logic leave the efficiency near 54%.
      - Serious
      - 1/2 uses one capacitor per cycle, and only the conducting half of each transmission gate toggles (the NMOS half on 1/2, because the PMOS half is off at 0.55 V).
-     - ``efficiency_055``, which prints the logic's power, and ``make throttle-sweep``, which holds the 1/2 throttle at codes 8, 16 and 32 (17, 32 and 55 pC at tt, schematic). The level table has no code between 8 and 16, so 20 and 25 pC are not run.
+     - ``efficiency_055``, which prints the logic's power, and ``make throttle-sweep``, which holds the 1/2 throttle at codes 8, 10, 12, 16 and 32 (tt, extracted stage): 17.2, 21.4, 25.0, 32.5 and 55.2 pC give 53.8, 54.5, 54.1, 55.9 and 58.4%. Codes 8 and 10 bracket 20 pC, and code 12 gives 25 pC.
    * - R4
      - 93 closed-loop transients at 4 CPU minutes each take 46 minutes on 8 cores.
      - Serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A ratio change while running stacks stale capacitor voltages against VIN.
      - Minor
      - RATIO is read while EN is low, and EN rising starts at the light-load level with the pointer at phase 1.
-     - Logic testbench case that a RATIO change is ignored while EN is high. The transistor-level ratio change is pending.
+     - Logic testbench case that a RATIO change is ignored while EN is high. ``make ratio-change`` (1/2 to 1/3 at 0.55 V and 50 uA through 1 us of EN low, ff_85C_1v98, extracted stage): the flying capacitors never rise above VIN, VOUT falls 62 mV (57.5 mV of it while EN is low, as the load discharges 1 nF), recovers to within 8 mV 0.43 us after EN rises, overshoots 19.3 mV, and then regulates at a mean of -0.6 mV.
    * - R11
      - The logic's idle power was under-budgeted.
      - Minor
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A load step just after an idle sample, with the in-burst doubling rule, takes VOUT more than 30 mV low, and a single step time can miss it.
      - Serious
      - The third phase of a burst goes straight to the rated level, and the light-load packet stays near 5 pC.
-     - ``line_load_step`` at every corner and ``make step-sweep`` at tt.
+     - ``line_load_step`` at every corner and ``make step-sweep`` at every corner (29.99 mV worst, ss_n40C_1v62, see R2).
    * - C3
      - On 2/3 and 1/3 the throttle stays at twice the light-load packet after a heavy load, because two-phase bursts never step it down.
      - Serious
@@ -125,12 +125,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - B1
      - A 5 to 100 uA step that lands while the level decays from rated after a light-load burst finds it above the floor, so it climbs one level per throttled phase and never jumps. An arithmetic loop model of the stage gave -34 to -38 mV at tt, ss and on 1/3.
      - Serious
-     - None yet. On transistors line_load_step gives 27.5 mV at tt and ss and 20.5 mV at ff (schematic, one step time), so the margin is 2.5 mV where the model found a miss. The step time is swept over a clock period and a burst by ``make step-sweep``.
-     - ``make step-sweep`` at every corner (pending as step_sweep_corners).
+     - None yet. ``make step-sweep`` (extracted stage, nominal die) shows the case at ff_85C_1v98 on 1/3. A light-load burst at 2.8 us jumped to the rated level, and the step at 4.0 us found the level falling through code 4, so S1 fired at codes 4, 4, 6, 8 and 10 and VOUT fell 29.56 mV, within the 30 mV limit by 0.44 mV. A step 0.14 us later gave 21.5 mV. At ss_n40C_1v62 on 1/2 the worst step (29.99 mV) found the level at the floor and is not this case. The row holds with no margin to spare.
+     - ``make step-sweep`` at every corner.
    * - B2
      - A light-load packet below the hysteresis band needs two fired periods, so every light-load burst at the floor jumps to the rated level, and at ss a third phase fires at rated. The model gave light-load packets of 9 to 24 pC and means up to +7 mV.
      - Serious
-     - None yet. On transistors the 5 uA packet is 8.1 pC on 1/2 and 6.6 pC on 1/4 at ss and 6.9 and 6.1 pC at ff against the 5 pC budget, and the mean at 5 uA stays within 3.8 mV of VREF on the nominal die (schematic). output_accuracy with mismatch judges it.
+     - On 2/3 the light-load packet at code 2 was half the hysteresis band at tt, so every light-load burst reached the rated level and the whole sign-off run gave no figure at tt and 1.0 V. The 2/3 light-load level is now code 3 (4.8 pC at tt, 9.7 pC at ff, nominal die), which gives a mean within 1.7 mV at 5 uA. On the other ratios the 5 uA packet is 8.1 pC on 1/2 and 6.6 pC on 1/4 at ss and 6.9 and 6.1 pC at ff against the 5 pC budget, and the mean at 5 uA stays within 3.8 mV of VREF on the nominal die. output_accuracy with mismatch judges it.
      - ``regulation`` prints the packet and mean at 5 uA at every corner and sample.
    * - B3
      - The light-load floor on 1/2 gives 4.25 to 4.5 pC at tt, so at ff it passes 5 pC, and phase 3 of 1/4 carries twice the phase-1 charge.
