@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - On 2/3 and 1/3 the throttle stays at twice the light-load packet after a heavy load, because two-phase bursts never step it down.
      - Serious
      - A two-phase burst followed by 16 idle clocks also steps the level down.
-     - Logic testbench cases with 15 and 16 idle clocks. A 5 uA run after rated load on transistors is pending.
+     - Logic testbench cases for the persistent level, which replaced this rule. ``make light-after-rated`` (100 uA for 3 us, then 5 uA, extracted stage, nominal die): on 2/3 at 1.0 V at tt the 5 uA window gives a mean of +3.1 mV and 7.3 pC packets, and on 1/3 at 0.55 V at ff +2.5 mV and 5.9 pC, so the level falls back to the light-load floor.
    * - C4
      - With EN tied high the RATIO pins are never read, and the reset value 1/4 cannot reach 0.55 V.
      - Serious
