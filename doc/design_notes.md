@@ -370,7 +370,44 @@ stage_load headroom in mV, extracted stage, at code 63 and 1.3 times rated load:
 | ss_n40C_1v62_low_rc | 5.2 | 104.5 (1/2) | 0.2 |
 | ff_85C_1v98_high_rc | 111.1 | 58.6 (1/3) | 266.5 |
 
-The stage carries 1.3 times the rated load at every crossing. Slow transistors with low capacitors are the tightest case, with 0.2 mV to spare at 1.0 V, because the smaller MIM capacitance raises the slow-switching impedance at the corner where the switches are weakest. The start-up crossings are recorded with the final logic below.
+The stage carries 1.3 times the rated load at every crossing. Slow transistors with low capacitors are the tightest case, with 0.2 mV to spare at 1.0 V, because the smaller MIM capacitance raises the slow-switching impedance at the corner where the switches are weakest.
+
+Start-up of the whole circuit at 0.55 V and 50 uA (`make crossings`, extracted stage, nominal die, the persistent-level rule with the decision taken in one NAND):
+
+| crossing | settles in | mean after arrival | ripple |
+|---|---|---|---|
+| ss_n40C_1v98 | 1.82 us | -0.31 mV | 22.0 mV |
+| ff_85C_1v62 | 2.09 us | -0.25 mV | 18.2 mV |
+| ss_n40C_1v62_low_rc | 2.43 us | -0.66 mV | 16.8 mV |
+| ff_85C_1v98_high_rc | 1.29 us | -0.60 mV | 26.8 mV |
+
+The comparator's range deck (`benches/comparator_range.sp`, schematic, 1 mV overdrive) gives its decision time at the start-up case (VOUT at 0 V, VREF at 0.35 V), at 0 V common mode and at 1.05 V:
+
+| corner | start-up | 0 V | 1.05 V |
+|---|---|---|---|
+| tt_27C_1v80 | 4.5 ns | 27 ns | 4.9 ns |
+| ss_n40C_1v62 | 7.2 ns | no decision | 8.5 ns |
+| ff_85C_1v98 | 3.6 ns | 15.7 ns | 3.6 ns |
+| ss_n40C_1v98 | 5.2 ns | no decision | 3.9 ns |
+| ff_85C_1v62 | 4.0 ns | 16.3 ns | 7.0 ns |
+| ss_n40C_1v62_low_rc | 7.2 ns | no decision | 8.5 ns |
+| ff_85C_1v98_high_rc | 3.6 ns | 15.7 ns | 3.6 ns |
+
+At both slow crossings, as at ss_n40C_1v62, the native pair gives no decision at 0 V common mode with 1 mV of overdrive. VOUT passes through that range only in the first clocks of a start-up, when the overdrive is the whole of VREF, so the start-up case decides in every corner and every start-up run arrives. The miss stays listed in the comparator's notes.
+
+The drivers' deck (`benches/driver.sp`, schematic, the 25 drivers on the schematic switch gates) gives the shortest dead time between a switch turning off and the next turning on:
+
+| corner | dead time | turn-on delay | turn-off delay |
+|---|---|---|---|
+| tt_27C_1v80 | 1.67 ns | 2.05 to 2.13 ns | 0.37 ns |
+| ss_n40C_1v62 | 2.56 ns | 3.14 to 3.25 ns | 0.58 ns |
+| ff_85C_1v98 | 1.19 ns | 1.50 to 1.58 ns | 0.31 ns |
+| ss_n40C_1v98 | 2.00 ns | 2.35 to 2.42 ns | 0.35 ns |
+| ff_85C_1v62 | 1.35 ns | 1.76 to 1.86 ns | 0.40 ns |
+| ss_n40C_1v62_low_rc | 1.66 ns | 2.24 to 2.35 ns | 0.58 ns |
+| ff_85C_1v98_high_rc | 1.86 ns | 2.17 to 2.25 ns | 0.31 ns |
+
+Break-before-make holds at every corner. The dead time at ff (1.19 ns) is shorter than the 1.5 ns the plan aimed at, because the delay is set by a res_high_po resistor that is low at that corner. The 1.62 ns quoted earlier for ff came from a run with typical resistors.
 
 ## Open rows and their attempts
 
