@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Comparator testbench at named corners, then a fixed-seed mismatch run
-# Usage: benches/comparator.sh [corner ...] [--samples N] [--mismatch-only]
+# Usage: benches/comparator.sh [corner ...] [--samples N] [--mismatch-only] [--held corner] [--held-only]
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -9,10 +9,14 @@ range_deck=benches/comparator_range.sp
 out="$root/build/comparator"
 corners=()
 samples=8
+held=""
+rerun=1
 while [ $# -gt 0 ]; do
     case "$1" in
         --samples) samples="$2"; shift 2 ;;
         --mismatch-only) corners=(none); shift ;;
+        --held) held="$2"; shift 2 ;;
+        --held-only) corners=(none); rerun=0; shift ;;
         *) corners+=("$1"); shift ;;
     esac
 done
@@ -32,11 +36,12 @@ INIT
 
 # Rewrite a deck's corner lines into the run folder and run it
 run_deck() {
-    local name="$1" section="$2" temp="$3" vdd="$4" mode="$5" seed="$6" deck="${7:-$deck}"
+    local name="$1" section="$2" temp="$3" vdd="$4" mode="$5" seed="$6" deck="${7:-$deck}" code="${8:-0}"
     sed -e "s|^\.lib \(.*sky130.lib.spice\) tt\$|.lib \1 $section|" \
         -e "s|^\.temp 27\$|.temp $temp|" \
         -e "s|^\.param vdd=1.8\$|.param vdd=$vdd|" \
         -e "s|^\.param mode=0\$|.param mode=$mode\n.option seed=$seed|" \
+        -e "s|^\.param held=0\$|.param held=$code|" \
         "$root/$deck" > "$out/$name.sp"
     (cd "$root" && SPICE_USERINIT_DIR="$out" ngspice -b "$out/$name.sp" > "$out/$name.log" 2>&1) || return 1
     if grep -E "simulation\(s\) aborted|Timestep too small|^Error: (RHS|no such)" "$out/$name.log" > /dev/null; then
@@ -45,29 +50,37 @@ run_deck() {
     fi
 }
 
-# Keep at most two ngspice processes running
+# Keep at most two ngspice processes running, starting the next as soon as either ends
 status=0
-running=()
 launch() {
-    if [ ${#running[@]} -ge 2 ]; then
-        wait "${running[0]}" || status=1
-        running=("${running[@]:1}")
-    fi
+    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n || status=1; done
     "$@" &
-    running+=($!)
+}
+finish() {
+    local rc
+    while true; do
+        wait -n && rc=0 || rc=$?
+        [ $rc -eq 127 ] && break
+        [ $rc -ne 0 ] && status=1
+    done
 }
 
-# Map each corner name to model section, temperature and supply
-for corner in "${corners[@]}"; do
-    [ "$corner" = none ] && continue
-    case "$corner" in
+# Map a corner name to model section, temperature and supply
+corner_setting() {
+    case "$1" in
         tt_27C_1v80) section=tt; temp=27; vdd=1.8 ;;
         ss_n40C_1v62) section=ss; temp=-40; vdd=1.62 ;;
         ff_85C_1v98) section=ff; temp=85; vdd=1.98 ;;
         tt_27C_1v62) section=tt; temp=27; vdd=1.62 ;;
         tt_27C_1v98) section=tt; temp=27; vdd=1.98 ;;
-        *) echo "unknown corner $corner" >&2; exit 2 ;;
+        *) echo "unknown corner $1" >&2; exit 2 ;;
     esac
+}
+[ -n "$held" ] && corner_setting "$held"
+
+for corner in "${corners[@]}"; do
+    [ "$corner" = none ] && continue
+    corner_setting "$corner"
     echo "running $deck and $range_deck at $corner"
     launch run_deck "comparator_$corner" "$section" "$temp" "$vdd" 0 1
     launch run_deck "comparator_range_$corner" "$section" "$temp" "$vdd" 0 1 "$range_deck"
@@ -75,14 +88,25 @@ done
 
 # Run the mismatch samples at the typical corner, then repeat the first seed
 # to show that a seed gives the same draw
-if [ "$samples" -gt 0 ]; then
+if [ "$samples" -gt 0 ] && [ $rerun -eq 1 ]; then
     echo "running $samples mismatch samples at tt_27C_1v80"
     for seed in $(seq 1 "$samples"); do
         launch run_deck "comparator_mm_$seed" tt_mm 27 1.8 1 "$seed"
     done
     launch run_deck comparator_mm_repeat tt_mm 27 1.8 1 1
 fi
-for pid in "${running[@]}"; do wait "$pid" || status=1; done
+finish
+
+# Hold each sample's trim code at another corner, with the same mismatch draw
+if [ -n "$held" ] && [ "$samples" -gt 0 ]; then
+    corner_setting "$held"
+    echo "holding the trim codes of $samples samples at $held"
+    for seed in $(seq 1 "$samples"); do
+        code=$(sed -n "s/^trim_code = //p" "$out/comparator_mm_$seed.log")
+        launch run_deck "comparator_held_${held}_$seed" "${section}_mm" "$temp" "$vdd" 2 "$seed" "$deck" "$code"
+    done
+    finish
+fi
 
 # Print each corner's figures
 for corner in "${corners[@]}"; do
@@ -126,5 +150,14 @@ if [ "$samples" -gt 0 ]; then
             printf "residual_100_worst_mv = %.3f\n", w100
             printf "seed_repeat_diff_mv = %.4f\n", repeat - first
         }' "${logs[@]}" | sed "s/^/  /" || status=1
+fi
+
+if [ -n "$held" ] && [ "$samples" -gt 0 ]; then
+    echo "$held with the code held"
+    for seed in $(seq 1 "$samples"); do
+        grep -E "^(held_code|held_0[0-9]+_mv|held_100_mv) = " "$out/comparator_held_${held}_$seed.log" \
+            | sed "s/^/  sample $seed /" || true
+        grep -q "^failures = 0$" "$out/comparator_held_${held}_$seed.log" || status=1
+    done
 fi
 exit $status

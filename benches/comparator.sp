@@ -3,6 +3,7 @@
 .temp 27
 .param vdd=1.8
 .param mode=0
+.param held=0
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/fr_comparator.spice
 
@@ -11,6 +12,7 @@
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 Vmode modeflag 0 {mode}
+Vheld heldflag 0 {held}
 
 * Clock through the kit clock buffer, 8 MHz
 Vclk clkgen 0 pulse(0 {vdd} 20n 0.5n 0.5n 62n 125n)
@@ -67,13 +69,21 @@ let value = 0
 * compose reads "16 -16" as one difference, so negative values stand in parentheses.
 * Mode 0 takes the DAC step at three common modes and HYST in both states. Mode 1 takes a
 * mismatch sample's offset at three common modes, its step at 0.55 V, and leaves three jobs
-* for the residual after trim.
+* for the residual after trim. Mode 2 holds a code found in mode 1 at three common modes.
+let heldcode = @vheld[dc]
 if runmode eq 0
   compose jobcm values 0.35 0.35 0.35 0.55 0.55 0.55 1.0 1.0 1.0 0.55 0.55 0.55 0.55
   compose jobcode values 0 16 (-16) 0 16 (-16) 0 16 (-16) 0 0 0 0
   compose jobhyst values 0 0 0 0 0 0 0 0 0 0 0 1 1
   compose jobpre values 0 0 0 0 0 0 0 0 0 0.05 (-0.05) 0.05 (-0.05)
-else
+end
+if runmode eq 2
+  compose jobcm values 0.35 0.55 1.0
+  let jobcode = vector(3) * 0 + heldcode
+  let jobhyst = vector(3) * 0
+  let jobpre = vector(3) * 0
+end
+if runmode eq 1
   compose jobcm values 0.35 0.55 1.0 0.55 0.55 0.35 0.55 1.0
   compose jobcode values 0 0 0 16 (-16) 0 0 0
   compose jobhyst values 0 0 0 0 0 0 0 0
@@ -115,9 +125,14 @@ while job < jobs
   * Bisect V(INP) - VREF around the expected threshold
   let centre = offsets[icm] * (code ne 0) + code * lsbguess
   let width = 0.04 - 0.03 * (code ne 0)
+  let iteration = 2 * (code ne 0)
+  if runmode eq 2
+    let centre = 0
+    let width = 0.04
+    let iteration = 0
+  end
   let lo = centre - width
   let hi = centre + width
-  let iteration = 2 * (code ne 0)
   while iteration < 10
     let mid = (lo + hi) / 2
     let vin = cm + mid
@@ -147,6 +162,19 @@ while job < jobs
 end
 alter @vpreset[pwl] = [ 0 0 50n 0 51n 0 ]
 alter vh dc = 0
+
+* Report the thresholds with the code held
+if runmode eq 2
+  echo "held_code = $&heldcode"
+  let value = thresholds[0] * 1000
+  echo "held_035_mv = $&value"
+  let value = thresholds[1] * 1000
+  echo "held_055_mv = $&value"
+  let value = thresholds[2] * 1000
+  echo "held_100_mv = $&value"
+  echo "failures = $&failures"
+  quit
+end
 
 * Report offsets, steps and residuals
 let value = offsets[1] * 1000
@@ -201,30 +229,51 @@ if abs(thresholds[9] - thresholds[10]) gt 0.0003
   let failures = failures + 1
 end
 
-* Time the decision at 1 mV overdrive on either side
+* Time the decision at 1 mV overdrive on either side, and the ready margin
+* The square wave puts the opposite side on the second edge, so LOW changes at the third.
+* The margin runs from LOW within 10% of its new level to RDY at half supply.
 let decisions = vector(3)
+let margins = vector(2)
+let margins[0] = 1
+let margins[1] = 1
 let icm = 0
 while icm < 3
   let cm = 0.35 + 0.2 * (icm ge 1) + 0.45 * (icm ge 2)
   alter vref dc = $&cm
   let worst = 0
+  let vin = cm + offsets[icm]
+  alter vinp dc = $&vin
   foreach side 1 -1
-    let vin = cm + offsets[icm] + $side * 0.001
-    alter vinp dc = $&vin
-    tran 0.1n 400n
+    let first = $side * 0.001
+    let second = -1 * first
+    alter @vtoggle[pulse] = [ $&first $&second 45n 1n 1n 124n 250n ]
+    let settle = vddv * (0.1 + 0.8 * ($side lt 0))
+    tran 0.1n 380n
     let tclock = -1
     let tready = -1
+    let tsettle = -1
     meas tran tclock when v(clk)=$&half rise=3
     meas tran tready when v(rdy)=$&half rise=3
+    meas tran tsettle when v(low)=$&settle td=$&tclock
     meas tran lowlevel find v(low) at=330n
-    if (tclock lt 0) or (tready lt tclock)
+    meas tran rdyidle max v(rdy) from=215n to=265n
+    if (tclock lt 0) or (tready lt tclock) or (tsettle lt tclock)
       echo "decision missing at $&cm V, side $side"
       let failures = failures + 1
     else
       let worst = max(worst, tready - tclock)
+      let margin = tready - tsettle
+      let index = ($side lt 0)
+      let margins[index] = min(margins[index], margin)
+      let value = margin * 1e12
+      echo "  cm $&cm V side $side: ready $&value ps after LOW settled"
     end
     if ((lowlevel gt half) and ($side gt 0)) or ((lowlevel lt half) and ($side lt 0))
       echo "wrong decision at $&cm V, side $side"
+      let failures = failures + 1
+    end
+    if rdyidle gt 0.1 * vddv
+      echo "RDY high while CLK is low at $&cm V, side $side"
       let failures = failures + 1
     end
     destroy tran1
@@ -232,12 +281,21 @@ while icm < 3
   let decisions[icm] = worst * 1e9
   let icm = icm + 1
 end
+alter @vtoggle[pulse] = [ 0 0 45n 1n 1n 124n 250n ]
 let value = decisions[0]
 echo "decision_035_ns = $&value"
 let value = decisions[1]
 echo "decision_055_ns = $&value"
 let value = decisions[2]
 echo "decision_100_ns = $&value"
+let value = margins[0] * 1e12
+echo "ready_margin_low_fall_ps = $&value"
+let value = margins[1] * 1e12
+echo "ready_margin_low_rise_ps = $&value"
+if vecmin(margins) le 0
+  echo "RDY rose before LOW settled"
+  let failures = failures + 1
+end
 
 * Take power over eight periods with the decision toggling, HYST low then high
 * The square wave changes 100 ns before each edge, so the 1 nF input has settled.

@@ -42,11 +42,11 @@ XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 CY Y VSS 1f ; wire estimate
 .ends fr_comparator_out_nand2
 
-.subckt fr_comparator_out_nor2 A B Y VDD VSS
+.subckt fr_comparator_out_nor2 A B Y VDD VSS wp=0.84
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12 ; stacked pair at twice the NMOS, hvt
-XMPB Y B MID VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26 ; stacked pair at twice the NMOS, hvt
+XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.14} pd={2*wp+0.58} ps={wp+0.28} ; stacked pair, hvt
+XMPB Y B MID VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.14} as={wp*0.29} pd={wp+0.28} ps={2*wp+0.58} ; stacked pair, hvt
 CY Y VSS 1f ; wire estimate
 .ends fr_comparator_out_nor2
 
@@ -253,9 +253,15 @@ CTL TAIL VSS 1f ; wire estimate
 * otherwise steer the next decision.
 XOP OUTP ABOVE VDD VSS fr_comparator_out_inv wp=0.42
 XOM OUTM BELOW VDD VSS fr_comparator_out_inv wp=0.42
-XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2
-XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2
-XRDY OUTP OUTM RDY VDD VSS fr_comparator_out_nand2
+XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2 wp=1.26 ; LOW settles before RDY at ff
+XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2 wp=1.26 ; LOW settles before RDY at ff
+
+* Ready once LOW holds the decision
+* RDY is taken behind the SR latch, so the logic never sees it ahead of LOW. While CLK is
+* low ABOVE and BELOW are both low, and so is RDY.
+XRDA ABOVE LOWB READYA VDD VSS fr_comparator_out_nand2
+XRDB BELOW LOW READYB VDD VSS fr_comparator_out_nand2
+XRDY READYA READYB RDY VDD VSS fr_comparator_out_nand2
 CLOW LOW VSS 3f ; wire estimate to the next cell
 CRDY RDY VSS 3f ; wire estimate to the next cell
 
