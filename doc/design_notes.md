@@ -64,7 +64,7 @@ The schematic, which has no plate or wire capacitance now, gives figures within 
 
 ## Comparator
 
-fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs are sampled onto about 1.09 pF (GP and GM) while CLK is low, and the decision is taken at the rising edge. The offset DAC and the hysteresis are MOM units (cap_vpp_01p8x01p8_m1m2_noshield, 0.78 fF) on GP and GM, whose plates are pulled from VDD to VSS by a rail after the sampling switches open, so the step is a capacitor ratio times VDD. A NOR latch holds the decision in LOW until the next edge, and RDY rises when the latch has decided.
+fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs are sampled onto about 1.09 pF (GP and GM) while CLK is low, and the decision is taken at the rising edge. The offset DAC and the hysteresis are MOM units (cap_vpp_01p8x01p8_m1m2_noshield, 0.78 fF) on GP and GM, whose plates are pulled from VDD to VSS by a rail after the sampling switches open, so the step is a capacitor ratio times VDD. A NOR latch holds the decision in LOW until the next edge, and RDY rises once LOW and LOWB hold the new decision.
 
 | port | direction | function |
 |---|---|---|
@@ -73,40 +73,70 @@ fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs a
 | D0 to D6 | input | offset code, two's complement, a positive code raises the threshold |
 | HYST | input | high: threshold VREF + H while LOW is high and VREF - H while LOW is low |
 | LOW | output | high when INP was below the threshold at the last decision |
-| RDY | output | high once the latch has decided, low while CLK is low |
+| RDY | output | high once LOW holds the last decision, low while CLK is low |
 | VDD, VSS | supply | VIN and ground |
 
 The macro ties HYST to the buffered EN pin, so the trim search (EN low) sees the offset code alone, and the logic drives D0 to D6 with the sign-extended TRIM.
 
-Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic. Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
+Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic. Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32, so the step is resolved to 0.005 mV and its spread to about 0.4%. The decision time runs from CLK to RDY at half supply with 1 mV of overdrive, and the input sits on the other side at the edge before, so LOW changes at the timed edge. The ready margin runs from LOW within 10% of its new level to RDY at half supply, the least over the three common modes. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
-| DAC step at 0.35 / 0.55 / 1.0 V | 1.289 / 1.289 / 1.284 mV | 1.164 / 1.164 / 1.159 mV | 1.409 / 1.404 / 1.392 mV |
-| DAC range (64 steps at 0.55 V) | +-82.5 mV | +-74.5 mV | +-89.9 mV |
-| hysteresis H, HYST high (after LOW high / low) | +2.66 / -2.58 mV | +2.34 / -2.27 mV | +2.81 / -2.81 mV |
-| threshold shift with HYST low | 0.04 mV | 0.04 mV | 0 mV |
-| decision at 1 mV overdrive, 0.35 / 0.55 / 1.0 V | 7.2 / 5.4 / 4.8 ns | 10.3 / 7.8 / 8.1 ns | 5.9 / 4.4 / 3.6 ns |
-| power, decision toggling, HYST low / high | 1.95 / 2.28 uW | 1.51 / 1.77 uW | 3.08 / 3.52 uW |
+| DAC step at 0.35 / 0.55 / 1.0 V | 1.289 / 1.289 / 1.284 mV | 1.164 / 1.164 / 1.159 mV | 1.407 / 1.402 / 1.387 mV |
+| DAC step spread over the common mode | 0.38% | 0.42% | 1.40% |
+| DAC range (64 steps at 0.55 V) | +-82.5 mV | +-74.5 mV | +-89.7 mV |
+| hysteresis H, HYST high (after LOW high / low) | +2.58 / -2.66 mV | +2.27 / -2.34 mV | +2.81 / -2.89 mV |
+| threshold shift with HYST low | 0.04 mV | 0.04 mV | 0.00 mV |
+| decision at 1 mV overdrive, 0.35 / 0.55 / 1.0 V | 7.3 / 5.7 / 5.2 ns | 10.6 / 8.4 / 8.8 ns | 5.7 / 4.4 / 3.8 ns |
+| ready margin, LOW rising / falling | 76 / 248 ps | 193 / 499 ps | 30 / 140 ps |
+| power, decision toggling, HYST low / high | 2.08 / 2.41 uW | 1.63 / 1.88 uW | 3.05 / 3.47 uW |
 
 Eight mismatch samples (tt_mm, seeds 1 to 8, 27 C, 1.8 V, schematic) are each trimmed at 0.55 V by rounding the offset over the sample's own step, with the code held to the 6-bit TRIM range. Seed 1 run twice gives the same thresholds.
 
 | sample | offset before trim at 0.35 / 0.55 / 1.0 V | trim code | residual after trim at 0.35 / 0.55 / 1.0 V |
 |---|---|---|---|
-| 1 | -1.52 / -1.13 / 1.68 mV | 1 | -0.23 / 0.16 / 2.97 mV |
+| 1 | -1.60 / -1.21 / 1.52 mV | 1 | -0.31 / 0.08 / 2.81 mV |
 | 2 | 0.20 / 0.20 / 0.35 mV | 0 | 0.20 / 0.20 / 0.35 mV |
-| 3 | 0.66 / 0.74 / 0.74 mV | -1 | -0.62 / -0.62 / -0.55 mV |
-| 4 | -7.93 / -8.55 / -12.38 mV | 7 | 1.09 / 0.55 / -3.44 mV |
-| 5 | -12.54 / -12.38 / -11.21 mV | 10 | 0.39 / 0.55 / 1.72 mV |
-| 6 | -2.07 / -2.30 / -3.40 mV | 2 | 0.47 / 0.23 / -0.78 mV |
-| 7 | 4.10 / 4.18 / 5.43 mV | -3 | 0.16 / 0.31 / 1.56 mV |
-| 8 | 6.37 / 6.37 / 6.52 mV | -5 | -0.08 / -0.08 / 0.16 mV |
+| 3 | 0.66 / 0.74 / 0.74 mV | -1 | -0.62 / -0.55 / -0.55 mV |
+| 4 | -7.93 / -8.48 / -12.15 mV | 7 | 1.09 / 0.62 / -3.20 mV |
+| 5 | -12.54 / -12.38 / -11.29 mV | 10 | 0.39 / 0.55 / 1.64 mV |
+| 6 | -2.15 / -2.30 / -3.32 mV | 2 | 0.47 / 0.31 / -0.70 mV |
+| 7 | 4.02 / 4.18 / 5.35 mV | -3 | 0.16 / 0.31 / 1.48 mV |
+| 8 | 6.37 / 6.37 / 6.52 mV | -5 | -0.08 / -0.08 / 0.08 mV |
 
-The offset before trim at 0.55 V is 6.2 mV sigma (mean -1.6 mV). The worst residual is 1.1 mV at 0.35 V and 3.4 mV at 1.0 V (sample 4), so the 3 mV aim at 1.0 V is missed by one sample.
+The offset before trim at 0.55 V is 6.2 mV sigma (mean -1.6 mV), as before RDY moved. The worst residual is 1.1 mV at 0.35 V and 3.2 mV at 1.0 V (sample 4), so the 3 mV aim at 1.0 V is still missed by one sample. Each sample's step at 0.55 V is 1.287 to 1.289 mV.
 
-The ends of the input range are checked by `benches/comparator_range.sp`, which `make comparator` runs at each corner. At ss_n40C_1v62 the pair gives no decision at 0 V common mode with 1 mV of overdrive, so `make comparator` fails there and the case stays in as a listed miss. The same deck with its cases moved gave 56 ns at 0.05 V, 33 ns at 0.1 V and 17 ns at 0.2 V at that corner. At 1.05 V it decides in 8.4 ns, and with VOUT at 0 and VREF at 0.35 V (start-up) in 7.2 ns. At tt and ff it decides at 0 V in 27 and 15 ns.
+**The trimmed threshold moves at ss_n40C_1v62 and 1.0 V.** `bash benches/comparator.sh --mismatch-only --held ss_n40C_1v62` (or `--held-only` in place of `--mismatch-only` to reuse the samples of the last run) holds each sample's trim code and takes its threshold at ss_n40C_1v62 (ss_mm models, -40 C, 1.62 V, schematic) at the three common modes. ss_mm loads the same model files as tt_mm apart from the corner's parameters, so a seed is taken to draw the same mismatch at both corners. The thresholds at 0.35 and 0.55 V, which stay within 1.2 mV of each sample's residual at tt, fit that.
 
-**The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead, so the step is a capacitor ratio times VDD. It still scales with the supply (1.164 mV at ss_n40C_1v62 and 1.404 mV at ff_85C_1v98 against 1.289 mV at tt), so a code found at 1.8 V moves the threshold by about 10% of its value at 1.62 or 1.98 V, for example 1.8 mV at code 14. Holding it would need a reference for the plate swing, which the comparator does not have.
+| sample | trim code | residual at tt_27C_1v80, 0.35 / 0.55 / 1.0 V | threshold at ss_n40C_1v62, 0.35 / 0.55 / 1.0 V |
+|---|---|---|---|
+| 1 | 1 | -0.31 / 0.08 / 2.81 mV | -0.43 / -0.04 / 9.10 mV |
+| 2 | 0 | 0.20 / 0.20 / 0.35 mV | 0.12 / 0.12 / 0.74 mV |
+| 3 | -1 | -0.62 / -0.55 / -0.55 mV | -0.43 / -0.43 / -0.51 mV |
+| 4 | 7 | 1.09 / 0.62 / -3.20 mV | 0.35 / -0.20 / -13.09 mV |
+| 5 | 10 | 0.39 / 0.55 / 1.64 mV | -0.82 / -0.74 / 3.71 mV |
+| 6 | 2 | 0.47 / 0.31 / -0.70 mV | 0.27 / 0.12 / -3.24 mV |
+| 7 | -3 | 0.16 / 0.31 / 1.48 mV | 0.43 / 0.59 / 5.12 mV |
+| 8 | -5 | -0.08 / -0.08 / 0.08 mV | 0.59 / 0.59 / 1.52 mV |
+
+At 0.35 and 0.55 V the held code stays within 1.2 mV, about what the step's scaling with the supply gives (0.125 mV a code). At 1.0 V the threshold moves by up to 9.9 mV (sample 4), and in each sample by 3.3 to 4 times what its offset moved from 0.55 to 1.0 V at tt. That part of the offset is the imbalance at OUTP and OUTM divided by the pair's gain, and the one-device-at-a-time widening shows that the division is weaker at ss_n40C_1v62 and 1.0 V. Each device was made 5% wider on the nominal schematic of the present netlist:
+
+| device widened 5% | tt_27C_1v80, 0.35 / 0.55 / 1.0 V | ss_n40C_1v62, 0.35 / 0.55 / 1.0 V |
+|---|---|---|
+| input device XM1 | -1.99 / -2.15 / -2.23 mV | -1.84 / -1.91 / -1.84 mV |
+| latch NMOS XM3 | +0.27 / +0.35 / +0.82 mV | +0.20 / +0.27 / +1.60 mV |
+| OUTP precharge XM7 | +0.12 / +0.20 / +0.35 mV | +0.12 / +0.20 / +0.90 mV |
+| latch PMOS XM5 | -0.04 / -0.04 / -0.12 mV | -0.04 / -0.04 / -0.20 mV |
+
+Without a widened device the threshold sits within 0.04 mV of VREF at both corners.
+
+The pair's own imbalance moves the threshold by about the same amount at both corners, while imbalance at OUTP and OUTM (the latch NMOS and the precharge of OUTP and OUTM) counts two to two and a half times as much at ss and 1.0 V as at tt, and its rise from 0.55 to 1.0 V is three to five times larger, which matches the held samples. Removing the shift needs more gain from the pair at 1.0 V and ss, or less mismatch at OUTP and OUTM (larger latch NMOS and OUTP and OUTM precharge devices), so that a trim at 0.55 V also holds at 1.0 V. Both change the latch's charge and speed and need the whole mismatch run at both corners, so neither was made here, and the shift stays open.
+
+`signoff` seeds its own mismatch samples, so these eight samples are not the dies that regulated 10.0 and 23.7 mV away from VREF = 1.0 V at ss_n40C_1v62 in the sign-off run. They show that the comparator alone can move a die's threshold by about 10 mV there.
+
+The ends of the input range are checked by `benches/comparator_range.sp`, which `make comparator` runs at each corner. At ss_n40C_1v62 the pair gives no decision at 0 V common mode with 1 mV of overdrive, so `make comparator` fails there and the case stays in as a listed miss. The same deck with its cases moved gave 56 ns at 0.05 V, 33 ns at 0.1 V and 17 ns at 0.2 V at that corner, on the netlist before RDY moved behind the SR latch. At 1.05 V it decides in 8.6 ns, and with VOUT at 0 and VREF at 0.35 V (start-up) in 7.0 ns. At tt and ff it decides at 0 V in 24 and 14 ns.
+
+**The DAC step followed the common mode.** An offset made by unbalancing the currents of the input pair scales with the pair's overdrive, which follows VOUT. The DAC is capacitive instead, so the step is a capacitor ratio times VDD. It still scales with the supply (1.164 mV at ss_n40C_1v62 and 1.402 mV at ff_85C_1v98 against 1.289 mV at tt), so a code found at 1.8 V moves the threshold by about 10% of its value at 1.62 or 1.98 V, for example 1.8 mV at code 14. Holding it would need a reference for the plate swing, which the comparator does not have.
 
 **Negative DAC steps were short.** The negative set rose on a PMOS-driven rail that had not settled at ss and -40 C when the tail turned on (14.7 mV against 22.9 mV for 16 codes). Both sets now fall, the negative one on GM.
 
@@ -118,18 +148,20 @@ The ends of the input range are checked by `benches/comparator_range.sp`, which 
 
 **The comparator took 2.8 uW.** The supply current was split by giving each group of devices its own source in a copy of the cell, with the decision toggling at tt (8 periods at 0.55 V, code 0, schematic):
 
-| group | first cut | now, HYST low | now, HYST high |
-|---|---|---|---|
-| clock inverters (CLKB, CLKD, LATE) | 1.08, with the tail gate and its delay line | 0.50 | 0.51 |
-| tail gate | | 0.09 | 0.09 |
-| DAC rails (RAILD, now RAILP, RAILN, RAILH) | 0.43 | 0.20 | 0.40 |
-| DAC selects and plate holds | 0.01 | 0.00 | 0.12 |
-| sampling switches | 0.00 | 0.00 | 0.00 |
-| latch core | 0.74 | 0.66 | 0.67 |
-| output inverters | 0.13 | 0.10 | 0.09 |
-| SR latch | 0.19 | 0.21 | 0.21 |
-| ready gate | 0.19 | 0.19 | 0.19 |
-| total (uW) | 2.77 | 1.95 | 2.27 |
+| group | first cut | RDY on OUTP and OUTM, HYST low | now, HYST low | now, HYST high |
+|---|---|---|---|---|
+| clock inverters (CLKB, CLKD, LATE) | 1.08, with the tail gate and its delay line | 0.49 | 0.50 | 0.51 |
+| tail gate | | 0.09 | 0.09 | 0.09 |
+| DAC rails (RAILD, now RAILP, RAILN, RAILH) | 0.43 | 0.20 | 0.20 | 0.40 |
+| DAC selects and plate holds | 0.01 | 0.00 | 0.00 | 0.12 |
+| sampling switches | 0.00 | 0.00 | 0.00 | 0.00 |
+| latch core | 0.74 | 0.66 | 0.63 | 0.64 |
+| output inverters | 0.13 | 0.09 | 0.13 | 0.13 |
+| SR latch | 0.19 | 0.21 | 0.26 | 0.26 |
+| ready gates | 0.19 | 0.19 | 0.27 | 0.27 |
+| total (uW) | 2.77 | 1.95 | 2.08 | 2.41 |
+
+In the present latch core the precharge of DP and DM takes 0.42 uW, that of OUTP and OUTM 0.15 uW and the latch PMOS 0.06 uW. Of the clock, CLKD takes 0.26 uW, CLKB 0.16 uW and LATE 0.07 uW. The split runs put each group's VDD connections behind its own 0 V source in a copy of the cell, and their totals match `make comparator` at tt within 0.01 uW.
 
 The clock inverters drove 3.8 pF worth of sampling switches, a poly delay line and a tail gate of W 0.42 um and L 2 um (about 15 fF together). The rail moved 26 switch diffusions every period whatever the code, and a selected unit cost 68 nW at 8 MHz, so a die trimmed to code 16 drew 1.2 uW more than one at code 0. The changes were:
 - MOM units of 0.78 fF on 1.09 pF in place of MIM units of 2.645 fF on 3.8 pF, which cuts the energy of a selected unit by 3.4 (20 nW a code) and lets the sampling switches shrink to minimum;
@@ -156,16 +188,21 @@ The clock inverters drove 3.8 pF worth of sampling switches, a poly delay line a
 
 The pair's own imbalance barely depends on the common mode, and neither do the sampling switches or the capacitors. Imbalance at OUTP and OUTM (the latch NMOS and the precharge devices) is divided by the pair's gain, and its effect grows by about 2.5 times from 0.35 to 1.0 V. A weaker tail (L 12 against L 6 on the static tail device) did not change the XM3 figure, so the tail current is not what sets that gain. This part of the offset is what a trim at 0.55 V leaves at 1.0 V.
 
-With the present netlist the worst of eight samples is 3.4 mV at 1.0 V (3.9 mV for the first cut), and seven of eight are within 3 mV. The samples are not the first cut's dies, because the mismatch draws follow the order of the devices in the netlist.
+With the present netlist the worst of eight samples is 3.2 mV at 1.0 V (3.9 mV for the first cut), and seven of eight are within 3 mV. The samples are not the first cut's dies, because the mismatch draws follow the order of the devices in the netlist.
 
 **The comparator leaked about 2 uW at ff and 85 C.** The same split at ff_85C_1v98 gave 0.97 uW in the static DAC select gates alone, most of it leakage of standard PMOS at L 0.15 um. The select gates now use hvt PMOS and L 0.5 um NMOS, and the hold devices hvt PMOS (0.09 uW), and the output inverters, SR latch and ready gate use hvt PMOS (from 1.38 to 1.02 uW together). The whole comparator draws 3.08 uW at ff against 5.5 uW for the first cut.
 
-**The 1.0 uW budget is not met.** The comparator takes 1.95 uW at tt with HYST low and 2.28 uW with HYST high, against 2.77 uW for the first cut. The attempts were:
+**RDY rose ahead of LOW.** RDY was a NAND of OUTP and OUTM, while LOW is an inverter and the SR latch further on, so in the closed-loop run at tt LOW settled 40 to 90 ps after RDY rose and `fired` in fr_decide followed the previous decision for that time. The gate-level replay put about 0.6 uW of the logic's power on these pulses. RDY is now a NAND of two NANDs, one of ABOVE with LOWB and one of BELOW with LOW, with hvt PMOS like the other output gates, so it rises only once the SR latch has flipped. ABOVE and BELOW are both low while CLK is low, so RDY is too, and the bench checks that it stays under 10% of VDD there. If both rise together in a slow decision, LOW and LOWB are both low and RDY stays low. The margin is least when LOW rises, because LOW is then the last node to move. When LOW falls, RDY waits for LOWB through the stacked PMOS of the SR latch, which gives the larger margin and most of the added decision time (up to 0.4 ns at tt and 0.7 ns at ss against the previous netlist, whose figures were taken without LOW changing). With the SR latch's stacked PMOS at 0.84 um, LOW reached 90% of VDD 11 ps after RDY crossed half supply at ff_85C_1v98, although it had crossed half supply itself before. Those PMOS are now 1.26 um, which gives the ready margins in the corner table. The extra gate, its loads on ABOVE, BELOW, LOW and LOWB, its 1 fF of wire and the wider SR latch cost 0.13 uW at tt.
+
+**The 1.0 uW budget is not met.** The comparator takes 2.08 uW at tt with HYST low and 2.41 uW with HYST high, against 2.77 uW for the first cut and 1.95 and 2.28 uW before RDY moved behind the SR latch. The attempts were:
 1. MOM units, one gated rail for each set, and a tail switch over a static long device: 2.77 to 1.98 uW at tt with HYST low (split runs of the intermediate netlist). By the unit's energy a die at code 16 now adds about 0.3 uW, where it added 1.2 uW.
 2. Changes measured for power on the intermediate netlist and not kept: input pair W 4 to 2 um saves 0.15 uW, no precharge on DP and DM 0.10 uW, latch devices at W 0.42 um 0.07 uW, no PMOS sampling switches 0.01 uW. Each changes the pair's gain or the latch's matching, and so the offset and its common-mode dependence, and none of them has had a mismatch run.
 3. The soft tail turn-on, the doubled rail drivers and the hvt output gates together left the figure at 1.95 uW (`make comparator`, tt).
+4. RDY behind the SR latch, with the SR latch's PMOS at 1.26 um: 1.95 to 2.08 uW (split copy, tt, HYST low). Kept, because it removes the race with LOW.
+5. Minimum PMOS (0.42 um in place of 0.84 um) in the three clock inverters: 2.05 to 1.99 uW on top of 4 with the SR latch still at 0.84 um, the clock inverters taking 0.44 against 0.50 uW. At tt the decision time rose by 0.03 to 0.06 ns and the step held within the bench's resolution, but in the comparator bench at ff_85C_1v98 the step's spread over the common mode rose to 2.10% (1.404, 1.399 and 1.375 mV at 0.35, 0.55 and 1.0 V) against 1.40% without the change. The rails and the tail both follow CLKD, so its slower edge most likely shortens the plates' settling before the pair decides, but no waveform was checked. Not kept.
+6. The input pair as two fingers on one drain (drain area 0.58 in place of 1.16 um2) and no precharge on DP and DM, together with 5. The split copy gave 0.04 uW less for the fingers alone and 0.11 uW less for the missing precharge alone. The mismatch run (tt_mm) was stopped after seeds 1 and 2. Sample 1 left 4.14 mV after trim at 1.0 V (2.81 mV with the present netlist) and the step of both samples at 0.55 V was 1.22 mV against 1.289 and 1.287 mV, so the step lost about 5%. Not kept, and the two changes were not run apart. Without the precharge, widening XM3 by 5% on the nominal schematic moved the threshold by +0.08 and +0.55 mV at 0.35 and 1.0 V against +0.27 and +0.82 mV with it, so the latch NMOS alone is not what lost the figure. The shorter integration deciding on a partly settled DAC step, as in the note on the step at 1.0 V, fits the short step but was not checked in a waveform.
 
-The loads set a floor. RDY and LOW each drive a kit buf_1 (2.1 fF) plus 3 fF of wire, RDY toggles in every period, and LOW with LOWB in every period when the decision toggles, so the output gates take about 0.5 uW at tt. The pair's gate-source capacitance charges the tail node to about 0.7 V in every precharge, about a third of the latch's charge. A 1.0 uW comparator would leave about 0.5 uW (19 fF switched at 1.8 V) for the clock, the rails, the tail and the latch together. Getting there needs a smaller pair with its offset recovered elsewhere, or a latch that does not precharge the pair's drains, and a mismatch run for each.
+The loads set a floor. RDY and LOW each drive a kit buf_1 (2.1 fF) plus 3 fF of wire, RDY toggles in every period, and LOW with LOWB in every period when the decision toggles, so the output gates take about 0.65 uW at tt with the ready gates behind the SR latch. The pair's gate-source capacitance charges the tail node to about 0.7 V in every precharge, about a third of the latch's charge. A 1.0 uW comparator would leave about 0.35 uW (13 fF switched at 1.8 V) for the clock, the rails, the tail and the latch together. Getting there needs a smaller pair with its offset recovered elsewhere, or a latch that does not precharge the pair's drains, and a mismatch run for each.
 
 ## Logic
 
