@@ -82,6 +82,8 @@ ron:
 # Comparator at three common-mode levels and three corners, then mismatch
 comparator:
 	bash benches/comparator.sh tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98
+	signoff sim $(REVIEW_CONFIG) comparator_range --corner tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98 \
+		-j $(JOBS) --out build/review/comparator_range
 
 # Load step at eight times over a clock period and a burst
 step-sweep: all

@@ -5,7 +5,6 @@ set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
 deck=benches/comparator.sp
-range_deck=benches/comparator_range.sp
 out="$root/build/comparator"
 corners=()
 samples=8
@@ -81,9 +80,8 @@ corner_setting() {
 for corner in "${corners[@]}"; do
     [ "$corner" = none ] && continue
     corner_setting "$corner"
-    echo "running $deck and $range_deck at $corner"
+    echo "running $deck at $corner"
     launch run_deck "comparator_$corner" "$section" "$temp" "$vdd" 0 1
-    launch run_deck "comparator_range_$corner" "$section" "$temp" "$vdd" 0 1 "$range_deck"
 done
 
 # Run the mismatch samples at the typical corner, then repeat the first seed
@@ -112,10 +110,9 @@ fi
 for corner in "${corners[@]}"; do
     [ "$corner" = none ] && continue
     echo "$corner"
-    grep -E "^[a-z_0-9]+ = |^  cm |^case " "$out/comparator_$corner.log" "$out/comparator_range_$corner.log" \
-        | sed "s/^[^:]*://; s/^/  /" || true
+    grep -E "^[a-z_0-9]+ = |^  cm |^case " "$out/comparator_$corner.log" \
+        | sed "s/^/  /" || true
     grep -q "^failures = 0$" "$out/comparator_$corner.log" || status=1
-    grep -q "^failures = 0$" "$out/comparator_range_$corner.log" || status=1
 done
 
 if [ "$samples" -gt 0 ]; then

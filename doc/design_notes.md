@@ -310,9 +310,9 @@ The replay of efficiency_055 at tt over 2 to 10 us gives the figures below, whic
 | last-decision flop clocked directly | 4.97 uW | 0.84 uW |
 | level enable selected in one cell | 4.81 uW | 0.84 uW |
 
-The logic keeps 10 flops, now behind two clock gates. The split of its power by part, for the netlist now in place, closes this section. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The logic cannot remove the pulse while `rdy` rises ahead of `cmp`, and whether it reaches a switch has not been checked.
+The logic keeps 10 flops, now behind two clock gates. The split of its power by part, for the netlist now in place, closes this section. The idle budget is still met, with less margin, and the 2.0 uW at rated load is not. About 0.6 uW of what remains is a pulse on `fire` at the start of every idle period that follows a fired one. In the recorded run `cmp` settles 40 to 90 ps after `rdy` rises, so for that time `fire` follows the previous decision and the pointed switch enables pulse with it. With `rdy` delayed by 150 ps the same replay gives 4.18 uW. The comparator now raises RDY behind its SR latch, which removes the pulse (see the next paragraph).
 
-**The switch enables pulse for under 0.1 ns after a fired period.** RDY is one NAND after the latch outputs, and LOW is an inverter and an SR latch further on, so in the efficiency run at tt the decision settles 40 to 90 ps after RDY rises. In a period that follows a fired one and does not fire, the fire gate follows the old decision for that long, and the enables of the pointed phase pulse with it. The gate-level replay puts about 0.6 uW of the logic's power on these pulses. The kit buffers and the drivers' delayed turn-on are expected to swallow a pulse this short, and no switch was seen to close in the closed-loop runs, but no run checks it. Taking RDY from the SR latch's outputs instead of the latch's would remove the race.
+**The switch enables pulse for under 0.1 ns after a fired period.** RDY is one NAND after the latch outputs, and LOW is an inverter and an SR latch further on, so in the efficiency run at tt the decision settles 40 to 90 ps after RDY rises. In a period that follows a fired one and does not fire, the fire gate follows the old decision for that long, and the enables of the pointed phase pulse with it. The gate-level replay puts about 0.6 uW of the logic's power on these pulses. No switch was seen to close in the closed-loop runs. The comparator now raises RDY only once LOW and LOWB hold the new decision, which removes the race (see the comparator's section). With the netlist below, whose fire gate sees RDY only through a NAND with the decision, the pulse had already fallen to about 0.04 uW of the replayed power, and the efficiency_055 run at tt with the new comparator replays to the same 3.91 uW.
 
 **The decision reached the fire gate and the pointer enable through inverters inside kit cells.** The fire gate (a2bb2o_1) took the clock on an inverting input and the decision in both polarities, from an AND and an inverter, and the pointer enable (o21bai_1) inverted the decision once more inside. Every change of decision and every edge of `fire` therefore moved a second stage in each of them. The decision is now taken once in a NAND (nand2_1), and an inverter (inv_1) gives the other polarity. Each reader takes the polarity that enters its first stage. The pointer enable and the fire gate take the inverted decision, and the last-decision flop and a NAND with RDY take the other. The fire gate is an OAI (o21ai_0) on the inverted decision, the clock and that NAND. Between bursts the inverted decision holds the OAI low and the NAND with RDY stays high, so neither the clock nor RDY moves a node of the logic. Fire still falls at the rising edge, one gate after the clock.
 
