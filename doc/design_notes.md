@@ -95,31 +95,33 @@ Eight mismatch samples (tt_mm, seeds 1 to 8, 27 C, 1.8 V, schematic) are each tr
 
 | sample | offset before trim at 0.35 / 0.55 / 1.0 V | trim code | residual after trim at 0.35 / 0.55 / 1.0 V |
 |---|---|---|---|
-| 1 | -1.60 / -1.21 / 1.52 mV | 1 | -0.31 / 0.08 / 2.81 mV |
-| 2 | 0.20 / 0.20 / 0.35 mV | 0 | 0.20 / 0.20 / 0.35 mV |
-| 3 | 0.66 / 0.74 / 0.74 mV | -1 | -0.62 / -0.55 / -0.55 mV |
-| 4 | -7.93 / -8.48 / -12.15 mV | 7 | 1.09 / 0.62 / -3.20 mV |
-| 5 | -12.54 / -12.38 / -11.29 mV | 10 | 0.39 / 0.55 / 1.64 mV |
-| 6 | -2.15 / -2.30 / -3.32 mV | 2 | 0.47 / 0.31 / -0.70 mV |
-| 7 | 4.02 / 4.18 / 5.35 mV | -3 | 0.16 / 0.31 / 1.48 mV |
-| 8 | 6.37 / 6.37 / 6.52 mV | -5 | -0.08 / -0.08 / 0.08 mV |
+| 1 | -1.91 / -1.60 / -0.43 mV | 1 | -0.62 / -0.31 / 0.86 mV |
+| 2 | 0.27 / 0.35 / 0.66 mV | 0 | 0.27 / 0.35 / 0.66 mV |
+| 3 | 0.74 / 0.82 / 0.90 mV | -1 | -0.55 / -0.47 / -0.39 mV |
+| 4 | -6.76 / -7.07 / -8.01 mV | 5 | -0.31 / -0.62 / -1.56 mV |
+| 5 | -12.07 / -11.91 / -10.98 mV | 9 | -0.47 / -0.31 / 0.62 mV |
+| 6 | -1.45 / -1.37 / -1.37 mV | 1 | -0.16 / -0.08 / -0.08 mV |
+| 7 | 4.49 / 4.88 / 6.13 mV | -4 | -0.70 / -0.23 / 0.94 mV |
+| 8 | 7.46 / 7.70 / 8.79 mV | -6 | -0.31 / 0.00 / 1.09 mV |
 
-The offset before trim at 0.55 V is 6.2 mV sigma (mean -1.6 mV), as before RDY moved. The worst residual is 1.1 mV at 0.35 V and 3.2 mV at 1.0 V (sample 4), so the 3 mV aim at 1.0 V is still missed by one sample. Each sample's step at 0.55 V is 1.287 to 1.289 mV.
+The offset before trim at 0.55 V is 6.2 mV sigma (mean -1.0 mV). The worst residual is 0.7 mV at 0.35 V and 1.6 mV at 1.0 V (sample 4), within the 3 mV of the error budget. Each sample's step at 0.55 V is 1.284 to 1.289 mV. These samples are drawn on the netlist with the lvt latch NMOS described below, so they are not the same dies as the eight of the earlier netlists, whose worst residual at 1.0 V was 3.2 mV.
 
 **The trimmed threshold moves at ss_n40C_1v62 and 1.0 V.** `bash benches/comparator.sh --mismatch-only --held ss_n40C_1v62` (or `--held-only` in place of `--mismatch-only` to reuse the samples of the last run) holds each sample's trim code and takes its threshold at ss_n40C_1v62 (ss_mm models, -40 C, 1.62 V, schematic) at the three common modes. ss_mm loads the same model files as tt_mm apart from the corner's parameters, so a seed is taken to draw the same mismatch at both corners. The thresholds at 0.35 and 0.55 V, which stay within 1.2 mV of each sample's residual at tt, fit that.
 
-| sample | trim code | residual at tt_27C_1v80, 0.35 / 0.55 / 1.0 V | threshold at ss_n40C_1v62, 0.35 / 0.55 / 1.0 V |
-|---|---|---|---|
-| 1 | 1 | -0.31 / 0.08 / 2.81 mV | -0.43 / -0.04 / 9.10 mV |
-| 2 | 0 | 0.20 / 0.20 / 0.35 mV | 0.12 / 0.12 / 0.74 mV |
-| 3 | -1 | -0.62 / -0.55 / -0.55 mV | -0.43 / -0.43 / -0.51 mV |
-| 4 | 7 | 1.09 / 0.62 / -3.20 mV | 0.35 / -0.20 / -13.09 mV |
-| 5 | 10 | 0.39 / 0.55 / 1.64 mV | -0.82 / -0.74 / 3.71 mV |
-| 6 | 2 | 0.47 / 0.31 / -0.70 mV | 0.27 / 0.12 / -3.24 mV |
-| 7 | -3 | 0.16 / 0.31 / 1.48 mV | 0.43 / 0.59 / 5.12 mV |
-| 8 | -5 | -0.08 / -0.08 / 0.08 mV | 0.59 / 0.59 / 1.52 mV |
+The table gives the first run, on the netlist with the latch NMOS on standard-Vt devices, and the held threshold of the present netlist (lvt latch NMOS, its own draw of the same seeds) in the last column.
 
-At 0.35 and 0.55 V the held code stays within 1.2 mV, about what the step's scaling with the supply gives (0.125 mV a code). At 1.0 V the threshold moves by up to 9.9 mV (sample 4), and in each sample by 3.3 to 4 times what its offset moved from 0.55 to 1.0 V at tt. That part of the offset is the imbalance at OUTP and OUTM divided by the pair's gain, and the one-device-at-a-time widening shows that the division is weaker at ss_n40C_1v62 and 1.0 V. Each device was made 5% wider on the nominal schematic of the present netlist:
+| sample | trim code | residual at tt_27C_1v80, 0.35 / 0.55 / 1.0 V | threshold at ss_n40C_1v62, 0.35 / 0.55 / 1.0 V | present netlist: code, threshold at ss_n40C_1v62 |
+|---|---|---|---|---|
+| 1 | 1 | -0.31 / 0.08 / 2.81 mV | -0.43 / -0.04 / 9.10 mV | 1, -0.82 / -0.59 / 1.60 mV |
+| 2 | 0 | 0.20 / 0.20 / 0.35 mV | 0.12 / 0.12 / 0.74 mV | 0, 0.27 / 0.35 / 0.82 mV |
+| 3 | -1 | -0.62 / -0.55 / -0.55 mV | -0.43 / -0.43 / -0.51 mV | -1, -0.43 / -0.43 / -0.20 mV |
+| 4 | 7 | 1.09 / 0.62 / -3.20 mV | 0.35 / -0.20 / -13.09 mV | 5, -0.90 / -1.05 / -2.77 mV |
+| 5 | 10 | 0.39 / 0.55 / 1.64 mV | -0.82 / -0.74 / 3.71 mV | 9, -1.68 / -1.45 / 0.43 mV |
+| 6 | 2 | 0.47 / 0.31 / -0.70 mV | 0.27 / 0.12 / -3.24 mV | 1, -0.27 / -0.20 / -0.12 mV |
+| 7 | -3 | 0.16 / 0.31 / 1.48 mV | 0.43 / 0.59 / 5.12 mV | -4, -0.12 / 0.12 / 2.54 mV |
+| 8 | -5 | -0.08 / -0.08 / 0.08 mV | 0.59 / 0.59 / 1.52 mV | -6, 0.43 / 0.66 / 2.70 mV |
+
+On the first netlist, at 0.35 and 0.55 V the held code stays within 1.2 mV, about what the step's scaling with the supply gives (0.125 mV a code). At 1.0 V the threshold moves by up to 9.9 mV (sample 4), and in each sample by 3.3 to 4 times what its offset moved from 0.55 to 1.0 V at tt. That part of the offset is the imbalance at OUTP and OUTM divided by the pair's gain, and the one-device-at-a-time widening shows that the division is weaker at ss_n40C_1v62 and 1.0 V. Each device was made 5% wider on the nominal schematic of the present netlist:
 
 | device widened 5% | tt_27C_1v80, 0.35 / 0.55 / 1.0 V | ss_n40C_1v62, 0.35 / 0.55 / 1.0 V |
 |---|---|---|
@@ -130,7 +132,7 @@ At 0.35 and 0.55 V the held code stays within 1.2 mV, about what the step's scal
 
 Without a widened device the threshold sits within 0.04 mV of VREF at both corners.
 
-The pair's own imbalance moves the threshold by about the same amount at both corners, while imbalance at OUTP and OUTM (the latch NMOS and the precharge of OUTP and OUTM) counts two to two and a half times as much at ss and 1.0 V as at tt, and its rise from 0.55 to 1.0 V is three to five times larger, which matches the held samples. Removing the shift needs more gain from the pair at 1.0 V and ss, or less mismatch at OUTP and OUTM (larger latch NMOS and OUTP and OUTM precharge devices), so that a trim at 0.55 V also holds at 1.0 V. Both change the latch's charge and speed and need the whole mismatch run at both corners, so neither was made here, and the shift stays open.
+The pair's own imbalance moves the threshold by about the same amount at both corners, while imbalance at OUTP and OUTM (the latch NMOS and the precharge of OUTP and OUTM) counts two to two and a half times as much at ss and 1.0 V as at tt, and its rise from 0.55 to 1.0 V is three to five times larger, which matches the held samples. **The pair lost its gain at ss and 1.0 V common mode.** The latch NMOS (XM3, XM4) conduct only once DP and DM have fallen a threshold below VDD. At ss, -40 C and 1.62 V that threshold is about 0.7 V, so DP and DM fall to about 0.9 V, while the tail of the native pair sits about 0.15 V below a 1.0 V input. The pair then integrates with almost no drain-source voltage, in triode, and the latch's own mismatch decides. Regulation runs of one nominal die at ss_n40C_1v62 and 1.0 V with the comparator's internal nodes saved showed the effect in the loop as well. With the same sampled difference on the gates the decision moved by about 6.6 mV between bursts, as the latch's state from the clocks before shifted it. The latch NMOS are now lvt devices of the same size, whose threshold of about 0.45 V at that corner stops DP and DM about 0.25 V higher, so the pair stays in saturation. Power and the DAC step are unchanged (efficiency_055 at tt reads 2.28 uW of comparator power either way), the worst residual at 1.0 V at tt falls from 3.2 to 1.6 mV, and the worst held threshold at ss and 1.0 V falls from 13.1 to 2.8 mV (last column above). In the loop (`signoff sim signoff/funnel_rail.toml regulation --at vref=1.0 --samples 4`, extracted stage, with the 2/3 light-load level and climb of the logic section in place), regulation at tt_27C_1v80 on the sign-off run's four dies gave 3.3, 7.3, 2.5 and 1.7 mV with the standard-Vt latch NMOS and 0.7, 2.2, 2.3 and 0.9 mV with the lvt ones. At ss_n40C_1v62 the lvt latch gave 4.7, 3.6, 9.0 and 7.0 mV, where the whole sign-off run before both changes gave 10.0, 23.7, no figure and 1.8 mV. The 9.0 mV die is the light-load case that the open rows section describes.
 
 `signoff` seeds its own mismatch samples, so these eight samples are not the dies that regulated 10.0 and 23.7 mV away from VREF = 1.0 V at ss_n40C_1v62 in the sign-off run. They show that the comparator alone can move a die's threshold by about 10 mV there.
 
