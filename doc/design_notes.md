@@ -450,25 +450,36 @@ Break-before-make holds at every corner. The dead time at ff (1.19 ns) is shorte
 
 ## Open rows and their attempts
 
-Figures in this section come from the schematic (transistor level with estimated wire loads) unless a line says otherwise. "Run" names the bench and corner.
+Figures in this section come from transistor-level runs with the logic cosimulated. Runs before the stage was drawn used the schematic stage with estimated plate and wire capacitors, and later runs use the stage extracted from its layout, with every other block from its schematic. "Run" names the bench and corner.
 
-**The stage cannot carry the rated load at ss on the rated throttle level.** In the whole sign-off run, regulation at 0.55 V and 1.0 V at ss_n40C_1v62 fires in every period at 100 uA and never forms steady bursts, the start-up at 0.55 V and 50 uA stops near 0.45 V, and line_load_step falls 94.4 mV. The rated level is one code for each ratio (code 8 on 1/2, code 16 on 2/3), chosen for 17 to 25 pC packets at tt, and the third phase of a burst jumps to it and no further. At 1.62 V and -40 C the same code gives too little charge. The fix to try first is to let a burst that is still running after its third phase keep doubling the strength up to code 63, so the weak corner reaches the charge it needs while tt keeps its packets.
+**output_accuracy (limit 8 mV, every corner, four mismatch dies).**
+1. First whole sign-off run (schematic stage, one rated throttle code per ratio): 28 of 36 runs gave a figure. The worst were 8.2 mV at tt and 1.0 V at rated load and 9.5 mV at ff and 0.35 V at 5 uA, and at ss the rated code could not carry 100 uA at 0.55 and 1.0 V.
+2. The persistent throttle level, the comparator with its hysteresis inside, and the extracted stage (whole sign-off run): 31 of 36 runs gave a figure and 29 were within 5.2 mV. At ss and 1.0 V two dies were 10.0 and 23.7 mV off and one gave no figure, and at tt and 1.0 V no die gave a figure because every light-load burst on 2/3 reached the rated level.
+3. The 2/3 light-load level at code 3 and a climb on every 2/3 phase (logic section): at tt and 1.0 V the four dies gave 3.3, 7.3, 2.5 and 1.7 mV (regulation, `--at vref=1.0 --samples 4`). The 7.3 mV die, and the ss dies of attempt 2, followed the comparator's offset at 1.0 V common mode.
+4. The comparator's latch NMOS on lvt devices (comparator section): at tt and 1.0 V 0.7, 2.2, 2.3 and 0.9 mV, and at ss and 1.0 V 4.7, 3.6, 9.0 and 7.0 mV. The 9.0 mV die is +9.0 mV at 5 uA.
+5. RDY behind the comparator's SR latch, the design in place: at ss and 1.0 V 2.8, 5.0, 17.2 and 6.5 mV. The third die idles for 18 clocks after the run starts, then fires five phases, the third of them at the rated level, and VOUT overshoots to +27.7 mV and decays for 20 clocks. The light-load window holds too few bursts to average that out.
 
-**efficiency_055 (limit 55%).**
+The remaining miss is the light-load case of review finding B2 at the weak corner. On 2/3 at ss, -40 C and 1.62 V the light-load level (code 3) gives 2 to 4 pC, under the 4.6 mV hysteresis band on 1 nF, so a light-load burst often needs three phases, and the rule runs the third at the rated level. A fixed light-load code cannot serve both ends, because the same code gives 9.7 pC at ff. The rule would need a light-load level that adapts, or a jump from the light-load level that stops short of the rated level on 2/3, and either needs the whole accuracy run again.
+
+**efficiency_055 (limit 55%, every corner).**
 1. First cut, rated code 8 on 1/2, vectorless logic estimate: 53.3% at tt (efficiency_055, tt). The logic took 7.2 uW, against a 2.0 uW budget.
 2. Rated code 16 on 1/2: 51.0% at tt. The larger packets raised the charge-sharing loss more than they saved in fired periods, so code 8 was kept.
-3. hvt drivers, the capacitive-DAC comparator and the replayed logic power: 50.5% at tt, 58.3% at ff (1/3 at 1.98 V), no value at ss. The macro draws 101.7 uW at tt, of which the ideal 1/2 stage needs 90 uW. The comparator (2.7 uW), the logic (7.1 uW) and about 5 uW of gate, bottom-plate and driver energy make up the rest. Without the logic the figure is 54%, so the row needs both a cheaper logic and a cheaper comparator.
-4. The throttle held at one code on 1/2 (`make throttle-sweep`, tt): code 8 gives 17.2 pC packets and 51.9%, code 16 gives 31.5 pC and 55.2%, code 32 gives 54.8 pC and 53.3%, and code 4 cannot carry 100 uA. Holding code 16 fires fewer periods (5.6 uW of logic against 7.0 uW at code 8) and avoids the steps between the light-load and rated levels. Its packet is above the 25 pC of the packet budget, so the rated level on 1/2 stays at code 8 until the accuracy at rated load has been run with code 16.
-5. The power stage extracted from its layout, every other block schematic (`signoff sim signoff/funnel_rail.toml efficiency_055 --corner tt_27C_1v80` after `make all`): 50.7% at tt, with 101.2 uW drawn, 7.1 uW of logic and 17.2 pC packets. The same run on the schematic, which no longer carries the estimated plate and wire capacitors, gives 52.8% (96.6 uW drawn). Nothing else differs between the two runs, so the 4.6 uW between them comes from the extracted capacitance and junction geometry of the stage.
+3. hvt drivers, the capacitive-DAC comparator and the replayed logic power: 50.5% at tt, 58.3% at ff (1/3 at 1.98 V), no value at ss. Without the logic the figure was 54%, so the row needed both a cheaper logic and a cheaper comparator.
+4. The throttle held at one code on 1/2 (`make throttle-sweep`, tt, first-cut logic): code 8 gave 17.2 pC and 51.9%, code 16 31.5 pC and 55.2%, code 32 54.8 pC and 53.3%.
+5. The stage extracted from its layout: 50.7% at tt, against 52.8% for the schematic stage without its estimated capacitors, so the extracted capacitance and junction geometry cost 4.6 uW.
+6. The persistent throttle level, the comparator with MOM units and its hysteresis inside, and a logic with the last-decision flop on the clock and 10 flops: 54.33% at tt in the whole sign-off run, and 54.94% with the final logic of that revision replayed on the same run.
+7. The decision taken once in a NAND and the fire gate as an OAI (logic section): 55.03% at tt, with 3.96 uW of logic. The row is met from here on.
+8. The lvt latch NMOS and RDY behind the SR latch (comparator section): 55.03% at tt (efficiency_055, tt), with 2.40 uW of comparator power and 3.91 uW of logic. The RDY change costs 0.12 uW and removes a race, and the lvt latch costs nothing.
+
+The row is met with 0.03 points to spare at tt. The logic's power still comes from the synthesised netlist, so the clock tree and wires of the routed netlist will eat that margin, and the comparator (2.4 against 1.0 uW) and the logic (3.9 against 2.0 uW) remain over their budgets.
 
 **efficiency_035 (limit 45%).**
 1. Rated code 8 on 1/4: 49.2% at tt, and 45.3% in the quarter_gain run.
 2. Rated code 32 on 1/4: 51.9% at tt. Larger packets mean fewer fired periods, each of which costs logic, gate and bottom-plate energy.
-3. With the final cells: 51.6% at tt, 54.4% at ss, 41.7% at ff. At ff the logic (6.9 uW) and the comparator (5.5 uW) together are more than a third of the 17.5 uW output.
+3. With the first cut's final cells: 51.6% at tt, 54.4% at ss, 41.7% at ff. At ff the logic (6.9 uW) and the comparator (5.5 uW) together were more than a third of the 17.5 uW output.
+4. The cheaper comparator and logic of the following revision and the extracted stage: 47.1% at ff in the whole sign-off run, which meets the row.
 
-**quarter_over_third (limit 10 points).** With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt). With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which meets the row.
-
-**output_accuracy (limit 8 mV).** Of 36 runs, 28 give a figure. At tt the worst is 8.2 mV at 1.0 V and rated load, where the duty is near 0.7 and the mean sits below VREF. At ff the worst is 9.5 mV at 0.35 V and 5 uA, where the light-load packet on 1/4 is larger than at tt. The ss runs at 0.55 and 1.0 V fail as described above.
+**quarter_over_third (limit 10 points).** With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt). With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which meets the row, and the whole sign-off run with the extracted stage gave 10.3 points.
 
 ## CPU time
 
