@@ -469,9 +469,9 @@ The remaining miss is the light-load case of review finding B2 at the weak corne
 5. The stage extracted from its layout: 50.7% at tt, against 52.8% for the schematic stage without its estimated capacitors, so the extracted capacitance and junction geometry cost 4.6 uW.
 6. The persistent throttle level, the comparator with MOM units and its hysteresis inside, and a logic with the last-decision flop on the clock and 10 flops: 54.33% at tt in the whole sign-off run, and 54.94% with the final logic of that revision replayed on the same run.
 7. The decision taken once in a NAND and the fire gate as an OAI (logic section): 55.03% at tt, with 3.96 uW of logic. The row is met from here on.
-8. The lvt latch NMOS and RDY behind the SR latch (comparator section): 55.03% at tt (efficiency_055, tt), with 2.40 uW of comparator power and 3.91 uW of logic. The RDY change costs 0.12 uW and removes a race, and the lvt latch costs nothing.
+8. The lvt latch NMOS and RDY behind the SR latch (comparator section): 55.025% at tt (efficiency_055, tt), with 2.40 uW of comparator power and 3.91 uW of logic. The RDY change costs 0.12 uW and removes a race, and the lvt latch costs nothing.
 
-The row is met with 0.03 points to spare at tt. The logic's power still comes from the synthesised netlist, so the clock tree and wires of the routed netlist will eat that margin, and the comparator (2.4 against 1.0 uW) and the logic (3.9 against 2.0 uW) remain over their budgets.
+The row is met with 0.025 points to spare at tt. The logic's power still comes from the synthesised netlist, so the clock tree and wires of the routed netlist will eat that margin, and the comparator (2.4 against 1.0 uW) and the logic (3.9 against 2.0 uW) remain over their budgets.
 
 **efficiency_035 (limit 45%).**
 1. Rated code 8 on 1/4: 49.2% at tt, and 45.3% in the quarter_gain run.
