@@ -12,7 +12,7 @@ funnel-rail is a SKY130 hard macro that powers a microcontroller's always-on dom
    +------------------+-----------------------+       |
    |  fr_driver x 25 (break-before-make)      |       |
    +------------------^-----------------------+       |
-                      | kit buf_2 cells               |
+                      | kit buf_1 cells               |
    +------------------+-----------------------+  +----v-----------------+
    |  fr_control (SystemVerilog, d_cosim)     |<-|  fr_comparator       |<-- VREF
    |  sequencer, burst, throttle, DAC code    |->|  StrongARM, SR latch |
@@ -65,7 +65,7 @@ Every figure below comes from the whole `signoff run signoff/funnel_rail.toml` o
 | stage_rated_load, extracted | 0 mV | 5.9 mV | ss, 1.0 V | met |
 | peak efficiency (stretch) | 75% | 70.5% | tt | missed |
 
-The load step swept over eight times across a clock period and a burst (`make step-sweep`, tt) gave 20.2 mV at worst. At tt the comparator decides in 6.4 ns at 1 mV overdrive, its DAC step is 1.26 mV within 0.8% from 0.35 to 1.0 V common mode, and its offset before trim is 9.2 mV sigma over eight samples (`make comparator`, schematic).
+The load step swept over eight times across a clock period and a burst (`make step-sweep`, nominal die, extracted stage) gave 29.99 mV at worst at ss and 29.56 mV at ff, against the 30 mV limit, where the sign-off run's single step time gives less. At tt the comparator decides in 5.3 ns at 1 mV overdrive and 0.55 V, its DAC step is 1.287 mV within 0.6% from 0.35 to 1.0 V common mode, its offset before trim is 6.2 mV sigma over eight samples, the worst residual after trim is 1.6 mV at 1.0 V, and it draws 2.08 uW (2.40 uW with hysteresis) at 8 MHz (`make comparator`, schematic).
 
 The plot below is made by `make plots` (scripts/plot_startup.py) from the typical start-up run.
 
