@@ -78,18 +78,18 @@ fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs a
 
 The macro ties HYST to the buffered EN pin, so the trim search (EN low) sees the offset code alone, and the logic drives D0 to D6 with the sign-extended TRIM.
 
-Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic. Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32, so the step is resolved to 0.005 mV and its spread to about 0.4%. The decision time runs from CLK to RDY at half supply with 1 mV of overdrive, and the input sits on the other side at the edge before, so LOW changes at the timed edge. The ready margin runs from LOW within 10% of its new level to RDY at half supply, the least over the three common modes. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
+Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic, with the lvt latch NMOS and RDY behind the SR latch. Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32, so the step is resolved to 0.005 mV and its spread to about 0.4%. The decision time runs from CLK to RDY at half supply with 1 mV of overdrive, and the input sits on the other side at the edge before, so LOW changes at the timed edge. The ready margin runs from LOW within 10% of its new level to RDY at half supply, the least over the three common modes. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
-| DAC step at 0.35 / 0.55 / 1.0 V | 1.289 / 1.289 / 1.284 mV | 1.164 / 1.164 / 1.159 mV | 1.407 / 1.402 / 1.387 mV |
-| DAC step spread over the common mode | 0.38% | 0.42% | 1.40% |
-| DAC range (64 steps at 0.55 V) | +-82.5 mV | +-74.5 mV | +-89.7 mV |
+| DAC step at 0.35 / 0.55 / 1.0 V | 1.289 / 1.287 / 1.282 mV | 1.159 / 1.159 / 1.159 mV | 1.402 / 1.397 / 1.387 mV |
+| DAC step spread over the common mode | 0.57% | 0.00% | 1.05% |
+| DAC range (64 steps at 0.55 V) | +-82.3 mV | +-74.2 mV | +-89.4 mV |
 | hysteresis H, HYST high (after LOW high / low) | +2.58 / -2.66 mV | +2.27 / -2.34 mV | +2.81 / -2.89 mV |
 | threshold shift with HYST low | 0.04 mV | 0.04 mV | 0.00 mV |
-| decision at 1 mV overdrive, 0.35 / 0.55 / 1.0 V | 7.3 / 5.7 / 5.2 ns | 10.6 / 8.4 / 8.8 ns | 5.7 / 4.4 / 3.8 ns |
-| ready margin, LOW rising / falling | 76 / 248 ps | 193 / 499 ps | 30 / 140 ps |
-| power, decision toggling, HYST low / high | 2.08 / 2.41 uW | 1.63 / 1.88 uW | 3.05 / 3.47 uW |
+| decision at 1 mV overdrive, 0.35 / 0.55 / 1.0 V | 6.9 / 5.3 / 4.8 ns | 10.2 / 8.0 / 8.1 ns | 5.6 / 4.3 / 3.5 ns |
+| ready margin, LOW rising / falling | 75 / 238 ps | 193 / 497 ps | 32 / 142 ps |
+| power, decision toggling, HYST low / high | 2.08 / 2.40 uW | 1.62 / 1.87 uW | 3.09 / 3.53 uW |
 
 Eight mismatch samples (tt_mm, seeds 1 to 8, 27 C, 1.8 V, schematic) are each trimmed at 0.55 V by rounding the offset over the sample's own step, with the code held to the 6-bit TRIM range. Seed 1 run twice gives the same thresholds.
 
