@@ -50,20 +50,20 @@ Hold EN low, drive VREF to 0.55 V, force VOUT to VREF, and run the part at 27 C 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/funnel_rail.toml` of this revision's design. That run simulated the power stage as extracted from its layout and the other blocks from their schematics, with the logic cosimulated and its power added from a gate-level replay through OpenSTA. The efficiency_055 figure at tt comes from the same run's waveforms, with the logic's power replayed through the final netlist. The verdict is SIGNOFF OPEN, and every row that misses stands in `signoff/pending` with its reason. `signoff run signoff/fr_power_stage.toml` gives SIGNOFF PASS on the drawn stage.
+Every figure below comes from the whole `signoff run signoff/funnel_rail.toml` of this revision's design, as `.ci/run` runs it on a clean clone. That run simulated the power stage as extracted from its layout and the other blocks from their schematics, with the logic cosimulated and its power added from a gate-level replay of the synthesised netlist through OpenSTA. The verdict is SIGNOFF OPEN, and every row that misses stands in `signoff/pending` with its reason. `signoff run signoff/fr_power_stage.toml` gives SIGNOFF PASS on the drawn stage.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| output_accuracy, 4 samples | 8 mV | 29 of 31 figures within 5.2 mV, 23.7 mV worst, 5 runs without a figure | ss and tt at 1.0 V | missed |
-| efficiency_035 | 45% | 47.1% | ff | met |
+| output_accuracy, 4 samples | 8 mV | 35 of 36 runs within 6.6 mV, 17.2 mV worst | ss, 1.0 V, 5 uA, one die | missed |
+| efficiency_035 | 45% | 45.7% | ff | met |
 | quarter_over_third | 10 points | 10.3 | tt | met |
-| efficiency_055 | 55% | 54.9% | tt | missed |
-| line_load_step | 30 mV | 27.8 mV | tt | met |
-| noload_current | 5 uA | 1.81 uA | tt, 1.0 V | met |
-| function_typical | 8 mV | 0.40 mV | tt | met |
+| efficiency_055 | 55% | 55.025% | tt | met |
+| line_load_step | 30 mV | 26.9 mV | ss | met |
+| noload_current | 5 uA | 1.87 uA | tt, 1.0 V | met |
+| function_typical | 8 mV | 0.01 mV | tt | met |
 | function_corners | 20 us | 2.45 us | ss | met |
 | stage_rated_load, extracted | 0 mV | 5.9 mV | ss, 1.0 V | met |
-| peak efficiency (stretch) | 75% | 70.5% | tt | missed |
+| peak efficiency (stretch) | 75% | 73.1% | tt | missed |
 
 The load step swept over eight times across a clock period and a burst (`make step-sweep`, nominal die, extracted stage) gave 29.99 mV at worst at ss and 29.56 mV at ff, against the 30 mV limit, where the sign-off run's single step time gives less. At tt the comparator decides in 5.3 ns at 1 mV overdrive and 0.55 V, its DAC step is 1.287 mV within 0.6% from 0.35 to 1.0 V common mode, its offset before trim is 6.2 mV sigma over eight samples, the worst residual after trim is 1.6 mV at 1.0 V, and it draws 2.08 uW (2.40 uW with hysteresis) at 8 MHz (`make comparator`, schematic).
 

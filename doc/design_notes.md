@@ -478,6 +478,7 @@ The row is met with 0.025 points to spare at tt. The logic's power still comes f
 2. Rated code 32 on 1/4: 51.9% at tt. Larger packets mean fewer fired periods, each of which costs logic, gate and bottom-plate energy.
 3. With the first cut's final cells: 51.6% at tt, 54.4% at ss, 41.7% at ff. At ff the logic (6.9 uW) and the comparator (5.5 uW) together were more than a third of the 17.5 uW output.
 4. The cheaper comparator and logic of the following revision and the extracted stage: 47.1% at ff in the whole sign-off run, which meets the row.
+5. The design in place (lvt latch NMOS, RDY behind the SR latch, the decision in one NAND): 45.7% at ff in the whole sign-off run, 51.8% at tt and 56.1% at ss. At ff the loss table of that run gives 24.75 uW for the ideal stage, 7.05 uW for the logic, 3.25 uW for the comparator, 1.18 uW for the plate parasitics and 2.50 uW for the gates, drivers and kit cells, against 17.7 uW of output. The logic fires 37% of the clocks there with 17.3 pC packets. Replaying the same run's logic inputs through the netlist of the earlier revision gives 6.03 uW at 1.8 V against 5.77 uW for the present one, so the drop from attempt 4 comes from the burst pattern of this run and the comparator, not from the logic's netlist. The row holds with 0.7 points to spare.
 
 **quarter_over_third (limit 10 points).** With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt). With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which meets the row, and the whole sign-off run with the extracted stage gave 10.3 points.
 
@@ -502,4 +503,19 @@ The whole `signoff run signoff/funnel_rail.toml` with the drawn stage extracted,
 | fr_power_stage sign-off (DRC, LVS, extraction, nine stage_load runs, two faults) | 1 | 3 min wall, 6 CPU min | DRC 2 min |
 
 A regulation run at ss still takes up to 6.6 minutes against the 2 CPU minutes that the plan allows, so the whole run stays near 40 minutes, under the 45-minute limit and above the 30-minute aim.
+
+The whole `.ci/run` of the present design on a clean clone with an empty HOME took 31 minutes 51 s of wall time and 222 CPU minutes on 8 cores, of which the converter's sign-off took 29.6 minutes and the drawn stage's 2.8 minutes (DRC 86 s, LVS 12 s, extraction 10 s, nine stage_load runs 28 s, two planted faults 32 s). The times below run from the birth of each run's log to the last file it wrote, with one ngspice thread a run.
+
+| bench | runs | total | longest run |
+|---|---|---|---|
+| regulation (trim search and transient) | 36 | 178.1 min | 5.5 min (tt, 1.0 V) |
+| efficiency_035 | 3 | 9.2 min | 3.2 min (ss) |
+| efficiency_055 | 3 | 9.1 min | 3.4 min (ff) |
+| startup | 3 | 7.6 min | 2.6 min (ff) |
+| noload | 3 | 6.9 min | 2.4 min (1.0 V) |
+| line_load_step | 3 | 6.2 min | 2.2 min (tt) |
+| quarter_gain (two processes in turn) | 1 | 6.0 min | 6.0 min |
+| peak_efficiency | 1 | 3.2 min | 3.2 min |
+
+The regulation runs take four fifths of the CPU time, and a run still takes up to 5.5 minutes against the plan's 2. The run sits near the 30-minute aim when the machine has nothing else to do.
 
