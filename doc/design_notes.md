@@ -396,6 +396,25 @@ First-cut blocks, schematic with estimated plate and wire capacitance, uW:
 
 The terms add up within 0.7% and 1.6% of the measured input at 0.55 V and at ff, and within 2.5% at 0.35 V at tt, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. The logic and the comparator are the largest losses at every point, so they were cut first. The plate parasitics follow next, and they fall with the packet size because they are paid once per ratio cycle.
 
+The same table from the whole `.ci/run` of the present design (extracted stage, lvt latch NMOS, RDY behind the SR latch, decision in one NAND), uW:
+
+| term | efficiency_055, tt | efficiency_035, tt | efficiency_035, ff |
+|---|---|---|---|
+| ideal stage | 90.00 | 22.50 | 24.75 |
+| plate parasitics | 1.03 | 1.58 | 1.18 |
+| stage leakage | 0.02 | 0.01 | 0.01 |
+| gate charge | 0.54 | 0.99 | 0.77 |
+| drivers | 0.63 | 0.71 | 0.64 |
+| kit cells | 0.87 | 0.79 | 1.09 |
+| comparator | 2.40 | 2.11 | 3.25 |
+| logic (OpenSTA) | 3.91 | 6.19 | 7.05 |
+| sum of terms | 99.40 | 34.89 | 38.74 |
+| measured input | 99.86 | 33.92 | 38.80 |
+| output | 54.95 | 17.56 | 17.73 |
+| efficiency | 55.03% | 51.77% | 45.71% |
+
+The terms add up within 0.5% and 0.1% of the measured input at 0.55 V and at ff, and within 2.9% at 0.35 V at tt, where the plate estimate is high for the reason above. The logic is still the largest loss, and at 0.35 V it takes about a third of the output, because 1/4 fires more clocks for the same charge.
+
 ## Crossings
 
 `make crossings` runs the stage's own bench and the whole circuit's start-up at the crossings that the specification's ranges allow: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, and each of the two extreme corners with the passives of the other (`benches/review.toml`).
