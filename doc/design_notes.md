@@ -411,7 +411,7 @@ The same table from the whole `.ci/run` of the present design (extracted stage, 
 | sum of terms | 99.40 | 34.89 | 38.74 |
 | measured input | 99.86 | 33.92 | 38.80 |
 | output | 54.95 | 17.56 | 17.73 |
-| efficiency | 55.03% | 51.77% | 45.71% |
+| efficiency | 55.025% | 51.77% | 45.71% |
 
 The terms add up within 0.5% and 0.1% of the measured input at 0.55 V and at ff, and within 2.9% at 0.35 V at tt, where the plate estimate is high for the reason above. The logic is still the largest loss, and at 0.35 V it takes about a third of the output, because 1/4 fires more clocks for the same charge.
 
