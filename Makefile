@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 LOGIC_DIR := build/logic
-LOGIC_RTL := rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
+LOGIC_RTL := rtl/fr_levels.sv rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
 .PHONY: cosim synth logic-test logic-gate-test cosim-smoke
@@ -46,6 +46,7 @@ SIGNOFF_CONFIG := signoff/funnel_rail.toml
 STAGE_CONFIG := signoff/fr_power_stage.toml
 CORNER ?= tt_27C_1v80
 JOBS ?= 3
+CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98
 
 .PHONY: all layout typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
 .PHONY: ratio-change light-after-rated crossings
@@ -82,7 +83,7 @@ ron:
 # Comparator at three common-mode levels and three corners, then mismatch
 comparator:
 	bash benches/comparator.sh tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98
-	signoff sim $(REVIEW_CONFIG) comparator_range --corner tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98 \
+	signoff sim $(REVIEW_CONFIG) comparator_range --corner $(CORNERS) \
 		-j $(JOBS) --out build/review/comparator_range
 
 # Load step at eight times over a clock period and a burst
@@ -112,9 +113,9 @@ CROSSINGS := ss_n40C_1v98,ff_85C_1v62,ss_n40C_1v62_low_rc,ff_85C_1v98_high_rc
 crossings: all
 	signoff sim $(REVIEW_CONFIG) stage_load --corner $(CROSSINGS) --at vref=0.35,0.55,1.0 -j $(JOBS) \
 		--out build/review/crossings_stage
-	signoff sim $(REVIEW_CONFIG) comparator_range --corner $(CROSSINGS),tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98 -j $(JOBS) \
+	signoff sim $(REVIEW_CONFIG) comparator_range --corner $(CROSSINGS),$(CORNERS) -j $(JOBS) \
 		--out build/review/crossings_comparator
-	signoff sim $(REVIEW_CONFIG) driver --corner $(CROSSINGS),tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98 -j $(JOBS) \
+	signoff sim $(REVIEW_CONFIG) driver --corner $(CROSSINGS),$(CORNERS) -j $(JOBS) \
 		--out build/review/crossings_driver
 	signoff sim $(REVIEW_CONFIG) startup --corner $(CROSSINGS) -j $(JOBS) --out build/review/crossings
 

@@ -16,7 +16,7 @@ ROOT = os.getcwd()
 SOURCE = "benches/efficiency_055.sp"
 TOP = "cells/funnel_rail.spice"
 FOLDER = "build/throttle_sweep"
-RTL = ["rtl/fr_sequencer.sv", "rtl/fr_burst.sv", "rtl/fr_control.sv"]
+RTL = ["rtl/fr_levels.sv", "rtl/fr_sequencer.sv", "rtl/fr_burst.sv", "rtl/fr_control.sv"]
 POST = "python3 benches/efficiency.py efficiency.txt --load 100e-6 --start 2e-6 --stop 10e-6"
 
 # Throttle levels and their codes on S1 and S2, as in the level table of rtl/fr_burst.sv

@@ -3,18 +3,18 @@
 `timescale 1ns / 1ps
 
 module fr_burst #(
-  parameter int RATED_QUARTER = 12,
-  parameter int RATED_THIRD = 11,
-  parameter int RATED_HALF = 7,
-  parameter int RATED_TWO_THIRDS = 9,
-  parameter int LIGHT_QUARTER = 2,
-  parameter int LIGHT_THIRD = 2,
-  parameter int LIGHT_HALF = 1,
-  parameter int LIGHT_TWO_THIRDS = 1,
-  parameter int STRONGEST_QUARTER = 14,
-  parameter int STRONGEST_THIRD = 14,
-  parameter int STRONGEST_HALF = 14,
-  parameter int STRONGEST_TWO_THIRDS = 14
+  parameter int RATED_QUARTER = fr_levels::RATED_QUARTER,
+  parameter int RATED_THIRD = fr_levels::RATED_THIRD,
+  parameter int RATED_HALF = fr_levels::RATED_HALF,
+  parameter int RATED_TWO_THIRDS = fr_levels::RATED_TWO_THIRDS,
+  parameter int LIGHT_QUARTER = fr_levels::LIGHT_QUARTER,
+  parameter int LIGHT_THIRD = fr_levels::LIGHT_THIRD,
+  parameter int LIGHT_HALF = fr_levels::LIGHT_HALF,
+  parameter int LIGHT_TWO_THIRDS = fr_levels::LIGHT_TWO_THIRDS,
+  parameter int STRONGEST_QUARTER = fr_levels::STRONGEST_QUARTER,
+  parameter int STRONGEST_THIRD = fr_levels::STRONGEST_THIRD,
+  parameter int STRONGEST_HALF = fr_levels::STRONGEST_HALF,
+  parameter int STRONGEST_TWO_THIRDS = fr_levels::STRONGEST_TWO_THIRDS
 ) (
   input  logic       clk,
   input  logic       level_clk,

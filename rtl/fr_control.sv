@@ -6,25 +6,21 @@
 // input node is ctl_in[12] (trim[5]), the last is ctl_in[0] (clk), and the
 // first output node is ctl_out[31] (dac[6]).
 
-// Throttle levels 0 to 14 are the codes 1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20,
-// 24, 32, 48 and 63. The light-load level of each ratio is the floor of its
-// throttle and the strongest level its ceiling, and a climb from the floor
-// goes straight to the rated level. Holding the floor and the ceiling at one
-// level holds the code. The light-load levels aim at a packet under 5 pC at
-// 5 uA, and the rated levels at 18 to 25 pC at 100 uA at tt.
+// The throttle levels come from fr_levels. Holding the floor and the ceiling
+// of a ratio at one level holds its code.
 module fr_control #(
-  parameter int RATED_QUARTER = 12,
-  parameter int RATED_THIRD = 11,
-  parameter int RATED_HALF = 7,
-  parameter int RATED_TWO_THIRDS = 9,
-  parameter int LIGHT_QUARTER = 2,
-  parameter int LIGHT_THIRD = 2,
-  parameter int LIGHT_HALF = 1,
-  parameter int LIGHT_TWO_THIRDS = 2,
-  parameter int STRONGEST_QUARTER = 14,
-  parameter int STRONGEST_THIRD = 14,
-  parameter int STRONGEST_HALF = 14,
-  parameter int STRONGEST_TWO_THIRDS = 14
+  parameter int RATED_QUARTER = fr_levels::RATED_QUARTER,
+  parameter int RATED_THIRD = fr_levels::RATED_THIRD,
+  parameter int RATED_HALF = fr_levels::RATED_HALF,
+  parameter int RATED_TWO_THIRDS = fr_levels::RATED_TWO_THIRDS,
+  parameter int LIGHT_QUARTER = fr_levels::LIGHT_QUARTER,
+  parameter int LIGHT_THIRD = fr_levels::LIGHT_THIRD,
+  parameter int LIGHT_HALF = fr_levels::LIGHT_HALF,
+  parameter int LIGHT_TWO_THIRDS = fr_levels::LIGHT_TWO_THIRDS,
+  parameter int STRONGEST_QUARTER = fr_levels::STRONGEST_QUARTER,
+  parameter int STRONGEST_THIRD = fr_levels::STRONGEST_THIRD,
+  parameter int STRONGEST_HALF = fr_levels::STRONGEST_HALF,
+  parameter int STRONGEST_TWO_THIRDS = fr_levels::STRONGEST_TWO_THIRDS
 ) (
   input  logic [12:0] ctl_in,
   output logic [31:0] ctl_out

@@ -29,7 +29,7 @@ done
 # The unit delay on the flop outputs is the one the power replay uses.
 echo "gate_level: running tests/logic/fr_control_tb.sv"
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s fr_control_tb -o "$WORK/fr_control_tb.vvp" \
-  tests/logic/fr_control_netlists.sv "$WORK/walk.v" "$WORK/hold.v" "$WORK/product.v" \
+  rtl/fr_levels.sv tests/logic/fr_control_netlists.sv "$WORK/walk.v" "$WORK/hold.v" "$WORK/product.v" \
   tests/logic/fr_control_tb.sv "$MODELS/primitives.v" "$MODELS/sky130_fd_sc_hd.v" 2> "$WORK/iverilog.log"
 vvp -n "$WORK/fr_control_tb.vvp" | tee "$WORK/fr_control_tb.log" | grep -E '^FAIL|passed'
 grep -q ' 0 failed' "$WORK/fr_control_tb.log"
