@@ -373,6 +373,14 @@ The level does not move in this window, so its flops take nothing. The logic kee
 
 **The rated packet at the full throttle code gave 66 mV of ripple.** With every ratio's rated level at code 63, the start-up run at 0.55 V and 50 uA on 1/2 showed 66 mV peak to peak and a mean 6.7 mV high. The rated level is now set for each ratio (code 8 on 1/4 and 1/2, code 32 on 1/3 and 2/3), which gave 36 mV and 0.2 mV in the same run.
 
+**A deck's own temperature line overrode the corner.** `signoff sim` puts the corner's `.temp` ahead of the deck, and ngspice takes the last one, so the comparator's range deck and the drivers' deck ran at 27 C at every corner the first time they ran through `benches/review.toml`. Both decks no longer carry a `.temp` line, and `benches/comparator.sh`, which set the temperature by rewriting that line, no longer runs the range deck (`make comparator` runs it through `signoff sim`).
+
+**The throttle sweep printed the wrong codes.** `benches/throttle_sweep.py` labelled each level with two to the power of the level (32, 64, 128, 512 and 4096) in place of its code (8, 10, 12, 16 and 32). The figures were right and only the labels were wrong. The labels now come from the level table, and `tests/test_throttle_sweep.py` checks them against the table in `rtl/fr_burst.sv`.
+
+**The held-trim run stopped after the mismatch samples.** In `benches/comparator.sh`, `wait -n` under `set -e` ended the script when the first background run returned, before the held runs were launched. The wait now collects each status without ending the script.
+
+**The netlist testbench carried its own copy of the levels.** The stand-in that picks a synthesised netlist for `tests/logic/fr_control_tb.sv` repeated the logic's level parameters, because the testbench reads the product's levels from it, and fr_burst repeated them too. The copies had already drifted (the 2/3 light-load level was still code 2 in both) without changing the result, because only fr_control's values reach the netlist and the testbench reads only the 1/2 levels. The levels now live in one package (`rtl/fr_levels.sv`) that all three take their defaults from, and the synthesised netlist is unchanged.
+
 ## Loss table
 
 The efficiency benches split the input power by supply branch. The macro core (`funnel_rail_core`) has one supply pin for the stage, the drivers, the kit cells and the comparator, and the bench harness puts an ammeter on each. The post script (`benches/efficiency.py --table`) adds the logic's OpenSTA power and predicts the stage branch as the ideal stage (load current times ratio times VIN), the switching loss of the plate parasitics (each plate capacitance times the sum of the squares of its rises, from the simulated node voltages) and the leakage (the stage branch while EN is low). The gate charge is the part of the drivers' branch that the switch gates take, from the gate area of each switch and its simulated gate swing. The terms are taken over whole ratio cycles.
