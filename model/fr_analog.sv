@@ -22,6 +22,16 @@ module fr_analog (
   localparam int TWO_THIRDS = 3;
   localparam int NONE = -1;
   localparam int GATES = 25;
+
+  // Input energy terms, as the loss table of the efficiency benches names them
+  localparam int IDEAL_STAGE = 0;
+  localparam int PLATES = 1;
+  localparam int LEAKAGE = 2;
+  localparam int DRIVERS = 3;
+  localparam int COMPARATOR = 4;
+  localparam int KIT_CELLS = 5;
+  localparam int LOGIC = 6;
+  localparam int TERMS = 7;
   string ratio_names [4] = '{"quarter", "third", "half", "two_thirds"};
 
   // Ideal ratios and their phases
@@ -69,6 +79,7 @@ module fr_analog (
   bit  measured [4][64];
 
   // State
+  real energy_term [TERMS];
   real vout_start = 0.0;
   real throttle_conductance;
   int  ratio_now = NONE;
@@ -90,15 +101,17 @@ module fr_analog (
   endfunction
 
   // Draw an energy from VIN
-  task automatic draw_energy(input real energy);
+  task automatic draw_energy(input int term, input real energy);
     energy_in += energy;
     charge_in += energy / vin;
+    energy_term[term] += energy;
   endtask
 
   // Draw a charge from VIN
-  task automatic draw_charge(input real charge);
+  task automatic draw_charge(input int term, input real charge);
     charge_in += charge;
     energy_in += charge * vin;
+    energy_term[term] += charge * vin;
   endtask
 
   // Set the tt default tables
@@ -223,53 +236,70 @@ module fr_analog (
     int ratio;
     int code;
     string rest;
-    case (name)
-      "domain_capacitance": domain_capacitance = value;
-      "load_fade": load_fade = value;
-      "time_step": time_step = value;
-      "cmp_offset": cmp_offset = value;
-      "cmp_step": cmp_step = value;
-      "cmp_hysteresis": cmp_hysteresis = value;
-      "cmp_delay": cmp_delay = value;
-      "cmp_ready_margin": cmp_ready_margin = value;
-      "cmp_energy_clock": cmp_energy_clock = value;
-      "cmp_energy_clock_hyst": cmp_energy_clock_hyst = value;
-      "cmp_energy_change": cmp_energy_change = value;
-      "cmp_energy_change_hyst": cmp_energy_change_hyst = value;
-      "cells_energy_clock": cells_energy_clock = value;
-      "cells_energy_change": cells_energy_change = value;
-      "logic_energy_clock": logic_energy_clock = value;
-      "logic_energy_phase": logic_energy_phase = value;
-      "logic_energy_change": logic_energy_change = value;
-      "leakage_current": leakage_current = value;
-      "energy_supply": energy_supply = value;
-      default: begin
-        for (ratio = 0; ratio < 4; ratio++) begin
-          if (name == {"plate_capacitance_", ratio_names[ratio]}) begin
-            plate_capacitance[ratio] = value;
-            return;
-          end
-          rest = {"conductance_", ratio_names[ratio], "_"};
-          if (name.len() > rest.len() && name.substr(0, rest.len() - 1) == rest) begin
-            rest = name.substr(rest.len(), name.len() - 1);
-            code = rest.atoi();
-            if (code < 1 || code > 63 || $sformatf("%0d", code) != rest)
-              $fatal(1, "fr_analog: bad throttle code in %s", name);
-            set_conductance(ratio, code, value);
-            return;
-          end
-        end
-        if (name.len() > 12 && name.substr(0, 11) == "gate_energy_") begin
-          rest = name.substr(12, name.len() - 1);
-          code = rest.atoi();
-          if (code < 0 || code >= GATES || $sformatf("%0d", code) != rest)
-            $fatal(1, "fr_analog: bad gate line in %s", name);
-          gate_energy[code] = value;
+    if (name == "domain_capacitance")
+      domain_capacitance = value;
+    else if (name == "load_fade")
+      load_fade = value;
+    else if (name == "time_step")
+      time_step = value;
+    else if (name == "cmp_offset")
+      cmp_offset = value;
+    else if (name == "cmp_step")
+      cmp_step = value;
+    else if (name == "cmp_hysteresis")
+      cmp_hysteresis = value;
+    else if (name == "cmp_delay")
+      cmp_delay = value;
+    else if (name == "cmp_ready_margin")
+      cmp_ready_margin = value;
+    else if (name == "cmp_energy_clock")
+      cmp_energy_clock = value;
+    else if (name == "cmp_energy_clock_hyst")
+      cmp_energy_clock_hyst = value;
+    else if (name == "cmp_energy_change")
+      cmp_energy_change = value;
+    else if (name == "cmp_energy_change_hyst")
+      cmp_energy_change_hyst = value;
+    else if (name == "cells_energy_clock")
+      cells_energy_clock = value;
+    else if (name == "cells_energy_change")
+      cells_energy_change = value;
+    else if (name == "logic_energy_clock")
+      logic_energy_clock = value;
+    else if (name == "logic_energy_phase")
+      logic_energy_phase = value;
+    else if (name == "logic_energy_change")
+      logic_energy_change = value;
+    else if (name == "leakage_current")
+      leakage_current = value;
+    else if (name == "energy_supply")
+      energy_supply = value;
+    else begin
+      for (ratio = 0; ratio < 4; ratio++) begin
+        if (name == {"plate_capacitance_", ratio_names[ratio]}) begin
+          plate_capacitance[ratio] = value;
           return;
         end
-        $fatal(1, "fr_analog: unknown parameter %s", name);
+        rest = {"conductance_", ratio_names[ratio], "_"};
+        if (name.len() > rest.len() && name.substr(0, rest.len() - 1) == rest) begin
+          rest = name.substr(rest.len(), name.len() - 1);
+          code = rest.atoi();
+          if (code < 1 || code > 63 || $sformatf("%0d", code) != rest)
+            $fatal(1, "fr_analog: bad throttle code in %s", name);
+          set_conductance(ratio, code, value);
+          return;
+        end
       end
-    endcase
+      if (name.len() > 12 && name.substr(0, 11) == "gate_energy_") begin
+        rest = name.substr(12, name.len() - 1);
+        code = rest.atoi();
+        if (code < 0 || code >= GATES || $sformatf("%0d", code) != rest)
+          $fatal(1, "fr_analog: bad gate line in %s", name);
+        gate_energy[code] = value;
+        return;
+      end
+      $fatal(1, "fr_analog: unknown parameter %s", name);
+    end
   endtask
 
   // Read the parameter file
@@ -377,6 +407,8 @@ module fr_analog (
     vout = vout_start;
     charge_in = 0.0;
     energy_in = 0.0;
+    for (int term = 0; term < TERMS; term++)
+      energy_term[term] = 0.0;
     low = 1'b0;
     rdy = 1'b0;
   end
@@ -389,11 +421,14 @@ module fr_analog (
     if (en)
       threshold += low ? cmp_hysteresis : -cmp_hysteresis;
     decision = vout < threshold;
-    draw_energy(scaled((en ? cmp_energy_clock_hyst : cmp_energy_clock) + cells_energy_clock
-                       + logic_energy_clock));
-    if (decision != low)
-      draw_energy(scaled((en ? cmp_energy_change_hyst : cmp_energy_change) + cells_energy_change
-                         + logic_energy_change));
+    draw_energy(COMPARATOR, scaled(en ? cmp_energy_clock_hyst : cmp_energy_clock));
+    draw_energy(KIT_CELLS, scaled(cells_energy_clock));
+    draw_energy(LOGIC, scaled(logic_energy_clock));
+    if (decision != low) begin
+      draw_energy(COMPARATOR, scaled(en ? cmp_energy_change_hyst : cmp_energy_change));
+      draw_energy(KIT_CELLS, scaled(cells_energy_change));
+      draw_energy(LOGIC, scaled(logic_energy_change));
+    end
     low <= #(cmp_delay * 1e9) decision;
     rdy <= #((cmp_delay + cmp_ready_margin) * 1e9) 1'b1;
   end
@@ -411,10 +446,10 @@ module fr_analog (
       identify(gates, ratio_now, phase_now);
       for (int line = 0; line < GATES; line++)
         if (gates[line] && !gates_last[line])
-          draw_energy(scaled(gate_energy[line]));
+          draw_energy(DRIVERS, scaled(gate_energy[line]));
       if (gates_last == '0 && ratio_now != NONE) begin
-        draw_energy(scaled(logic_energy_phase));
-        draw_charge(plate_capacitance[ratio_now] * vout / phase_count[ratio_now]);
+        draw_energy(LOGIC, scaled(logic_energy_phase));
+        draw_charge(PLATES, plate_capacitance[ratio_now] * vout / phase_count[ratio_now]);
       end
       if (ratio_now != NONE)
         ratio_last = ratio_now;
@@ -439,8 +474,8 @@ module fr_analog (
 
     // Draw the input charge of the stage and its leakage
     if (ratio_now != NONE)
-      draw_charge(nominal_ratio[ratio_now] * charge_step);
-    draw_charge(leakage_current * time_step);
+      draw_charge(IDEAL_STAGE, nominal_ratio[ratio_now] * charge_step);
+    draw_charge(LEAKAGE, leakage_current * time_step);
   end
 
 endmodule

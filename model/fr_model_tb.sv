@@ -25,6 +25,10 @@ module fr_model_tb;
   real        last_phase_at = -1.0;
   real        energy_at_first;
   real        energy_at_last;
+  real        terms_at_first [7];
+  real        terms_at_last [7];
+  string      term_names [7] = '{"ideal_stage", "plate_parasitics", "leakage", "drivers", "comparator",
+                                 "kit_cells", "logic"};
   real        output_energy = 0.0;
   real        output_at_first;
   real        output_at_last;
@@ -104,12 +108,16 @@ module fr_model_tb;
     if ((|dut.ctl_out[5:0]) && !s1_last && now >= start && now <= stop) begin
       if (first_phase_at < 0.0) begin
         first_phase_at = now;
-        energy_at_first = dut.energy_in;
+        energy_at_first = dut.analog.energy_in;
+        for (int term = 0; term < 7; term++)
+          terms_at_first[term] = dut.analog.energy_term[term];
         output_at_first = output_energy;
         vout_at_first = vout_integral;
       end
       last_phase_at = now;
-      energy_at_last = dut.energy_in;
+      energy_at_last = dut.analog.energy_in;
+      for (int term = 0; term < 7; term++)
+        terms_at_last[term] = dut.analog.energy_term[term];
       output_at_last = output_energy;
       vout_at_last = vout_integral;
     end
@@ -119,7 +127,7 @@ module fr_model_tb;
       vout_high = (vout > vout_high) ? vout : vout_high;
     end
     if (trace != 0 && $rtoi(now / time_step) % 10 == 0)
-      $fwrite(trace, "%.4e %.6f %b %.6e\n", now, vout, cmp, dut.energy_in);
+      $fwrite(trace, "%.4e %.6f %b %.6e\n", now, vout, cmp, dut.analog.energy_in);
   end
 
   // Report the window
@@ -138,6 +146,8 @@ module fr_model_tb;
     $display("input_power_uw = %.4f", (energy_at_last - energy_at_first) / span * 1e6);
     $display("output_power_uw = %.4f", (output_at_last - output_at_first) / span * 1e6);
     $display("efficiency_pct = %.4f", efficiency);
+    for (int term = 0; term < 7; term++)
+      $display("%s_uw = %.4f", term_names[term], (terms_at_last[term] - terms_at_first[term]) / span * 1e6);
     if (trace != 0)
       $fclose(trace);
     $finish;
