@@ -67,7 +67,7 @@ typical: all
 # Everything that CI runs
 check: all unit-test signoff
 
-unit-test: logic-test logic-gate-test cosim-smoke
+unit-test: logic-test logic-gate-test cosim-smoke model-test
 	python3 -m pytest -q tests
 
 signoff: all
@@ -122,3 +122,22 @@ crossings: all
 # Datasheet plot of the typical start-up (needs matplotlib)
 plots: typical
 	python3 scripts/plot_startup.py
+
+# Real-number model
+MODEL_DIR := build/model
+MODEL_RTL := $(LOGIC_RTL) model/fr_analog.sv model/funnel_rail.sv
+
+.PHONY: model-test model-sweep
+
+$(MODEL_DIR):
+	mkdir -p $@
+
+# Known answers of the model in Icarus
+model-test: | $(MODEL_DIR)
+	iverilog -g2012 -s fr_model_test -o $(MODEL_DIR)/fr_model_test.vvp $(MODEL_RTL) tests/model/fr_model_test.sv
+	cd $(MODEL_DIR) && vvp -n fr_model_test.vvp +fr_params=$(CURDIR)/tests/model/known.txt +fr_vout_start=0.5
+
+# Efficiency against load and the output range of each ratio, on tt parameters from the block runs
+model-sweep: all | $(MODEL_DIR)
+	signoff sim benches/review.toml model_parameters --corner tt_27C_1v80 --out $(MODEL_DIR)/parameters
+	python3 benches/model_sweep.py --params $(MODEL_DIR)/parameters/spec/model_parameters/tt_27C_1v80/fr_params.txt

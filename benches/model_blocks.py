@@ -235,7 +235,7 @@ def run_model(program, parameters, vin, vref, iload, ratio, start, stop, vout_st
     command = ["vvp", "-n", program, f"+vin={vin}", f"+vref={vref}", f"+iload={iload}", f"+ratio={ratio}",
                f"+start={start}", f"+stop={stop}"]
     if parameters:
-        command.append(f"+fr_params={parameters}")
+        command.append(f"+fr_params={os.path.abspath(parameters)}")
     if vout_start is not None:
         command.append(f"+fr_vout_start={vout_start}")
     result = subprocess.run(command, cwd=os.path.dirname(program), capture_output=True, text=True)

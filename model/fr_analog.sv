@@ -53,28 +53,28 @@ module fr_analog (
   real time_step = 0.5e-9;
 
   // Comparator
-  real cmp_offset = 0.0;
-  real cmp_step = 1.287e-3;
-  real cmp_hysteresis = 2.62e-3;
-  real cmp_delay = 5.3e-9;
+  real cmp_offset = 1.5625e-05;
+  real cmp_step = 1.2881e-03;
+  real cmp_hysteresis = 2.5781e-03;
+  real cmp_delay = 5.3486e-09;
   real cmp_ready_margin = 75e-12;
-  real cmp_energy_clock = 0.22e-12;
-  real cmp_energy_clock_hyst = 0.26e-12;
-  real cmp_energy_change = 0.08e-12;
-  real cmp_energy_change_hyst = 0.08e-12;
+  real cmp_energy_clock = 2.2835e-13;
+  real cmp_energy_clock_hyst = 2.5297e-13;
+  real cmp_energy_change = 2.3226e-14;
+  real cmp_energy_change_hyst = 3.1559e-14;
 
   // Kit cells, logic and drivers
-  real cells_energy_clock = 0.08e-12;
-  real cells_energy_change = 0.05e-12;
-  real logic_energy_clock = 0.094e-12;
-  real logic_energy_phase = 0.45e-12;
-  real logic_energy_change = 0.15e-12;
+  real cells_energy_clock = 5.8084e-14;
+  real cells_energy_change = 2.0627e-14;
+  real logic_energy_clock = 9.5225e-14;
+  real logic_energy_phase = 6.3110e-13;
+  real logic_energy_change = 2.2371e-13;
   real gate_energy [GATES];
 
   // Stage
-  real plate_capacitance [4] = '{2.5e-12, 2.0e-12, 1.5e-12, 1.5e-12};
-  real leakage_current = 0.02e-6;
-  real energy_supply = 1.8;
+  real plate_capacitance [4] = '{2.6143e-12, 2.5740e-12, 1.6256e-12, 1.3068e-12};
+  real leakage_current = 4.5653e-10;
+  real energy_supply = 1.8000e+00;
   real conductance [4][64];
   bit  measured [4][64];
 
@@ -116,77 +116,67 @@ module fr_analog (
 
   // Set the tt default tables
   task automatic set_defaults();
-    for (int line = 0; line < GATES; line++)
-      gate_energy[line] = (line < 12) ? 0.03e-12 : 0.12e-12;
+    gate_energy = '{9.3746e-14, 1.0244e-13, 1.2658e-13, 1.0574e-13, 1.1092e-13, 1.1761e-13, 9.8021e-14, 1.0446e-13, 1.2680e-13, 1.0582e-13, 1.1101e-13, 1.1769e-13, 1.6850e-13, 1.9776e-13, 1.8110e-13, 1.2975e-13, 1.3243e-13, 1.9102e-13, 1.3965e-13, 2.0047e-13, 1.4791e-13, 1.6584e-13, 1.8232e-13, 1.3827e-13, 1.5536e-13};
     for (int ratio = 0; ratio < 4; ratio++)
       for (int code = 0; code < 64; code++) begin
         conductance[ratio][code] = 0.0;
         measured[ratio][code] = 1'b0;
       end
 
-    // tt tables
-    // DEFAULTS BEGIN
-    set_conductance(QUARTER, 1, 6.0241e-05);
-    set_conductance(QUARTER, 2, 1.1628e-04);
-    set_conductance(QUARTER, 3, 1.6854e-04);
-    set_conductance(QUARTER, 4, 2.1739e-04);
-    set_conductance(QUARTER, 6, 3.0612e-04);
-    set_conductance(QUARTER, 8, 3.8462e-04);
-    set_conductance(QUARTER, 10, 4.5455e-04);
-    set_conductance(QUARTER, 12, 5.1724e-04);
-    set_conductance(QUARTER, 14, 5.7377e-04);
-    set_conductance(QUARTER, 16, 6.2500e-04);
-    set_conductance(QUARTER, 20, 7.1429e-04);
-    set_conductance(QUARTER, 24, 7.8947e-04);
-    set_conductance(QUARTER, 32, 9.0909e-04);
-    set_conductance(QUARTER, 48, 1.0714e-03);
-    set_conductance(QUARTER, 63, 1.1710e-03);
-    set_conductance(THIRD, 1, 4.9020e-05);
-    set_conductance(THIRD, 2, 9.6154e-05);
-    set_conductance(THIRD, 3, 1.4151e-04);
-    set_conductance(THIRD, 4, 1.8519e-04);
-    set_conductance(THIRD, 6, 2.6786e-04);
-    set_conductance(THIRD, 8, 3.4483e-04);
-    set_conductance(THIRD, 10, 4.1667e-04);
-    set_conductance(THIRD, 12, 4.8387e-04);
-    set_conductance(THIRD, 14, 5.4687e-04);
-    set_conductance(THIRD, 16, 6.0606e-04);
-    set_conductance(THIRD, 20, 7.1429e-04);
-    set_conductance(THIRD, 24, 8.1081e-04);
-    set_conductance(THIRD, 32, 9.7561e-04);
-    set_conductance(THIRD, 48, 1.2245e-03);
-    set_conductance(THIRD, 63, 1.3938e-03);
-    set_conductance(HALF, 1, 4.8077e-05);
-    set_conductance(HALF, 2, 9.5238e-05);
-    set_conductance(HALF, 3, 1.4151e-04);
-    set_conductance(HALF, 4, 1.8692e-04);
-    set_conductance(HALF, 6, 2.7523e-04);
-    set_conductance(HALF, 8, 3.6036e-04);
-    set_conductance(HALF, 10, 4.4248e-04);
-    set_conductance(HALF, 12, 5.2174e-04);
-    set_conductance(HALF, 14, 5.9829e-04);
-    set_conductance(HALF, 16, 6.7227e-04);
-    set_conductance(HALF, 20, 8.1301e-04);
-    set_conductance(HALF, 24, 9.4488e-04);
-    set_conductance(HALF, 32, 1.1852e-03);
-    set_conductance(HALF, 48, 1.5894e-03);
-    set_conductance(HALF, 63, 1.8976e-03);
-    set_conductance(TWO_THIRDS, 1, 4.8544e-05);
-    set_conductance(TWO_THIRDS, 2, 9.4340e-05);
-    set_conductance(TWO_THIRDS, 3, 1.3761e-04);
-    set_conductance(TWO_THIRDS, 4, 1.7857e-04);
-    set_conductance(TWO_THIRDS, 6, 2.5424e-04);
-    set_conductance(TWO_THIRDS, 8, 3.2258e-04);
-    set_conductance(TWO_THIRDS, 10, 3.8462e-04);
-    set_conductance(TWO_THIRDS, 12, 4.4118e-04);
-    set_conductance(TWO_THIRDS, 14, 4.9296e-04);
-    set_conductance(TWO_THIRDS, 16, 5.4054e-04);
-    set_conductance(TWO_THIRDS, 20, 6.2500e-04);
-    set_conductance(TWO_THIRDS, 24, 6.9767e-04);
-    set_conductance(TWO_THIRDS, 32, 8.1633e-04);
-    set_conductance(TWO_THIRDS, 48, 9.8361e-04);
-    set_conductance(TWO_THIRDS, 63, 1.0900e-03);
-    // DEFAULTS END
+    // tt tables from make model-sweep (model_parameters at tt_27C_1v80, extracted stage)
+    set_conductance(QUARTER, 3, 4.0093e-04);
+    set_conductance(QUARTER, 4, 5.1056e-04);
+    set_conductance(QUARTER, 6, 7.2325e-04);
+    set_conductance(QUARTER, 8, 9.0428e-04);
+    set_conductance(QUARTER, 10, 1.0373e-03);
+    set_conductance(QUARTER, 12, 1.1418e-03);
+    set_conductance(QUARTER, 14, 1.2293e-03);
+    set_conductance(QUARTER, 16, 1.2985e-03);
+    set_conductance(QUARTER, 20, 1.4069e-03);
+    set_conductance(QUARTER, 24, 1.4863e-03);
+    set_conductance(QUARTER, 32, 1.5924e-03);
+    set_conductance(QUARTER, 48, 1.6762e-03);
+    set_conductance(QUARTER, 63, 1.7103e-03);
+    set_conductance(THIRD, 3, 2.3320e-04);
+    set_conductance(THIRD, 4, 3.5711e-04);
+    set_conductance(THIRD, 6, 5.9230e-04);
+    set_conductance(THIRD, 8, 7.9547e-04);
+    set_conductance(THIRD, 10, 9.4559e-04);
+    set_conductance(THIRD, 12, 1.0654e-03);
+    set_conductance(THIRD, 14, 1.1703e-03);
+    set_conductance(THIRD, 16, 1.2577e-03);
+    set_conductance(THIRD, 20, 1.4029e-03);
+    set_conductance(THIRD, 24, 1.5202e-03);
+    set_conductance(THIRD, 32, 1.6971e-03);
+    set_conductance(THIRD, 48, 1.8765e-03);
+    set_conductance(THIRD, 63, 1.9738e-03);
+    set_conductance(HALF, 2, 9.7894e-05);
+    set_conductance(HALF, 3, 1.5365e-04);
+    set_conductance(HALF, 4, 1.9441e-04);
+    set_conductance(HALF, 6, 2.9738e-04);
+    set_conductance(HALF, 8, 4.1186e-04);
+    set_conductance(HALF, 10, 5.0859e-04);
+    set_conductance(HALF, 12, 5.9612e-04);
+    set_conductance(HALF, 14, 6.8718e-04);
+    set_conductance(HALF, 16, 7.7606e-04);
+    set_conductance(HALF, 20, 9.3626e-04);
+    set_conductance(HALF, 24, 1.0960e-03);
+    set_conductance(HALF, 32, 1.3822e-03);
+    set_conductance(HALF, 48, 1.7576e-03);
+    set_conductance(HALF, 63, 1.9871e-03);
+    set_conductance(TWO_THIRDS, 3, 2.0920e-04);
+    set_conductance(TWO_THIRDS, 4, 2.7607e-04);
+    set_conductance(TWO_THIRDS, 6, 4.1709e-04);
+    set_conductance(TWO_THIRDS, 8, 5.5662e-04);
+    set_conductance(TWO_THIRDS, 10, 6.7585e-04);
+    set_conductance(TWO_THIRDS, 12, 7.8216e-04);
+    set_conductance(TWO_THIRDS, 14, 8.8367e-04);
+    set_conductance(TWO_THIRDS, 16, 9.7715e-04);
+    set_conductance(TWO_THIRDS, 20, 1.1392e-03);
+    set_conductance(TWO_THIRDS, 24, 1.2879e-03);
+    set_conductance(TWO_THIRDS, 32, 1.5457e-03);
+    set_conductance(TWO_THIRDS, 48, 1.8498e-03);
+    set_conductance(TWO_THIRDS, 63, 2.0328e-03);
   endtask
 
   // Store one measured conductance

@@ -26,6 +26,10 @@ module fr_model_tb;
   real        energy_at_first;
   real        energy_at_last;
   real        terms_at_first [7];
+  real        plain_energy_start;
+  real        plain_output_start;
+  real        plain_vout_start;
+  real        plain_terms_start [7];
   real        terms_at_last [7];
   string      term_names [7] = '{"ideal_stage", "plate_parasitics", "leakage", "drivers", "comparator",
                                  "kit_cells", "logic"};
@@ -89,6 +93,18 @@ module fr_model_tb;
     #300 en = 1'b1;
   end
 
+  // Take the plain window too, for loads that fire less than twice in it
+  // The model stores no charge in the flying capacitors, so a plain window
+  // counts no phase twice.
+  initial begin
+    #(start * 1e9);
+    plain_energy_start = dut.analog.energy_in;
+    plain_output_start = output_energy;
+    plain_vout_start = vout_integral;
+    for (int term = 0; term < 7; term++)
+      plain_terms_start[term] = dut.analog.energy_term[term];
+  end
+
   // Count clocks and fired periods in the window
   always @(posedge clk) begin
     if ($realtime * 1e-9 >= start && $realtime * 1e-9 < stop) begin
@@ -136,8 +152,20 @@ module fr_model_tb;
     real efficiency;
     #(stop * 1e9 + 1);
     span = last_phase_at - first_phase_at;
-    if (first_phase_at < 0.0 || span < 0.25 * (stop - start))
-      $fatal(1, "fr_model_tb: too few whole cycles in the window (%.3f us)", span * 1e6);
+    if (first_phase_at < 0.0 || span < 0.25 * (stop - start)) begin
+      $display("fr_model_tb: %.3f us of whole cycles, the plain window is taken", span * 1e6);
+      span = stop - start;
+      energy_at_first = plain_energy_start;
+      output_at_first = plain_output_start;
+      vout_at_first = plain_vout_start;
+      for (int term = 0; term < 7; term++)
+        terms_at_first[term] = plain_terms_start[term];
+      energy_at_last = dut.analog.energy_in;
+      output_at_last = output_energy;
+      vout_at_last = vout_integral;
+      for (int term = 0; term < 7; term++)
+        terms_at_last[term] = dut.analog.energy_term[term];
+    end
     efficiency = 100.0 * (output_at_last - output_at_first) / (energy_at_last - energy_at_first);
     $display("window_us = %.4f", span * 1e6);
     $display("vout_mean_v = %.6f", (vout_at_last - vout_at_first) / span);

@@ -83,13 +83,14 @@ Run the tests that CI runs. The script installs the Python test runner and then 
 
     bash .ci/run
 
-Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 10, 12, 16 and 32), `make ratio-change` (1/2 to 1/3 at 0.55 V through EN low), `make light-after-rated` (5 uA after rated load on 1/3 and 2/3), `make crossings` (the stage and the start-up at the crossings of process, supply, temperature and passives, from `benches/review.toml`), `make layout` (the stage's GDS under build/layout), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
+Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 10, 12, 16 and 32), `make ratio-change` (1/2 to 1/3 at 0.55 V through EN low), `make light-after-rated` (5 uA after rated load on 1/3 and 2/3), `make crossings` (the stage and the start-up at the crossings of process, supply, temperature and passives, from `benches/review.toml`), `make layout` (the stage's GDS under build/layout), `make plots` (the start-up plot, which needs matplotlib), `make logic-test`, `make model-test` (known answers of the real-number model in Icarus) and `make model-sweep` (efficiency against load and the output range of each ratio on the model, with tt parameters from its own block runs).
 
 | folder | contents |
 |---|---|
 | cells/ | hand-written SPICE of the blocks and the top level |
 | layout/ | the Magic script that draws fr_power_stage, and its plot |
 | rtl/ | the control logic in SystemVerilog |
+| model/ | the real-number model of the analog blocks and the macro around the logic |
 | benches/ | ngspice testbenches and their measurement scripts |
 | tests/ | unit tests of the measurement scripts, the logic testbenches and the planted faults |
 | signoff/ | the sign-off configurations of the converter and of the drawn stage, the locked limits and the pending list |

@@ -546,3 +546,102 @@ The whole `.ci/run` of the present design on a clean clone with an empty HOME to
 
 The regulation runs take four fifths of the CPU time, and a run still takes up to 5.5 minutes against the plan's 2. The run sits near the 30-minute aim when the machine has nothing else to do.
 
+
+## Model
+
+The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision, and raises RDY after its decision delay.
+
+The parameters come from block runs at the run's own corner (`benches/model_blocks.py`), written as `name value` lines and read through `+fr_params=FILE`. Without the plusarg the model uses the tt values below.
+
+| block run | deck | parameters |
+|---|---|---|
+| stage open loop through its drivers, VOUT held at 0.35 V (1/4), 0.55 V (1/3, 1/2) or 1.0 V (2/3), two cycles to settle and three measured, every code from the light-load level up | benches/model_stage.sp | conductance per ratio and code, plate capacitance per ratio (input charge beyond the ideal ratio's, per cycle and per volt of VOUT) |
+| comparator with its clock buffer, receivers and CMP buffer at 0.55 V, thresholds bisected to 0.03 mV | benches/model_comparator.sp | offset, DAC step (code 16), hysteresis, decision delay at 1 mV overdrive, energy per clock and per decision change with HYST low and high, kit cells' energy |
+| one 50 ns pulse on each gate line through its kit buffer and driver onto the stage | benches/model_gates.sp | energy per closed interval of each of the 25 lines, idle current |
+| OpenSTA replay of the synthesised logic on an idle, an always-fired and an alternating decision (`logic_replay.replay_power`) | benches/model_blocks.py | logic energy per clock, per fired phase and per decision change |
+
+The tt values, from `make model-sweep` (benches/review.toml model_parameters at tt_27C_1v80, stage extracted, other blocks from their schematics):
+
+| parameter | tt value |
+|---|---|
+| DAC step, offset, hysteresis | 1.2881 mV, 0.016 mV, 2.578 mV |
+| decision delay at 1 mV | 5.35 ns |
+| comparator energy per clock, HYST low / high | 0.228 / 0.253 pJ |
+| kit cells per clock, per decision change | 0.058 / 0.021 pJ |
+| logic per clock, per fired phase, per decision change | 0.095 / 0.631 / 0.224 pJ |
+| gate line per closed interval | 0.094 pJ (S1 weight 1) to 0.200 pJ (S6P) |
+| plate capacitance 1/4, 1/3, 1/2, 2/3 | 2.61, 2.57, 1.63, 1.31 pF per cycle |
+| conductance at the light-load / rated / strongest code, 1/4 | 0.401 / 1.592 / 1.710 mS (codes 3, 32, 63) |
+| same, 1/3 | 0.233 / 1.520 / 1.974 mS (codes 3, 24, 63) |
+| same, 1/2 | 0.098 / 0.596 / 1.987 mS (codes 2, 12, 63) |
+| same, 2/3 | 0.209 / 0.977 / 2.033 mS (codes 3, 16, 63) |
+
+The conductance is measured at one VOUT per ratio, so the model's packet away from that VOUT follows the headroom alone and not the switches' overdrive. The energies are scaled with the square of VIN from the 1.8 V of the block runs.
+
+### Agreement with the transistors
+
+`benches/model_agreement.py` (bench model_agreement, row model_agreement) makes the block runs of 1/2 at the run's corner, runs the model at 0.55 V and 50 uA on 1/2 at 1.8 V from VOUT = 0.55 V over 2 to 42 us, and runs the macro at the same point (`benches/model_agreement.sp`, efficiency_055's harness and window of 2 to 10 us over whole bursts, logic power from the gate-level replay). AGREEMENT_FIGURES
+
+### Loss terms against the loss table
+
+The model at tt with the parameters above, run over 2 to 42 us from VOUT = VREF, against the loss table of the present design (extracted stage), uW:
+
+| term | 0.55 V, 100 uA, 1/2, table | model | 0.35 V, 50 uA, 1/4, table | model |
+|---|---|---|---|---|
+| ideal stage | 90.00 | 90.12 | 22.50 | 22.46 |
+| plate parasitics | 1.03 | 1.59 | 1.58 | 2.52 |
+| stage leakage | 0.02 | 0.00 | 0.01 | 0.00 |
+| gate charge and drivers | 1.17 | 1.40 | 1.70 | 1.93 |
+| kit cells | 0.87 | 0.63 | 0.79 | 0.53 |
+| comparator | 2.40 | 2.28 | 2.11 | 2.12 |
+| logic | 3.91 | 5.06 | 6.19 | 4.39 |
+| input | 99.86 | 101.07 | 33.92 | 33.95 |
+| efficiency | 55.03% | 54.45% | 51.77% | 51.58% |
+
+The model is 0.58 points low at 0.55 V and 100 uA and 0.19 points low at 0.35 V and 50 uA. The totals agree better than the terms. The plate term of the model is the whole input charge beyond the ideal ratio's in the open-loop stage, so it also holds the junction and shoot-through charge that the table's plate estimate leaves out, and the table's gate charge is itself an estimate from gate area. The logic's three patterns never move the throttle level, so the model misses the level register's clocking when the burst rule climbs and falls (0.35 V on 1/4) and counts too much where the level holds (0.55 V on 1/2).
+
+### Efficiency against load
+
+Model, tt parameters, 1.8 V, 5 to 85 us from VOUT = VREF (`make model-sweep`, build/model/efficiency_load.csv). A star marks a point whose mean VOUT is more than 8 mV from VREF.
+
+| VOUT | ratio | 1 uA | 2 uA | 5 uA | 10 uA | 20 uA | 50 uA | 100 uA |
+|---|---|---|---|---|---|---|---|---|
+| 0.35 V | 1/4 | 8.5% | 14.1% | 23.1% | 34.4% | 44.7% | 51.4% | 60.8% |
+| 0.35 V | 1/3 | 8.5% | 13.8% | 22.3% | 29.4% | 41.2%* | 47.9%* | 46.5% |
+| 0.35 V | 1/2 | 7.9% | 12.5% | 19.3% | 24.1% | 30.6% | 34.7%* | 34.5% |
+| 0.35 V | 2/3 | 8.6%* | 12.2%* | 18.3%* | 21.9% | 24.3% | 27.3%* | 29.5%* |
+| 0.55 V | 1/3 | 12.2% | 19.6% | 30.5% | 37.8% | 41.1% | 58.1% | 64.5% |
+| 0.55 V | 1/2 | 12.1% | 18.9% | 28.4% | 40.1% | 47.4% | 48.8% | 54.5% |
+| 0.55 V | 2/3 | 12.1% | 18.7% | 27.7% | 33.1% | 36.5% | 42.2%* | 44.6%* |
+| 1.00 V | 2/3 | 20.0% | 29.6% | 41.7% | 51.5% | 64.7%* | 66.1% | 72.4% |
+
+At light load the logic's and the comparator's energy per clock dominates, so efficiency falls with load on every ratio. Below 20 uA the light-load packet overshoots on the ratios with the most headroom. At the datasheet's points the model gives 51.4% at 0.35 V and 50 uA on 1/4, 54.5% at 0.55 V and 100 uA on 1/2 and 72.4% at 1.0 V and 100 uA on 2/3.
+
+### Output range of each ratio
+
+Model, tt parameters, 5 to 85 us from VOUT = VREF, VREF from 0.35 to 1.0 V in 50 mV steps (`make model-sweep`, build/model/ratio_range.csv). A ratio regulates at a VREF when the mean VOUT is within 8 mV at 5 uA and at the rated load (50 uA below 0.45 V, 100 uA above).
+
+| VIN | ratio | regulates at 5 uA and rated load | misses inside that span |
+|---|---|---|---|
+| 1.62 V | 1/4 | 0.35 V | none |
+| 1.62 V | 1/3 | 0.35 to 0.45 V | none |
+| 1.62 V | 1/2 | 0.35 to 0.75 V | none |
+| 1.62 V | 2/3 | 0.50 to 1.00 V | none |
+| 1.8 V | 1/4 | 0.35 to 0.40 V | none |
+| 1.8 V | 1/3 | 0.40 to 0.55 V | none |
+| 1.8 V | 1/2 | 0.40 to 0.85 V | none |
+| 1.8 V | 2/3 | 0.65 to 1.00 V | none |
+| 1.98 V | 1/4 | 0.35 to 0.40 V | none |
+| 1.98 V | 1/3 | 0.45 to 0.60 V | none |
+| 1.98 V | 1/2 | 0.45 to 0.90 V | none |
+| 1.98 V | 2/3 | 0.75 V, 0.85 to 1.00 V | +8.2 mV at 0.8 V, 100 uA |
+
+The bottom of each span is set by the light-load packet, which overshoots by more than 8 mV where the headroom is large, and the top by the strongest code, which can no longer carry the rated load. The datasheet's ratio table lies inside these spans at every supply: 0.35 V on 1/4, 0.55 V on 1/2 at 1.62 and 1.8 V and on 1/3 at 1.98 V, and 1.0 V on 2/3.
+
+### Design failures
+
+**The model stopped at its first parameter.** Icarus 13 compiles a `case` on a string but fails at run time with an operand width mismatch, so the parameter names are matched with an `if` chain.
+
+**The first comparator block run took five minutes.** Fifty bisection runs at a 0.1 ns largest step cost 2.6 s each. A 1 ns step made it fast but moved the offset by 1 mV and halved the hysteresis. The run now bisects three thresholds (offset, code 16, and the threshold after a low VOUT with HYST high) to 0.03 mV around their expected values at a 0.2 ns step, which gives 1.2881 mV and 2.578 mV against 1.2866 and 2.617 mV from the ten-step bisection of all five at 0.1 ns.
+
+**Light loads left no whole cycle in the window.** On 2/3 at 0.35 V and 1 uA a burst came less than once in 80 us. Because the model stores no charge in the flying capacitors, its testbench takes the plain window where whole cycles cover less than a quarter of it.
