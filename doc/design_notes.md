@@ -580,7 +580,7 @@ The conductance is measured at one VOUT per ratio, so the model's packet away fr
 
 ### Agreement with the transistors
 
-`benches/model_agreement.py` (bench model_agreement, row model_agreement) makes the block runs of 1/2 at the run's corner, runs the model at 0.55 V and 50 uA on 1/2 at 1.8 V from VOUT = 0.55 V over 2 to 42 us, and runs the macro at the same point (`benches/model_agreement.sp`, efficiency_055's harness and window of 2 to 10 us over whole bursts, logic power from the gate-level replay). AGREEMENT_FIGURES
+`benches/model_agreement.py` (bench model_agreement, row model_agreement) makes the block runs of 1/2 at the run's corner, runs the model at 0.55 V and 50 uA on 1/2 at 1.8 V from VOUT = 0.55 V over 2 to 42 us, and runs the macro at the same point (`benches/model_agreement.sp`, efficiency_055's harness and window of 2 to 10 us over whole bursts, logic power from the gate-level replay). At tt_27C_1v80 (`signoff sim signoff/funnel_rail.toml model_agreement --corner tt_27C_1v80`, stage extracted) the model gives 48.843% and the transistors 48.374%, so error_pts is 0.469 against the specification's 4 points. The mean VOUT is 549.31 mV in the model and 549.39 mV on the transistors, and the fire rate 0.663 against 0.686. The macro runs in a thread beside the block runs, so two ngspice processes run at once. The bench took 4 min 52 s of wall time and 7.8 CPU minutes on a shared machine, and 3 min 9 s and 5.6 CPU minutes in an earlier run on a quieter one, against the 6 minutes aimed at. The macro's transient is the longest part, at about 3 CPU minutes.
 
 ### Loss terms against the loss table
 
