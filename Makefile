@@ -7,12 +7,16 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/fr_levels.sv rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: cosim synth logic-test logic-gate-test cosim-smoke
+.PHONY: cosim synth flow logic-test logic-gate-test cosim-smoke
 
 # Control logic
 cosim: $(LOGIC_DIR)/fr_control.vvp
 
 synth: $(LOGIC_DIR)/fr_control_syn.v
+
+# Placement and routing in the kit's stock flow, under build/flow
+flow: synth
+	bash flow/run.sh
 
 logic-test: $(LOGIC_DIR)/fr_control_tb.vvp
 	vvp -n $<
@@ -51,7 +55,7 @@ CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98
 .PHONY: all layout typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
 .PHONY: ratio-change light-after-rated crossings
 
-all: cosim synth layout
+all: cosim synth flow layout
 
 # Power stage layout from the kit's generators
 layout:

@@ -1,4 +1,4 @@
-"""fr_control power from a gate-level replay"""
+"""fr_control power from a gate-level replay of the routed netlist"""
 
 import os
 import re
@@ -11,7 +11,10 @@ import fr_measure as measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "fr_logic_replay_tb.sv")
 SCRIPT = os.path.join(ROOT, "scripts", "logic_replay_power.tcl")
-NETLIST = os.path.join(ROOT, "build", "logic", "fr_control_syn.v")
+ROUTED = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "fr_control", "base")
+NETLIST = os.path.join(ROUTED, "6_final.v")
+SPEF = os.path.join(ROUTED, "6_final.spef")
+SYNTHESISED = os.path.join(ROOT, "build", "logic", "fr_control_syn.v")
 SCOPE = "fr_logic_replay_tb/dut"
 
 # Nets of logic.txt in ctl_in bit order
@@ -123,12 +126,29 @@ def simulate(words, start, stop, netlist, work):
     return vcd
 
 
-def estimate(vcd, netlist, work):
-    """OpenSTA power at 1.8 V from the VCD, in watts."""
+def check_parasitics(output):
+    """Fail unless OpenSTA found every driver annotated by the SPEF."""
+    unannotated = re.search(r"^Found (\d+) unannotated drivers", output, re.MULTILINE)
+    partial = re.search(r"^Found (\d+) partially unannotated drivers", output, re.MULTILINE)
+    if unannotated is None or partial is None:
+        raise measure.MeasureError(f"OpenSTA reported no parasitic annotation: {output.strip()[-400:]}")
+    if int(unannotated.group(1)) or int(partial.group(1)):
+        raise measure.MeasureError(f"the SPEF leaves {unannotated.group(1)} drivers unannotated and "
+                                   f"{partial.group(1)} partially annotated")
+
+
+def estimate(vcd, netlist, work, spef=SPEF):
+    """OpenSTA power at 1.8 V from the VCD, in watts.
+
+    With spef None the netlist is taken without wires, as synthesis left it.
+    """
     if shutil.which("sta") is None:
         raise measure.MeasureError("sta is not on the PATH")
-    environment = dict(os.environ, PDK_ROOT=pdk_root(), FR_NETLIST=netlist, FR_VCD=vcd, FR_SCOPE=SCOPE)
+    environment = dict(os.environ, PDK_ROOT=pdk_root(), FR_NETLIST=netlist, FR_VCD=vcd, FR_SCOPE=SCOPE,
+                       FR_SPEF=spef or "")
     output = run(["sta", "-no_init", "-exit", SCRIPT], work, environment)
+    if spef:
+        check_parasitics(output)
 
     # Check the annotation
     annotated = re.search(r"^Annotated (\d+) pin activities", output, re.MULTILINE)
@@ -141,18 +161,25 @@ def estimate(vcd, netlist, work):
                                    f"fewer than {LEAST_ANNOTATED:.0%}")
     say(f"{annotated.group(1)} of {pins} pins annotated")
 
-    found = measure.figures(output).get("logic_replay_power_uw")
+    figures = measure.figures(output)
+    found = figures.get("logic_replay_power_uw")
     if found is None or not found >= 0:
         raise measure.MeasureError(f"OpenSTA printed no power figure: {output.strip()[-400:]}")
+    if "logic_replay_cells_uw" not in figures or "logic_replay_ports_uw" not in figures:
+        raise measure.MeasureError(f"OpenSTA printed no split of the power: {output.strip()[-400:]}")
+    say(f"cells {figures['logic_replay_cells_uw']:.4f} uW, nets behind the inputs "
+        f"{figures['logic_replay_ports_uw']:.4f} uW at 1.8 V")
     return found * 1e-6
 
 
-def replay_power(path, supply, window, folder=None, netlist=NETLIST):
+def replay_power(path, supply, window, folder=None, netlist=NETLIST, spef=SPEF):
     """Power of fr_control over the window of a run, in watts.
 
     path is the run's logic.txt, supply the run's VIN in volts and window
-    (start, stop) in seconds. The work is done in a temporary folder under
-    folder, or under the folder of path, and is removed when it succeeds.
+    (start, stop) in seconds. The routed netlist is replayed and its SPEF
+    read, unless other files are given (spef None: no wires). The work is done
+    in a temporary folder under folder, or under the folder of path, and is
+    removed when it succeeds.
     """
     start, stop = window
     if not 0.5 < supply < 3.0:
@@ -167,15 +194,17 @@ def replay_power(path, supply, window, folder=None, netlist=NETLIST):
     say(f"{len(words) - 1} ctl_in changes up to {stop * 1e6:.3f} us from {path}")
 
     # Replay and estimate
-    if not os.path.isfile(netlist):
-        raise measure.MeasureError(f"missing {netlist}, run make synth")
+    for needed in (netlist, spef):
+        if needed and not os.path.isfile(needed):
+            raise measure.MeasureError(f"missing {needed}, run make flow")
     netlist = os.path.abspath(netlist)
+    say(f"replaying {netlist}" + (f" with {spef}" if spef else " without parasitics"))
     try:
         work = tempfile.mkdtemp(prefix="logic_replay_", dir=folder or os.path.dirname(os.path.abspath(path)))
     except OSError as error:
         raise measure.MeasureError(f"cannot make a work folder: {error}")
     vcd = simulate(words, start, stop, netlist, work)
-    power = estimate(vcd, netlist, work)
+    power = estimate(vcd, netlist, work, spef and os.path.abspath(spef))
     shutil.rmtree(work, ignore_errors=True)
 
     # Scale to the supply

@@ -45,10 +45,10 @@ def write_logic(tmp_path, busy, name="logic.txt", stop=RUN):
     return path
 
 
-# Idle power from the tt Liberty: the two dlclkp_1 clock gates, the flop
-# clocked on CLK directly and the clock pins they load, at 8 MHz with every
-# enable low
-IDLE_WATTS = 0.75e-6
+# Idle power from the tt Liberty and the routed SPEF: the two dlclkp_1 clock
+# gates and the flop clocked on CLK directly (0.75 uW), and the 16 fF of pins
+# and wire behind CLK charged at 8 MHz (0.41 uW), with every enable low
+IDLE_WATTS = 1.16e-6
 
 
 # input_words
@@ -90,6 +90,28 @@ def test_idle_clock_is_near_the_clock_gates_and_below_busy(tmp_path):
     print(f"replay idle {idle * 1e6:.3f} uW, busy {busy * 1e6:.3f} uW")
     assert IDLE_WATTS / 1.5 < idle < IDLE_WATTS * 1.5
     assert busy > 1.5 * idle
+
+
+def test_synthesised_netlist_without_wires_is_lower(tmp_path):
+    path = str(write_logic(tmp_path, busy=True, stop=2e-6))
+    routed = replay.replay_power(path, SUPPLY, window=(1e-6, 2e-6))
+    bare = replay.replay_power(path, SUPPLY, window=(1e-6, 2e-6), netlist=replay.SYNTHESISED, spef=None)
+    assert bare < routed < 1.5 * bare
+
+
+def test_missing_spef_fails(tmp_path):
+    path = str(write_logic(tmp_path, busy=False, stop=0.5e-6))
+    with pytest.raises(m.MeasureError, match="make flow"):
+        replay.replay_power(path, SUPPLY, window=(0.1e-6, 0.5e-6), spef=str(tmp_path / "absent.spef"))
+
+
+def test_parasitic_report_is_read():
+    replay.check_parasitics("Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n")
+    for text in ["", "Found 0 unannotated drivers.\n",
+                 "Found 3 unannotated drivers.\nFound 0 partially unannotated drivers.\n",
+                 "Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n"]:
+        with pytest.raises(m.MeasureError):
+            replay.check_parasitics(text)
 
 
 def test_power_scales_with_supply_squared(tmp_path):

@@ -73,7 +73,7 @@ The plot below is made by `make plots` (scripts/plot_startup.py) from the typica
 
 ## Using it
 
-The project needs the `signoff` command, the sign-off tool of this machine, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim Icarus plug-in, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Magic, netgen and KLayout (for the stage's layout, DRC and LVS) and the SKY130 PDK under `PDK_ROOT`.
+The project needs the `signoff` command, the sign-off tool of this machine, which judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim Icarus plug-in, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), the OpenROAD flow scripts under `FLOW_HOME` (`make flow` places and routes the logic into build/flow in about a minute and a half), Magic, netgen and KLayout (for the stage's layout, DRC and LVS) and the SKY130 PDK under `PDK_ROOT`.
 
 Run the typical closed-loop start-up and regulation (the whole circuit at tt_27C_1v80, about three CPU minutes):
 

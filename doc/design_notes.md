@@ -355,6 +355,56 @@ The same replay splits the power of the netlist now in place as follows.
 
 The level does not move in this window, so its flops take nothing. The logic keeps 10 flops (pointer 2, ratio 2, level 4, history 2) and two clock gates in 140 cells. The 2.0 uW budget at rated load is still not met. About half of what remains is clocking that the rule needs, namely the two clock gates and the last-decision flop on every edge and three flops in every fired period. Note that the Liberty puts the clock of a dfrtp_1 at 0.33 uW at 8 MHz, where the transistor-level run above gives 0.14 uW, so the replayed figures overstate the clocking.
 
+### Flow and logic benches
+
+The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` into build/flow). The flow takes the netlist that `make synth` writes, so the hand-placed kit cells reach the layout, and the gate-level testbench and the power replay check the very cells that are routed. It repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners with a 0.1 ns hold margin, and `benches/logic_flow.py` then times the routed netlist with its OpenRCX SPEF in OpenSTA, one corner at a time, with 5% early and late derates from `flow/fr_control.sdc`.
+
+| figure | value |
+|---|---|
+| detailed-route violations | 0 |
+| worst slack at ss_n40C_1v60 | 0.418 ns (hold, removal of RST_N), setup 35.05 ns |
+| worst slack at ff_100C_1v95 | 0.103 ns (hold), setup 36.60 ns |
+| cells | 148 from synthesis, 7 hold buffers, no clock buffers, no port buffers |
+
+**The tree builder buffered the switch enables as clock nets.** The fire gate takes CLK so that fire falls at the rising edge, and the tree builder follows every timing arc from the clock and ignores set_sense. The first run built trees on fire and on every switch enable, with 56 clkbuf_16 and 13 delay buffers, and then needed 20 hold buffers. The SDC now cuts the clock arc of the fire gate (set_disable_timing), so the path from CLK through that gate is untimed.
+
+**A clock tree cost more than it gave.** With the arc cut, the tree builder still placed 27 clock buffers and 15 delay buffers that balance the gated flops against the flop on CLK. CLK drives two clock gates, one flop and the fire gate, and each gate drives three or six flops within 60 um, so no tree is built (`flow/pre_cts.tcl` skips the clock nets) and the macro's clkbuf_1 on CLK is the root. Hold is met by 7 dlygate4sd3_1 on RST_N, EN and RATIO, which hold still while the loop runs.
+
+**The timing-driven placer kept buffers on busy nets.** Its trial repairs left a buf_4 on fire, which moves in every fired period. The placer now works for wire length alone (GPL_TIMING_DRIVEN = 0), and the core is filled to 50% so that the wires stay short. repair_design still sizes the fire gate up from o21ai_0 to o21ai_1, because fire drives ten gates.
+
+The logic's power in the efficiency and no-load figures now comes from the routed netlist and its SPEF (`benches/logic_replay.py`). OpenSTA charges a net to the cell that drives it, so the nets behind the inputs, which the macro's buf_1 and clkbuf_1 drive, are added as C V^2 / 2 per transition of the replay. The earlier figure left these out, and the ngspice runs do not see them either, because the bridges load the kit buffers with nothing. On the efficiency_055 run at tt_27C_1v80 (`signoff sim signoff/funnel_rail.toml efficiency_055 --corner tt_27C_1v80 --out build/logic_runs/eff055`, stage extracted, other blocks schematic, window 3.15 to 9.15 us) the parts are as follows.
+
+| part | power |
+|---|---|
+| cells of the synthesised netlist, as before | 3.912 uW |
+| pin capacitance behind the inputs, left out before | 0.481 uW |
+| cells that the flow adds or resizes (7 hold buffers, the o21ai_1) | 0.048 uW |
+| wires between cells | 0.511 uW |
+| wires behind the inputs | 0.121 uW |
+| total | 5.073 uW |
+
+The fill and tap cells hold no switching node. With the routed figure, efficiency_055 at tt falls from 55.025% to 54.392%, because the row kept only 0.025 points over its 55% limit. Both figures come from the same waveforms, because the logic did not change. Of the 1.16 uW, 0.63 uW is wire and 0.48 uW is pin charge that was always drawn and never counted.
+
+The reset test (`benches/logic_reset.py`, `tests/logic/fr_control_reset_tb.sv`) holds RST_N low for three clocks from an unknown start while every data input moves between 0, 1 and x, releases it with known inputs in each of the eight EN and RATIO settings, and then counts every output bit that is unknown in the next 25 periods, with the decision random. It runs on the RTL and on the synthesised netlist with the kit's Verilog models, and prints the larger count as `unknown_outputs`. Both give 0. The netlist view matters: with the planted fault (`tests/faults/pointer_without_reset.patch`, the pointer without its reset) the RTL still gives 0, because the phase decode's default branch turns an unknown pointer into phase 1, while the netlist gives 25.
+
+The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs the RTL around the real-number model `model/fr_analog.sv` at tt in Icarus. A reference of the burst and throttle rules, written in the testbench, predicts the switch enables and the DAC code of every period and compares them late in the period. The named checks are listed below, with the figures of the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/logic_runs/logic_bench` (44 checks, 0 failures).
+
+| check | expected |
+|---|---|
+| regulation at 5 uA and at rated load on 1/4 (0.35 V), 1/2 and 1/3 (0.55 V) and 2/3 (1.0 V) | mean VOUT within 6 mV of VREF |
+| climb at rated load | the level reaches the rated level and the loop fires in fewer than 90% of clocks |
+| third fired period of a burst from the light-load level | the rated code |
+| burst that does not end | code 63 |
+| single-phase bursts with one idle clock | level held |
+| single-phase bursts with two idle clocks | one level down each |
+| two-phase burst, then 5 and then 16 idle clocks | four levels down, then the light-load level |
+| hysteresis at 5 uA on 1/2 | decision band of at least 4.7 mV |
+| TRIM at -32 and +31 | mean VOUT moved by 1.287 mV a code, within 6 mV |
+| EN low, EN high and RATIO | every switch opens at once, no phase before the next edge, the first phase is phase 1 at the light-load code, RATIO is ignored while EN is high |
+| reset with EN tied high | the first clock loads RATIO, then the loop regulates |
+
+The model puts the mean at 5 uA at +4.5 mV on 1/4 and +5.2 mV on 2/3, where the transistor runs give at most +2.8 and +3.8 mV, so the bench allows 6 mV. Its rule sequences drive the decision from the testbench and the regulation checks take it from the model. The bench takes 12.5 s, the reset test 1.1 s and the timing of the routed netlist 2.1 s. The flow takes about 80 s of wall time and 90 s of CPU time on two threads, of which detailed routing takes 16 s.
+
 ## Cosimulation and benches
 
 **A time step capped at 0.2 ns made a 3 us run take two minutes.** ngspice takes the smaller of the print step and a fiftieth of the run as its largest step. The closed-loop decks now give a 1 ns print step and a 10 ns largest step, and a 12 us start-up run at tt takes about 2.5 CPU minutes.
