@@ -403,7 +403,7 @@ The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs
 | EN low, EN high and RATIO | every switch opens at once, no phase before the next edge, the first phase is phase 1 at the light-load code, RATIO is ignored while EN is high |
 | reset with EN tied high | the first clock loads RATIO, then the loop regulates |
 
-The model puts the mean at 5 uA at +4.5 mV on 1/4 and +5.2 mV on 2/3, where the transistor runs give at most +2.8 and +3.8 mV, so the bench allows 6 mV. Its rule sequences drive the decision from the testbench and the regulation checks take it from the model. The bench takes 12.5 s, the reset test 1.1 s and the timing of the routed netlist 2.1 s. The flow takes about 80 s of wall time and 90 s of CPU time on two threads, of which detailed routing takes 16 s.
+The model puts the mean at 5 uA at +4.5 mV on 1/4 and +5.2 mV on 2/3, where the transistor runs give at most +2.8 and +3.8 mV, so the bench allows 6 mV. Its rule sequences drive the decision from the testbench and the regulation checks take it from the model. The bench takes 12.5 s, the reset test 1.1 s and the timing of the routed netlist 2.1 s. The flow takes about 80 s of wall time and 90 s of CPU time on two threads, of which detailed routing takes 16 s. Two runs wrote the same netlist and the same SPEF apart from its date line.
 
 ## Cosimulation and benches
 
