@@ -357,13 +357,13 @@ The level does not move in this window, so its flops take nothing. The logic kee
 
 ### Flow and logic benches
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` into build/flow). The flow takes the netlist that `make synth` writes, so the hand-placed kit cells reach the layout, and the gate-level testbench and the power replay check the very cells that are routed. It repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners with a 0.1 ns hold margin, and `benches/logic_flow.py` then times the routed netlist with its OpenRCX SPEF in OpenSTA, one corner at a time, with 5% early and late derates from `flow/fr_control.sdc`.
+The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` into build/flow). The flow takes the netlist that `make synth` writes, so the hand-placed kit cells reach the layout, and the gate-level testbench and the power replay check the very cells that are routed. It repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners with a 0.1 ns hold margin, and `benches/logic_flow.py` then times the routed netlist with its OpenRCX SPEF in OpenSTA, one corner at a time, with 5% early and late derates from `flow/fr_control.sdc`. The figures below are from `signoff sim signoff/funnel_rail.toml flow --corner tt_27C_1v80 --out build/logic_runs/flow`.
 
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| worst slack at ss_n40C_1v60 | 0.418 ns (hold, removal of RST_N), setup 35.05 ns |
-| worst slack at ff_100C_1v95 | 0.103 ns (hold), setup 36.60 ns |
+| worst slack at ss_n40C_1v60 | 0.418 ns (hold, removal of RST_N), setup 34.58 ns |
+| worst slack at ff_100C_1v95 | 0.103 ns (hold), setup 36.57 ns |
 | cells | 148 from synthesis, 7 hold buffers, no clock buffers, no port buffers |
 
 **The tree builder buffered the switch enables as clock nets.** The fire gate takes CLK so that fire falls at the rising edge, and the tree builder follows every timing arc from the clock and ignores set_sense. The first run built trees on fire and on every switch enable, with 56 clkbuf_16 and 13 delay buffers, and then needed 20 hold buffers. The SDC now cuts the clock arc of the fire gate (set_disable_timing), so the path from CLK through that gate is untimed.
