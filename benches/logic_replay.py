@@ -165,10 +165,6 @@ def estimate(vcd, netlist, work, spef=SPEF):
     found = figures.get("logic_replay_power_uw")
     if found is None or not found >= 0:
         raise measure.MeasureError(f"OpenSTA printed no power figure: {output.strip()[-400:]}")
-    if "logic_replay_cells_uw" not in figures or "logic_replay_ports_uw" not in figures:
-        raise measure.MeasureError(f"OpenSTA printed no split of the power: {output.strip()[-400:]}")
-    say(f"cells {figures['logic_replay_cells_uw']:.4f} uW, nets behind the inputs "
-        f"{figures['logic_replay_ports_uw']:.4f} uW at 1.8 V")
     return found * 1e-6
 
 

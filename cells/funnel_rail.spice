@@ -17,7 +17,6 @@ Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 en_buf low rdy
 
 * clock buffer
 Xclock CLK VSS VSS VIN_CELLS VIN_CELLS clk_core sky130_fd_sc_hd__clkbuf_1
-Cclk_core clk_core VSS 10f
 
 * pin and comparator receivers
 Xrst_n RST_N VSS VSS VIN_CELLS VIN_CELLS rst_n_buf sky130_fd_sc_hd__buf_1
@@ -33,6 +32,25 @@ Xtrim5 TRIM5 VSS VSS VIN_CELLS VIN_CELLS trim5_buf sky130_fd_sc_hd__buf_1
 Xlow low VSS VSS VIN_CELLS VIN_CELLS low_buf sky130_fd_sc_hd__buf_1
 Xrdy rdy VSS VSS VIN_CELLS VIN_CELLS rdy_buf sky130_fd_sc_hd__buf_1
 Xcmp_pin low_buf VSS VSS VIN_CELLS VIN_CELLS CMP sky130_fd_sc_hd__buf_2
+
+* routed inputs of fr_control
+* Each receiver carries the pins and wire of its net in the routed logic, from
+* the SPEF of make flow (logic_replay_input lines of the power replay). OpenSTA
+* charges these nets to their drivers, which are here, so the replayed logic
+* power leaves them out.
+Cin_clk clk_core VSS 15.9f
+Cin_rst_n rst_n_buf VSS 2.7f
+Cin_en en_buf VSS 14.1f
+Cin_low low_buf VSS 10.6f
+Cin_rdy rdy_buf VSS 2.9f
+Cin_ratio0 ratio0_buf VSS 8.6f
+Cin_ratio1 ratio1_buf VSS 8.1f
+Cin_trim0 trim0_buf VSS 0.2f
+Cin_trim1 trim1_buf VSS 0.2f
+Cin_trim2 trim2_buf VSS 0.3f
+Cin_trim3 trim3_buf VSS 0.2f
+Cin_trim4 trim4_buf VSS 0.2f
+Cin_trim5 trim5_buf VSS 0.3f
 
 * logic boundary
 * The bridges only translate levels at cell outputs and inputs, so each one

@@ -15,7 +15,6 @@ set netlist $::env(FR_NETLIST)
 set vcd $::env(FR_VCD)
 set scope $::env(FR_SCOPE)
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set volts 1.8
 
 # Load the design
 puts "logic_replay_power: reading $liberty"
@@ -52,12 +51,19 @@ if {[catch {read_vcd -scope $scope $vcd} message]} {
 }
 report_activity_annotation
 
-# Add the nets that the ports drive
-# OpenSTA charges a net's capacitance to the cell that drives it, so the
-# pins and wires behind the inputs, which the macro's buf_1 and clkbuf_1
-# drive, are left out of report_power. Each takes C V^2 / 2 per transition.
-set port_watts 0.0
-set wire_watts 0.0
+# Load the outputs
+# Every switch enable and DAC bit drives one kit buf_1 in the macro's netlist,
+# whose input the bridges there charge from nothing.
+set buffer_input [get_lib_pins -quiet */sky130_fd_sc_hd__buf_1/A]
+if {[llength $buffer_input] != 1} {
+  fail "no single buf_1 input pin in the Liberty"
+}
+set_load [get_property $buffer_input capacitance] [all_outputs]
+
+# List the nets behind the inputs
+# The macro's netlist loads each receiver with its net, pins and wire, so
+# the cosimulation draws their charge and it is not added here. OpenSTA
+# charges a net to the cell that drives it, which leaves these nets out.
 foreach port [get_ports -filter "direction==input" *] {
   set name [get_full_name $port]
   set net [get_nets -quiet $name]
@@ -66,25 +72,15 @@ foreach port [get_ports -filter "direction==input" *] {
   }
   set capacitance [$net capacitance [sta::cmd_scene] max]
   set wire [$net wire_capacitance [sta::cmd_scene] max]
-  set transitions [lindex [get_property $port activity] 0]
-  if {![string is double -strict $transitions] || ![string is double -strict $capacitance]} {
-    fail "no activity or capacitance for $name"
-  }
-  set watts [expr {0.5 * $capacitance * $volts * $volts * $transitions}]
-  puts [format "logic_replay_port %s %.2f fF (wire %.2f fF) %.4g per s %.4f uW" $name \
-          [expr {$capacitance * 1e15}] [expr {$wire * 1e15}] $transitions [expr {$watts * 1e6}]]
-  set port_watts [expr {$port_watts + $watts}]
-  set wire_watts [expr {$wire_watts + 0.5 * $wire * $volts * $volts * $transitions}]
+  puts [format "logic_replay_input %s %.2f fF (wire %.2f fF)" $name \
+          [expr {$capacitance * 1e15}] [expr {$wire * 1e15}]]
 }
 
 # Report
 report_power
-set cells [lindex [sta::design_power [sta::cmd_scene]] 3]
-if {![string is double -strict $cells]} {
+set total [lindex [sta::design_power [sta::cmd_scene]] 3]
+if {![string is double -strict $total]} {
   fail "no power figure"
 }
-puts [format "logic_replay_cells_uw = %.4f" [expr {$cells * 1e6}]]
-puts [format "logic_replay_ports_uw = %.4f" [expr {$port_watts * 1e6}]]
-puts [format "logic_replay_port_wires_uw = %.4f" [expr {$wire_watts * 1e6}]]
-puts [format "logic_replay_power_uw = %.4f" [expr {($cells + $port_watts) * 1e6}]]
+puts [format "logic_replay_power_uw = %.4f" [expr {$total * 1e6}]]
 exit 0

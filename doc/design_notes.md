@@ -385,6 +385,12 @@ The logic's power in the efficiency and no-load figures now comes from the route
 
 The fill and tap cells hold no switching node. With the routed figure, efficiency_055 at tt falls from 55.025% to 54.392%, because the row kept only 0.025 points over its 55% limit. Both figures come from the same waveforms, because the logic did not change. Of the 1.16 uW, 0.63 uW is wire and 0.48 uW is pin charge that was always drawn and never counted.
 
+**The clock's load was counted twice, and the outputs' loads not at all.** The macro's netlist already loaded the clkbuf_1 on CLK with 10 fF for the logic's clock pins, so the replay's term for the clock net (15.9 fF, 0.41 uW) counted most of it a second time. The logic's outputs, on the other hand, each drive a kit buf_1 whose input the bridges charge from nothing. The charge of every net now has one owner. Each receiver in `cells/funnel_rail.spice` is loaded with its routed net, pins and wire as the replay lists them (`logic_replay_input` lines), so the cosimulation draws that charge from the cells' branch, and the replay adds the buf_1 input as the load of every output and leaves the input nets out. The loads are typed into the netlist, so they must be copied again when the flow's layout changes.
+
+The same efficiency_055 run at tt_27C_1v80 with these loads (`signoff sim signoff/funnel_rail.toml efficiency_055 --corner tt_27C_1v80`, stage extracted, other blocks schematic) gives 54.51%, with 4.53 uW of logic and 1.24 uW in the kit cells' branch, where the cells took 0.87 uW before. efficiency_035 gives 50.48% at tt and 45.60% at ff_85C_1v98 (7.09 and 7.55 uW of logic), so that row keeps 0.6 points.
+
+A denser core (75% utilisation, placement density 0.90, in a copy of the flow) gave 5.27 uW where the 50% core gives 5.07 uW in the replay with the input nets counted, because the input nets grew from 0.12 to 0.25 uW of wire while the wires between cells shrank by less. The 50% core is kept.
+
 The reset test (`benches/logic_reset.py`, `tests/logic/fr_control_reset_tb.sv`) holds RST_N low for three clocks from an unknown start while every data input moves between 0, 1 and x, releases it with known inputs in each of the eight EN and RATIO settings, and then counts every output bit that is unknown in the next 25 periods, with the decision random. It runs on the RTL and on the synthesised netlist with the kit's Verilog models, and prints the larger count as `unknown_outputs`. Both give 0. The netlist view matters: with the planted fault (`tests/faults/pointer_without_reset.patch`, the pointer without its reset) the RTL still gives 0, because the phase decode's default branch turns an unknown pointer into phase 1, while the netlist gives 25.
 
 The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs the RTL around the real-number model `model/fr_analog.sv` at tt in Icarus. A reference of the burst and throttle rules, written in the testbench, predicts the switch enables and the DAC code of every period and compares them late in the period. The named checks are listed below, with the figures of the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/logic_runs/logic_bench` (44 checks, 0 failures).
