@@ -554,7 +554,11 @@ The remaining miss is the light-load case of review finding B2 at the weak corne
 7. The decision taken once in a NAND and the fire gate as an OAI (logic section): 55.03% at tt, with 3.96 uW of logic. The row is met from here on.
 8. The lvt latch NMOS and RDY behind the SR latch (comparator section): 55.025% at tt (efficiency_055, tt), with 2.40 uW of comparator power and 3.91 uW of logic. The RDY change costs 0.12 uW and removes a race, and the lvt latch costs nothing.
 
-The row is met with 0.025 points to spare at tt. The logic's power still comes from the synthesised netlist, so the clock tree and wires of the routed netlist will eat that margin, and the comparator (2.4 against 1.0 uW) and the logic (3.9 against 2.0 uW) remain over their budgets.
+9. The logic's power from the routed netlist and its SPEF, with the nets behind its inputs added (logic section, flow and logic benches): 54.39% at tt on the waveforms of attempt 8, with 5.07 uW of logic. Of the 1.16 uW more, 0.63 uW is wire and 0.48 uW is pin charge that the earlier figure never counted.
+10. Each logic net counted once, with the receivers loaded by their routed nets in the macro's netlist and the outputs by a buf_1 input in the replay: 54.51% at tt (efficiency_055, tt), with 4.53 uW of logic and 1.24 uW in the kit cells.
+11. A denser core for the logic (75% utilisation): 0.2 uW more than the 50% core in the replay, because the input nets grew. Not kept.
+
+The row misses by 0.49 points at tt, about 0.9 uW of input power. The routed wires and the pin charge are real costs, so the row was met only while they were left out. The comparator (2.39 against 1.0 uW) and the logic (4.53 against 2.0 uW) remain the two terms over their budgets. The logic spends about half of its power on clocking that the burst rule needs in every clock (two clock gates and the last-decision flop), and the Liberty puts a flop's clocking at about twice what its transistor netlist draws. Meeting the row needs a logic that clocks fewer cells in every period, or a comparator nearer its 1.0 uW budget, and a whole rerun of regulation for either.
 
 **efficiency_035 (limit 45%).**
 1. Rated code 8 on 1/4: 49.2% at tt, and 45.3% in the quarter_gain run.
