@@ -46,9 +46,9 @@ def write_logic(tmp_path, busy, name="logic.txt", stop=RUN):
 
 
 # Idle power from the tt Liberty and the routed SPEF: the two dlclkp_1 clock
-# gates and the flop clocked on CLK directly (0.75 uW), and the 16 fF of pins
-# and wire behind CLK charged at 8 MHz (0.41 uW), with every enable low
-IDLE_WATTS = 1.16e-6
+# gates and the flop clocked on CLK directly, with every enable low. The pins
+# and wire behind CLK are the macro netlist's load on its clkbuf_1.
+IDLE_WATTS = 0.75e-6
 
 
 # input_words
