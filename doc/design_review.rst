@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S5
      - A model with the macro's pins would copy the control into the model and hide a fault planted in the RTL.
      - Serious
-     - The model is an analog part driven by fr_control's output vector, with a wrapper that holds both.
-     - Pending with the model.
+     - The model is an analog part driven by fr_control's output vector (``model/fr_analog.sv``), with a wrapper that holds both (``model/funnel_rail.sv``).
+     - ``logic_bench`` runs the RTL around ``fr_analog``, and the planted logic fault is a patch to the RTL that ``logic_reset`` catches.
    * - S6
      - The start-up deck stopped at 12 us, so an ss start-up of 15 us gave no value against the 20 us limit.
      - Minor
@@ -120,8 +120,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S7
      - The routed logic adds clock-tree and wire power after the efficiency margins are set.
      - Minor
-     - The efficiency aims keep that margin until the logic's power comes from the routed netlist.
-     - Pending with the OpenROAD flow.
+     - The flow builds no clock tree and adds no port buffers, because the macro's clkbuf_1 and buf_1 cells already drive the logic's pins. The routed wires and the pins behind the inputs still cost about 0.9 uW at 0.55 V and 100 uA, which the efficiency_055 row did not have to spare.
+     - ``efficiency_055`` and ``efficiency_035`` with the logic's power from the routed netlist and its SPEF. efficiency_055 misses at tt and is listed.
    * - B1
      - A 5 to 100 uA step that lands while the level decays from rated after a light-load burst finds it above the floor, so it climbs one level per throttled phase and never jumps. An arithmetic loop model of the stage gave -34 to -38 mV at tt, ss and on 1/3.
      - Serious
