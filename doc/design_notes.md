@@ -53,12 +53,13 @@ A2 carries more than A1 because of its route up the gap. Note that the extractio
 | 0.55 V | 1/2, and 1/3 at 1.98 V | 267.2 mV | 104.6 mV | 51.6 mV |
 | 1.0 V | 2/3 | 139.0 mV | 5.9 mV | 259.3 mV |
 
-The schematic, which has no plate or wire capacitance now, gives figures within 3 mV of these in the same bench (`signoff sim signoff/fr_power_stage.toml stage_load --schematic` at each corner): 60.9, 268.2 and 140.1 mV at tt, 11.5, 107.2 and 7.6 mV at ss, and 102.9, 52.4 and 260.4 mV at ff. The least margin is on 2/3 at ss_n40C_1v62, so a weaker input switch shows there first. The planted faults of this configuration are both caught in the same run.
+The schematic, which has no plate or wire capacitance now, gives figures within 3 mV of these in the same bench (`signoff sim signoff/fr_power_stage.toml stage_load --schematic` at each corner): 60.9, 268.2 and 140.1 mV at tt, 11.5, 107.2 and 7.6 mV at ss, and 102.9, 52.4 and 260.4 mV at ff. The least margin is on 2/3 at ss_n40C_1v62, so a weaker input switch shows there first. The first two planted faults of this configuration are caught in the same run, and all three in `signoff run signoff/fr_power_stage.toml --only faults`.
 
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/s9_strap_on_b1.patch | the plate strap of S9N lands on the B1 bus instead of the A2 landing | lvs, unmatched nets a2 and b1 |
 | tests/faults/long_weight32_segment.patch | the weight-32 throttle segment of S1 and S2 drawn at L 0.5 um in the schematic and the layout, so LVS still matches | stage_rated_load, -9.2 mV at ss_n40C_1v62 and 1.0 V |
+| tests/faults/narrow_s10.patch | S10 drawn at W 4 um, the width of one of its four fingers, in place of 16 um, in the schematic and the layout | stage_rated_load, -23.7 mV at ss_n40C_1v62 and 0.35 V |
 
 **Via1 on the device strips broke the enclosure rules.** The generated source and drain strips are 0.23 um of met1, narrower than a via1 contact (0.26 um), and the first contacts reached the strip ends. Magic reported 180 met1 and met2 overlap errors and KLayout 15 m2.5 errors. Each strip is now widened to 0.26 um under its contact, the contact stops 60 nm short of the strip ends, and the met2 strap covers the whole strip.
 
@@ -637,6 +638,21 @@ Model, tt parameters, 5 to 85 us from VOUT = VREF, VREF from 0.35 to 1.0 V in 50
 | 1.98 V | 2/3 | 0.75 V, 0.85 to 1.00 V | +8.2 mV at 0.8 V, 100 uA |
 
 The bottom of each span is set by the light-load packet, which overshoots by more than 8 mV where the headroom is large, and the top by the strongest code, which can no longer carry the rated load. The datasheet's ratio table lies inside these spans at every supply: 0.35 V on 1/4, 0.55 V on 1/2 at 1.62 and 1.8 V and on 1/3 at 1.98 V, and 1.0 V on 2/3.
+
+### A stage fault seen by the model
+
+The circuit fault `tests/faults/narrow_s10.patch` draws the mid-rail switch S10 at W 4 um, the width of one of its four fingers, in place of 16 um. The schematic and the layout carry the same width, so LVS and DRC still pass on the patched copy, and only the stage's figures show the slip. S10 closes on 1/4 alone, in phase 2, so the narrow switch weakens the stage on 1/4 while the other ratios keep their conductance (1/3 at code 63 gives 1.9738 mS clean and 1.9735 mS with the fault).
+
+| figure | run and view | clean | patched copy, S10 at 4 um |
+|---|---|---|---|
+| stage_load headroom, 0.35 V, ss_n40C_1v62 | `signoff sim signoff/fr_power_stage.toml stage_load --corner ss_n40C_1v62 --at vref=0.35` after `make layout`, extracted stage | 10.8 mV | -23.7 mV |
+| same, tt_27C_1v80 | same run at tt_27C_1v80, extracted stage | 61.5 mV | 54.4 mV |
+| 1/4 conductance at codes 32 and 63 | `signoff sim benches/review.toml model_parameters --corner tt_27C_1v80`, extracted stage | 1.592 / 1.710 mS | 1.403 / 1.474 mS |
+| 1/4 plate capacitance | same run | 2.61 pF | 3.16 pF |
+| efficiency, 0.35 V, 50 uA, 1/4, 1.8 V | model on the parameters above, fr_model_tb at the point and window of `make model-sweep` (5 to 85 us from VOUT = VREF) | 51.44% | 50.29% |
+| mean VOUT at the same point | same model run | 350.3 mV | 348.8 mV |
+
+The faults check (`signoff run signoff/fr_power_stage.toml --only faults`) catches the slip through stage_rated_load at ss_n40C_1v62 and 0.35 V with the same -23.7 mV. In the model the input power rises from 34.05 to 34.68 uW, almost all of it in the plate term (2.54 to 3.14 uW), which holds the whole input charge beyond the ideal ratio's in the open-loop stage. The lower conductance shows as a fire rate of 0.600 against 0.584.
 
 ### Design failures
 
