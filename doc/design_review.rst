@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S4
      - A slip that reaches the model through its block runs is carried by the transistors too, so model_agreement cannot catch it.
      - Serious
-     - The model's planted fault is chosen together with a short locked row that catches it.
-     - Pending with the model.
+     - The model's planted fault is chosen together with a short locked row that catches it: S10 drawn and netlisted at a quarter of its width (``tests/faults/narrow_s10.patch``).
+     - ``signoff run signoff/fr_power_stage.toml`` plants it and stage_rated_load fails at ss_n40C_1v62 and 0.35 V (-23.7 mV, extracted). On a copy it moves the model's 1/4 conductance at code 63 from 1.71 to 1.47 mS and its efficiency at 0.35 V and 50 uA from 51.4% to 50.3%.
    * - S5
      - A model with the macro's pins would copy the control into the model and hide a fault planted in the RTL.
      - Serious
