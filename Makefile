@@ -1,7 +1,8 @@
 # funnel-rail build
 
-PDK_ROOT ?= /opt/pdk
-LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# The kit's install folder comes from the environment, and a target that needs it stops without it
+KIT = $(if $(PDK_ROOT),$(PDK_ROOT),$(error PDK_ROOT is not set; point it at the folder that holds sky130A))
+LIBERTY_TT = $(KIT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/fr_levels.sv rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
@@ -45,10 +46,11 @@ $(LOGIC_DIR)/fr_control_syn.v: $(LOGIC_RTL) scripts/synth.ys | $(LOGIC_DIR)
 SIGNOFF_CONFIG := signoff/funnel_rail.toml
 STAGE_CONFIG := signoff/fr_power_stage.toml
 CORNER ?= tt_27C_1v80
-JOBS ?= 3
+JOBS ?= 2
 CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98
 
-.PHONY: all layout typical check unit-test signoff ron step-sweep throttle-sweep comparator plots
+.PHONY: all layout typical check unit-test signoff ron driver open-loop step-sweep throttle-sweep comparator
+.PHONY: datasheet-plots
 .PHONY: ratio-change light-after-rated crossings
 
 all: cosim synth layout
@@ -56,7 +58,7 @@ all: cosim synth layout
 # Power stage layout from the kit's generators
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	magic -dnull -noconsole -rcfile $(KIT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/fr_power_stage.tcl > build/layout/magic.log 2>&1
 	tail -n 1 build/layout/magic.log
 
@@ -75,16 +77,6 @@ signoff: all
 	signoff run $(STAGE_CONFIG)
 	@echo "Pending rows (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
-
-# Switch on-resistance against node voltage at three corners
-ron:
-	bash benches/stage_ron.sh
-
-# Comparator at three common-mode levels and three corners, then mismatch
-comparator:
-	bash benches/comparator.sh tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98
-	signoff sim $(REVIEW_CONFIG) comparator_range --corner $(CORNERS) \
-		-j $(JOBS) --out build/review/comparator_range
 
 # Load step at eight times over a clock period and a burst
 step-sweep: all
@@ -119,6 +111,58 @@ crossings: all
 		--out build/review/crossings_driver
 	signoff sim $(REVIEW_CONFIG) startup --corner $(CROSSINGS) -j $(JOBS) --out build/review/crossings
 
-# Datasheet plot of the typical start-up (needs matplotlib)
-plots: typical
-	python3 scripts/plot_startup.py
+# Runs outside sign-off, each in its own folder under build/bench_runs
+RUNS := build/bench_runs
+SHOW = for log in $(1)/spec/*/*/run.log; do echo "$$log"; grep '^|' "$$log" || true; done
+
+# Switch on-resistance against node voltage, and the off-state leakage, at three corners
+ron:
+	signoff sim $(REVIEW_CONFIG) stage_ron --schematic --corner $(CORNERS) -j $(JOBS) --out $(RUNS)/ron
+	@$(call SHOW,$(RUNS)/ron)
+
+# Driver delays, dead time, edges and energy on the switch gates at three corners
+driver:
+	signoff sim $(REVIEW_CONFIG) driver --corner $(CORNERS) -j $(JOBS) --out $(RUNS)/driver
+	@$(call SHOW,$(RUNS)/driver)
+
+# Stage at full rate on every ratio, then the charge of one cycle at codes 63 and 1
+open-loop:
+	signoff sim $(REVIEW_CONFIG) stage_open_loop --schematic --corner $(CORNERS) --at ratio=0,1,2,3 -j $(JOBS) \
+		--out $(RUNS)/open_loop
+	signoff sim $(REVIEW_CONFIG) stage_open_loop --schematic --corner $(CORNERS) --at ratio=0,1,2,3 \
+		--at single=1 --at code=63,1 -j $(JOBS) --out $(RUNS)/open_loop_single
+
+# Comparator at three common-mode levels and three corners, then eight mismatch samples trimmed
+# at 27 C and 1.8 V and held at each corner, then the ends of the input range
+COMPARATOR_CELL := cells/fr_comparator.spice benches/comparator_fixture.spice
+
+$(RUNS)/comparator/spec/values.csv: benches/comparator.sp $(COMPARATOR_CELL) $(REVIEW_CONFIG)
+	signoff sim $(REVIEW_CONFIG) comparator --corner $(CORNERS) -j $(JOBS) --out $(RUNS)/comparator
+
+$(RUNS)/comparator_trim/spec/values.csv: benches/comparator_trim.sp $(COMPARATOR_CELL) $(REVIEW_CONFIG)
+	signoff sim $(REVIEW_CONFIG) comparator_trim --corner $(CORNERS) --samples 8 -j $(JOBS) \
+		--out $(RUNS)/comparator_trim
+
+comparator: $(RUNS)/comparator/spec/values.csv $(RUNS)/comparator_trim/spec/values.csv
+	@$(call SHOW,$(RUNS)/comparator)
+	python3 benches/comparator_samples.py $(RUNS)/comparator_trim
+	signoff sim $(REVIEW_CONFIG) comparator_range --corner $(CORNERS) -j $(JOBS) --out $(RUNS)/comparator_range
+
+# Datasheet runs at tt and their plots in doc/, with matplotlib in a virtual environment
+VENV := build/venv
+CONVERTER := cells/fr_comparator.spice cells/fr_driver.spice cells/fr_power_stage.spice cells/funnel_rail.spice \
+	benches/harness.spice $(LOGIC_DIR)/fr_control.vvp
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+
+$(RUNS)/startup/spec/values.csv: benches/startup.sp $(CONVERTER)
+	signoff sim $(SIGNOFF_CONFIG) startup --corner tt_27C_1v80 --out $(RUNS)/startup
+
+$(RUNS)/line_load_step/spec/values.csv: benches/line_load_step.sp $(CONVERTER)
+	signoff sim $(SIGNOFF_CONFIG) line_load_step --corner tt_27C_1v80 --out $(RUNS)/line_load_step
+
+datasheet-plots: $(VENV)/bin/python $(RUNS)/startup/spec/values.csv $(RUNS)/line_load_step/spec/values.csv \
+		$(RUNS)/comparator_trim/spec/values.csv
+	$(VENV)/bin/python scripts/datasheet_plots.py

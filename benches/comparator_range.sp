@@ -1,10 +1,7 @@
 * comparator input range ends
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/fr_comparator.spice
 
-* Supplies, clock and inputs as in benches/comparator.sp
+* supplies, clock and inputs as in benches/comparator_fixture.spice
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 Vclk clkgen 0 pulse(0 {vdd} 20n 0.5n 0.5n 62n 125n)

@@ -21,8 +21,9 @@ Xbench vin vout cmp fr_harness vref=0.55 ratio={vdd > 1.9 ? 1 : 2} iload=5u iste
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vin)
 tran 1n 8u 0 10n
+wrdata line_load_step.txt v(vout) v(vin)
 
 * peak deviation once settled, step included
 let vlow = -1

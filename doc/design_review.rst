@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The slow-switching impedance of 1/4 was overstated.
      - Minor
      - 0.25/(C f), and C lowered to 160 pF.
-     - ``benches/stage_open_loop.sp`` measures the output impedance at full rate.
+     - ``make open-loop`` measures the output impedance at full rate.
    * - R9
      - TRIM plus H wrapped in a 6-bit DAC.
      - Minor

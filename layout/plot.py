@@ -23,7 +23,9 @@ def main():
     args = parser.parse_args()
     if not args.gds.is_file():
         parser.error(f"{args.gds} is missing; run make layout first")
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not os.environ.get("PDK_ROOT"):
+        parser.error("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
     # Load the layout with the kit's colours
     print(f"plot: reading {args.gds}")

@@ -4,7 +4,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?is not set; point it at the folder that holds sky130A}"
 MODELS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 WORK=build/logic/gate_level
 mkdir -p "$WORK"

@@ -67,9 +67,15 @@ Every figure below comes from the whole `signoff run signoff/funnel_rail.toml` o
 
 The load step swept over eight times across a clock period and a burst (`make step-sweep`, nominal die, extracted stage) gave 29.99 mV at worst at ss and 29.56 mV at ff, against the 30 mV limit, where the sign-off run's single step time gives less. At tt the comparator decides in 5.3 ns at 1 mV overdrive and 0.55 V, its DAC step is 1.287 mV within 0.6% from 0.35 to 1.0 V common mode, its offset before trim is 6.2 mV sigma over eight samples, the worst residual after trim is 1.6 mV at 1.0 V, and it draws 2.08 uW (2.40 uW with hysteresis) at 8 MHz (`make comparator`, schematic).
 
-The plot below is made by `make plots` (scripts/plot_startup.py) from the typical start-up run.
+The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py), which runs the benches it needs and names the run behind each plot as it draws it. The start-up and the load step come from the whole circuit at tt_27C_1v80 with the stage extracted from its layout, and the comparator's offsets from its schematic.
 
-![Start-up at 0.55 V and 50 uA, tt_27C_1v80, schematic](doc/startup_tt.png)
+![Start-up at 0.55 V and 50 uA, startup bench, tt_27C_1v80, extracted stage](doc/startup_tt.png)
+
+![VOUT at 0.55 V with 100 mV of supply ripple and a 5 to 100 uA load step, line_load_step bench, tt_27C_1v80, extracted stage](doc/line_load_step_tt.png)
+
+![Comparator offset before trim at three common modes, eight mismatch samples, comparator_trim bench, tt_27C_1v80, schematic](doc/comparator_offset_tt.png)
+
+The efficiency plot against load (doc/efficiency_load.png) is drawn from the model's load sweep in build/model/efficiency_load.csv, and `make datasheet-plots` stops with a message while that file is missing.
 
 ## Using it
 
@@ -83,7 +89,24 @@ Run the tests that CI runs. The script installs the Python test runner and then 
 
     bash .ci/run
 
-Other targets record runs outside CI: `make ron` (switch on-resistance against node voltage at three corners), `make comparator` (the comparator at three common-mode levels and three corners, then eight mismatch samples), `make step-sweep` (the load step at eight times over a clock period and a burst), `make throttle-sweep` (efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 10, 12, 16 and 32), `make ratio-change` (1/2 to 1/3 at 0.55 V through EN low), `make light-after-rated` (5 uA after rated load on 1/3 and 2/3), `make crossings` (the stage and the start-up at the crossings of process, supply, temperature and passives, from `benches/review.toml`), `make layout` (the stage's GDS under build/layout), `make plots` (the start-up plot, which needs matplotlib) and `make logic-test`.
+Other targets record runs outside CI. Each writes its own folder under build/bench_runs and runs its benches from `benches/review.toml` through `signoff sim`.
+
+| target | what it runs |
+|---|---|
+| `make ron` | switch on-resistance against node voltage and the off-state leakage at three corners (schematic switches) |
+| `make driver` | driver delays, dead time, edges, energy and leakage on the switch gates at three corners |
+| `make open-loop` | the stage at full rate on every ratio at three corners, then one cycle's charge at codes 63 and 1 (schematic stage) |
+| `make comparator` | the comparator at three common-mode levels and three corners, eight mismatch samples trimmed at 27 C and 1.8 V and held at each corner, then the ends of the input range |
+| `make step-sweep` | the load step at eight times over a clock period and a burst |
+| `make throttle-sweep` | efficiency at 0.55 V and 100 uA with the 1/2 throttle held at codes 8, 10, 12, 16 and 32 |
+| `make ratio-change` | 1/2 to 1/3 at 0.55 V through EN low |
+| `make light-after-rated` | 5 uA after rated load on 1/3 and 2/3 |
+| `make crossings` | the stage and the start-up at the crossings of process, supply, temperature and passives |
+| `make datasheet-plots` | the datasheet's plots in doc/, with matplotlib installed in build/venv |
+| `make layout` | the stage's GDS under build/layout |
+| `make logic-test` | the logic testbench on the RTL |
+
+Set `PDK_ROOT` to the folder that holds sky130A. The targets that read the kit stop with a message when it is not set.
 
 | folder | contents |
 |---|---|
