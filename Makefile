@@ -136,10 +136,10 @@ open-loop:
 # at 27 C and 1.8 V and held at each corner, then the ends of the input range
 COMPARATOR_CELL := cells/fr_comparator.spice benches/comparator_fixture.spice
 
-$(RUNS)/comparator/spec/values.csv: benches/comparator.sp $(COMPARATOR_CELL) $(REVIEW_CONFIG)
+$(RUNS)/comparator/spec/values.csv: benches/comparator.sp $(COMPARATOR_CELL)
 	signoff sim $(REVIEW_CONFIG) comparator --corner $(CORNERS) -j $(JOBS) --out $(RUNS)/comparator
 
-$(RUNS)/comparator_trim/spec/values.csv: benches/comparator_trim.sp $(COMPARATOR_CELL) $(REVIEW_CONFIG)
+$(RUNS)/comparator_trim/spec/values.csv: benches/comparator_trim.sp $(COMPARATOR_CELL)
 	signoff sim $(REVIEW_CONFIG) comparator_trim --corner $(CORNERS) --samples 8 -j $(JOBS) \
 		--out $(RUNS)/comparator_trim
 

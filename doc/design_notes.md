@@ -546,3 +546,97 @@ The whole `.ci/run` of the present design on a clean clone with an empty HOME to
 
 The regulation runs take four fifths of the CPU time, and a run still takes up to 5.5 minutes against the plan's 2. The run sits near the 30-minute aim when the machine has nothing else to do.
 
+
+## Benches outside sign-off
+
+The benches that record design figures outside sign-off are short decks that `signoff sim` runs from `benches/review.toml` at its named corners, so the kit's models, temperature and supply come from the corner and no deck names the kit's install folder. Each make target writes its own folder under build/bench_runs. These decks replaced a generator of the stage and driver decks (benches/stage_benches.py) and two shell scripts that rewrote a deck's corner lines (benches/stage_run.sh with benches/stage_ron.sh, and benches/comparator.sh). The table lists the new benches.
+
+| target | deck | view | what it prints |
+|---|---|---|---|
+| `make ron` | benches/stage_ron.sp | schematic switch network | throttle segments at VIN, ground switches at VSS, the other switches and pairs against node voltage, off-state leakage in six plate states |
+| `make driver` | benches/driver.sp | schematic drivers and switch gates | delays, dead time, edges, energy and leakage of each of the 25 drivers |
+| `make open-loop` | benches/stage_open_loop.sp | schematic stage | VOUT, output impedance and energy per cycle at code 63 on each ratio, then the charge of one cycle at codes 63 and 1 |
+| `make comparator` | benches/comparator.sp, benches/comparator_trim.sp, benches/comparator_range.sp | schematic comparator | thresholds, DAC step, hysteresis, decision time and power at three common modes, then eight mismatch samples, then the input range |
+
+### Figures against the old benches
+
+**On-resistance.** `make ron` gives every resistance and every leakage entry of the old `make ron` unchanged at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98, for example 331, 432 and 295 ohm for all of S1 at VIN, and 116, 209 and 101 ohm for S3N at 0.55 V. The throttle weights are within 4% of binary at tt and ss and within 10% at ff, where the weight-32 segment reads 0.900 (the note on the throttle segments above says 9%).
+
+**Drivers.** `make driver` gives the old delays, edges and leakage of every driver at all three corners. Its new column is the energy of one on and off cycle, taken as the charge from the driver's own supply times VIN less its leakage.
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| dead time (old) | 1.674 ns (1.674) | 2.563 ns (2.563) | 1.189 ns (1.189) |
+| turn-on delay | 2.047 to 2.126 ns | 3.143 to 3.255 ns | 1.498 to 1.575 ns |
+| latest turn-off | 0.373 ns | 0.579 ns | 0.309 ns |
+| slowest edge (old) | 0.253 ns (0.253) | 0.358 ns (0.358) | 0.252 ns (0.252) |
+| energy of one cycle, least to most (G3P) | 81 to 267 fJ | 68 to 201 fJ | 100 to 346 fJ |
+| energy of all 25 drivers | 2.90 pJ | 2.36 pJ | 3.61 pJ |
+| all drivers at rest (old) | 1.97 nA (2) | 0.20 nA (0.2) | 19.18 nA (19.2) |
+
+**Open-loop stage.** `make open-loop` (schematic stage, ideal gate timing) against the old benches/stage_open_loop.sp at code 63. It now also runs ratio 1/3.
+
+| ratio | figure | tt_27C_1v80 new (old) | ss_n40C_1v62 new (old) | ff_85C_1v98 new (old) |
+|---|---|---|---|---|
+| 1/4 | VOUT at 50 uA | 419.9 mV (419.9) | 371.0 mV (368.7) | 462.8 mV (466.1) |
+| 1/4 | output impedance | 601 ohm (602) | 680 ohm (725) | 644 ohm (579) |
+| 1/2 | output impedance | 658 ohm (660) | 1377 ohm (1380) | 547 ohm (518) |
+| 2/3 | output impedance | 458 ohm (459) | 543 ohm (565) | 456 ohm (426) |
+| 1/4 | efficiency of the stage | 92.4% (92.5) | 90.7% (90.3) | 85.1% (85.8) |
+| 1/4 | gate energy per cycle | 0.357 pJ (0.711) | 0.272 pJ (0.495) | 0.460 pJ (0.926) |
+| 1/4 | one cycle at code 63, charge per phase | 28.47, -1.18, 22.27 pC (28.47, -1.19, 22.26) | 14.35, -0.21, 12.57 pC (13.42, -0.13, 12.12) | 38.14, -1.67, 29.47 pC (42.24, -2.19, 31.30) |
+| 1/2 | one cycle at code 1, charge per phase | 2.47, 5.02, 2.49, 7.54 pC (2.47, 5.01, 2.48, 7.54) | 1.23, 4.12, 1.25, 7.29 pC (1.23, 3.92, 1.24, 6.82) | 3.96, 5.91, 3.98, 7.91 pC (3.95, 6.07, 3.98, 8.28) |
+
+At tt every figure but the gate energy and the bottom-plate estimate is within 0.5% of the old one. At ss and ff the output impedance moves by 4 to 11%, because the old script swapped only the transistor section of the kit's library and ran both corners with typical resistors and capacitors, while the review corners set the MIM capacitors high at ss and low at ff. The 1/4 impedance follows 0.25/(C f), so it falls with the larger capacitors at ss and rises with the smaller ones at ff. The impedance at ff is the difference of VOUT from its ideal value, so a 3.3 mV shift of VOUT moves it by 11%.
+
+**Comparator.** `make comparator` (schematic, bisection to 0.08 mV as before) against the table in the comparator's section, which came from benches/comparator.sh.
+
+| figure | tt_27C_1v80 new (old) | ss_n40C_1v62 new (old) | ff_85C_1v98 new (old) |
+|---|---|---|---|
+| DAC step at 0.35 / 0.55 / 1.0 V | 1.289 / 1.287 / 1.282 mV (same) | 1.252 / 1.252 / 1.247 mV (1.159 for all three) | 1.260 / 1.253 / 1.246 mV (1.402 / 1.397 / 1.387) |
+| DAC step spread | 0.57% (0.57%) | 0.39% (0.00%) | 1.17% (1.05%) |
+| hysteresis H, after LOW high / low | +2.58 / -2.66 mV (same) | +2.50 / -2.58 mV (+2.27 / -2.34) | +2.50 / -2.58 mV (+2.81 / -2.89) |
+| threshold shift with HYST low | 0.04 mV (0.04) | 0.04 mV (0.04) | 0.00 mV (0.00) |
+| decision at 1 mV, 0.35 / 0.55 / 1.0 V | 6.9 / 5.3 / 4.8 ns (same) | 10.2 / 8.0 / 8.1 ns (same) | 5.6 / 4.3 / 3.5 ns (same) |
+| ready margin, LOW rising / falling | 75 / 238 ps (same) | 194 / 496 ps (193 / 497) | 31 / 142 ps (32 / 142) |
+| power, HYST low / high | 2.08 / 2.40 uW (same) | 1.62 / 1.89 uW (1.62 / 1.87) | 3.09 / 3.53 uW (same) |
+
+The figures at tt and every timing and power figure are unchanged. The DAC step and the hysteresis move by up to 10% at ss and ff, for the same reason as the stage's impedance: comparator.sh ran both corners with typical capacitors. The DAC and hysteresis units are MOM capacitors and the sampling capacitors on GP and GM are MIM, whose corners move them by different amounts, so the step, a ratio of the two times VDD, follows the capacitor corner as well as the supply. With the corners as the review defines them, the two nearly cancel, and the step stays within 1.246 to 1.289 mV over the three corners, where the note on the DAC step expected 10% from the supply alone.
+
+The eight mismatch samples (`make comparator`, comparator_trim bench, schematic, seeds 1 to 8) draw the same dies as the eight of the comparator's section, and each gets the same trim code at tt. Each sample is now trimmed on its own die at 27 C and 1.8 V, as the trim procedure says, and its threshold is then taken with that code at the corner's own temperature and supply. The old held-trim run applied the code found on the tt die to the ss die instead.
+
+| figure | tt_27C_1v80 new (old) | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| offset before trim at 0.55 V, 27 C and 1.8 V | 6.23 mV sigma, mean -1.01 mV (6.2, -1.0) | 6.24 mV sigma | 6.27 mV sigma |
+| step at 0.55 V, 27 C and 1.8 V | 1.287 to 1.289 mV (1.284 to 1.289) | 1.387 to 1.389 mV | 1.145 to 1.152 mV |
+| trim codes of samples 1 to 8 | 1, 0, -1, 5, 9, 1, -4, -6 (same) | 1, 0, -1, 5, 9, 1, -4, -6 | 1, 0, -1, 6, 10, 1, -5, -7 |
+| worst threshold after trim at 0.35 / 0.55 / 1.0 V | -0.66 / -0.59 / -1.60 mV (-0.70 / -0.62 / -1.56) | -0.82 / -0.59 / -2.30 mV | -1.91 / -1.60 / 1.52 mV |
+
+Each offset and residual at tt is within 0.16 mV of the old one, which is two steps of the bisection. The bisection runs of this bench take a largest time step of 0.25 ns, which halves their CPU time, and samples 1 and 2 run with 0.1 ns as well gave thresholds within 0.16 mV of it. At ss and 1.0 V the held thresholds of 1.76 to 2.30 mV on samples 1, 4, 7 and 8 follow the present netlist's column of the held-trim table above (1.60 to 2.77 mV), and every sample stays within the 3 mV of the error budget at all three corners. At ff the same dies trim one code further on samples 4, 5, 7 and 8, because their step at 27 C and 1.8 V is 11% smaller with the low capacitors.
+
+The range deck (`make comparator`, comparator_range bench) decides at 0 V common mode in 23.3 ns at tt and 13.9 ns at ff against the 24 and 14 ns of the comparator's section, and again gives no decision there at ss_n40C_1v62, so `make comparator` ends with that listed miss.
+
+### Faults met on the way
+
+**The old open-loop bench counted gate charge that came back.** It summed only the charge that each gate source gave and none that it took back, and multiplied that by VIN whatever the source's level. While a switch is on, the plates' swing pushes charge through its gate capacitance and back every cycle, so that charge was counted as spent. The new deck drives every gate from one rail at VIN through ideal 100 ohm switches that never conduct together, and takes the rail's net charge times VIN, which is what a driver pays. Counted the old way, the same run gives 0.81 pJ on 1/4 at tt against 0.357 pJ, The 0.76 pJ quoted under the power stage for an earlier netlist was counted the old way.
+
+**The bottom-plate estimate follows the gate edges.** In phase 3 of 1/4 the bottom plate of C1 floats, and the schematic has no capacitance on it, so S7 turning off kicks it to -0.25 V at tt. How far it goes follows the shape of the gate edge, and the old bench's figures imply swings about 0.16 V smaller on C1 and 0.12 V smaller on C2. The estimate from 11 x 128.6 fF times the swing is 2.57 to 4.67 pJ per cycle against 1.88 to 3.96 pJ before. Neither is a loss figure, because the extracted stage carries the real plate capacitance and the efficiency benches take that loss from its simulated node voltages.
+
+**Control-section vectors vanished with each analysis.** ngspice puts a vector made by `let` into the plot that is current, so a loop counter made after an `op` or `dc` is lost once the next analysis starts its own plot, and the first on-resistance sweep ended after one switch. Each loop now destroys its analysis once it has read it, so that the counters stay in the constant plot.
+
+**The comparator's range deck named the kit.** benches/comparator_range.sp carried its own `.lib` line and the kit's standard-cell netlist, with the install folder in both. signoff dropped them, so the figures did not change, and both lines are gone.
+
+**The load-step bench kept no waveform.** benches/line_load_step.sp now writes VOUT and VIN to line_load_step.txt in its run folder for the datasheet plot. Its figures are unchanged.
+
+### CPU time
+
+Each make target ran once on this machine with two ngspice runs at a time, sharing it with other jobs.
+
+| target | wall time | CPU time |
+|---|---|---|
+| `make ron` | 1.6 s | 2.4 s |
+| `make driver` | 2.5 min | 3.7 min |
+| `make open-loop` | 52 s | 1.7 min |
+| `make comparator` | 42 min | 74 min, of which 24 mismatch runs take about 48 min and the three corner runs about 25 min |
+| `make datasheet-plots`, its two runs at tt | 5.2 min | 9.4 min |
+| `make datasheet-plots`, the plots alone | 2 s | 2 s |
