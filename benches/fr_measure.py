@@ -1,11 +1,20 @@
 """funnel-rail waveform measurements"""
 
+import os
 import math
 import re
 
 
 class MeasureError(Exception):
     pass
+
+def pdk_root():
+    """The kit's folder from PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    return root
+
 
 
 def read_columns(path, names):

@@ -78,7 +78,7 @@ def read(path):
 
 
 def run_corner(name, library):
-    liberty = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+    liberty = os.path.join(measure.pdk_root(), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                            "lib", library + ".lib")
     environment = dict(os.environ, FR_LIBERTY=liberty, FR_NETLIST=os.path.join(RESULTS, "6_final.v"),
                        FR_SPEF=os.path.join(RESULTS, "6_final.spef"), FR_SDC=SDC)

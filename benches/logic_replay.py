@@ -32,7 +32,7 @@ UNIT_DELAY = "#0.1"
 
 
 def pdk_root():
-    return os.environ.get("PDK_ROOT", "/opt/pdk")
+    return measure.pdk_root()
 
 
 def say(message):

@@ -23,7 +23,7 @@ def say(message):
 
 
 def kit_models():
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    models = os.path.join(measure.pdk_root(), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
     return [os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v")]
 
 

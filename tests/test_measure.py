@@ -291,3 +291,11 @@ def test_burst_figures_sign_follows_vout():
     data = {"time": times, "clk": clock, "cmp": decision, "vout": [0.54] * len(times)}
     error, _, _ = m.burst_figures(data, 0.55, 0.9, 0, 1.17e-6, 100e-6)
     assert error == pytest.approx(-0.01)
+
+
+def test_pdk_root_must_be_set(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(m.MeasureError):
+        m.pdk_root()
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    assert m.pdk_root() == "/kits"
