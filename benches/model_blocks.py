@@ -24,6 +24,10 @@ LIGHT_LEVELS = [2, 2, 1, 2]
 # VOUT at which each ratio's stage is measured, from the datasheet table
 STAGE_VOUT = [0.35, 0.55, 0.55, 1.0]
 
+# Supplies of the specification, and the least headroom a stage run is given
+SUPPLIES = [1.62, 1.8, 1.98]
+LEAST_HEADROOM = 0.05
+
 # Gate lines in ctl_out order, as the drivers and their kit buffers name them
 GATE_LINES = ([f"1_{bit}" for bit in range(6)] + [f"2_{bit}" for bit in range(6)] +
               ["3n", "3p", "4n", "4p", "5n", "5p", "6n", "6p", "7", "8", "9n", "9p", "10"])
@@ -81,20 +85,39 @@ def stage_parameters(ratio, vdd, vout, charges, cycles):
     return conductance, sum(plates) / len(plates), plates
 
 
-def run_stage(tool, run_dir, header, netlist, ratio, vdd, settle=2, cycles=3):
+def stage_vout(ratio, vdd):
+    """VOUT held in a stage run: the datasheet's, or lower where the supply leaves too little headroom."""
+    return min(STAGE_VOUT[ratio], round(RATIO_VALUES[ratio] * vdd - LEAST_HEADROOM, 3))
+
+
+def supply_suffix(vdd):
+    """Parameter suffix of a supply, as the corner names write it (1.98 V is _at_1v98)."""
+    hundredths = int(round(vdd * 100))
+    return f"_at_{hundredths // 100}v{hundredths % 100:02d}"
+
+
+def supply_header(header, vdd):
+    """The run's header with its supply set to vdd."""
+    text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
+    if count != 1:
+        raise measure.MeasureError("the header has no single .param vdd line to set the supply")
+    return text
+
+
+def run_stage(tool, run_dir, header, netlist, ratio, vdd, settle=2, cycles=3, folder=None):
     """Open-loop stage runs at every code of one ratio with VOUT held; returns its parameters."""
     codes = codes_for(ratio)
-    vout = STAGE_VOUT[ratio]
+    vout = stage_vout(ratio, vdd)
     body = bench.expand("benches/model_stage.sp").replace(
         "let index = 0", "compose codelist values " + " ".join(str(code) for code in codes) + "\nlet index = 0", 1)
-    deck = os.path.join(run_dir, f"stage_{RATIO_NAMES[ratio]}", "model_stage.sp")
+    deck = os.path.join(run_dir, folder or f"stage_{RATIO_NAMES[ratio]}", "model_stage.sp")
     bench.write_deck(deck, f"* fr_power_stage conductance on {RATIO_LABELS[ratio]}", header, netlist, body,
                      {"ratio": ratio, "vhold": vout, "settle": settle, "cycles": cycles})
     log = bench.run_ngspice(tool, deck)
     charges = parse_stage(log, codes)
     conductance, plate, plates = stage_parameters(ratio, vdd, vout, charges, cycles)
     for code in codes:
-        say(tool, f"{RATIO_LABELS[ratio]} code {code}: {conductance[code] * 1e3:.4f} mS")
+        say(tool, f"{RATIO_LABELS[ratio]} at {vdd} V and {vout} V, code {code}: {conductance[code] * 1e3:.4f} mS")
     say(tool, f"{RATIO_LABELS[ratio]} plate capacitance {plate * 1e12:.3f} pF "
               f"({min(plates) * 1e12:.3f} to {max(plates) * 1e12:.3f} pF over the codes)")
     return conductance, plate
@@ -249,8 +272,12 @@ def run_model(program, parameters, vin, vref, iload, ratio, start, stop, vout_st
     return found
 
 
-def block_parameters(tool, run_dir, header, netlist, vdd, ratios):
-    """Every block run of the model at the run's corner; returns the parameters by name."""
+def block_parameters(tool, run_dir, header, netlist, vdd, ratios, supplies=()):
+    """Every block run of the model at the run's corner; returns the parameters by name.
+
+    The stage is also measured at each of supplies other than vdd, and the
+    model interpolates its conductance in VIN between them.
+    """
     parameters = {"energy_supply": vdd}
     comparator = run_comparator(tool, run_dir, header, netlist)
     parameters.update(comparator)
@@ -261,4 +288,14 @@ def block_parameters(tool, run_dir, header, netlist, vdd, ratios):
         parameters[f"plate_capacitance_{RATIO_NAMES[ratio]}"] = plate
         for code, value in conductance.items():
             parameters[f"conductance_{RATIO_NAMES[ratio]}_{code}"] = value
+
+        # Measure the stage at the other supplies
+        for supply in supplies:
+            if abs(supply - vdd) < 1e-3:
+                continue
+            suffix = supply_suffix(supply)
+            conductance, _ = run_stage(tool, run_dir, supply_header(header, supply), netlist, ratio, supply,
+                                       folder=f"stage_{RATIO_NAMES[ratio]}{suffix}")
+            for code, value in conductance.items():
+                parameters[f"conductance_{RATIO_NAMES[ratio]}_{code}{suffix}"] = value
     return parameters

@@ -21,7 +21,7 @@ def main():
         netlist = handle.read()
 
     # Run every block and write the file
-    parameters = blocks.block_parameters(TOOL, run_dir, header, netlist, vdd, range(4))
+    parameters = blocks.block_parameters(TOOL, run_dir, header, netlist, vdd, range(4), blocks.SUPPLIES)
     path = os.path.join(run_dir, "fr_params.txt")
     blocks.write_parameters(path, parameters)
     blocks.say(TOOL, f"wrote {path}")

@@ -146,7 +146,32 @@ def test_model_reads_written_parameters(program, tmp_path):
     assert 20 < found["efficiency_pct"] < 80
 
 
+def test_model_takes_the_table_of_its_supply(program, tmp_path):
+    path = tmp_path / "fr_params.txt"
+    blocks.write_parameters(str(path), {"energy_supply": 1.8, "conductance_half_12": 6e-4,
+                                        "conductance_half_12_at_1v98": 1e-6})
+    held = blocks.run_model(program, str(path), 1.8, 0.55, 50e-6, HALF, 2e-6, 6e-6, vout_start=0.55)
+    starved = blocks.run_model(program, str(path), 1.98, 0.55, 50e-6, HALF, 2e-6, 6e-6, vout_start=0.55)
+    assert abs(held["vout_mean_v"] - 0.55) < 0.008
+    assert starved["vout_mean_v"] < 0.45
+
+
+def test_stage_supply_names_and_vout():
+    assert blocks.supply_suffix(1.98) == "_at_1v98"
+    assert blocks.supply_suffix(1.62) == "_at_1v62"
+    assert blocks.stage_vout(1, 1.62) == pytest.approx(0.49)
+    assert blocks.stage_vout(1, 1.98) == pytest.approx(0.55)
+    assert blocks.stage_vout(2, 1.8) == pytest.approx(0.55)
+
+
+def test_supply_header_needs_one_supply_line():
+    assert ".param vdd=1.98" in blocks.supply_header(".temp 27\n.param vdd=1.8\n", 1.98)
+    with pytest.raises(m.MeasureError):
+        blocks.supply_header(".temp 27\n", 1.98)
+
+
 @pytest.mark.parametrize("text", ["cmp_step 1.3e-3 extra\n", "cmp_stepp 1.3e-3\n", "conductance_half_x 1e-3\n",
+                                  "conductance_half_12_at_1v9 1e-3\n", "conductance_half_12_at_x 1e-3\n",
                                   "cmp_step\n", ""])
 def test_model_garbled_parameters_fail(program, tmp_path, text):
     path = tmp_path / "fr_params.txt"
