@@ -263,6 +263,7 @@ module fr_logic_bench;
                           input real rated_load);
     real mean;
     real fire_rate;
+    int  level_at_step;
     start(code, supply, reference);
     iload = 5e-6;
     clocks_of(240);
@@ -272,14 +273,23 @@ module fr_logic_bench;
           $sformatf("mean %.2f mV from VREF", (mean - reference) * 1e3));
     peak_level = 0;
     iload = rated_load;
+    #1 level_at_step = level;
     clocks_of(120);
     measure(160, mean, fire_rate);
     check($sformatf("%s regulates at %.0f uA", name, rated_load * 1e6),
           (mean - reference) ** 2 < REGULATION_TOLERANCE ** 2,
           $sformatf("mean %.2f mV from VREF", (mean - reference) * 1e3));
+
+    // Check the climb that the rule promises
+    // Only a step that finds the light-load level jumps to the rated level.
+    // From a higher level, which a light-load burst of two phases leaves for a
+    // few clocks, the level climbs one step at a time until the load is carried,
+    // and check_rules follows that period by period.
     check($sformatf("%s climbs to a level that carries %.0f uA", name, rated_load * 1e6),
-          fire_rate < 0.9 && peak_level >= rated[code] && peak_level != UNLOADED,
-          $sformatf("fire rate %.2f, highest level %0d", fire_rate, peak_level));
+          fire_rate < 0.9 && peak_level != UNLOADED
+          && (level_at_step != light[code] || peak_level >= rated[code]),
+          $sformatf("fire rate %.2f, level %0d at the step, highest level %0d", fire_rate, level_at_step,
+                    peak_level));
     check_rules(name);
   endtask
 

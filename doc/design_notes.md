@@ -393,12 +393,12 @@ A denser core (75% utilisation, placement density 0.90, in a copy of the flow) g
 
 The reset test (`benches/logic_reset.py`, `tests/logic/fr_control_reset_tb.sv`) holds RST_N low for three clocks from an unknown start while every data input moves between 0, 1 and x, releases it with known inputs in each of the eight EN and RATIO settings, and then counts every output bit that is unknown in the next 25 periods, with the decision random. It runs on the RTL and on the synthesised netlist with the kit's Verilog models, and prints the larger count as `unknown_outputs`. Both give 0. The netlist view matters: with the planted fault (`tests/faults/pointer_without_reset.patch`, the pointer without its reset) the RTL still gives 0, because the phase decode's default branch turns an unknown pointer into phase 1, while the netlist gives 25.
 
-The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs the RTL around the real-number model `model/fr_analog.sv` at tt in Icarus. A reference of the burst and throttle rules, written in the testbench, predicts the switch enables and the DAC code of every period and compares them late in the period. The named checks are listed below, with the figures of the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/logic_runs/logic_bench` (44 checks, 0 failures).
+The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs the RTL around the real-number model `model/fr_analog.sv` at tt in Icarus. A reference of the burst and throttle rules, written in the testbench, predicts the switch enables and the DAC code of every period and compares them late in the period. The named checks are listed below, with the figures of the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/logic_runs/logic_bench` (44 checks, 0 failures, with the model's conductance measured at each supply as the Model section's "Light load" describes).
 
 | check | expected |
 |---|---|
 | regulation at 5 uA and at rated load on 1/4 (0.35 V), 1/2 and 1/3 (0.55 V) and 2/3 (1.0 V) | mean VOUT within 6 mV of VREF |
-| climb at rated load | the level reaches the rated level and the loop fires in fewer than 90% of clocks |
+| climb at rated load | the loop fires in fewer than 90% of clocks, and the level reaches the rated level when the step finds it at the light-load level |
 | third fired period of a burst from the light-load level | the rated code |
 | burst that does not end | code 63 |
 | single-phase bursts with one idle clock | level held |
@@ -409,7 +409,9 @@ The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs
 | EN low, EN high and RATIO | every switch opens at once, no phase before the next edge, the first phase is phase 1 at the light-load code, RATIO is ignored while EN is high |
 | reset with EN tied high | the first clock loads RATIO, then the loop regulates |
 
-The model puts the mean at 5 uA at +4.5 mV on 1/4 and +5.2 mV on 2/3, where the transistor runs give at most +2.8 and +3.8 mV, so the bench allows 6 mV. Its rule sequences drive the decision from the testbench and the regulation checks take it from the model. The bench takes 12.5 s, the reset test 1.1 s and the timing of the routed netlist 2.1 s. The flow takes about 80 s of wall time and 90 s of CPU time on two threads, of which detailed routing takes 16 s. Two runs wrote the same netlist and the same SPEF apart from its date line.
+The model puts the mean at 5 uA at +0.68 mV on 1/4, +0.61 mV on 1/2, +1.52 mV on 1/3 and +1.31 mV on 2/3 (the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/fidelity/logic_bench`), and the transistor runs give up to +3.9 mV, so the bench allows 6 mV. Its rule sequences drive the decision from the testbench and the regulation checks take it from the model. The bench takes 12.5 s, the reset test 1.1 s and the timing of the routed netlist 2.1 s. The flow takes about 80 s of wall time and 90 s of CPU time on two threads, of which detailed routing takes 16 s. Two runs wrote the same netlist and the same SPEF apart from its date line.
+
+**The climb check asked for a level that the rule does not promise.** The check at each rated-load step demanded that the level reach the ratio's rated level. The rule jumps to the rated level only from the light-load level. From any other level it climbs one step after each run of three fired throttled periods, and only while the load is not carried. At 5 uA a burst of two phases jumps the level to the rated level at its second fired period, and the level then falls one step in each idle clock that follows an idle clock, so for a few clocks after every such burst it stands between the two. When the step came in that span the loop carried the load a few levels below the rated one, and the check failed although every period followed the rule. With the model measured at each supply and the old check, the bench failed it on 1/4 (fire rate 0.58, highest level 8, rated 12), on 1/2 (fire rate 0.67, highest level 6, rated 7) and on 1/3 (fire rate 0.67, highest level 9, rated 11), and the corrected check shows that these steps found the level at 8, 6 and 4. With the model before that change the first two failed in the same way. The check now records the level at the step. It asks for a fire rate under 0.9 in every case and for the rated level when the step finds the light-load level, which is what the rule promises. The step-by-step climb from a higher level is already compared in every period by the reference in the testbench. After the fix the same run gives 44 checks and 0 failures, and the 2/3 step, which finds the light-load level, reaches level 13.
 
 ## Cosimulation and benches
 
@@ -609,13 +611,13 @@ The regulation runs take four fifths of the CPU time, and a run still takes up t
 
 ## Model
 
-The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision, and raises RDY after its decision delay.
+The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, interpolated in VIN between the supplies at which it was measured, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision, and raises RDY after its decision delay.
 
 The parameters come from block runs at the run's own corner (`benches/model_blocks.py`), written as `name value` lines and read through `+fr_params=FILE`. Without the plusarg the model uses the tt values below.
 
 | block run | deck | parameters |
 |---|---|---|
-| stage open loop through its drivers, VOUT held at 0.35 V (1/4), 0.55 V (1/3, 1/2) or 1.0 V (2/3), two cycles to settle and three measured, every code from the light-load level up | benches/model_stage.sp | conductance per ratio and code, plate capacitance per ratio (input charge beyond the ideal ratio's, per cycle and per volt of VOUT) |
+| stage open loop through its drivers, VOUT held at 0.35 V (1/4), 0.55 V (1/3, 1/2) or 1.0 V (2/3), or 50 mV under the ratio's no-load output where that is lower, two cycles to settle and three measured, every code from the light-load level up, at the run's supply and, for `make model-sweep`, also at the other two of 1.62, 1.8 and 1.98 V | benches/model_stage.sp | conductance per ratio, code and supply, plate capacitance per ratio at the run's supply (input charge beyond the ideal ratio's, per cycle and per volt of VOUT) |
 | comparator with its clock buffer, receivers and CMP buffer at 0.55 V, thresholds bisected to 0.03 mV | benches/model_comparator.sp | offset, DAC step (code 16), hysteresis, decision delay at 1 mV overdrive, energy per clock and per decision change with HYST low and high, kit cells' energy |
 | one 50 ns pulse on each gate line through its kit buffer and driver onto the stage | benches/model_gates.sp | energy per closed interval of each of the 25 lines, idle current |
 | OpenSTA replay of the synthesised logic on an idle, an always-fired and an alternating decision (`logic_replay.replay_power`) | benches/model_blocks.py | logic energy per clock, per fired phase and per decision change |
@@ -636,11 +638,11 @@ The tt values, from `make model-sweep` (benches/review.toml model_parameters at 
 | same, 1/2 | 0.098 / 0.596 / 1.987 mS (codes 2, 12, 63) |
 | same, 2/3 | 0.209 / 0.977 / 2.033 mS (codes 3, 16, 63) |
 
-The conductance is measured at one VOUT per ratio, so the model's packet away from that VOUT follows the headroom alone and not the switches' overdrive. The energies are scaled with the square of VIN from the 1.8 V of the block runs.
+A conductance at another supply is named with the supply as the corners write it (`conductance_third_3_at_1v98`). The model interpolates linearly in VIN between the tables of a ratio and holds the nearest table outside them. Between supplies the packet therefore follows the switches' overdrive as well as the headroom, while at one supply it still follows the headroom alone as VOUT moves. The energies are scaled with the square of VIN from the 1.8 V of the block runs. The tt tables at 1.62 and 1.98 V come from the same deck on the extracted stage, run at those supplies with the tt models at 27 C (1/3 at 1.62 V is held at 0.49 V).
 
 ### Agreement with the transistors
 
-`benches/model_agreement.py` (bench model_agreement, row model_agreement) makes the block runs of 1/2 at the run's corner, runs the model at 0.55 V and 50 uA on 1/2 at 1.8 V from VOUT = 0.55 V over 2 to 42 us, and runs the macro at the same point (`benches/model_agreement.sp`, efficiency_055's harness and window of 2 to 10 us over whole bursts, logic power from the gate-level replay). At tt_27C_1v80 (`signoff sim signoff/funnel_rail.toml model_agreement --corner tt_27C_1v80`, stage extracted) the model gives 48.843% and the transistors 48.374%, so error_pts is 0.469 against the specification's 4 points. The mean VOUT is 549.31 mV in the model and 549.39 mV on the transistors, and the fire rate 0.663 against 0.686. The macro runs in a thread beside the block runs, so two ngspice processes run at once. The bench took 4 min 52 s of wall time and 7.8 CPU minutes on a shared machine, and 3 min 9 s and 5.6 CPU minutes in an earlier run on a quieter one, against the 6 minutes aimed at. The macro's transient is the longest part, at about 3 CPU minutes.
+`benches/model_agreement.py` (bench model_agreement, row model_agreement) makes the block runs of 1/2 at the run's corner, runs the model at 0.55 V and 50 uA on 1/2 at 1.8 V from VOUT = 0.55 V over 2 to 42 us, and runs the macro at the same point (`benches/model_agreement.sp`, efficiency_055's harness and window of 2 to 10 us over whole bursts, logic power from the gate-level replay). At tt_27C_1v80 (`signoff sim signoff/funnel_rail.toml model_agreement --corner tt_27C_1v80 --out build/fidelity/agreement`, stage extracted, other blocks schematic) the model gives 48.061% and the transistors 47.320%, so error_pts is 0.741 against the specification's 4 points. The mean VOUT is 549.31 mV in the model and 549.34 mV on the transistors, and the fire rate 0.663 against 0.686. The conductance tables at other supplies leave the model's figure as it was, because the bench measures 1/2 at the run's own supply only, and the model built before that change gives the same 48.061% from the same parameter file. An earlier run of the bench gave 48.843% and 48.374% (error_pts 0.469), before the logic's power came from the routed netlist with its net loads. The macro runs in a thread beside the block runs, so two ngspice processes run at once. The bench took 4 min 52 s of wall time and 7.8 CPU minutes on a shared machine, and 3 min 9 s and 5.6 CPU minutes in an earlier run on a quieter one, against the 6 minutes aimed at. The macro's transient is the longest part, at about 3 CPU minutes.
 
 ### Loss terms against the loss table
 
@@ -679,14 +681,14 @@ At light load the logic's and the comparator's energy per clock dominates, so ef
 
 ### Output range of each ratio
 
-Model, tt parameters, 5 to 85 us from VOUT = VREF, VREF from 0.35 to 1.0 V in 50 mV steps (`make model-sweep`, build/model/ratio_range.csv). A ratio regulates at a VREF when the mean VOUT is within 8 mV at 5 uA and at the rated load (50 uA below 0.45 V, 100 uA above).
+Model, tt parameters with the stage measured at each supply, 5 to 85 us from VOUT = VREF, VREF from 0.35 to 1.0 V in 50 mV steps (`python3 benches/model_sweep.py` on the model's default tables, build/model/ratio_range.csv). Before the stage was measured at each supply, 2/3 regulated from 0.50 to 1.00 V at 1.62 V, and at 0.75 V and from 0.85 to 1.00 V at 1.98 V, and the other rows were the same. A ratio regulates at a VREF when the mean VOUT is within 8 mV at 5 uA and at the rated load (50 uA below 0.45 V, 100 uA above).
 
 | VIN | ratio | regulates at 5 uA and rated load | misses inside that span |
 |---|---|---|---|
 | 1.62 V | 1/4 | 0.35 V | none |
 | 1.62 V | 1/3 | 0.35 to 0.45 V | none |
 | 1.62 V | 1/2 | 0.35 to 0.75 V | none |
-| 1.62 V | 2/3 | 0.50 to 1.00 V | none |
+| 1.62 V | 2/3 | 0.45 to 0.85 V, 0.95 to 1.00 V | +8.3 mV at 0.9 V, 5 uA |
 | 1.8 V | 1/4 | 0.35 to 0.40 V | none |
 | 1.8 V | 1/3 | 0.40 to 0.55 V | none |
 | 1.8 V | 1/2 | 0.40 to 0.85 V | none |
@@ -694,9 +696,37 @@ Model, tt parameters, 5 to 85 us from VOUT = VREF, VREF from 0.35 to 1.0 V in 50
 | 1.98 V | 1/4 | 0.35 to 0.40 V | none |
 | 1.98 V | 1/3 | 0.45 to 0.60 V | none |
 | 1.98 V | 1/2 | 0.45 to 0.90 V | none |
-| 1.98 V | 2/3 | 0.75 V, 0.85 to 1.00 V | +8.2 mV at 0.8 V, 100 uA |
+| 1.98 V | 2/3 | 0.85 to 1.00 V | none |
 
 The bottom of each span is set by the light-load packet, which overshoots by more than 8 mV where the headroom is large, and the top by the strongest code, which can no longer carry the rated load. The datasheet's ratio table lies inside these spans at every supply: 0.35 V on 1/4, 0.55 V on 1/2 at 1.62 and 1.8 V and on 1/3 at 1.98 V, and 1.0 V on 2/3.
+
+### Light load
+
+At 5 uA the packet of the light-load code is near the comparator's 5.2 mV band on 1 nF, so the model must get both the packet and the number of phases in a burst right. The model's charge per fired phase, taken as the load over the fire rate over 5 to 45 us from VOUT = VREF with the tt parameters, is listed below against the transistor runs of the Logic section's tables (`signoff sim signoff/funnel_rail.toml regulation --corner C --at vref=V --samples 0`, nominal die). The bursts were counted with a probe module beside `model/fr_model_tb.sv`.
+
+| point | model before | model after | bursts in the model after | transistors |
+|---|---|---|---|---|
+| 1/4, 0.35 V, 1.8 V | 4.76 pC, +0.38 mV | 4.76 pC, +0.38 mV | phases 1 and 2 (3.65 and 3.54 pC), then phase 3 alone (7.2 pC) | 4.6 pC, -1.2 mV (tt, schematic) |
+| 1/2, 0.55 V, 1.8 V | 4.17 pC, +0.59 mV | 4.17 pC, +0.59 mV | two phases of 4.1 pC | 4.0 pC, -0.7 mV (tt, schematic) |
+| 2/3, 1.0 V, 1.8 V | 5.00 pC, +1.29 mV | 5.00 pC, +1.29 mV | phases 1 and 2 (6.6 and 3.4 pC) | 4.8 pC, +0.5 mV (tt, extracted stage) |
+| 1/3, 0.55 V, 1.98 V | 10.52 pC, +7.21 mV | 5.27 pC, +1.53 mV | phases 1 and 2 (3.5 and 6.7 pC) | 4.8 pC, +0.9 mV (ff_85C_1v98, schematic) |
+
+At 1.8 V the model follows the transistors within 5%. The transistors' packets are under the band too, so a burst holds two phases wherever one phase falls short of it, and each such burst jumps the level to the rated level at its second fired period. No light-load phase runs at that level, because the level falls back to the light-load level in the idle clocks before the next burst. The level of 9 on 1/4 and 7 on 1/2 that the logic bench prints at the end of its 5 uA window is a level a few clocks after such a jump.
+
+The packet that was wrong is that of 1/3 at 1.98 V. The stage had been measured at 1.8 V only, and the model scaled its conductance with the headroom alone. The open-loop stage (`benches/model_stage.sp` on the extracted stage at tt, 27 C) gives the conductances below. At the light-load codes the switches' overdrive grows with VIN, so the conductance grows with it.
+
+| ratio, VOUT held | code | 1.62 V | 1.8 V | 1.98 V |
+|---|---|---|---|---|
+| 1/4, 0.35 V | 3 | 0.311 mS | 0.401 mS | 0.458 mS |
+| 1/4, 0.35 V | 32 | 1.474 mS | 1.592 mS | 1.638 mS |
+| 1/3, 0.55 V (0.49 V at 1.62 V) | 3 | 0.170 mS | 0.233 mS | 0.394 mS |
+| 1/3, 0.55 V (0.49 V at 1.62 V) | 24 | 1.182 mS | 1.520 mS | 1.713 mS |
+| 1/2, 0.55 V | 2 | 0.079 mS | 0.098 mS | 0.114 mS |
+| 2/3, 1.0 V | 3 | 0.143 mS | 0.209 mS | 0.241 mS |
+
+With the 1.8 V table the model gave 2.1 pC in phase 1 of 1/3 at 1.98 V and 4.1 pC in phase 2. A burst of the two left VOUT under the upper threshold, so it reached a third phase at the rated level (12.4 pC), and the next burst began with a phase 2 of 24.5 pC. This is the pattern that attempt 5 of the burst rule showed on the transistors, and it put the mean 7.2 mV high. With the conductance measured at each supply, phases 1 and 2 give 3.5 and 6.7 pC and every burst ends after them.
+
+The model still keeps no charge in the flying capacitors. Each phase that does not use the throttle takes the code of the throttled phase before it, so the charge that a burst leaves in the capacitors comes back in the next burst at the right code, and only the drift of VOUT between the two phases changes its size. No transistor run of 1/3 at tt and 1.98 V exists, so the 1/3 row compares with ff.
 
 ### Design failures
 
@@ -705,3 +735,5 @@ The bottom of each span is set by the light-load packet, which overshoots by mor
 **The first comparator block run took five minutes.** Fifty bisection runs at a 0.1 ns largest step cost 2.6 s each. A 1 ns step made it fast but moved the offset by 1 mV and halved the hysteresis. The run now bisects three thresholds (offset, code 16, and the threshold after a low VOUT with HYST high) to 0.03 mV around their expected values at a 0.2 ns step, which gives 1.2881 mV and 2.578 mV against 1.2866 and 2.617 mV from the ten-step bisection of all five at 0.1 ns.
 
 **Light loads left no whole cycle in the window.** On 2/3 at 0.35 V and 1 uA a burst came less than once in 80 us. Because the model stores no charge in the flying capacitors, its testbench takes the plain window where whole cycles cover less than a quarter of it.
+
+**Conductance tables from a parameter file never replaced the defaults.** Icarus 13 returns 4 for `len()` of an element of a string array, so the test that drops a ratio's default codes once the file names that ratio never matched. The file's codes overwrote the defaults of the same codes, and every block run measures the same codes, so no figure moved. The tables at other supplies made it matter, and the test now builds the prefix as a string of its own.
