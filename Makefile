@@ -131,7 +131,7 @@ plots: typical
 MODEL_DIR := build/model
 MODEL_RTL := $(LOGIC_RTL) model/fr_analog.sv model/funnel_rail.sv
 
-.PHONY: model-test model-sweep
+.PHONY: model-test model-sweep model-packets
 
 $(MODEL_DIR):
 	mkdir -p $@
@@ -140,6 +140,19 @@ $(MODEL_DIR):
 model-test: | $(MODEL_DIR)
 	iverilog -g2012 -s fr_model_test -o $(MODEL_DIR)/fr_model_test.vvp $(MODEL_RTL) tests/model/fr_model_test.sv
 	cd $(MODEL_DIR) && vvp -n fr_model_test.vvp +fr_params=$(CURDIR)/tests/model/known.txt +fr_vout_start=0.5
+
+# Packets at 5 uA per phase and code on the model's default tables, one point per ratio
+MODEL_PACKET_POINTS := 0:1.8:0.35 2:1.8:0.55 1:1.98:0.55 3:1.8:1.0
+
+model-packets: | $(MODEL_DIR)
+	iverilog -g2012 -s fr_model_tb -s fr_packet_probe -o $(MODEL_DIR)/fr_packet_probe.vvp $(MODEL_RTL) \
+		model/fr_model_tb.sv tests/model/fr_packet_probe.sv
+	cd $(MODEL_DIR) && for point in $(MODEL_PACKET_POINTS); do \
+		set -- $$(echo $$point | tr : ' '); \
+		echo "model-packets: ratio code $$1 at $$2 V, VREF $$3 V, 5 uA"; \
+		vvp -n fr_packet_probe.vvp +ratio=$$1 +vin=$$2 +vref=$$3 +iload=5e-6 +start=5e-6 +stop=45e-6 \
+			+fr_vout_start=$$3 | grep -E '^(packet|bursts|fire_rate|vout_mean_v)' || exit 1; \
+	done
 
 # Efficiency against load and the output range of each ratio, on tt parameters from the block runs
 model-sweep: all | $(MODEL_DIR)

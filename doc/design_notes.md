@@ -702,7 +702,7 @@ The bottom of each span is set by the light-load packet, which overshoots by mor
 
 ### Light load
 
-At 5 uA the packet of the light-load code is near the comparator's 5.2 mV band on 1 nF, so the model must get both the packet and the number of phases in a burst right. The model's charge per fired phase, taken as the load over the fire rate over 5 to 45 us from VOUT = VREF with the tt parameters, is listed below against the transistor runs of the Logic section's tables (`signoff sim signoff/funnel_rail.toml regulation --corner C --at vref=V --samples 0`, nominal die). The bursts were counted with a probe module beside `model/fr_model_tb.sv`.
+At 5 uA the packet of the light-load code is near the comparator's 5.2 mV band on 1 nF, so the model must get both the packet and the number of phases in a burst right. The model's charge per fired phase, taken as the load over the fire rate over 5 to 45 us from VOUT = VREF with the tt parameters, is listed below against the transistor runs of the Logic section's tables (`signoff sim signoff/funnel_rail.toml regulation --corner C --at vref=V --samples 0`, nominal die). `make model-packets` runs these points with a probe beside `model/fr_model_tb.sv` (`tests/model/fr_packet_probe.sv`), which prints the fire rate, the mean VOUT, the mean packet of each phase and code and the number of bursts of each length. The model before the change was run with the same probe.
 
 | point | model before | model after | bursts in the model after | transistors |
 |---|---|---|---|---|
