@@ -702,16 +702,16 @@ The bottom of each span is set by the light-load packet, which overshoots by mor
 
 ### Light load
 
-At 5 uA the packet of the light-load code is near the comparator's 5.2 mV band on 1 nF, so the model must get both the packet and the number of phases in a burst right. The model's charge per fired phase, taken as the load over the fire rate over 5 to 45 us from VOUT = VREF with the tt parameters, is listed below against the transistor runs of the Logic section's tables (`signoff sim signoff/funnel_rail.toml regulation --corner C --at vref=V --samples 0`, nominal die). `make model-packets` runs these points with a probe beside `model/fr_model_tb.sv` (`tests/model/fr_packet_probe.sv`), which prints the fire rate, the mean VOUT, the mean packet of each phase and code and the number of bursts of each length. The model before the change was run with the same probe.
+At 5 uA the packet of the light-load code is near the comparator's 5.2 mV band on 1 nF, so the model must get both the packet and the number of phases in a burst right. The model's charge per fired phase, taken as the load over the fire rate over 5 to 45 us from VOUT = VREF with the tt parameters, is listed below against the regulation bench on the transistors (`signoff sim signoff/funnel_rail.toml regulation --corner C --at vref=V --samples 0`, nominal die). The 1/4 and 1/2 figures were run again for this comparison at tt_27C_1v80 (`--out build/fidelity/reg035` and `build/fidelity/reg055`, stage extracted, other blocks schematic, hysteresis in the comparator), and the others come from the Logic section's tables. `make model-packets` runs these points with a probe beside `model/fr_model_tb.sv` (`tests/model/fr_packet_probe.sv`), which prints the fire rate, the mean VOUT, the mean packet of each phase and code and the number of bursts of each length. The model before the change was run with the same probe.
 
 | point | model before | model after | bursts in the model after | transistors |
 |---|---|---|---|---|
-| 1/4, 0.35 V, 1.8 V | 4.76 pC, +0.38 mV | 4.76 pC, +0.38 mV | phases 1 and 2 (3.65 and 3.54 pC), then phase 3 alone (7.2 pC) | 4.6 pC, -1.2 mV (tt, schematic) |
-| 1/2, 0.55 V, 1.8 V | 4.17 pC, +0.59 mV | 4.17 pC, +0.59 mV | two phases of 4.1 pC | 4.0 pC, -0.7 mV (tt, schematic) |
+| 1/4, 0.35 V, 1.8 V | 4.76 pC, +0.38 mV | 4.76 pC, +0.38 mV | phases 1 and 2 (3.65 and 3.54 pC), then phase 3 alone (7.2 pC) | 5.42 pC, +1.85 mV (tt, extracted stage), earlier 4.6 pC, -1.2 mV (tt, schematic) |
+| 1/2, 0.55 V, 1.8 V | 4.17 pC, +0.59 mV | 4.17 pC, +0.59 mV | two phases of 4.1 pC | 3.91 pC, +0.67 mV (tt, extracted stage), earlier 4.0 pC, -0.7 mV (tt, schematic) |
 | 2/3, 1.0 V, 1.8 V | 5.00 pC, +1.29 mV | 5.00 pC, +1.29 mV | phases 1 and 2 (6.6 and 3.4 pC) | 4.8 pC, +0.5 mV (tt, extracted stage) |
 | 1/3, 0.55 V, 1.98 V | 10.52 pC, +7.21 mV | 5.27 pC, +1.53 mV | phases 1 and 2 (3.5 and 6.7 pC) | 4.8 pC, +0.9 mV (ff_85C_1v98, schematic) |
 
-At 1.8 V the model follows the transistors within 5%. The transistors' packets are under the band too, so a burst holds two phases wherever one phase falls short of it, and each such burst jumps the level to the rated level at its second fired period. No light-load phase runs at that level, because the level falls back to the light-load level in the idle clocks before the next burst. The level of 9 on 1/4 and 7 on 1/2 that the logic bench prints at the end of its 5 uA window is a level a few clocks after such a jump.
+At 1.8 V the model follows the transistors within 7% on 1/2 and 2/3 and gives 12% less than the new run on 1/4. The bench's light-load window of 1.5 to 7 us holds only three to six fired periods at this load, so one period more or less moves its packet by a fifth or more, and the earlier schematic run of 1/4 gave 4% less than the model. The transistors' packets are under the band too, so a burst holds two phases wherever one phase falls short of it, and each such burst jumps the level to the rated level at its second fired period. No light-load phase runs at that level, because the level falls back to the light-load level in the idle clocks before the next burst. The level of 9 on 1/4 and 7 on 1/2 that the logic bench prints at the end of its 5 uA window is a level a few clocks after such a jump.
 
 The packet that was wrong is that of 1/3 at 1.98 V. The stage had been measured at 1.8 V only, and the model scaled its conductance with the headroom alone. The open-loop stage (`benches/model_stage.sp` on the extracted stage at tt, 27 C) gives the conductances below. At the light-load codes the switches' overdrive grows with VIN, so the conductance grows with it.
 
