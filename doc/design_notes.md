@@ -728,6 +728,8 @@ With the 1.8 V table the model gave 2.1 pC in phase 1 of 1/3 at 1.98 V and 4.1 p
 
 The model still keeps no charge in the flying capacitors. Each phase that does not use the throttle takes the code of the throttled phase before it, so the charge that a burst leaves in the capacitors comes back in the next burst at the right code, and only the drift of VOUT between the two phases changes its size. No transistor run of 1/3 at tt and 1.98 V exists, so the 1/3 row compares with ff.
 
+After the change `make model-test` passes its 16 checks, and the logic bench (`signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/fidelity/logic_bench`) gives 44 checks and 0 failures with the climb check of the Logic section. Before it the same bench gave 3 failures: 1/3 at 5 uA sat +7.11 mV from VREF, and the climb check failed on 1/4 and 1/2. `python3 -m pytest -q tests` gives 91 passed and 1 failed, and the failure (`test_idle_clock_is_near_the_clock_gates_and_below_busy`, 0.754 uW of idle replay power against 1.16 uW within a factor of 1.5) is the same on the commit before this change.
+
 ### Design failures
 
 **The model stopped at its first parameter.** Icarus 13 compiles a `case` on a string but fails at run time with an operand width mismatch, so the parameter names are matched with an `if` chain.
