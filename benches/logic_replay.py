@@ -91,7 +91,7 @@ def run(command, work, environment=None):
     except subprocess.TimeoutExpired:
         raise measure.MeasureError(f"{command[0]} took longer than {TOOL_SECONDS} s")
     output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|Error)\b", output, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|Error)\b|: error:", output, re.MULTILINE):
         raise measure.MeasureError(f"{command[0]} failed in {work}: {output.strip()[-600:]}")
     return result.stdout
 

@@ -4,18 +4,17 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fr_measure as measure
+from logic_replay import run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "tests", "logic", "fr_control_reset_tb.sv")
 RTL = [os.path.join(ROOT, "rtl", name) for name in ("fr_levels.sv", "fr_sequencer.sv", "fr_burst.sv", "fr_control.sv")]
 NETLIST = os.path.join(ROOT, "build", "logic", "fr_control_syn.v")
 CASES = 8
-TOOL_SECONDS = 600
 
 
 def say(message):
@@ -25,19 +24,6 @@ def say(message):
 def kit_models():
     models = os.path.join(measure.pdk_root(), "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
     return [os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v")]
-
-
-def run(command, work):
-    try:
-        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=TOOL_SECONDS)
-    except OSError as error:
-        raise measure.MeasureError(f"cannot run {command[0]}: {error}")
-    except subprocess.TimeoutExpired:
-        raise measure.MeasureError(f"{command[0]} took longer than {TOOL_SECONDS} s")
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR|Error)\b|: error:", output, re.MULTILINE):
-        raise measure.MeasureError(f"{command[0]} failed: {output.strip()[-600:]}")
-    return result.stdout
 
 
 def unknown_outputs(log):

@@ -116,8 +116,9 @@ Set `PDK_ROOT` to the folder that holds sky130A. The targets that read the kit s
 | cells/ | hand-written SPICE of the blocks and the top level |
 | layout/ | the Magic script that draws fr_power_stage, and its plot |
 | rtl/ | the control logic in SystemVerilog |
+| flow/ | the script and constraints that take the logic through the kit's stock OpenROAD flow |
 | model/ | the real-number model of the analog blocks and the macro around the logic |
 | benches/ | ngspice testbenches and their measurement scripts |
 | tests/ | unit tests of the measurement scripts, the logic testbenches and the planted faults |
 | signoff/ | the sign-off configurations of the converter and of the drawn stage, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| doc/ | the datasheet, design notes, the design review table and the plots |
