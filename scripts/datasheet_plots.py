@@ -170,11 +170,13 @@ def plot_efficiency(path):
     curves = efficiency_curves(read_efficiency(path))
     fig, axis = figure("Efficiency against load, model sweep")
     colours = dict(zip(LEVELS, ("tab:blue", "tab:orange", "tab:green")))
-    styles = {}
+    styles = dict(zip(RATIOS, ("-", "--", "-.", ":")))
+
+    # Draw the ratio of the datasheet's table heavier at each output
+    chosen = {0.35: "1/4", 0.55: "1/2", 1.0: "2/3"}
     for (level, vin, ratio), points in curves.items():
-        style = styles.setdefault(vin, ("-", "--", ":", "-.")[len(styles) % 4])
-        axis.plot([p[0] for p in points], [p[1] for p in points], style, color=colours[level], linewidth=0.9,
-                  label=f"{level:g} V, VIN {vin:g} V, {ratio}")
+        axis.plot([p[0] for p in points], [p[1] for p in points], styles[ratio], color=colours[level],
+                  linewidth=1.8 if chosen[level] == ratio else 0.8, label=f"{level:g} V, VIN {vin:g} V, {ratio}")
     axis.set_xscale("log")
     axis.set_xlabel("load (uA)", fontsize=8)
     axis.set_ylabel("efficiency (%)", fontsize=8)

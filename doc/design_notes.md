@@ -669,16 +669,16 @@ Model, tt parameters, 1.8 V, 5 to 85 us from VOUT = VREF (`make model-sweep`, bu
 
 | VOUT | ratio | 1 uA | 2 uA | 5 uA | 10 uA | 20 uA | 50 uA | 100 uA |
 |---|---|---|---|---|---|---|---|---|
-| 0.35 V | 1/4 | 8.5% | 14.1% | 23.1% | 34.4% | 44.7% | 51.4% | 60.8% |
-| 0.35 V | 1/3 | 8.5% | 13.8% | 22.3% | 29.4% | 41.2%* | 47.9%* | 46.5% |
-| 0.35 V | 1/2 | 7.9% | 12.5% | 19.3% | 24.1% | 30.6% | 34.7%* | 34.5% |
-| 0.35 V | 2/3 | 8.6%* | 12.2%* | 18.3%* | 21.9% | 24.3% | 27.3%* | 29.5%* |
-| 0.55 V | 1/3 | 12.2% | 19.6% | 30.5% | 37.8% | 41.1% | 58.1% | 64.5% |
-| 0.55 V | 1/2 | 12.1% | 18.9% | 28.4% | 40.1% | 47.4% | 48.8% | 54.5% |
-| 0.55 V | 2/3 | 12.1% | 18.7% | 27.7% | 33.1% | 36.5% | 42.2%* | 44.6%* |
-| 1.00 V | 2/3 | 20.0% | 29.6% | 41.7% | 51.5% | 64.7%* | 66.1% | 72.4% |
+| 0.35 V | 1/4 | 8.4% | 13.9% | 22.6% | 33.7% | 43.8% | 50.2% | 60.0% |
+| 0.35 V | 1/3 | 8.4% | 13.7% | 22.0% | 28.9% | 40.8%* | 47.4%* | 45.9% |
+| 0.35 V | 1/2 | 7.9% | 12.4% | 18.9% | 23.7% | 30.3% | 34.5%* | 34.2% |
+| 0.35 V | 2/3 | 8.6%* | 12.2%* | 18.2%* | 21.8% | 24.1% | 27.2%* | 29.4%* |
+| 0.55 V | 1/3 | 12.1% | 19.3% | 29.9% | 36.9% | 39.9% | 57.0% | 63.5% |
+| 0.55 V | 1/2 | 12.0% | 18.6% | 27.8% | 39.6% | 46.9% | 48.0% | 54.1% |
+| 0.55 V | 2/3 | 12.0% | 18.6% | 27.6% | 32.9% | 36.2% | 42.0%* | 44.5%* |
+| 1.00 V | 2/3 | 19.9% | 29.3% | 41.1% | 50.9% | 64.1%* | 65.4% | 71.9% |
 
-At light load the logic's and the comparator's energy per clock dominates, so efficiency falls with load on every ratio. Below 20 uA the light-load packet overshoots on the ratios with the most headroom. At the datasheet's points the model gives 51.4% at 0.35 V and 50 uA on 1/4, 54.5% at 0.55 V and 100 uA on 1/2 and 72.4% at 1.0 V and 100 uA on 2/3.
+At light load the logic's and the comparator's energy per clock dominates, so efficiency falls with load on every ratio. Below 20 uA the light-load packet overshoots on the ratios with the most headroom. At the datasheet's points the model gives 50.2% at 0.35 V and 50 uA on 1/4, 54.1% at 0.55 V and 100 uA on 1/2 and 71.9% at 1.0 V and 100 uA on 2/3. These figures count the logic's energy from the routed netlist and the receivers' loads of the macro's netlist, which lowered them by 0.3 to 1.2 points against the first sweep. On 1/3 at 1.8 V the model reaches 0.55 V at 100 uA with 63.5%, where the datasheet's 1/2 gives 54.1%, because the ratio's no-load output (0.6 V) is closer to VOUT. The specification's table sets 1/2 at 1.8 V, and the transistors have not been run on 1/3 at 1.8 V and 100 uA, so this stays a finding of the model.
 
 ### Output range of each ratio
 
