@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - B2
      - A light-load packet below the hysteresis band needs two fired periods, so every light-load burst at the floor jumps to the rated level, and at ss a third phase fires at rated. The model gave light-load packets of 9 to 24 pC and means up to +7 mV.
      - Serious
-     - On 2/3 the light-load packet at code 2 was half the hysteresis band at tt, so every light-load burst reached the rated level and the whole sign-off run gave no figure at tt and 1.0 V. The 2/3 light-load level is now code 3 (4.8 pC at tt, 9.7 pC at ff, regulation on the nominal die with the extracted stage), which gives a mean within 1.7 mV at 5 uA on the nominal die. At ss the same code gives 2 to 4 pC, still under the band, and one of four dies at ss and 1.0 V misses output_accuracy at 5 uA (17.2 mV) on a light-load burst that reaches the rated level, so the finding stays open for 2/3 at ss. On the other ratios the 5 uA packet is 8.1 pC on 1/2 and 6.6 pC on 1/4 at ss and 6.9 and 6.1 pC at ff against the 5 pC budget, and the mean at 5 uA stays within 3.8 mV of VREF on the nominal die. output_accuracy with mismatch judges it.
+     - On 2/3 the light-load packet at code 2 was half the hysteresis band at tt, so every light-load burst reached the rated level and the whole sign-off run gave no figure at tt and 1.0 V. The 2/3 light-load level is now code 3 (4.8 pC at tt, 9.7 pC at ff, regulation on the nominal die with the extracted stage), which gives a mean within 1.7 mV at 5 uA on the nominal die. At ss the same code gives 2 to 4 pC, still under the band. In the previous whole run one of four dies at ss and 1.0 V missed output_accuracy at 5 uA (17.2 mV) on a light-load burst that reached the rated level. In the last whole run the same die gives 5.0 mV and every die is within 5.25 mV, but the mechanism is unchanged, so the finding stays open for 2/3 at ss. On the other ratios the 5 uA packet is 8.1 pC on 1/2 and 6.6 pC on 1/4 at ss and 6.9 and 6.1 pC at ff against the 5 pC budget, and the mean at 5 uA stays within 3.8 mV of VREF on the nominal die. output_accuracy with mismatch judges it.
      - ``regulation`` prints the packet and mean at 5 uA at every corner and sample.
    * - B3
      - The light-load floor on 1/2 gives 4.25 to 4.5 pC at tt, so at ff it passes 5 pC, and phase 3 of 1/4 carries twice the phase-1 charge.

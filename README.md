@@ -50,22 +50,28 @@ Hold EN low, drive VREF to 0.55 V, force VOUT to VREF, and run the part at 27 C 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/funnel_rail.toml` of this revision's design, as `.ci/run` runs it on a clean clone. That run simulated the power stage as extracted from its layout and the other blocks from their schematics, with the logic cosimulated and its power added from a gate-level replay of the synthesised netlist through OpenSTA. The verdict is SIGNOFF OPEN, and every row that misses stands in `signoff/pending` with its reason. `signoff run signoff/fr_power_stage.toml` gives SIGNOFF PASS on the drawn stage.
+The datasheet (doc/datasheet.md) gives the electrical characteristics, the ratio table over the whole output range, the efficiency against load, the trim and the timing. Every figure in the table below comes from the whole `signoff run signoff/funnel_rail.toml` of this revision's design, as `.ci/run` runs it on a clean clone. That run simulated the power stage as extracted from its layout and the other blocks from their schematics, with the logic cosimulated and its power added by OpenSTA from a gate-level replay of the routed netlist with its parasitics. The verdict is SIGNOFF OPEN, and the row that misses stands in `signoff/pending` with its reason. `signoff run signoff/fr_power_stage.toml` gives SIGNOFF PASS on the drawn stage, with its three planted faults caught. The sign-off tool labels every row "on the schematic", because the converter's configuration is of kind models, although the stage in these runs is its Magic extraction.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| output_accuracy, 4 samples | 8 mV | 35 of 36 runs within 6.6 mV, 17.2 mV worst | ss, 1.0 V, 5 uA, one die | missed |
-| efficiency_035 | 45% | 45.7% | ff | met |
-| quarter_over_third | 10 points | 10.3 | tt | met |
-| efficiency_055 | 55% | 55.025% | tt | met |
-| line_load_step | 30 mV | 26.9 mV | ss | met |
-| noload_current | 5 uA | 1.87 uA | tt, 1.0 V | met |
-| function_typical | 8 mV | 0.01 mV | tt | met |
+| output_accuracy, 4 samples | 8 mV | 5.25 mV | ss, 1.0 V, 5 uA | met |
+| efficiency_035 | 45% | 45.6% | ff | met |
+| quarter_over_third | 10 points | 10.2 | tt | met |
+| efficiency_055 | 55% | 54.51% | tt | missed |
+| line_load_step | 30 mV | 28.7 mV | ff | met |
+| noload_current | 5 uA | 2.01 uA | tt, 1.0 V | met |
+| function_typical | 8 mV | 0.03 mV | tt | met |
 | function_corners | 20 us | 2.45 us | ss | met |
+| model_agreement | 4 points | 0.74 (model 48.06%, transistors 47.32%) | tt | met |
+| logic_bench | 0 failures | 0 of 44 checks | RTL around the model | met |
+| logic_reset | 0 outputs | 0, RTL and synthesised netlist | Icarus | met |
+| logic_route | 0 violations | 0 | routed logic | met |
+| logic_slack_slow | 0 ns | 0.418 ns (hold) | ss_n40C_1v60, 5% derate | met |
+| logic_slack_fast | 0 ns | 0.103 ns (hold) | ff_100C_1v95, 5% derate | met |
 | stage_rated_load, extracted | 0 mV | 5.9 mV | ss, 1.0 V | met |
-| peak efficiency (stretch) | 75% | 73.1% | tt | missed |
+| peak efficiency (stretch) | 75% | 71.2% | tt | missed |
 
-The load step swept over eight times across a clock period and a burst (`make step-sweep`, nominal die, extracted stage) gave 29.99 mV at worst at ss and 29.56 mV at ff, against the 30 mV limit, where the sign-off run's single step time gives less. At tt the comparator decides in 5.3 ns at 1 mV overdrive and 0.55 V, its DAC step is 1.287 mV within 0.6% from 0.35 to 1.0 V common mode, its offset before trim is 6.2 mV sigma over eight samples, the worst residual after trim is 1.6 mV at 1.0 V, and it draws 2.08 uW (2.40 uW with hysteresis) at 8 MHz (`make comparator`, schematic).
+efficiency_055 was met at 55.03% while the logic's power came from the synthesised netlist. The routed wires and the charge of the pins behind the logic's inputs cost about 0.9 uW more, and the comparator (2.4 uW) and the logic (4.5 uW) are each over twice their budgets, so the row misses by 0.49 points. The load step swept over eight times across a clock period and a burst (`make step-sweep`, nominal die, extracted stage) gave 29.99 mV at worst at ss and 29.56 mV at ff in the previous revision, against the 30 mV limit.
 
 The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py), which runs the benches it needs and names the run behind each plot as it draws it. The start-up and the load step come from the whole circuit at tt_27C_1v80 with the stage extracted from its layout, and the comparator's offsets from its schematic.
 
@@ -109,7 +115,7 @@ Other targets record runs outside CI. Each writes its own folder under build/ben
 | `make model-test` | known answers of the real-number model in Icarus |
 | `make model-sweep` | efficiency against load and the output range of each ratio on the model, with tt parameters from its own block runs |
 
-Set `PDK_ROOT` to the folder that holds sky130A. The targets that read the kit stop with a message when it is not set.
+Set `PDK_ROOT` to the folder that holds sky130A and `FLOW_HOME` to the flow folder of the OpenROAD flow scripts. The targets that read them stop with a message when they are not set.
 
 | folder | contents |
 |---|---|

@@ -538,14 +538,16 @@ Break-before-make holds at every corner. The dead time at ff (1.19 ns) is shorte
 
 Figures in this section come from transistor-level runs with the logic cosimulated. Runs before the stage was drawn used the schematic stage with estimated plate and wire capacitors, and later runs use the stage extracted from its layout, with every other block from its schematic. "Run" names the bench and corner.
 
-**output_accuracy (limit 8 mV, every corner, four mismatch dies).**
+**output_accuracy (limit 8 mV, every corner, four mismatch dies), met in the last whole run.**
 1. First whole sign-off run (schematic stage, one rated throttle code per ratio): 28 of 36 runs gave a figure. The worst were 8.2 mV at tt and 1.0 V at rated load and 9.5 mV at ff and 0.35 V at 5 uA, and at ss the rated code could not carry 100 uA at 0.55 and 1.0 V.
 2. The persistent throttle level, the comparator with its hysteresis inside, and the extracted stage (whole sign-off run): 31 of 36 runs gave a figure and 29 were within 5.2 mV. At ss and 1.0 V two dies were 10.0 and 23.7 mV off and one gave no figure, and at tt and 1.0 V no die gave a figure because every light-load burst on 2/3 reached the rated level.
 3. The 2/3 light-load level at code 3 and a climb on every 2/3 phase (logic section): at tt and 1.0 V the four dies gave 3.3, 7.3, 2.5 and 1.7 mV (regulation, `--at vref=1.0 --samples 4`). The 7.3 mV die, and the ss dies of attempt 2, followed the comparator's offset at 1.0 V common mode.
 4. The comparator's latch NMOS on lvt devices (comparator section): at tt and 1.0 V 0.7, 2.2, 2.3 and 0.9 mV, and at ss and 1.0 V 4.7, 3.6, 9.0 and 7.0 mV. The 9.0 mV die is +9.0 mV at 5 uA.
 5. RDY behind the comparator's SR latch, the design in place: at ss and 1.0 V 2.8, 5.0, 17.2 and 6.5 mV. The third die idles for 18 clocks after the run starts, then fires five phases, the third of them at the rated level, and VOUT overshoots to +27.7 mV and decays for 20 clocks. The light-load window holds too few bursts to average that out.
 
-The remaining miss is the light-load case of review finding B2 at the weak corner. On 2/3 at ss, -40 C and 1.62 V the light-load level (code 3) gives 2 to 4 pC, under the 4.6 mV hysteresis band on 1 nF, so a light-load burst often needs three phases, and the rule runs the third at the rated level. A fixed light-load code cannot serve both ends, because the same code gives 9.7 pC at ff. The rule would need a light-load level that adapts, or a jump from the light-load level that stops short of the rated level on 2/3, and either needs the whole accuracy run again.
+6. The logic's input nets loaded in the macro's netlist from the routed layout (logic section, flow and logic benches), with no change to the comparator, the stage or the rule: every one of the 36 runs gave a figure and all are within 5.25 mV in the whole sign-off run of this revision, so the row is met. At ss and 1.0 V the four dies give 3.6, 5.2, 5.0 and 4.6 mV, and the die that missed by 17.2 mV in attempt 5 gives 5.0 mV, with a light-load packet of 2.9 pC at a duty of 0.22. Its light-load bursts no longer reached the rated level in the window. The loads moved the clock and decision edges that the logic sees by a few tens of picoseconds, and the burst pattern of that die with them, but the waveforms of the two runs were not compared, so the link is not shown.
+
+The row is met, but the case of review finding B2 is still in the design at the weak corner. On 2/3 at ss, -40 C and 1.62 V the light-load level (code 3) gives 2 to 4 pC, under the 4.6 mV hysteresis band on 1 nF, so a light-load burst can need three phases, and the rule runs the third at the rated level. The ss dies at 1.0 V sit 3.6 to 5.2 mV high at 5 uA, and a die whose bursts reach the rated level in the window can miss, as attempt 5 showed. A fixed light-load code cannot serve both ends, because the same code gives 9.7 pC at ff. A light-load level that adapts, or a jump from the light-load level that stops short of the rated level on 2/3, would remove the case, and either needs the whole accuracy run again.
 
 **efficiency_055 (limit 55%, every corner).**
 1. First cut, rated code 8 on 1/2, vectorless logic estimate: 53.3% at tt (efficiency_055, tt). The logic took 7.2 uW, against a 2.0 uW budget.
