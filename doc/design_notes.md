@@ -612,6 +612,24 @@ The whole `.ci/run` of the present design on a clean clone with an empty HOME to
 The regulation runs take four fifths of the CPU time, and a run still takes up to 5.5 minutes against the plan's 2. The run sits near the 30-minute aim when the machine has nothing else to do.
 
 
+The whole `.ci/run` of this revision on a clean clone with an empty HOME took 33 minutes 49 s of wall time and 235 CPU minutes on 8 cores. The converter's sign-off took 30.1 minutes, the drawn stage's 3 minutes (DRC 86 s, LVS 10 s, extraction 8 s, nine stage_load runs 25 s, three planted faults 48 s), and the build, with the logic's flow (about 65 s), the unit tests and the logic tests, the rest. An earlier whole run of the same design, on a machine shared with a two-thread model sweep, took 37 minutes 43 s and 258 CPU minutes and gave the same figures to the last digit. The times below come from the later run, from the birth of each run's log to the last file it wrote, with one ngspice thread a run.
+
+| bench | runs | total | longest run |
+|---|---|---|---|
+| regulation (trim search and transient) | 36 | 163.6 min | 5.3 min (ff, 0.55 V) |
+| efficiency_055 | 3 | 11.5 min | 4.4 min (ff) |
+| startup | 3 | 10.7 min | 3.9 min (ss) |
+| efficiency_035 | 3 | 10.6 min | 4.0 min (tt) |
+| noload | 3 | 9.4 min | 3.6 min (1.0 V) |
+| quarter_gain (two processes in turn) | 1 | 7.3 min | 7.3 min |
+| line_load_step | 3 | 7.0 min | 2.4 min (ff) |
+| model_agreement (two processes at once, so about 1.5 times this in CPU) | 1 | 4.1 min | 4.1 min |
+| peak_efficiency | 1 | 3.6 min | 3.6 min |
+| logic_bench | 1 | 0.3 min | 0.3 min |
+| logic_reset, flow (timing of the routed netlist) | 1 each | under 0.1 min | under 0.1 min |
+
+The regulation runs still take about 70% of the CPU time, and the whole run stays above the 30-minute aim and under the 45-minute limit.
+
 ## Model
 
 The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, interpolated in VIN between the supplies at which it was measured, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision, and raises RDY after its decision delay.
