@@ -155,7 +155,7 @@ The DAC step is a ratio of MOM to MIM capacitance times the supply, and at the s
 
 ## Timing
 
-The logic samples EN, RATIO and the comparator's decision at the rising edge of CLK. The table gives the timing at the logic's ports from OpenSTA on the routed netlist with its parasitics and a 5% derate, for an input that changes at the clock edge. The macro's receivers add about the same delay to CLK as to the data pins.
+The logic samples EN, RATIO and the comparator's decision at the rising edge of CLK. The table gives the timing at the logic's ports from OpenSTA on the routed netlist with its parasitics and a 5% derate, for an input that changes at the clock edge. The macro's receivers (a clkbuf_1 on CLK and a buf_1 on each data pin) are not in these figures, and the window recommended below leaves margin for them.
 
 | constraint | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|
@@ -172,7 +172,7 @@ The power stage is drawn by a Magic script from the kit's device generators (`ma
 
 ![fr_power_stage layout](fr_power_stage_layout.png)
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`) in a core of 50.1 x 50.1 um, with 1,166 um2 of cells at 59% utilisation and no detailed-route violation. The comparator, the drivers and the macro's top level are not drawn yet, so the macro's outline and its pin placement are not fixed. The stage takes most of the area: the logic's core is 2,509 um2, and the comparator's 2.2 pF of sampling capacitance and the 25 drivers, which are not drawn, are small against 0.24 mm2.
+The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`) on a die of 50.1 x 50.1 um, with 1,166 um2 of cells at 59% utilisation and no detailed-route violation. The comparator, the drivers and the macro's top level are not drawn yet, so the macro's outline and its pin placement are not fixed. The stage takes most of the area: the logic's die is 2,509 um2, and the comparator's 2.2 pF of sampling capacitance and the 25 drivers, which are not drawn, are small against 0.24 mm2.
 
 ## Figures not met
 
