@@ -22,6 +22,17 @@ def environment(tool, name):
     return value
 
 
+def simulation_inputs(tool):
+    """The run folder, supply, header and netlist that signoff gives a command bench."""
+    run_dir = environment(tool, "SIGNOFF_DIR")
+    vdd = float(environment(tool, "SIGNOFF_VDD"))
+    with open(environment(tool, "SIGNOFF_HEADER")) as handle:
+        header = handle.read()
+    with open(environment(tool, "SIGNOFF_NETLIST")) as handle:
+        netlist = handle.read()
+    return run_dir, vdd, header, netlist
+
+
 def expand(path):
     """A bench deck without its title and .end, leaf cells dropped and other includes inlined.
 

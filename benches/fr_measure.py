@@ -1,12 +1,23 @@
 """funnel-rail waveform measurements"""
 
 import os
+import shutil
 import math
 import re
 
 
 class MeasureError(Exception):
     pass
+
+def icarus_folder(root):
+    """The run folder of an Icarus bench, with iverilog and vvp on the PATH."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise MeasureError(f"{tool} is not on the PATH")
+    work = os.environ.get("SIGNOFF_DIR", os.path.join(root, "build", "logic"))
+    os.makedirs(work, exist_ok=True)
+    return work
+
 
 def pdk_root():
     """The kit's folder from PDK_ROOT, which must be set."""

@@ -3,7 +3,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -41,11 +40,7 @@ def failures(log, expected_checks=CHECKS):
 
 
 def main():
-    work = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic"))
-    os.makedirs(work, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise measure.MeasureError(f"{tool} is not on the PATH")
+    work = measure.icarus_folder(ROOT)
     for source in SOURCES:
         if not os.path.isfile(source):
             raise measure.MeasureError(f"missing {source}")

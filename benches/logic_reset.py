@@ -3,7 +3,6 @@
 
 import os
 import re
-import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -38,11 +37,7 @@ def unknown_outputs(log):
 
 
 def main():
-    work = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic"))
-    os.makedirs(work, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise measure.MeasureError(f"{tool} is not on the PATH")
+    work = measure.icarus_folder(ROOT)
     views = {"rtl": (["-g2012", "-Wall"], RTL),
              "netlist": (["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"], [NETLIST] + kit_models())}
 

@@ -50,12 +50,7 @@ def transistor_efficiency(run_dir, header, netlist):
 
 
 def main():
-    run_dir = bench.environment(TOOL, "SIGNOFF_DIR")
-    vdd = float(bench.environment(TOOL, "SIGNOFF_VDD"))
-    with open(bench.environment(TOOL, "SIGNOFF_HEADER")) as handle:
-        header = handle.read()
-    with open(bench.environment(TOOL, "SIGNOFF_NETLIST")) as handle:
-        netlist = handle.read()
+    run_dir, vdd, header, netlist = bench.simulation_inputs(TOOL)
 
     # Run the macro beside the block runs, one ngspice process each
     outcome = {}

@@ -13,12 +13,7 @@ TOOL = "model_parameters"
 
 
 def main():
-    run_dir = bench.environment(TOOL, "SIGNOFF_DIR")
-    vdd = float(bench.environment(TOOL, "SIGNOFF_VDD"))
-    with open(bench.environment(TOOL, "SIGNOFF_HEADER")) as handle:
-        header = handle.read()
-    with open(bench.environment(TOOL, "SIGNOFF_NETLIST")) as handle:
-        netlist = handle.read()
+    run_dir, vdd, header, netlist = bench.simulation_inputs(TOOL)
 
     # Run every block and write the file
     parameters = blocks.block_parameters(TOOL, run_dir, header, netlist, vdd, range(4), blocks.SUPPLIES)

@@ -299,3 +299,9 @@ def test_pdk_root_must_be_set(monkeypatch):
         m.pdk_root()
     monkeypatch.setenv("PDK_ROOT", "/kits")
     assert m.pdk_root() == "/kits"
+
+
+def test_icarus_folder_needs_the_tools(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(m.MeasureError):
+        m.icarus_folder(str(tmp_path))
