@@ -111,7 +111,7 @@ The output error is the larger of the means at 5 uA and at the rated load, over 
 
 The plot is drawn by `make datasheet-plots` from `make model-sweep` (build/model/efficiency_load.csv): the real-number model at 1.8 V with tt parameters from its own block runs on the extracted stage. The model agrees with the transistors within 0.74 points at 0.55 V and 50 uA (model_agreement, tt).
 
-The transistor-level figures at the specification's points are in the table above. At light load the energy that the comparator, the kit cells and the logic take in every clock, about 3.5 uW at tt, dominates, so the efficiency falls with the load on every ratio. The loss at the points of the table splits as follows (efficiency benches at tt, extracted, uW):
+The transistor-level figures at the specification's points are in the table above. At light load the energy that the comparator, the kit cells and the logic take in every clock dominates. By the model's tt parameters it is about 3.2 uW with EN high (comparator 0.253 pJ, kit cells 0.058 pJ and logic 0.095 pJ a clock at 8 MHz), so the efficiency falls with the load on every ratio. The loss at the points of the table splits as follows (efficiency benches at tt, extracted, uW):
 
 | term | 0.55 V, 100 uA, 1/2 | 0.35 V, 50 uA, 1/4 |
 |---|---|---|
@@ -155,7 +155,7 @@ The DAC step is a ratio of MOM to MIM capacitance times the supply, and at the s
 
 ## Timing
 
-The logic samples EN, RATIO and the comparator's decision at the rising edge of CLK. The table gives the timing at the logic's ports from OpenSTA on the routed netlist with its parasitics and a 5% derate, for an input that changes at the clock edge. The macro's receivers (a clkbuf_1 on CLK and a buf_1 on each data pin) are not in these figures, and the window recommended below leaves margin for them.
+The logic samples EN, RATIO and the comparator's decision at the rising edge of CLK. The table gives the timing at the logic's ports for an input that changes at the clock edge. It comes from one OpenSTA session on the routed netlist and SPEF of `make flow`, with flow/fr_control.sdc (5% derate) and the input delays of these pins set to zero, at each corner's Liberty. That session is not a make target and CI does not repeat it, while the `flow` bench in CI checks the worst slack of the same netlist at both corners. The macro's receivers (a clkbuf_1 on CLK and a buf_1 on each data pin) are not in these figures, and the window recommended below leaves margin for them.
 
 | constraint | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|

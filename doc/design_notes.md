@@ -440,6 +440,8 @@ The model puts the mean at 5 uA at +0.68 mV on 1/4, +0.61 mV on 1/2, +1.52 mV on
 
 **The netlist testbench carried its own copy of the levels.** The stand-in that picks a synthesised netlist for `tests/logic/fr_control_tb.sv` repeated the logic's level parameters, because the testbench reads the product's levels from it, and fr_burst repeated them too. The copies had already drifted (the 2/3 light-load level was still code 2 in both) without changing the result, because only fr_control's values reach the netlist and the testbench reads only the 1/2 levels. The levels now live in one package (`rtl/fr_levels.sv`) that all three take their defaults from, and the synthesised netlist is unchanged.
 
+**A pending row under which nothing failed stopped the whole run.** In the first whole run of this revision every output_accuracy run met its limit, so signoff failed the pending row for output_accuracy itself, and `make signoff` stopped before the drawn stage's sign-off. The row was removed and the whole run made again.
+
 ## Loss table
 
 The efficiency benches split the input power by supply branch. The macro core (`funnel_rail_core`) has one supply pin for the stage, the drivers, the kit cells and the comparator, and the bench harness puts an ammeter on each. The post script (`benches/efficiency.py --table`) adds the logic's OpenSTA power and predicts the stage branch as the ideal stage (load current times ratio times VIN), the switching loss of the plate parasitics (each plate capacitance times the sum of the squares of its rises, from the simulated node voltages) and the leakage (the stage branch while EN is low). The gate charge is the part of the drivers' branch that the switch gates take, from the gate area of each switch and its simulated gate swing. The terms are taken over whole ratio cycles.
