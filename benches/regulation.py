@@ -46,6 +46,20 @@ def trim_header(header):
     return text
 
 
+def trim_code(log):
+    """The code that the trim deck's log ends on, which must be one whole code in range.
+
+    The search prints one line for each of its six trials ahead of the result.
+    """
+    trials = re.findall(r"(?m)^trim step (\d): code (-?\d+), cmp", log)
+    if [int(step) for step, _ in trials] != list(range(6)):
+        raise measure.MeasureError(f"the trim search did not print its six trials in order: {trials}")
+    code = measure.figures(log).get("trim_code")
+    if code is None or not -32 <= code <= 31 or code != int(code):
+        raise measure.MeasureError(f"the trim search gave no code in range: {code}")
+    return int(code)
+
+
 def main():
     run_dir = bench.environment(TOOL, "SIGNOFF_DIR")
     vdd = float(bench.environment(TOOL, "SIGNOFF_VDD"))
@@ -60,10 +74,7 @@ def main():
     bench.write_deck(trim_deck, "* funnel_rail trim search", trim_header(header), netlist,
                      bench.expand("benches/trim.sp"))
     trim_log = bench.run_ngspice(TOOL, trim_deck)
-    trim = measure.figures(trim_log).get("trim_code")
-    if trim is None or trim != int(trim) or not -32 <= trim <= 31:
-        fail(f"the trim search gave no code in range: {trim}")
-    trim = int(trim)
+    trim = trim_code(trim_log)
     print(f"trim_code = {trim}", flush=True)
     print(f"offset_before_trim_mv = {-trim * TRIM_STEP_MV:.2f}", flush=True)
 

@@ -4,9 +4,11 @@ funnel_rail trim search at 27 C, 1.8 V and VREF = 0.55 V
 .include cells/fr_power_stage.spice
 .include cells/funnel_rail.spice
 
-* The datasheet trim: EN low, VOUT forced to VREF, and TRIM found by
-* successive approximation on CMP. The control script holds each trial code
-* for three clocks and reads CMP in the middle of the third.
+* The datasheet trim: EN low, VOUT forced half a nominal DAC step above VREF,
+* and TRIM found by successive approximation on CMP. The control script holds
+* each trial code for three clocks and reads CMP in the middle of the third.
+* The largest code with CMP low then puts the threshold within half a step of
+* VREF, where forcing VOUT to VREF itself would leave it 0 to 1 step below.
 
 * macro, first so that its mismatch draw matches the regulation run
 Xdut vin_pin 0 vout vref clk rst_n en ratio0 ratio1 trim0 trim1 trim2 trim3 trim4 trim5 cmp
@@ -27,21 +29,31 @@ Rclock clock_src clk 50
 Vref vref_src 0 0.55
 Rref vref_src vref 1k
 Cref vref 0 2p
-Vforce force_src 0 0.55
+Vforce force_src 0 {0.55 + hold}
 Rforce force_src vout 10
+.param hold = 0.6m
 
-* reset released, enable low, trim pins from the tester
+* reset released, enable low, trim pins from the tester through 1 kohm
 Vrst rst_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 Rrst rst_src rst_n 1k
-Ven en 0 0
-Vratio0 ratio0 0 0
-Vratio1 ratio1 0 0
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 0
-Vtrim5 trim5 0 0
+Ven en_src 0 0
+Ren en_src en 1k
+Vratio0 ratio0_src 0 0
+Rratio0 ratio0_src ratio0 1k
+Vratio1 ratio1_src 0 0
+Rratio1 ratio1_src ratio1 1k
+Vtrim0 trim0_src 0 pwl(0 0 1 0)
+Rtrim0 trim0_src trim0 1k
+Vtrim1 trim1_src 0 pwl(0 0 1 0)
+Rtrim1 trim1_src trim1 1k
+Vtrim2 trim2_src 0 pwl(0 0 1 0)
+Rtrim2 trim2_src trim2 1k
+Vtrim3 trim3_src 0 pwl(0 0 1 0)
+Rtrim3 trim3_src trim3 1k
+Vtrim4 trim4_src 0 pwl(0 0 1 0)
+Rtrim4 trim4_src trim4 1k
+Vtrim5 trim5_src 0 pwl(0 0 1 0)
+Rtrim5 trim5_src trim5 1k
 
 .control
 set num_threads=1
@@ -76,14 +88,20 @@ repeat 6
     let trial = trial + step
   end
 
-  * apply the next trial in two's complement
+  * apply the next trial in two's complement, each pin with a 1 ns edge 5 ns on
   let pattern = trial + 32 - 64 * floor((trial + 32) / 64)
+  let previous = tried + 32 - 64 * floor((tried + 32) / 64)
+  let t_edge = time[n - 1] + 5n
+  let t_done = t_edge + 1n
   let b = 0
   repeat 6
     let bitvalue = floor(pattern / 2) * 2
     let level = (pattern - bitvalue) * supply
-    alter vtrim$&b dc = $&level
+    let old_bit = floor(previous / 2) * 2
+    let old_level = (previous - old_bit) * supply
+    alter @vtrim$&b[pwl] = [ 0 $&old_level $&t_edge $&old_level $&t_done $&level ]
     let pattern = floor(pattern / 2)
+    let previous = floor(previous / 2)
     let b = b + 1
   end
   let k = k + 1
