@@ -11,6 +11,8 @@ import fr_measure as measure
 import logic_replay
 
 STAGE_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "fr_power_stage.spice")
+TOP_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "funnel_rail.spice")
+PERIOD = 125e-9
 
 VECTORS = ["vout", "vin", "iin", "cmp", "clk"]
 
@@ -41,6 +43,18 @@ OVERLAP_F_PER_UM = 0.56e-15
 # (`signoff extract signoff/fr_power_stage.toml`)
 PLATE_ESTIMATE_F = {"a1": 112.7e-15, "a2": 151.6e-15, "b1": 1266e-15, "b2": 1246e-15}
 
+# Nets driven from outside the macro, whose wires the system charges, and VOUT,
+# whose wire only adds to the domain load
+UNDRAWN_WIRES = {"clk", "rst_n", "en", "ratio0", "ratio1", "vref", "vout"} | {f"trim{bit}" for bit in range(6)}
+
+# The DAC selects follow the trim pins, which hold still after reset
+STATIC_WIRES = {f"dac{bit}" for bit in range(7)}
+
+# Comparator outputs, read from their receivers' outputs in logic.txt
+COMPARATOR_OUTPUTS = {"low", "rdy", "below", "above"}
+
+SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
 
 def fail(message):
     print(f"efficiency: {message}", flush=True)
@@ -66,11 +80,101 @@ def operating_point(path, load, start, stop, whole_bursts):
     power_in = measure.mean(times, [v * i for v, i in zip(data["vin"], data["iin"])], start, stop)
     current_in = measure.mean(times, data["iin"], start, stop)
     vout = measure.mean(times, data["vout"], start, stop)
-    logic = logic_replay.replay_power(os.path.join(os.path.dirname(path), "logic.txt"), supply, (start, stop))
+    logic = logic_replay.replay_split(os.path.join(os.path.dirname(path), "logic.txt"), supply, (start, stop))
     return {"vout": vout, "power_in": power_in, "current_in": current_in, "power_out": vout * load,
-            "logic": logic, "supply": supply, "fire_rate": fired / periods,
+            "logic": logic["total"], "logic_dynamic": logic["dynamic"], "logic_leakage": logic["leakage"],
+            "supply": supply, "fire_rate": fired / periods, "fired": fired,
             "packet": measure.charge_per_phase(load, start, stop, fired) if fired else 0.0,
             "window": (start, stop)}
+
+
+def supply_current(point):
+    """Input current with the logic's power drawn from the same supply, in amperes."""
+    if not point["supply"] > 0 or point["logic"] < 0:
+        raise measure.MeasureError(f"implausible supply {point['supply']} V or logic power {point['logic']} W")
+    return point["current_in"] + point["logic"] / point["supply"]
+
+
+def farads(text):
+    """A SPICE capacitance such as 27.5f, in farads."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnu]?)", text.lower())
+    if match is None:
+        raise measure.MeasureError(f"unreadable capacitance {text}")
+    return float(match.group(1)) * SI_PREFIX.get(match.group(2), 1.0)
+
+
+def wire_loads(path):
+    """The top-level wire capacitors (Cw_*) of the macro core, as net: farads."""
+    loads = {}
+    subcircuit = None
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}")
+    with handle:
+        for line in handle:
+            words = line.split("$")[0].split()
+            if words[:1] == [".subckt"]:
+                subcircuit = words[1]
+            elif words[:1] == [".ends"]:
+                subcircuit = None
+            elif words and words[0].lower().startswith("cw_") and subcircuit == "funnel_rail_core":
+                if len(words) != 4 or words[2].lower() != "vss":
+                    raise measure.MeasureError(f"{path}: a wire is a capacitor to VSS: {line.strip()}")
+                net = words[1].lower()
+                if net in loads:
+                    raise measure.MeasureError(f"{path}: two wires on {net}")
+                loads[net] = farads(words[3])
+    if not loads:
+        raise measure.MeasureError(f"{path}: no wire capacitors in funnel_rail_core")
+    return loads
+
+
+def wire_source(net):
+    """The supply branch that charges a wire, and where its waveform is read.
+
+    Returns (branch, file, column), or None for a wire that draws nothing
+    from VIN in the window.
+    """
+    if net in UNDRAWN_WIRES or net in STATIC_WIRES:
+        return None
+    if re.fullmatch(r"e(1_[0-5]|2_[0-5]|[3-6][np]|7|8|9[np]|10)", net):
+        # The driver turns each enable edge into one gate edge, so the gate counts its swings
+        return ("cells", "stress", "g" + net[1:])
+    if net in STRESS_VECTORS and net.startswith("g"):
+        return ("drive", "stress", net)
+    if net in COMPARATOR_OUTPUTS:
+        return ("cmp", "logic", f"{net}_buf")
+    if net == "clk_core":
+        return ("cells", "efficiency", "clk")
+    if net == "cmp":
+        return ("cells", "efficiency", "cmp")
+    raise measure.MeasureError(f"no rule for the wire on {net}")
+
+
+def wiring_power(loads, waves, start, stop):
+    """Power that the wires draw from VIN, by branch, in watts.
+
+    waves maps a file name (stress, logic, efficiency) to its columns.
+    """
+    power = {"cells": 0.0, "drive": 0.0, "cmp": 0.0}
+    for net, capacitance in sorted(loads.items()):
+        source = wire_source(net)
+        if source is None:
+            continue
+        branch, name, column = source
+        if name not in waves or column not in waves[name]:
+            raise measure.MeasureError(f"no waveform {column} in {name} for the wire on {net}")
+        times = waves[name]["time"]
+        power[branch] += capacitance * measure.switching_loss(times, waves[name][column], start, stop)
+    return power
+
+
+def energy_per_phase(power, fired, start, stop):
+    """Energy a fired phase costs from a power over the window, in joules."""
+    if fired <= 0 or not stop > start or power < 0:
+        raise measure.MeasureError(f"no energy per phase from {power} W and {fired} fired phases")
+    return power * (stop - start) / fired
 
 
 def gate_capacitance(path):
@@ -98,12 +202,29 @@ def gate_capacitance(path):
     return capacitance
 
 
-def loss_table(run_dir, point, load, ratio, start, stop, stage_netlist):
+def assemble_table(predicted, measured, wiring, point):
+    """The loss table from predicted terms, measured branches and wire powers, in watts.
+
+    Each wire is taken out of the branch that charges it, so the terms still
+    add up to the measured input with the logic's power.
+    """
+    table = dict(predicted)
+    table["drivers"] = measured["drive"] - predicted["gate charge"] - wiring["drive"]
+    table["kit cells"] = measured["cells"] - wiring["cells"]
+    table["comparator"] = measured["cmp"] - wiring["cmp"]
+    table["wiring"] = sum(wiring.values())
+    table["logic dynamic"] = point["logic_dynamic"]
+    table["logic leakage"] = point["logic_leakage"]
+    return table
+
+
+def loss_table(run_dir, point, load, ratio, start, stop, stage_netlist, top_netlist=TOP_NETLIST):
     """Input power split by supply branch and by loss, in watts.
 
     The stage branch is predicted as the ideal stage, the switching loss of the
     plate parasitics and the leakage; the other branches are measured. Gate
-    charge is the part of the drivers' branch that the switch gates take.
+    charge is the part of the drivers' branch that the switch gates take, and
+    the wiring the part of each branch that its top-level wires take.
     """
     branches = measure.read_columns(os.path.join(run_dir, "branches.txt"), ["stage", "drive", "cells", "cmp"])
     nodes = measure.read_columns(os.path.join(run_dir, "stress.txt"), STRESS_VECTORS)
@@ -113,7 +234,7 @@ def loss_table(run_dir, point, load, ratio, start, stop, stage_netlist):
                 for name in ("stage", "drive", "cells", "cmp")}
     supply = point["supply"]
     gates = gate_capacitance(stage_netlist)
-    table = {
+    predicted = {
         "ideal stage": load * ratio * supply,
         "plate parasitics": sum(capacitance * measure.switching_loss(times, nodes[node], start, stop)
                                 for node, capacitance in PLATE_ESTIMATE_F.items()),
@@ -121,11 +242,13 @@ def loss_table(run_dir, point, load, ratio, start, stop, stage_netlist):
         "gate charge": sum(capacitance * measure.switching_loss(times, nodes[gate], start, stop)
                            for gate, capacitance in gates.items()),
     }
-    table["drivers"] = measured["drive"] - table["gate charge"]
-    table["kit cells"] = measured["cells"]
-    table["comparator"] = measured["cmp"]
-    table["logic"] = point["logic"]
-    return table, measured
+
+    # Read the wires and the waveforms that charge them
+    waves = {"stress": nodes,
+             "efficiency": measure.read_columns(os.path.join(run_dir, "efficiency.txt"), VECTORS),
+             "logic": measure.read_columns(os.path.join(run_dir, "logic.txt"), logic_replay.NETS)}
+    wiring = wiring_power(wire_loads(top_netlist), waves, start, stop)
+    return assemble_table(predicted, measured, wiring, point), measured
 
 
 def report_table(table, measured, point):
@@ -141,6 +264,12 @@ def report_table(table, measured, point):
     print(f"comparator_power_uw = {table['comparator'] * 1e6:.4f}")
     print(f"drive_power_uw = {measured['drive'] * 1e6:.4f}")
     print(f"cells_power_uw = {table['kit cells'] * 1e6:.4f}")
+    print(f"wiring_power_uw = {table['wiring'] * 1e6:.4f}")
+    start, stop = point["window"]
+    if point["fired"]:
+        wiring = energy_per_phase(table["wiring"], point["fired"], start, stop)
+        print(f"wiring_pj_per_phase = {wiring * 1e12:.4f}")
+        print(f"wiring_pj_per_phase_1v8 = {wiring * (1.8 / point['supply']) ** 2 * 1e12:.4f}")
     print(f"table_error_pct = {100 * (predicted - drawn) / drawn:.3f}")
 
 
@@ -148,6 +277,8 @@ def report(prefix, point):
     print(f"{prefix}vout_mv = {point['vout'] * 1e3:.3f}")
     print(f"{prefix}input_power_uw = {point['power_in'] * 1e6:.4f}")
     print(f"{prefix}logic_power_uw = {point['logic'] * 1e6:.4f}")
+    print(f"{prefix}logic_dynamic_uw = {point['logic_dynamic'] * 1e6:.4f}")
+    print(f"{prefix}logic_leakage_uw = {point['logic_leakage'] * 1e6:.4f}")
     print(f"{prefix}fire_rate = {point['fire_rate']:.4f}")
     print(f"{prefix}packet_pc = {point['packet'] * 1e12:.3f}")
 
@@ -170,7 +301,7 @@ def main():
     if arguments.noload:
         point = operating_point(paths[0], 0.0, arguments.start, arguments.stop, whole_bursts=False)
         report("", point)
-        print(f"supply_ua = {(point['current_in'] + point['logic'] / point['supply']) * 1e6:.4f}")
+        print(f"supply_ua = {supply_current(point) * 1e6:.4f}")
         return
 
     # Efficiency of every file

@@ -25,19 +25,30 @@ Rrst rst_src rst_n 1k
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 Ren en_src en 1k
 
-* ratio pins, and trim pins, static
+* ratio pins, 1 kohm with 1 ns edges
 .param ratio_next = {ratio_after < 0 ? ratio : ratio_after}
-Vratio0 ratio0 0 pwl(0 {(ratio == 1 || ratio == 3) ? vdd : 0} {tratio} {(ratio == 1 || ratio == 3) ? vdd : 0}
+Vratio0 ratio0_src 0 pwl(0 {(ratio == 1 || ratio == 3) ? vdd : 0} {tratio} {(ratio == 1 || ratio == 3) ? vdd : 0}
 + {tratio+1n} {(ratio_next == 1 || ratio_next == 3) ? vdd : 0})
-Vratio1 ratio1 0 pwl(0 {(ratio >= 2) ? vdd : 0} {tratio} {(ratio >= 2) ? vdd : 0}
+Rratio0 ratio0_src ratio0 1k
+Vratio1 ratio1_src 0 pwl(0 {(ratio >= 2) ? vdd : 0} {tratio} {(ratio >= 2) ? vdd : 0}
 + {tratio+1n} {(ratio_next >= 2) ? vdd : 0})
+Rratio1 ratio1_src ratio1 1k
+
+* trim pins, 1 kohm, each set with a 1 ns edge at ttrim while reset holds
 .param tcode = {trim < 0 ? trim + 64 : trim}
-Vtrim0 trim0 0 {vdd * (floor(tcode / 1) - 2 * floor(tcode / 2))}
-Vtrim1 trim1 0 {vdd * (floor(tcode / 2) - 2 * floor(tcode / 4))}
-Vtrim2 trim2 0 {vdd * (floor(tcode / 4) - 2 * floor(tcode / 8))}
-Vtrim3 trim3 0 {vdd * (floor(tcode / 8) - 2 * floor(tcode / 16))}
-Vtrim4 trim4 0 {vdd * (floor(tcode / 16) - 2 * floor(tcode / 32))}
-Vtrim5 trim5 0 {vdd * (floor(tcode / 32) - 2 * floor(tcode / 64))}
+.param ttrim = {trst / 2}
+Vtrim0 trim0_src 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {vdd * (floor(tcode / 1) - 2 * floor(tcode / 2))})
+Vtrim1 trim1_src 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {vdd * (floor(tcode / 2) - 2 * floor(tcode / 4))})
+Vtrim2 trim2_src 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {vdd * (floor(tcode / 4) - 2 * floor(tcode / 8))})
+Vtrim3 trim3_src 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {vdd * (floor(tcode / 8) - 2 * floor(tcode / 16))})
+Vtrim4 trim4_src 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {vdd * (floor(tcode / 16) - 2 * floor(tcode / 32))})
+Vtrim5 trim5_src 0 pwl(0 0 {ttrim} 0 {ttrim+1n} {vdd * (floor(tcode / 32) - 2 * floor(tcode / 64))})
+Rtrim0 trim0_src trim0 1k
+Rtrim1 trim1_src trim1 1k
+Rtrim2 trim2_src trim2 1k
+Rtrim3 trim3_src trim3 1k
+Rtrim4 trim4_src trim4 1k
+Rtrim5 trim5_src trim5 1k
 
 * macro core, with an ammeter in its supply pin and one in each branch
 Vsense vin vin_pin 0

@@ -21,7 +21,9 @@ SCOPE = "fr_logic_replay_tb/dut"
 NETS = (["clk_core", "rst_n_buf", "en_buf", "low_buf", "rdy_buf", "ratio0_buf", "ratio1_buf"] +
         [f"trim{bit}_buf" for bit in range(6)])
 
-LIBERTY_VOLTS = 1.8
+# Kit Liberty nearest each process corner, and the supply it was characterised at
+LIBERTY = {"ss": ("ss_n40C_1v60", 1.60), "tt": ("tt_025C_1v80", 1.80), "ff": ("ff_100C_1v95", 1.95)}
+POWER_PARTS = ("internal", "switching", "leakage", "power")
 LEAST_ANNOTATED = 0.9
 TOOL_SECONDS = 600
 
@@ -33,6 +35,56 @@ UNIT_DELAY = "#0.1"
 
 def pdk_root():
     return measure.pdk_root()
+
+
+def liberty_for(process=None):
+    """The kit Liberty for a process corner, as (path, volts).
+
+    Without a process the run's SIGNOFF_PROCESS is taken, and a run with
+    neither fails rather than fall back to the typical file.
+    """
+    process = process or os.environ.get("SIGNOFF_PROCESS", "")
+    if not process:
+        raise measure.MeasureError("no process corner: SIGNOFF_PROCESS is not set")
+    if process not in LIBERTY:
+        raise measure.MeasureError(f"no Liberty for process {process!r}")
+    name, volts = LIBERTY[process]
+    path = os.path.join(pdk_root(), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", f"sky130_fd_sc_hd__{name}.lib")
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"missing {path}")
+    return path, volts
+
+
+def power_parts(output):
+    """Internal, switching, leakage and total power from the OpenSTA log, in watts."""
+    found = measure.figures("\n".join(line for line in output.splitlines() if line.startswith("logic_replay_")))
+    parts = {}
+    for name in POWER_PARTS:
+        value = found.get(f"logic_replay_{name}_uw")
+        if value is None or not value >= 0:
+            raise measure.MeasureError(f"OpenSTA printed no {name} power: {output.strip()[-400:]}")
+        parts[name] = value * 1e-6
+    total = parts["internal"] + parts["switching"] + parts["leakage"]
+    if abs(total - parts["power"]) > 1e-3 * parts["power"] + 1e-12:
+        raise measure.MeasureError(f"the parts of the power add to {total} W, not {parts['power']} W")
+    return parts
+
+
+def scale_to_supply(parts, liberty_volts, supply):
+    """Dynamic and leakage power at the run's supply, in watts.
+
+    Internal and switching energy are charge moved across the supply, so they
+    go with its square. Leakage is taken as a current held at its Liberty
+    value and so goes with the supply itself. The supplies differ by under 2%
+    at the sign-off corners, where the current's own rise with the drain
+    voltage is left out.
+    """
+    if not liberty_volts > 0 or not 0.5 < supply < 3.0:
+        raise measure.MeasureError(f"implausible supplies {liberty_volts} V and {supply} V")
+    ratio = supply / liberty_volts
+    dynamic = (parts["internal"] + parts["switching"]) * ratio ** 2
+    leakage = parts["leakage"] * ratio
+    return {"dynamic": dynamic, "leakage": leakage, "total": dynamic + leakage}
 
 
 def say(message):
@@ -137,14 +189,16 @@ def check_parasitics(output):
                                    f"{partial.group(1)} partially annotated")
 
 
-def estimate(vcd, netlist, work, spef=SPEF):
-    """OpenSTA power at 1.8 V from the VCD, in watts.
+def estimate(vcd, netlist, work, spef=SPEF, liberty=None):
+    """OpenSTA power parts at the Liberty's own supply from the VCD, in watts.
 
     With spef None the netlist is taken without wires, as synthesis left it.
     """
     if shutil.which("sta") is None:
         raise measure.MeasureError("sta is not on the PATH")
-    environment = dict(os.environ, PDK_ROOT=pdk_root(), FR_NETLIST=netlist, FR_VCD=vcd, FR_SCOPE=SCOPE,
+    if liberty is None:
+        liberty = liberty_for()[0]
+    environment = dict(os.environ, FR_LIBERTY=liberty, FR_NETLIST=netlist, FR_VCD=vcd, FR_SCOPE=SCOPE,
                        FR_SPEF=spef or "")
     output = run(["sta", "-no_init", "-exit", SCRIPT], work, environment)
     if spef:
@@ -161,23 +215,26 @@ def estimate(vcd, netlist, work, spef=SPEF):
                                    f"fewer than {LEAST_ANNOTATED:.0%}")
     say(f"{annotated.group(1)} of {pins} pins annotated")
 
-    figures = measure.figures(output)
-    found = figures.get("logic_replay_power_uw")
-    if found is None or not found >= 0:
-        raise measure.MeasureError(f"OpenSTA printed no power figure: {output.strip()[-400:]}")
-    return found * 1e-6
+    return power_parts(output)
 
 
-def replay_power(path, supply, window, folder=None, netlist=NETLIST, spef=SPEF):
-    """Power of fr_control over the window of a run, in watts.
+def replay_power(path, supply, window, folder=None, netlist=NETLIST, spef=SPEF, process=None):
+    """Power of fr_control over the window of a run, in watts."""
+    return replay_split(path, supply, window, folder, netlist, spef, process)["total"]
+
+
+def replay_split(path, supply, window, folder=None, netlist=NETLIST, spef=SPEF, process=None):
+    """Dynamic, leakage and total power of fr_control over a run's window, in watts.
 
     path is the run's logic.txt, supply the run's VIN in volts and window
-    (start, stop) in seconds. The routed netlist is replayed and its SPEF
-    read, unless other files are given (spef None: no wires). The work is done
-    in a temporary folder under folder, or under the folder of path, and is
-    removed when it succeeds.
+    (start, stop) in seconds. The Liberty is the one nearest the process
+    corner (SIGNOFF_PROCESS unless process is given). The routed netlist is
+    replayed and its SPEF read, unless other files are given (spef None: no
+    wires). The work is done in a temporary folder under folder, or under the
+    folder of path, and is removed when it succeeds.
     """
     start, stop = window
+    liberty, liberty_volts = liberty_for(process)
     if not 0.5 < supply < 3.0:
         raise measure.MeasureError(f"implausible supply {supply} V")
     columns = measure.read_columns(path, NETS)
@@ -200,13 +257,12 @@ def replay_power(path, supply, window, folder=None, netlist=NETLIST, spef=SPEF):
     except OSError as error:
         raise measure.MeasureError(f"cannot make a work folder: {error}")
     vcd = simulate(words, start, stop, netlist, work)
-    power = estimate(vcd, netlist, work, spef and os.path.abspath(spef))
+    parts = estimate(vcd, netlist, work, spef and os.path.abspath(spef), liberty)
     shutil.rmtree(work, ignore_errors=True)
 
     # Scale to the supply
-    # The kit's tt Liberty is characterised at 1.8 V. Both the switching and
-    # the internal energy go with the square of the supply, so the figure is
-    # scaled by (supply / 1.8 V)^2.
-    scaled = power * (supply / LIBERTY_VOLTS) ** 2
-    say(f"{power * 1e6:.4f} uW at {LIBERTY_VOLTS} V, {scaled * 1e6:.4f} uW at {supply:.3f} V")
-    return scaled
+    scaled = scale_to_supply(parts, liberty_volts, supply)
+    say(f"{os.path.basename(liberty)}: {parts['power'] * 1e6:.4f} uW at {liberty_volts} V "
+        f"(leakage {parts['leakage'] * 1e6:.4f} uW), {scaled['total'] * 1e6:.4f} uW at {supply:.3f} V "
+        f"(dynamic {scaled['dynamic'] * 1e6:.4f}, leakage {scaled['leakage'] * 1e6:.4f})")
+    return dict(scaled, liberty=liberty)

@@ -14,6 +14,12 @@ LOAD = 50e-6
 WINDOW = (2e-6, 10e-6)
 
 
+def gain_points(quarter, third):
+    """Efficiency of 1/4 less that of 1/3, in points, from their operating points."""
+    return (measure.efficiency_pct(quarter["power_out"], quarter["power_in"], quarter["logic"]) -
+            measure.efficiency_pct(third["power_out"], third["power_in"], third["logic"]))
+
+
 def main():
     run_dir = bench.environment(TOOL, "SIGNOFF_DIR")
     with open(bench.environment(TOOL, "SIGNOFF_HEADER")) as handle:
@@ -22,17 +28,18 @@ def main():
         netlist = handle.read()
 
     # Run each ratio in its own process, because Icarus runs once per process
-    results = {}
+    points = {}
     for label, source in (("quarter", "benches/efficiency_035.sp"), ("third", "benches/third_035.sp")):
         deck = os.path.join(run_dir, label, f"{label}.sp")
         bench.write_deck(deck, f"* funnel_rail {label}", header, netlist, bench.expand(source))
         bench.run_ngspice(TOOL, deck)
         point = efficiency.operating_point(os.path.join(run_dir, label, "efficiency.txt"), LOAD, *WINDOW,
                                            whole_bursts=True)
-        results[label] = measure.efficiency_pct(point["power_out"], point["power_in"], point["logic"])
+        points[label] = point
         efficiency.report(f"{label}_", point)
-        print(f"{label}_efficiency_pct = {results[label]:.3f}")
-    print(f"gain_pts = {results['quarter'] - results['third']:.3f}")
+        print(f"{label}_efficiency_pct = "
+              f"{measure.efficiency_pct(point['power_out'], point['power_in'], point['logic']):.3f}")
+    print(f"gain_pts = {gain_points(points['quarter'], points['third']):.3f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ proc fail {message} {
 }
 
 # Read the environment
-foreach name {PDK_ROOT FR_NETLIST FR_VCD FR_SCOPE} {
+foreach name {FR_LIBERTY FR_NETLIST FR_VCD FR_SCOPE} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     fail "$name is not set"
   }
@@ -14,7 +14,7 @@ foreach name {PDK_ROOT FR_NETLIST FR_VCD FR_SCOPE} {
 set netlist $::env(FR_NETLIST)
 set vcd $::env(FR_VCD)
 set scope $::env(FR_SCOPE)
-set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set liberty $::env(FR_LIBERTY)
 
 # Load the design
 puts "logic_replay_power: reading $liberty"
@@ -78,9 +78,11 @@ foreach port [get_ports -filter "direction==input" *] {
 
 # Report
 report_power
-set total [lindex [sta::design_power [sta::cmd_scene]] 3]
-if {![string is double -strict $total]} {
-  fail "no power figure"
+lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
+foreach {name value} [list internal $internal switching $switching leakage $leakage power $total] {
+  if {![string is double -strict $value]} {
+    fail "no $name figure"
+  }
+  puts [format "logic_replay_%s_uw = %.6f" $name [expr {$value * 1e6}]]
 }
-puts [format "logic_replay_power_uw = %.4f" [expr {$total * 1e6}]]
 exit 0

@@ -10,6 +10,13 @@ import fr_measure as m
 import logic_replay as replay
 
 PERIOD = 125e-9
+
+
+@pytest.fixture(autouse=True)
+def typical_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+
+
 SUPPLY = 1.8
 STEP = 1e-9
 RUN = 4e-6
