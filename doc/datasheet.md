@@ -103,6 +103,8 @@ Conditions are VIN 1.62 to 1.98 V, -40 to 85 C, 1 nF on VOUT and an 8 MHz clock.
 | logic power, OpenSTA on the routed netlist | 0.35 V, 50 uA, 1/4 | | 7.09 | 7.55 | uW | extracted, efficiency_035 |
 | drivers' dead time | | 1.19 | 1.67 | 2.56 | ns | schematic, `make driver` |
 
+The logic's power is OpenSTA's on the routed netlist with its SPEF, from the kit's Liberty nearest each corner (ss_n40C_1v60, tt_025C_1v80 and ff_100C_1v95), with its dynamic part scaled by the square of the run's supply over the Liberty's and its leakage by the ratio of the two. The ff figure comes from a Liberty 15 C hotter than the ff_85C_1v98 corner, so its leakage reads high, and it is 1.36 uW of the logic's 9.32 uW at 0.35 V and 50 uA (efficiency_035, ff_85C_1v98, extracted stage).
+
 The output error is the larger of the means at 5 uA and at the rated load, over steady bursts. Its worst case sits at ss and 1.0 V at 5 uA, where the light-load packet on 2/3 is smaller than the hysteresis band (see the last section). At 0.55 V and 100 uA the worst corner is tt, because the ratio's no-load output is nearer VOUT at 1.62 V on 1/2 (0.81 V) and at 1.98 V on 1/3 (0.66 V) than at 1.8 V on 1/2 (0.90 V). Where a row is given at tt alone, the specification states it at the typical corner only.
 
 ## Efficiency
@@ -168,7 +170,7 @@ Hold EN and RATIO stable from 5 ns before each rising edge of CLK until 1 ns aft
 
 ## Layout
 
-The power stage is drawn by a Magic script from the kit's device generators (`make layout`) and is DRC- and LVS-clean in `signoff run signoff/fr_power_stage.toml`. It measures 575.6 x 424.7 um (244,420 um2). C1 and C2 are each 88 cap_mim_m3_1 units of 30 x 30 um, side by side, with the switches of the top plates below the arrays and those of the bottom plates above them, so nothing is drawn under the plates. VIN, VOUT and VSS run as met3 rails along the two rows of switches and are joined on met4 left of C1. The 25 gate pins are labelled on met1 beside their switches, so each driver is placed next to its switch.
+The power stage is drawn by a Magic script from the kit's device generators (`make layout`) and is DRC- and LVS-clean in `signoff run signoff/fr_power_stage.toml`. It measures 575.6 x 424.7 um (244,420 um2). C1 and C2 are each 88 cap_mim_m3_1 units of 30 x 30 um, side by side, with the switches of the top plates below the arrays and those of the bottom plates above them, so nothing is drawn under the plates. VIN, VOUT and VSS run as met3 rails along the two rows of switches and are joined on met4 left of C1. The 25 gate pins are labelled on met1 beside their switches, so each driver is placed next to its switch. The floorplan of the whole macro, with the length and wire load of every top-level net, is in [floorplan.md](floorplan.md).
 
 ![fr_power_stage layout](fr_power_stage_layout.png)
 

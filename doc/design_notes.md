@@ -444,7 +444,7 @@ The model puts the mean at 5 uA at +0.68 mV on 1/4, +0.61 mV on 1/2, +1.52 mV on
 
 ## Loss table
 
-The efficiency benches split the input power by supply branch. The macro core (`funnel_rail_core`) has one supply pin for the stage, the drivers, the kit cells and the comparator, and the bench harness puts an ammeter on each. The post script (`benches/efficiency.py --table`) adds the logic's OpenSTA power and predicts the stage branch as the ideal stage (load current times ratio times VIN), the switching loss of the plate parasitics (each plate capacitance times the sum of the squares of its rises, from the simulated node voltages) and the leakage (the stage branch while EN is low). The gate charge is the part of the drivers' branch that the switch gates take, from the gate area of each switch and its simulated gate swing. The terms are taken over whole ratio cycles.
+The efficiency benches split the input power by supply branch. The macro core (`funnel_rail_core`) has one supply pin for the stage, the drivers, the kit cells and the comparator, and the bench harness puts an ammeter on each. The post script (`benches/efficiency.py --table`) adds the logic's OpenSTA power and predicts the stage branch as the ideal stage (load current times ratio times VIN), the switching loss of the plate parasitics (each plate capacitance times the sum of the squares of its rises, from the simulated node voltages) and the leakage (the stage branch while EN is low). The gate charge is the part of the drivers' branch that the switch gates take, from the gate area of each switch and its simulated gate swing. The wiring is the part of each branch that its top-level wires take, each wire's capacitance from cells/funnel_rail.spice times the squares of its rises (doc/floorplan.md). The logic's power is split into its dynamic part and its leakage. The terms are taken over whole ratio cycles.
 
 First-cut blocks, schematic with estimated plate and wire capacitance, uW:
 
@@ -483,6 +483,52 @@ The same table from the whole `.ci/run` of the present design (extracted stage, 
 | efficiency | 55.025% | 51.77% | 45.71% |
 
 The terms add up within 0.5% and 0.1% of the measured input at 0.55 V and at ff, and within 2.9% at 0.35 V at tt, where the plate estimate is high for the reason above. The logic is still the largest loss, and at 0.35 V it takes about a third of the output, because 1/4 fires more clocks for the same charge.
+
+### Every loss at its own corner
+
+The tables above took the logic's power from the tt_025C_1v80 Liberty at every corner, put no wire on any top-level net and drove RATIO and TRIM from ideal sources. The runs below count each of these. The replay reads the Liberty nearest the run's process (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95), and scales the dynamic part by the square of the run's supply over the Liberty's and the leakage by the ratio of the two, because leakage is a current that the supply holds at its Liberty value to first order. Every top-level net carries its floorplan wire (doc/floorplan.md), and every pin is driven through 1 kohm with 1 ns edges. The design is otherwise that of the whole run above, and the stage is extracted from its layout. Each figure is one `signoff sim signoff/funnel_rail.toml BENCH --corner CORNER` run, in uW:
+
+| term | efficiency_055, tt | efficiency_035, tt | efficiency_035, ff |
+|---|---|---|---|
+| ideal stage | 90.00 | 22.50 | 24.75 |
+| plate parasitics | 1.01 | 1.67 | 1.23 |
+| stage leakage | 0.02 | 0.01 | 0.01 |
+| gate charge | 0.54 | 0.99 | 0.73 |
+| drivers | 0.62 | 0.70 | 0.60 |
+| kit cells | 1.23 | 1.07 | 1.44 |
+| comparator | 2.41 | 2.25 | 3.31 |
+| wiring | 1.05 | 1.48 | 1.17 |
+| logic, dynamic | 4.53 | 6.98 | 7.96 |
+| logic, leakage | 0.00 | 0.00 | 1.36 |
+| sum of terms | 101.39 | 37.65 | 42.56 |
+| measured input | 101.77 | 35.61 | 41.82 |
+| output | 54.95 | 17.56 | 17.74 |
+| efficiency | 53.99% | 49.31% | 42.42% |
+
+The same count at every corner:
+
+| run | efficiency | logic, dynamic | logic, leakage | wiring | wiring per fired phase |
+|---|---|---|---|---|---|
+| efficiency_055, tt_27C_1v80 (1/2) | 53.99% | 4.53 uW | 0.0005 uW | 1.05 uW | 0.262 pJ |
+| efficiency_055, ss_n40C_1v62 (1/2) | 59.99% | 4.40 uW | 0.0001 uW | 0.99 uW | 0.199 pJ |
+| efficiency_055, ff_85C_1v98 (1/3) | 58.49% | 9.23 uW | 1.40 uW | 2.58 uW | 0.510 pJ |
+| efficiency_035, tt_27C_1v80 | 49.31% | 6.98 uW | 0.0004 uW | 1.48 uW | 0.328 pJ |
+| efficiency_035, ss_n40C_1v62 | 52.53% | 5.35 uW | 0.0001 uW | 1.42 uW | 0.282 pJ |
+| efficiency_035, ff_85C_1v98 | 42.42% | 7.96 uW | 1.36 uW | 1.17 uW | 0.426 pJ |
+
+The no-load supply current (noload, logic included, no phase fired in the window) is below:
+
+| corner | 0.35 V | 0.55 V | 1.0 V | logic at 1.0 V, dynamic and leakage |
+|---|---|---|---|---|
+| tt_27C_1v80 | 1.967 uA | 2.002 uA | 2.067 uA | 0.761 and 0.0005 uW |
+| ss_n40C_1v62 | 1.711 uA | 1.743 uA | 1.863 uA | 0.685 and 0.0001 uW |
+| ff_85C_1v98 | 3.293 uA | 3.275 uA | 3.350 uA | 0.931 and 1.383 uW |
+
+The specification's no-load row is judged at tt, where 2.07 uA replaces the 2.01 uA of the whole run above, and holds.
+
+**efficiency_035 misses at ff under this count.** The last whole sign-off run gave 45.6% there and the count now gives 42.42%, against the specification's 45%. Replaying the same run's logic inputs through the tt Liberty gives 7.58 uW and 44.26%, so the ff Liberty costs 1.74 uW and 1.8 points (1.36 uW of it leakage), and the wires cost 1.17 uW and about 1.3 points. The leakage is read at 100 C against the corner's 85 C, so it is high by the leakage's rise over those 15 C. efficiency_055 at tt falls from the last whole run's 54.51% to 53.99%, about 0.95 uW more input, which the wires' 1.05 uW accounts for, and it still misses.
+
+The terms add up within 0.4% and 1.8% of the measured input at 0.55 V and at ff, and within 5.7% at 0.35 V at tt, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. The switched wiring meets its budget of 0.3 pJ per fired phase at 1.8 V on 1/2 and misses it on 1/4 (0.328 pJ at tt, 0.348 and 0.352 pJ at ss and ff scaled to 1.8 V) and on 1/3 (0.422 pJ scaled to 1.8 V), because the upper row's enables run about 500 um. doc/floorplan.md gives the placements that were weighed against it.
 
 ## Crossings
 

@@ -57,11 +57,15 @@ The existing Cin_* capacitors of the netlist carry the logic's own routed input 
 
 The efficiency post script (`benches/efficiency.py --table`) takes each wire out of the supply branch that charges it: the enables, the clock and CMP from the kit cells, the gate stubs from the drivers and LOW and RDY from the comparator. The pins, VREF and VOUT are charged from outside the macro or only add to the domain load, and the DAC selects hold still after reset, so these draw nothing in the window. An enable's swings are counted on its switch gate, because the driver turns each enable edge into one gate edge. The budget is 0.3 pJ per fired phase at 1.8 V.
 
-| run | wiring | per fired phase | at 1.8 V |
-|---|---|---|---|
-| efficiency_055, tt_27C_1v80 | 1.048 uW | 0.262 pJ | 0.262 pJ |
-| efficiency_055, ss_n40C_1v62 | 0.993 uW | 0.199 pJ | 0.246 pJ |
+| run | ratio | wiring | per fired phase | at 1.8 V |
+|---|---|---|---|---|
+| efficiency_055, tt_27C_1v80 | 1/2 | 1.048 uW | 0.262 pJ | 0.262 pJ |
+| efficiency_055, ss_n40C_1v62 | 1/2 | 0.993 uW | 0.199 pJ | 0.246 pJ |
+| efficiency_055, ff_85C_1v98 | 1/3 | 2.577 uW | 0.510 pJ | 0.422 pJ |
+| efficiency_035, tt_27C_1v80 | 1/4 | 1.483 uW | 0.328 pJ | 0.328 pJ |
+| efficiency_035, ss_n40C_1v62 | 1/4 | 1.424 uW | 0.282 pJ | 0.348 pJ |
+| efficiency_035, ff_85C_1v98 | 1/4 | 1.172 uW | 0.426 pJ | 0.352 pJ |
 
-The figures come from transistor-level runs with the stage extracted from its layout. On 1/2 the throttle segments of the lower row toggle in every fired phase beside one or two enables of the upper row, so the lower row's short enables pay for the upper row's long ones. The upper row's enables take about 45 fF each, about 0.15 pJ a pulse at 1.8 V.
+The figures come from transistor-level runs with the stage extracted from its layout. The budget is met on 1/2 and missed on 1/4 and 1/3. On 1/2 the throttle segments of the lower row toggle in every fired phase beside one or two enables of the upper row, so the lower row's short enables make up for the upper row's long ones. On 1/4 and 1/3 more of the toggling enables belong to the upper row (S6N in two of the three phases of 1/4, S8, S9N and S9P), and each of them takes about 45 fF, about 0.15 pJ a pulse at 1.8 V.
 
-A channel between the arrays, 110 um wide with the logic and the comparator in it, puts both rows about 200 um from the logic. It was drawn, and `signoff run signoff/fr_power_stage.toml` still passed with the same stage_rated_load figures, but on the switching of the efficiency_055 run at tt its wires came to 1.23 uW against 1.01 uW here, because the lower row's enables and the CMP pin's wire grow more than the upper row's shrink. The stage is therefore kept as drawn.
+Any placement between the two rows pays the distance between them once for every pair of enables that toggle in opposite rows, so moving the logic up or down trades one row's wires against the other's. A channel between the arrays, 110 um wide with the logic and the comparator in it, was drawn, and `signoff run signoff/fr_power_stage.toml` still gave SIGNOFF PASS with every stage_rated_load figure within 0.1 mV of the present ones. With the same runs' switching and that channel's lengths, the wiring moved from 1.01 to 1.23 uW at efficiency_055 tt and from 1.40 to 1.25 uW at efficiency_035 tt, and by under 6% at the other points, because the CMP pin's wire and the lower row's enables grow as much as the upper row's shrink. The stage is therefore kept as drawn. A stage with both plate buses at the lower edge, so that every switch stands in one row, would bring the wiring of the same runs to about 0.5 uW at efficiency_055 tt and at efficiency_035 tt and ff (0.11 to 0.17 pJ per fired phase), by the same lengths with every enable at the lower row's distance. It needs the two met4 buses to cross at every column, and it is not drawn.
