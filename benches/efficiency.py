@@ -12,7 +12,6 @@ import logic_replay
 
 STAGE_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "fr_power_stage.spice")
 TOP_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "funnel_rail.spice")
-PERIOD = 125e-9
 
 VECTORS = ["vout", "vin", "iin", "cmp", "clk"]
 

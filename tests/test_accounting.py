@@ -329,3 +329,9 @@ def test_table_sums_to_the_branches_and_the_logic():
     expected = stage + MEASURED["drive"] + MEASURED["cells"] + MEASURED["cmp"] + 4.3e-6
     assert sum(table.values()) == pytest.approx(expected)
     assert len(table) == 10
+
+
+def test_table_without_its_branch_currents_fails(tmp_path):
+    point = {"supply": 1.8, "logic_dynamic": 4e-6, "logic_leakage": 0.0}
+    with pytest.raises(m.MeasureError):
+        efficiency.loss_table(str(tmp_path), point, 100e-6, 0.5, 2e-6, 10e-6, efficiency.STAGE_NETLIST)

@@ -530,6 +530,11 @@ The specification's no-load row is judged at tt, where 2.07 uA replaces the 2.01
 
 The terms add up within 0.4% and 1.8% of the measured input at 0.55 V and at ff, and within 5.7% at 0.35 V at tt, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. The switched wiring meets its budget of 0.3 pJ per fired phase at 1.8 V on 1/2 and misses it on 1/4 (0.328 pJ at tt, 0.348 and 0.352 pJ at ss and ff scaled to 1.8 V) and on 1/3 (0.422 pJ scaled to 1.8 V), because the upper row's enables run about 500 um. doc/floorplan.md gives the placements that were weighed against it.
 
+**Attempts at the wiring budget.**
+1. The logic and the comparator below the lower row, under the gap (the floorplan in place): 0.262 pJ per fired phase on 1/2 at tt and 0.328 pJ on 1/4 at tt, from the runs above.
+2. A channel of 110 um between the arrays with the logic and the comparator in it (`layout/fr_power_stage.tcl` with the gap widened, the A2 riser kept at C1's edge and both rows' switches moved toward the channel). The stage gave SIGNOFF PASS in `signoff run signoff/fr_power_stage.toml`, with stage_rated_load at 5.912 mV at ss and 1.0 V and every other figure within 0.1 mV of the stage in place, and its extraction gave A1 107.3 fF, A2 159.3 fF, B1 1263.0 fF and B2 1246.2 fF to every other net. With the channel's lengths on the switching of the runs above, the wiring came to 1.23 against 1.01 uW at efficiency_055 tt and 1.25 against 1.40 uW at efficiency_035 tt. Both rows are about 200 um from the logic there, so every lower-row enable and the CMP pin's wire grow by about as much as the upper row's shrink. The stage was kept as drawn, which is 15% smaller.
+3. Every switch in one row, with both plate buses at the lower edge, was estimated and not drawn: with each enable at the lower row's distance, the same runs' wiring falls to about 0.5 uW at efficiency_055 tt and efficiency_035 tt and ff, 0.11 to 0.17 pJ per fired phase. The two met4 plate buses then cross at every column, so the top-plate bus must pass over the bottom-plate strips on met5, and S9 and S10 need new jogs between the buses. That would take about 0.7 uW off the input of efficiency_035 at ff, for about 43.1% in place of 42.4%, which still misses.
+
 ## Crossings
 
 `make crossings` runs the stage's own bench and the whole circuit's start-up at the crossings that the specification's ranges allow: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, and each of the two extreme corners with the passives of the other (`benches/review.toml`).
