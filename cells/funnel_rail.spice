@@ -56,86 +56,86 @@ Cin_trim5 trim5_buf VSS 0.3f
 * Each top-level net carries its length in the floorplan (doc/floorplan.md) at 0.0857 fF/um,
 * a minimum met3 line over the substrate in the stock flow's sky130hd tech LEF.
 * enables, logic output cells to the drivers
-Cw_e1_0 e1_0 VSS 12.7f $ 148 um
-Cw_e1_1 e1_1 VSS 12.2f $ 142 um
-Cw_e1_2 e1_2 VSS 11.7f $ 136 um
-Cw_e1_3 e1_3 VSS 11.2f $ 130 um
-Cw_e1_4 e1_4 VSS 10.7f $ 125 um
-Cw_e1_5 e1_5 VSS 10.2f $ 119 um
-Cw_e3n e3n VSS 9.6f $ 113 um
-Cw_e3p e3p VSS 9.1f $ 106 um
-Cw_e10 e10 VSS 1.6f $ 19 um
-Cw_e4n e4n VSS 5.6f $ 65 um
-Cw_e4p e4p VSS 6.2f $ 72 um
-Cw_e2_0 e2_0 VSS 6.8f $ 80 um
-Cw_e2_1 e2_1 VSS 7.3f $ 86 um
-Cw_e2_2 e2_2 VSS 7.8f $ 92 um
-Cw_e2_3 e2_3 VSS 8.4f $ 98 um
-Cw_e2_4 e2_4 VSS 8.9f $ 103 um
-Cw_e2_5 e2_5 VSS 9.4f $ 109 um
-Cw_e7 e7 VSS 46.8f $ 547 um
-Cw_e5n e5n VSS 46.2f $ 540 um
-Cw_e5p e5p VSS 45.7f $ 533 um
-Cw_e9n e9n VSS 41.6f $ 485 um
-Cw_e9p e9p VSS 40.8f $ 477 um
-Cw_e6n e6n VSS 44.0f $ 513 um
-Cw_e6p e6p VSS 44.5f $ 520 um
-Cw_e8 e8 VSS 45.2f $ 527 um
+Cw_e1_0 e1_0 VSS 12.7f $ 148 um at 0.0857 fF/um
+Cw_e1_1 e1_1 VSS 12.2f $ 142 um at 0.0857 fF/um
+Cw_e1_2 e1_2 VSS 11.7f $ 136 um at 0.0857 fF/um
+Cw_e1_3 e1_3 VSS 11.2f $ 130 um at 0.0857 fF/um
+Cw_e1_4 e1_4 VSS 10.7f $ 125 um at 0.0857 fF/um
+Cw_e1_5 e1_5 VSS 10.2f $ 119 um at 0.0857 fF/um
+Cw_e3n e3n VSS 9.6f $ 113 um at 0.0857 fF/um
+Cw_e3p e3p VSS 9.1f $ 106 um at 0.0857 fF/um
+Cw_e10 e10 VSS 1.6f $ 19 um at 0.0857 fF/um
+Cw_e4n e4n VSS 5.6f $ 65 um at 0.0857 fF/um
+Cw_e4p e4p VSS 6.2f $ 72 um at 0.0857 fF/um
+Cw_e2_0 e2_0 VSS 6.8f $ 80 um at 0.0857 fF/um
+Cw_e2_1 e2_1 VSS 7.3f $ 86 um at 0.0857 fF/um
+Cw_e2_2 e2_2 VSS 7.8f $ 92 um at 0.0857 fF/um
+Cw_e2_3 e2_3 VSS 8.4f $ 98 um at 0.0857 fF/um
+Cw_e2_4 e2_4 VSS 8.9f $ 103 um at 0.0857 fF/um
+Cw_e2_5 e2_5 VSS 9.4f $ 109 um at 0.0857 fF/um
+Cw_e7 e7 VSS 46.8f $ 547 um at 0.0857 fF/um
+Cw_e5n e5n VSS 46.2f $ 540 um at 0.0857 fF/um
+Cw_e5p e5p VSS 45.7f $ 533 um at 0.0857 fF/um
+Cw_e9n e9n VSS 41.6f $ 485 um at 0.0857 fF/um
+Cw_e9p e9p VSS 40.8f $ 477 um at 0.0857 fF/um
+Cw_e6n e6n VSS 44.0f $ 513 um at 0.0857 fF/um
+Cw_e6p e6p VSS 44.5f $ 520 um at 0.0857 fF/um
+Cw_e8 e8 VSS 45.2f $ 527 um at 0.0857 fF/um
 * switch gates, drivers across the rails to the gate pins
-Cw_g1_0 g1_0 VSS 2.6f $ 30 um
-Cw_g1_1 g1_1 VSS 2.6f $ 30 um
-Cw_g1_2 g1_2 VSS 2.6f $ 30 um
-Cw_g1_3 g1_3 VSS 2.6f $ 30 um
-Cw_g1_4 g1_4 VSS 2.6f $ 30 um
-Cw_g1_5 g1_5 VSS 2.6f $ 30 um
-Cw_g2_0 g2_0 VSS 2.6f $ 30 um
-Cw_g2_1 g2_1 VSS 2.6f $ 30 um
-Cw_g2_2 g2_2 VSS 2.6f $ 30 um
-Cw_g2_3 g2_3 VSS 2.6f $ 30 um
-Cw_g2_4 g2_4 VSS 2.6f $ 30 um
-Cw_g2_5 g2_5 VSS 2.6f $ 30 um
-Cw_g3n g3n VSS 2.6f $ 30 um
-Cw_g3p g3p VSS 2.6f $ 30 um
-Cw_g4n g4n VSS 2.6f $ 30 um
-Cw_g4p g4p VSS 2.6f $ 30 um
-Cw_g5n g5n VSS 2.6f $ 30 um
-Cw_g5p g5p VSS 2.6f $ 30 um
-Cw_g6n g6n VSS 2.6f $ 30 um
-Cw_g6p g6p VSS 2.6f $ 30 um
-Cw_g7 g7 VSS 2.6f $ 30 um
-Cw_g8 g8 VSS 2.6f $ 30 um
-Cw_g9n g9n VSS 2.6f $ 30 um
-Cw_g9p g9p VSS 2.6f $ 30 um
-Cw_g10 g10 VSS 2.6f $ 30 um
+Cw_g1_0 g1_0 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g1_1 g1_1 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g1_2 g1_2 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g1_3 g1_3 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g1_4 g1_4 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g1_5 g1_5 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g2_0 g2_0 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g2_1 g2_1 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g2_2 g2_2 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g2_3 g2_3 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g2_4 g2_4 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g2_5 g2_5 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g3n g3n VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g3p g3p VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g4n g4n VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g4p g4p VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g5n g5n VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g5p g5p VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g6n g6n VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g6p g6p VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g7 g7 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g8 g8 VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g9n g9n VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g9p g9p VSS 2.6f $ 30 um at 0.0857 fF/um
+Cw_g10 g10 VSS 2.6f $ 30 um at 0.0857 fF/um
 * DAC selects, logic output cells to the comparator
-Cw_dac0 dac0 VSS 1.7f $ 20 um
-Cw_dac1 dac1 VSS 1.7f $ 20 um
-Cw_dac2 dac2 VSS 1.7f $ 20 um
-Cw_dac3 dac3 VSS 1.7f $ 20 um
-Cw_dac4 dac4 VSS 1.7f $ 20 um
-Cw_dac5 dac5 VSS 1.7f $ 20 um
-Cw_dac6 dac6 VSS 1.7f $ 20 um
+Cw_dac0 dac0 VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_dac1 dac1 VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_dac2 dac2 VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_dac3 dac3 VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_dac4 dac4 VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_dac5 dac5 VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_dac6 dac6 VSS 1.7f $ 20 um at 0.0857 fF/um
 * comparator outputs to their receivers
-Cw_low low VSS 1.7f $ 20 um
-Cw_rdy rdy VSS 1.7f $ 20 um
+Cw_low low VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_rdy rdy VSS 1.7f $ 20 um at 0.0857 fF/um
 * clock, pin to the clock buffer and on to the comparator and the logic
-Cw_clk CLK VSS 3.4f $ 40 um
-Cw_clk_core clk_core VSS 2.6f $ 30 um
+Cw_clk CLK VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_clk_core clk_core VSS 2.6f $ 30 um at 0.0857 fF/um
 * pins, macro edge to their receivers and from the CMP buffer
-Cw_rst_n RST_N VSS 3.4f $ 40 um
-Cw_en EN VSS 3.4f $ 40 um
-Cw_ratio0 RATIO0 VSS 3.4f $ 40 um
-Cw_ratio1 RATIO1 VSS 3.4f $ 40 um
-Cw_trim0 TRIM0 VSS 3.4f $ 40 um
-Cw_trim1 TRIM1 VSS 3.4f $ 40 um
-Cw_trim2 TRIM2 VSS 3.4f $ 40 um
-Cw_trim3 TRIM3 VSS 3.4f $ 40 um
-Cw_trim4 TRIM4 VSS 3.4f $ 40 um
-Cw_trim5 TRIM5 VSS 3.4f $ 40 um
-Cw_cmp CMP VSS 3.4f $ 40 um
+Cw_rst_n RST_N VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_en EN VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_ratio0 RATIO0 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_ratio1 RATIO1 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_trim0 TRIM0 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_trim1 TRIM1 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_trim2 TRIM2 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_trim3 TRIM3 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_trim4 TRIM4 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_trim5 TRIM5 VSS 3.4f $ 40 um at 0.0857 fF/um
+Cw_cmp CMP VSS 3.4f $ 40 um at 0.0857 fF/um
 * comparator inputs, VOUT from the lower row's rail and VREF from its pin
-Cw_vout VOUT VSS 3.9f $ 45 um
-Cw_vref VREF VSS 3.4f $ 40 um
+Cw_vout VOUT VSS 3.9f $ 45 um at 0.0857 fF/um
+Cw_vref VREF VSS 3.4f $ 40 um at 0.0857 fF/um
 
 * logic boundary
 * The bridges only translate levels at cell outputs and inputs, so each one
