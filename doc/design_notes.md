@@ -526,6 +526,17 @@ The no-load supply current (noload, logic included, no phase fired in the window
 
 The specification's no-load row is judged at tt, where 2.07 uA replaces the 2.01 uA of the whole run above, and holds.
 
+Other rows of the same count, each one run at one corner:
+
+| row | run | figure | last whole run | status |
+|---|---|---|---|---|
+| quarter_over_third | quarter_gain, tt_27C_1v80 | 9.91 points (49.31% against 39.40%) | 10.2 points | missed |
+| line_load_step | line_load_step, ss_n40C_1v62 | 26.88 mV | | met |
+| line_load_step | line_load_step, ff_85C_1v98 | 21.39 mV | 28.7 mV | met |
+| model_agreement | model_agreement, tt_27C_1v80 | 1.67 points (model 48.06%, transistors 46.40%) | 0.74 points | met |
+
+quarter_over_third misses by 0.09 points. The wires cost 1/4 more than 1/3 at the same load, because 1/4 fires 58% of the clocks with 11 pC packets where 1/3 fires 33% with 19 pC, and every phase of 1/4 toggles one or two enables of the upper row (S6N and S9N, S6N and S7, then S8) beside one of the lower row. model_agreement moves from 0.74 to 1.67 points because the transistors now pay for the wires and the model's block runs do not.
+
 **efficiency_035 misses at ff under this count.** The last whole sign-off run gave 45.6% there and the count now gives 42.42%, against the specification's 45%. Replaying the same run's logic inputs through the tt Liberty gives 7.58 uW and 44.26%, so the ff Liberty costs 1.74 uW and 1.8 points (1.36 uW of it leakage), and the wires cost 1.17 uW and about 1.3 points. The leakage is read at 100 C against the corner's 85 C, so it is high by the leakage's rise over those 15 C. efficiency_055 at tt falls from the last whole run's 54.51% to 53.99%, about 0.95 uW more input, which the wires' 1.05 uW accounts for, and it still misses.
 
 The terms add up within 0.4% and 1.8% of the measured input at 0.55 V and at ff, and within 5.7% at 0.35 V at tt, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. The switched wiring meets its budget of 0.3 pJ per fired phase at 1.8 V on 1/2 and misses it on 1/4 (0.328 pJ at tt, 0.348 and 0.352 pJ at ss and ff scaled to 1.8 V) and on 1/3 (0.422 pJ scaled to 1.8 V), because the upper row's enables run about 500 um. doc/floorplan.md gives the placements that were weighed against it.
