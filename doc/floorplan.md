@@ -38,7 +38,7 @@ Each length is the Manhattan route from the driving cell to the receiver, vertic
 | enable of S10 | logic | driver under the gap | 19 um | 1.6 fF |
 | enables of S4 and S2 (8) | logic | drivers under C2 | 65 to 109 um | 5.6 to 9.4 fF |
 | enables of S7, S5N, S5P | logic | drivers above C1 | 533 to 547 um | 45.7 to 46.8 fF |
-| enables of S9N, S9P | logic | drivers above the gap | 477 to 485 um | 40.8 to 41.6 fF |
+| enables of S9N, S9P | logic | drivers above the right end of C1 | 477 to 485 um | 40.8 to 41.6 fF |
 | enables of S6N, S6P, S8 | logic | drivers above C2 | 513 to 527 um | 44.0 to 45.2 fF |
 | switch gates (25) | driver | gate pin, across the rails | 30 um | 2.6 fF |
 | DAC selects (7) | logic's output cells | comparator | 20 um | 1.7 fF |
