@@ -55,7 +55,7 @@ CORNERS := tt_27C_1v80,ss_n40C_1v62,ff_85C_1v98
 
 .PHONY: all layout typical check unit-test signoff ron driver open-loop step-sweep throttle-sweep comparator
 .PHONY: datasheet-plots
-.PHONY: ratio-change light-after-rated crossings
+.PHONY: ratio-change light-after-rated crossings load-sweep weak-light
 
 all: cosim synth flow layout
 
@@ -205,3 +205,22 @@ $(MODEL_DIR)/efficiency_load.csv: $(MODEL_RTL) benches/model_blocks.py benches/m
 datasheet-plots: $(VENV)/bin/python $(RUNS)/startup/spec/values.csv $(RUNS)/line_load_step/spec/values.csv \
 		$(RUNS)/comparator_trim/spec/values.csv $(MODEL_DIR)/efficiency_load.csv
 	$(VENV)/bin/python scripts/datasheet_plots.py
+
+# Output mean from 1 uA to rated load on every ratio, on the model at three corners and on
+# transistors at tt and ff
+LOAD_SWEEP := $(RUNS)/load_sweep
+
+load-sweep: all | $(MODEL_DIR)
+	for corner in tt_27C_1v80 ss_n40C_1v62 ff_85C_1v98; do \
+		signoff sim $(REVIEW_CONFIG) model_parameters --corner $$corner --out $(MODEL_DIR)/parameters_$$corner || exit 1; \
+	done
+	iverilog -g2012 -s fr_model_tb -s fr_packet_probe -o $(MODEL_DIR)/fr_packet_probe.vvp $(MODEL_RTL) \
+		model/fr_model_tb.sv tests/model/fr_packet_probe.sv
+	python3 benches/load_sweep.py --model $(MODEL_DIR)/fr_packet_probe.vvp --parameters $(MODEL_DIR) \
+		--transistors $(LOAD_SWEEP) --jobs $(JOBS)
+
+# Regulation at ss_n40C_1v62, 1.0 V and 5 uA on eight trimmed dies
+weak-light:
+	signoff sim $(SIGNOFF_CONFIG) regulation --corner ss_n40C_1v62 --at vref=1.0 --samples 8 -j $(JOBS) \
+		--out $(RUNS)/weak_light
+	@$(call SHOW,$(RUNS)/weak_light)

@@ -9,13 +9,25 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fr_measure as measure
 
 
-def window(text):
-    """LABEL:START:STOP:LOAD, times in seconds and load in amperes."""
+def field(text, environment):
+    """A number, or the name of a run parameter (SIGNOFF_NAME) that holds one."""
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    name = "SIGNOFF_" + text.upper()
+    if not text.isidentifier() or name not in environment:
+        raise ValueError(f"{text} is neither a number nor a parameter of the run")
+    return float(environment[name])
+
+
+def window(text, environment=os.environ):
+    """LABEL:START:STOP:LOAD, times in seconds and load in amperes, each a number or a parameter."""
     try:
         label, start, stop, load = text.split(":")
-        return label, float(start), float(stop), float(load)
+        return label, field(start, environment), field(stop, environment), field(load, environment)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"not LABEL:START:STOP:LOAD: {text}")
+        raise argparse.ArgumentTypeError(f"not LABEL:START:STOP:LOAD of numbers or run parameters: {text}")
 
 
 def main():

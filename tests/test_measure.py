@@ -305,3 +305,22 @@ def test_icarus_folder_needs_the_tools(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(m.MeasureError):
         m.icarus_folder(str(tmp_path))
+
+
+# burst windows from run parameters
+
+def test_window_takes_numbers_and_parameters():
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import burst_window
+    environment = {"SIGNOFF_TSTOP": "9.5e-6", "SIGNOFF_LOAD": "2.5e-05"}
+    assert burst_window.window("point:1.5e-6:tstop:load", environment) == ("point", 1.5e-6, 9.5e-6, 2.5e-5)
+    assert burst_window.window("light:4e-6:13e-6:5e-6", environment) == ("light", 4e-6, 13e-6, 5e-6)
+
+
+@pytest.mark.parametrize("text", ["point:1.5e-6:tstop", "point:1.5e-6:missing:load", "point:1.5e-6:9e-6:1x"])
+def test_window_without_its_parameters_fails(text):
+    import argparse
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import burst_window
+    with pytest.raises(argparse.ArgumentTypeError):
+        burst_window.window(text, {"SIGNOFF_LOAD": "1e-6"})
