@@ -4,7 +4,7 @@
 
 module fr_logic_replay_tb;
 
-  logic [12:0] ctl_in = '0;
+  logic [13:0] ctl_in = '0;
   wire  [31:0] ctl_out;
 
   string  stimulus;
@@ -12,7 +12,7 @@ module fr_logic_replay_tb;
   longint start;
   longint stop;
   longint at;
-  logic [12:0] value;
+  logic [13:0] value;
   integer handle;
   integer fields;
   integer changes = 0;
@@ -36,7 +36,7 @@ module fr_logic_replay_tb;
   end
 
   // Drive the recorded input words
-  // Each stimulus line holds a time in ps and the 13-bit ctl_in word that
+  // Each stimulus line holds a time in ps and the 14-bit ctl_in word that
   // holds from then on, in binary.
   initial begin
     // Wait a delta so that the stimulus file is open

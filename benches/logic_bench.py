@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, path) for path in (
     "rtl/fr_levels.sv", "rtl/fr_sequencer.sv", "rtl/fr_burst.sv", "rtl/fr_control.sv",
     "model/fr_analog.sv", "tests/logic/fr_logic_bench.sv")]
-CHECKS = 44
+CHECKS = 60
 TOOL_SECONDS = 900
 
 

@@ -18,7 +18,7 @@ SYNTHESISED = os.path.join(ROOT, "build", "logic", "fr_control_syn.v")
 SCOPE = "fr_logic_replay_tb/dut"
 
 # Nets of logic.txt in ctl_in bit order
-NETS = (["clk_core", "rst_n_buf", "en_buf", "low_buf", "rdy_buf", "ratio0_buf", "ratio1_buf"] +
+NETS = (["clk_core", "rst_n_buf", "en_buf", "low_buf", "below_buf", "above_buf", "ratio0_buf", "ratio1_buf"] +
         [f"trim{bit}_buf" for bit in range(6)])
 
 LIBERTY_VOLTS = 1.8

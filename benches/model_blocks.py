@@ -187,19 +187,26 @@ LOGIC_PATTERNS = {"idle": lambda period: False, "fire": lambda period: True,
 LOGIC_RUN = 5e-6
 LOGIC_WINDOW = (3e-6, 5e-6)
 
+# Strobe lead ahead of LOW and strobe fall after CLK, as the model's defaults
+STROBE_LEAD = 0.3e-9
+STROBE_FALL = 0.2e-9
 
-def logic_levels(at, pattern, ratio, delay, supply):
+
+def logic_levels(at, pattern, ratio, delay, supply, lead=STROBE_LEAD):
     """ctl_in levels at a time: reset for 250 ns, EN from 500 ns, the decision by pattern.
 
-    RDY rises the decision delay after each rising clock edge and falls with
-    the clock, and LOW changes just before it.
+    The strobe of each decision (BELOW to fire, ABOVE to idle) rises the
+    strobe lead ahead of LOW, which changes the decision delay after each
+    rising clock edge, and both strobes fall just after the falling edge.
     """
     phase = at % PERIOD
     period = int(at // PERIOD)
     clock = phase < PERIOD / 2
-    rdy = delay <= phase < PERIOD / 2 + 1e-9
-    decision = LOGIC_PATTERNS[pattern](period if phase >= delay - 0.1e-9 else period - 1)
-    bits = [clock, at >= 250e-9, at >= 500e-9, decision, rdy, bool(ratio & 1), bool(ratio & 2)] + [False] * 6
+    strobe = delay - lead <= phase < PERIOD / 2 + STROBE_FALL
+    fired = LOGIC_PATTERNS[pattern](period)
+    decision = LOGIC_PATTERNS[pattern](period if phase >= delay else period - 1)
+    bits = ([clock, at >= 250e-9, at >= 500e-9, decision, strobe and fired, strobe and not fired,
+             bool(ratio & 1), bool(ratio & 2)] + [False] * 6)
     return [supply if bit else 0.0 for bit in bits]
 
 

@@ -11,7 +11,8 @@ module fr_analog (
   input  real         iload,      // load current drawn from VOUT, amperes
   output real         vout,
   output logic        low,        // comparator decision, 1 when VOUT is below its threshold (fr_control ctl_in[3])
-  output logic        rdy,        // decision ready (fr_control ctl_in[4])
+  output logic        below,      // strobe of a decision to fire (fr_control ctl_in[4])
+  output logic        above,      // strobe of an idle decision (fr_control ctl_in[5])
   output real         charge_in,  // coulombs drawn from VIN since time zero, every branch
   output real         energy_in   // joules drawn from VIN since time zero, every branch
 );
@@ -59,7 +60,8 @@ module fr_analog (
   real cmp_step = 1.2881e-03;
   real cmp_hysteresis = 2.5781e-03;
   real cmp_delay = 5.3486e-09;
-  real cmp_ready_margin = 75e-12;
+  real cmp_strobe_lead = 0.3e-9;
+  real cmp_strobe_fall = 0.2e-9;
   real cmp_energy_clock = 2.2835e-13;
   real cmp_energy_clock_hyst = 2.5297e-13;
   real cmp_energy_change = 2.3226e-14;
@@ -424,8 +426,10 @@ module fr_analog (
       cmp_hysteresis = value;
     else if (name == "cmp_delay")
       cmp_delay = value;
-    else if (name == "cmp_ready_margin")
-      cmp_ready_margin = value;
+    else if (name == "cmp_strobe_lead")
+      cmp_strobe_lead = value;
+    else if (name == "cmp_strobe_fall")
+      cmp_strobe_fall = value;
     else if (name == "cmp_energy_clock")
       cmp_energy_clock = value;
     else if (name == "cmp_energy_clock_hyst")
@@ -607,12 +611,15 @@ module fr_analog (
     for (int term = 0; term < TERMS; term++)
       energy_term[term] = 0.0;
     low = 1'b0;
-    rdy = 1'b0;
+    below = 1'b0;
+    above = 1'b0;
+    if (cmp_strobe_lead < 0.0 || cmp_strobe_lead > cmp_delay)
+      $fatal(1, "fr_analog: strobe lead %g s outside 0 to the decision delay %g s", cmp_strobe_lead, cmp_delay);
   end
 
   // Decide at each rising clock edge
-  // RDY follows LOW by the ready margin, as behind the comparator's SR latch,
-  // and falls with the clock.
+  // The strobe of the decision rises the strobe lead ahead of LOW, as ahead
+  // of the comparator's SR latch, and both strobes fall just after the clock.
   always @(posedge clk) begin
     threshold = vref + cmp_offset + $signed(ctl_out[31:25]) * cmp_step;
     if (en)
@@ -627,11 +634,16 @@ module fr_analog (
       draw_energy(LOGIC, scaled(logic_energy_change));
     end
     low <= #(cmp_delay * 1e9) decision;
-    rdy <= #((cmp_delay + cmp_ready_margin) * 1e9) 1'b1;
+    if (decision)
+      below <= #((cmp_delay - cmp_strobe_lead) * 1e9) 1'b1;
+    else
+      above <= #((cmp_delay - cmp_strobe_lead) * 1e9) 1'b1;
   end
 
-  always @(negedge clk)
-    rdy <= 1'b0;
+  always @(negedge clk) begin
+    below <= #(cmp_strobe_fall * 1e9) 1'b0;
+    above <= #(cmp_strobe_fall * 1e9) 1'b0;
+  end
 
   // Step the stage and the domain
   always #(time_step * 1e9) begin

@@ -14,6 +14,9 @@ module fr_model_tb;
   int         trim = 0;
   string      trace_path;
   int         trace = 0;
+  string      logic_path;
+  int         logic_trace = 0;
+  logic [13:0] logic_last;
 
   real        vout;
   logic       clk = 1'b0;
@@ -71,6 +74,11 @@ module fr_model_tb;
     void'($value$plusargs("stop=%f", stop));
     if ($value$plusargs("trace=%s", trace_path))
       trace = $fopen(trace_path, "w");
+    if ($value$plusargs("logic_trace=%s", logic_path)) begin
+      logic_trace = $fopen(logic_path, "w");
+      if (logic_trace == 0)
+        $fatal(1, "fr_model_tb: cannot write %s", logic_path);
+    end
     if (ratio < 0 || ratio > 3 || trim < -32 || trim > 31 || !(stop > start) || start < 1e-6)
       $fatal(1, "fr_model_tb: bad operating point");
     $display("fr_model_tb: vin %.3f V, vref %.3f V, load %.2f uA, ratio code %0d, window %.2f to %.2f us",
@@ -146,6 +154,29 @@ module fr_model_tb;
       $fwrite(trace, "%.4e %.6f %b %.6e\n", now, vout, cmp, dut.analog.energy_in);
   end
 
+  // Write the logic's inputs as the power replay reads them
+  // Each change gives a row 1 ps before it with the old levels and a row at
+  // it with the new ones, so every crossing lands within a picosecond.
+  task automatic write_levels(input real at, input logic [13:0] word);
+    for (int bit_index = 0; bit_index < 14; bit_index++)
+      $fwrite(logic_trace, "%s%.12e %.3f", bit_index == 0 ? "" : " ", at, word[bit_index] === 1'b1 ? vin : 0.0);
+    $fwrite(logic_trace, "\n");
+  endtask
+
+  initial begin
+    if (logic_trace != 0) begin
+      #0;
+      logic_last = dut.ctl_in;
+      write_levels(0.0, logic_last);
+      forever begin
+        @(dut.ctl_in);
+        write_levels($realtime * 1e-9 - 1e-12, logic_last);
+        logic_last = dut.ctl_in;
+        write_levels($realtime * 1e-9, logic_last);
+      end
+    end
+  end
+
   // Report the window
   initial begin
     real span;
@@ -178,6 +209,10 @@ module fr_model_tb;
       $display("%s_uw = %.4f", term_names[term], (terms_at_last[term] - terms_at_first[term]) / span * 1e6);
     if (trace != 0)
       $fclose(trace);
+    if (logic_trace != 0) begin
+      write_levels(stop, dut.ctl_in);
+      $fclose(logic_trace);
+    end
     $finish;
   end
 

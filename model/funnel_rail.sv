@@ -15,14 +15,18 @@ module funnel_rail (
   input  real        ILOAD
 );
 
+  logic [13:0] ctl_in;
   logic [31:0] ctl_out;
   logic        low;
-  logic        rdy;
+  logic        below;
+  logic        above;
   real         charge_in;
   real         energy_in;
 
+  assign ctl_in = {TRIM, RATIO, above, below, low, EN, RST_N, CLK};
+
   fr_control control (
-    .ctl_in({TRIM, RATIO, rdy, low, EN, RST_N, CLK}),
+    .ctl_in(ctl_in),
     .ctl_out(ctl_out)
   );
 
@@ -35,7 +39,8 @@ module funnel_rail (
     .iload(ILOAD),
     .vout(VOUT),
     .low(low),
-    .rdy(rdy),
+    .below(below),
+    .above(above),
     .charge_in(charge_in),
     .energy_in(energy_in)
   );

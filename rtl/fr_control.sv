@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 // d_cosim (ivlng) maps the nodes of each vector port MSB first, so the first
-// input node is ctl_in[12] (trim[5]), the last is ctl_in[0] (clk), and the
+// input node is ctl_in[13] (trim[5]), the last is ctl_in[0] (clk), and the
 // first output node is ctl_out[31] (dac[6]).
 
 // The throttle levels come from fr_levels. Holding the floor and the ceiling
@@ -22,21 +22,24 @@ module fr_control #(
   parameter int STRONGEST_HALF = fr_levels::STRONGEST_HALF,
   parameter int STRONGEST_TWO_THIRDS = fr_levels::STRONGEST_TWO_THIRDS
 ) (
-  input  logic [12:0] ctl_in,
+  input  logic [13:0] ctl_in,
   output logic [31:0] ctl_out
 );
 
   logic       clk;
   logic       rst_n;
   logic       en;
-  logic       cmp;
-  logic       rdy;
+  logic       low;
+  logic       below;
+  logic       above;
   logic [1:0] ratio;
   logic [5:0] trim;
+  logic       run_n;
+  logic       armed;
+  logic       idle;
+  logic       fire;
   logic [1:0] ratio_q;
-  logic       loaded;
-  logic       fired;
-  logic       fired_n;
+  logic [3:0] level;
   logic [5:0] throttle;
   logic [10:1] on;
   logic       nmos_half;
@@ -44,47 +47,51 @@ module fr_control #(
   logic       s9_nmos;
   logic [24:0] gates;
   logic [6:0] dac;
-  logic       pointer_load;
-  logic       level_load;
-  logic       ratio_load;
-  logic [1:0] clock_enable;
-  logic [1:0] gated_clock;
 
   // Unpack the input vector
   assign clk = ctl_in[0];
   assign rst_n = ctl_in[1];
   assign en = ctl_in[2];
-  assign cmp = ctl_in[3];
-  assign rdy = ctl_in[4];
-  assign ratio = ctl_in[6:5];
-  assign trim = ctl_in[12:7];
+  assign low = ctl_in[3];
+  assign below = ctl_in[4];
+  assign above = ctl_in[5];
+  assign ratio = ctl_in[7:6];
+  assign trim = ctl_in[13:8];
 
-  // Clock each register group only when it changes
-  assign clock_enable[0] = pointer_load;
-  assign clock_enable[1] = level_load;
-
-  // Gate the clock of each register group
-  // The behavioural gate latches the enable while the clock is low, as the
-  // kit cell does, so both see the same edges.
-  for (genvar i = 0; i < 2; i++) begin : clock_gate
+  // Clear the state in reset and while EN is low
+  // LOW reads as fired whenever VOUT sits below VREF with EN low, so no count
+  // may run then.
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 icg (
-      .CLK(clk),
-      .GATE(clock_enable[i]),
-      .GCLK(gated_clock[i])
-    );
+  sky130_fd_sc_hd__and2_1 run_gate (
+    .A(rst_n),
+    .B(en),
+    .X(run_n)
+  );
 `else
-    logic enable;
-    logic latched;
-
-    assign enable = clock_enable[i];
-
-    always_latch begin
-      if (!clk) latched = enable;
-    end
-
-    assign gated_clock[i] = clk & latched;
+  assign run_n = rst_n & en;
 `endif
+
+  // Strobe the idle periods
+  // A slow decision that raises ABOVE but leaves LOW high fires in the low
+  // half, so it must not count as idle as well.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__and2b_1 idle_gate (
+    .A_N(low),
+    .B(above),
+    .X(idle)
+  );
+`else
+  assign idle = above & !low;
+`endif
+
+  // Arm fire on the first decision to fire after EN rises
+  // A decision held from EN low would otherwise fire in the low half of the
+  // clock in which EN rises, so the first phase waits for BELOW.
+  always_ff @(posedge below or negedge run_n) begin
+    if (!run_n)
+      armed <= 1'b0;
+    else
+      armed <= 1'b1;
   end
 
   fr_burst #(
@@ -101,33 +108,19 @@ module fr_control #(
     .STRONGEST_HALF(STRONGEST_HALF),
     .STRONGEST_TWO_THIRDS(STRONGEST_TWO_THIRDS)
   ) burst (
-    .clk(clk),
-    .level_clk(gated_clock[1]),
-    .pointer_clk(gated_clock[0]),
-    .rst_n(rst_n),
-    .en(en),
-    .cmp(cmp),
-    .ratio(ratio),
+    .fire(fire),
+    .idle(idle),
+    .run_n(run_n),
     .ratio_q(ratio_q),
     .throttled(on[1] | on[2] | ratio_q == 2'b00 | ratio_q == 2'b11),
-    .ratio_load(ratio_load),
-    .loaded(loaded),
-    .fired(fired),
-    .fired_n(fired_n),
-    .level_load(level_load),
+    .level(level),
     .throttle(throttle)
   );
 
   fr_sequencer sequencer (
-    .pointer_clk(gated_clock[0]),
-    .ratio_clk(gated_clock[1]),
-    .rst_n(rst_n),
-    .en(en),
-    .loaded(loaded),
+    .fire(fire),
+    .run_n(run_n),
     .ratio(ratio),
-    .fired_n(fired_n),
-    .pointer_load(pointer_load),
-    .ratio_load(ratio_load),
     .ratio_q(ratio_q),
     .on(on),
     .nmos_half(nmos_half),
@@ -137,14 +130,16 @@ module fr_control #(
 
   fr_drive drive (
     .clk(clk),
-    .rdy(rdy),
-    .fired(fired),
-    .fired_n(fired_n),
+    .low(low),
+    .below(below),
+    .above(above),
+    .armed(armed),
     .on(on),
     .throttle(throttle),
     .nmos_half(nmos_half),
     .pmos_half(pmos_half),
     .s9_nmos(s9_nmos),
+    .fire(fire),
     .gates(gates)
   );
 
@@ -159,41 +154,54 @@ endmodule
 // Synthesis keeps the next two modules whole. Fire then loads one gate per
 // switch, only the switches of the pointed phase carry it on to their
 // segments and halves, and the decoded phase and throttle stay still while
-// fire and the decision toggle.
+// fire toggles.
 (* keep_hierarchy *)
 module fr_fire (
   input  logic        clk,
-  input  logic        rdy,
-  input  logic        fired,
-  input  logic        fired_n,
+  input  logic        low,
+  input  logic        below,
+  input  logic        above,
+  input  logic        armed,
   input  logic [10:1] on,
+  output logic        fire,
   output logic [10:1] closed
 );
 
-  logic fire;
-  logic decided_n;
+  logic held_n;
+  logic below_n;
 
-  // Enable the pointed phase from the decision until the next rising edge
-  // rdy enters only through a NAND with the decision, and the clock only
-  // beside the inverted decision, so neither toggles a node between bursts
-  // and no cell inverts them internally. Fire falls at the edge, ahead of the
-  // pointer, because rdy is low then. Gating each switch last with it keeps
-  // the enables from glitching while the pointer settles.
+  // Fire from BELOW until the next rising edge
+  // Both strobes are low at every rising edge, so fire falls there. ABOVE
+  // blocks both terms, so a slow decision that raises both strobes starts no
+  // phase while CLK is high, and one that leaves LOW high fires only once
+  // ABOVE has fallen in the low half. Fire and ABOVE are then never high
+  // together, which the counts on their falling edges rely on. ABOVE enters
+  // the last gate directly and BELOW through an inverter, so when the two
+  // rise together ABOVE wins. CLK enters only beside the inverted BELOW, so
+  // between bursts it toggles no output.
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__nand2_1 ready_gate (
-    .A(rdy),
-    .B(fired),
-    .Y(decided_n)
+  sky130_fd_sc_hd__nand2_1 hold_gate (
+    .A(armed),
+    .B(low),
+    .Y(held_n)
   );
 
-  sky130_fd_sc_hd__o21ai_0 fire_gate (
-    .A1(fired_n),
+  sky130_fd_sc_hd__inv_1 strobe_gate (
+    .A(below),
+    .Y(below_n)
+  );
+
+  sky130_fd_sc_hd__a211oi_1 fire_gate (
+    .A1(below_n),
     .A2(clk),
-    .B1(decided_n),
+    .B1(above),
+    .C1(held_n),
     .Y(fire)
   );
 `else
-  assign fire = fired & (rdy | ~clk);
+  assign held_n = !(armed & low);
+  assign below_n = !below;
+  assign fire = !(below_n & clk | above | held_n);
 `endif
 
   assign closed = fire ? on : 10'd0;
@@ -203,25 +211,29 @@ endmodule
 (* keep_hierarchy *)
 module fr_drive (
   input  logic        clk,
-  input  logic        rdy,
-  input  logic        fired,
-  input  logic        fired_n,
+  input  logic        low,
+  input  logic        below,
+  input  logic        above,
+  input  logic        armed,
   input  logic [10:1] on,
   input  logic [5:0]  throttle,
   input  logic        nmos_half,
   input  logic        pmos_half,
   input  logic        s9_nmos,
+  output logic        fire,
   output logic [24:0] gates
 );
 
   logic [10:1] closed;
 
-  fr_fire fire (
+  fr_fire fire_stage (
     .clk(clk),
-    .rdy(rdy),
-    .fired(fired),
-    .fired_n(fired_n),
+    .low(low),
+    .below(below),
+    .above(above),
+    .armed(armed),
     .on(on),
+    .fire(fire),
     .closed(closed)
   );
 

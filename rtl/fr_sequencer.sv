@@ -3,15 +3,9 @@
 `timescale 1ns / 1ps
 
 module fr_sequencer (
-  input  logic       pointer_clk,
-  input  logic       ratio_clk,
-  input  logic       rst_n,
-  input  logic       en,
-  input  logic       loaded,
+  input  logic       fire,
+  input  logic       run_n,
   input  logic [1:0] ratio,
-  input  logic       fired_n,
-  output logic       pointer_load,
-  output logic       ratio_load,
   output logic [1:0] ratio_q,
   output logic [10:1] on,
   output logic       nmos_half,
@@ -32,9 +26,26 @@ module fr_sequencer (
   localparam logic [1:0] PHASE_4 = 2'b10;
 
   logic [1:0] pointer;
-  logic [1:0] pointer_next;
-  logic [1:0] ratio_next;
   logic [1:0] step;
+  logic [1:0] flip;
+  logic [1:0] pointer_clk;
+
+  // Hold RATIO while running
+  // The latches are open while EN is low or in reset, so the ratio needs no
+  // clock edge to load.
+`ifdef SYNTHESIS
+  for (genvar i = 0; i < 2; i++) begin : ratio_latch
+    sky130_fd_sc_hd__dlxtn_1 hold (
+      .D(ratio[i]),
+      .GATE_N(run_n),
+      .Q(ratio_q[i])
+    );
+  end
+`else
+  always_latch begin
+    if (!run_n) ratio_q = ratio;
+  end
+`endif
 
   // Step to the next phase of the ratio
   always_comb begin
@@ -46,24 +57,29 @@ module fr_sequencer (
     endcase
   end
 
-  // Load the ratio while idle and step the pointer after a fired phase
-  assign pointer_next = !en ? PHASE_1 : step;
-  assign pointer_load = !fired_n || (!en && pointer != PHASE_1);
-  assign ratio_next = (!en || !loaded) ? ratio : ratio_q;
-  assign ratio_load = ratio_next != ratio_q;
+  // Flip each pointer bit at the end of a fired period
+  // Only a bit that changes sees fire, and it toggles on fire's falling edge,
+  // once every switch is open. Its enable moves only after that edge, while
+  // fire is low, so the plain AND cannot glitch.
+  // An unknown reset gives an unknown bit, so that in simulation an unknown
+  // clock cannot toggle it forever.
+  assign flip = step ^ pointer;
 
-  always_ff @(posedge pointer_clk or negedge rst_n) begin
-    if (!rst_n)
-      pointer <= PHASE_1;
-    else
-      pointer <= pointer_next;
-  end
+  for (genvar i = 0; i < 2; i++) begin : pointer_bit
+    fr_pulse_gate gate (
+      .pulse(fire),
+      .enable(flip[i]),
+      .gated(pointer_clk[i])
+    );
 
-  always_ff @(posedge ratio_clk or negedge rst_n) begin
-    if (!rst_n)
-      ratio_q <= QUARTER;
-    else
-      ratio_q <= ratio_next;
+    always_ff @(negedge pointer_clk[i] or negedge run_n) begin
+      if (!run_n)
+        pointer[i] <= 1'b0;
+      else if (run_n)
+        pointer[i] <= !pointer[i];
+      else
+        pointer[i] <= 1'bx;
+    end
   end
 
   // Decode the switches of the pointed phase
@@ -103,5 +119,47 @@ module fr_sequencer (
   assign nmos_half = ratio_q != TWO_THIRDS;
   assign pmos_half = ratio_q == TWO_THIRDS;
   assign s9_nmos = ratio_q != THIRD;
+
+endmodule
+
+// Gate a pulse with an enable that moves only while the pulse is low
+module fr_pulse_gate (
+  input  logic pulse,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__and2_1 gate (
+    .A(pulse),
+    .B(enable),
+    .X(gated)
+  );
+`else
+  assign gated = pulse & enable;
+`endif
+
+endmodule
+
+// Merge two gated pulses that are never high together
+module fr_event_gate (
+  input  logic fire,
+  input  logic fire_enable,
+  input  logic above,
+  input  logic above_enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__a22o_1 gate (
+    .A1(fire),
+    .A2(fire_enable),
+    .B1(above),
+    .B2(above_enable),
+    .X(gated)
+  );
+`else
+  assign gated = fire & fire_enable | above & above_enable;
+`endif
 
 endmodule

@@ -19,20 +19,24 @@ WINDOW = (1e-6, 4e-6)
 def levels(at, busy):
     """ctl_in levels at a time: reset for 250 ns, then enabled at ratio 1/4.
 
-    A busy run toggles cmp every period and pulses rdy from 10 ns after the
-    rising clock edge to 1 ns after the falling one.
+    A busy run fires in every other period. The strobe of each decision
+    rises 10 ns after the rising clock edge, LOW follows it 1 ns later, and
+    the strobe falls 1 ns after the falling edge. An idle run decides idle in
+    every period, as at no load.
     """
     phase = at % PERIOD
     period = int(at // PERIOD)
     clock = phase < PERIOD / 2
-    rdy = busy and 10e-9 <= phase < PERIOD / 2 + 1e-9
-    cmp = busy and period % 2 == 1
+    strobe = 10e-9 <= phase < PERIOD / 2 + 1e-9
+    fired = busy and period % 2 == 1
+    low = fired if phase >= 11e-9 else busy and period % 2 == 0
     trim = [1, 0, 1, 0, 0, 0]
-    return [clock, at >= 250e-9, True, cmp, rdy, False, False] + [bool(bit) for bit in trim]
+    return ([clock, at >= 250e-9, True, low, strobe and fired, strobe and not fired, False, False] +
+            [bool(bit) for bit in trim])
 
 
 def write_logic(tmp_path, busy, name="logic.txt", stop=RUN):
-    """A wrdata file of the 13 nets, sampled every ns with 1 ns ramps."""
+    """A wrdata file of the 14 nets, sampled every ns with 1 ns ramps."""
     rows = []
     for index in range(int(round(stop / STEP)) + 1):
         at = index * STEP
@@ -71,15 +75,15 @@ def test_words_keep_bit_order_and_initial_levels():
     times = [0.0, 1e-9, 2e-9]
     waves = {"clk_core": [1.8, 1.8, 0.0], "trim5_buf": [1.8, 1.8, 1.8], "ratio0_buf": [0.0, 0.4, 1.2]}
     words = replay.input_words(columns(times, waves), 0.9, 2e-9)
-    assert words[0] == (0, 1 | 1 << 12)
-    assert words[1] == (1500, 1 << 12)
-    assert words[2] == (1625, 1 << 12 | 1 << 5)
+    assert words[0] == (0, 1 | 1 << 13)
+    assert words[1] == (1500, 1 << 13)
+    assert words[2] == (1625, 1 << 13 | 1 << 6)
 
 
 def test_words_stop_at_the_window_end():
     times = [0.0, 10e-9, 20e-9]
-    words = replay.input_words(columns(times, {"rdy_buf": [0.0, 1.8, 0.0]}), 0.9, 12e-9)
-    assert words == [(0, 0), (5000, 1 << 4)]
+    words = replay.input_words(columns(times, {"above_buf": [0.0, 1.8, 0.0]}), 0.9, 12e-9)
+    assert words == [(0, 0), (5000, 1 << 5)]
 
 
 # replay_power
@@ -173,7 +177,7 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
 def test_broken_netlist_fails(tmp_path):
     path = str(write_logic(tmp_path, busy=False, stop=0.5e-6))
     netlist = tmp_path / "broken.v"
-    netlist.write_text("module fr_control(ctl_in, ctl_out);\n  input [12:0] ctl_in\nendmodule\n")
+    netlist.write_text("module fr_control(ctl_in, ctl_out);\n  input [13:0] ctl_in\nendmodule\n")
     with pytest.raises(m.MeasureError, match="iverilog"):
         replay.replay_power(path, SUPPLY, window=(0.1e-6, 0.5e-6), netlist=str(netlist))
 

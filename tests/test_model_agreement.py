@@ -94,27 +94,30 @@ def test_logic_energies_known_answer():
     assert found["logic_energy_change"] == pytest.approx(0.2e-12, rel=1e-9)
 
 
-def test_logic_levels_put_the_decision_ahead_of_rdy():
+def test_logic_levels_put_the_strobe_ahead_of_low():
     delay = 5e-9
     period = 40 * blocks.PERIOD
-    before = blocks.logic_levels(period + delay - 0.2e-9, "alternate", HALF, delay, 1.8)
+    before = blocks.logic_levels(period + delay - 0.4e-9, "alternate", HALF, delay, 1.8)
+    strobe = blocks.logic_levels(period + delay - 0.1e-9, "alternate", HALF, delay, 1.8)
     after = blocks.logic_levels(period + delay + 0.1e-9, "alternate", HALF, delay, 1.8)
-    assert before[0] == 1.8 and before[4] == 0.0
-    assert after[4] == 1.8
-    assert before[3] != after[3]
+    assert before[0] == 1.8 and before[4] == 0.0 and before[5] == 0.0
+    assert strobe[5] == 1.8 and strobe[4] == 0.0
+    assert strobe[3] == before[3] != after[3]
+    fired = blocks.logic_levels(period + blocks.PERIOD + delay + 0.1e-9, "alternate", HALF, delay, 1.8)
+    assert fired[4] == 1.8 and fired[5] == 0.0 and fired[3] == 1.8
 
 
-def test_logic_levels_drop_rdy_after_the_falling_edge():
+def test_logic_levels_drop_the_strobes_after_the_falling_edge():
     delay = 5e-9
-    period = 40 * blocks.PERIOD
-    assert blocks.logic_levels(period + 62.6e-9, "idle", HALF, delay, 1.8)[4] == 1.8
-    low = blocks.logic_levels(period + 64e-9, "idle", HALF, delay, 1.8)
-    assert low[0] == 0.0 and low[4] == 0.0
+    period = 41 * blocks.PERIOD
+    assert blocks.logic_levels(period + 62.6e-9, "fire", HALF, delay, 1.8)[4] == 1.8
+    low = blocks.logic_levels(period + 62.8e-9, "fire", HALF, delay, 1.8)
+    assert low[0] == 0.0 and low[4] == 0.0 and low[5] == 0.0
 
 
 def test_logic_levels_set_the_ratio_pins():
     levels = blocks.logic_levels(1e-6, "fire", 1, 5e-9, 1.8)
-    assert levels[5:7] == [1.8, 0.0]
+    assert levels[6:8] == [1.8, 0.0]
     assert levels[3] == 1.8
 
 

@@ -2,26 +2,29 @@ fr_control cosimulation smoke test
 
 * Stimulus
 * Rising edges every 125 ns from 125 ns, decisions 10 ns after each edge
+* The strobe of each decision rises with LOW and falls 1 ns after the clock.
 vclk clk 0 pulse(0 1.8 125n 0.2n 0.2n 62.3n 125n)
-vrdy rdy 0 pulse(0 1.8 135n 0.2n 0.2n 53.3n 125n)
+vstrobe strobe 0 pulse(0 1.8 135n 0.2n 0.2n 53.3n 125n)
 vrst rst_n 0 pwl(0 0 150n 0 150.2n 1.8)
 ven en 0 1.8
 vcmp cmp 0 pwl(0 1.8
 + 635n 1.8 635.2n 0 760n 0 760.2n 1.8 885n 1.8 885.2n 0
 + 1010n 0 1010.2n 1.8 1135n 1.8 1135.2n 0 1260n 0 1260.2n 1.8
 + 1385n 1.8 1385.2n 0 1510n 0 1510.2n 1.8 1635n 1.8 1635.2n 0)
+bbelow below 0 v=v(strobe) * v(cmp) / 1.8
+babove above 0 v=v(strobe) * (1.8 - v(cmp)) / 1.8
 vlow low 0 0
 vhigh high 0 1.8
 
 * Logic, ratio 1/4 and trim +5
-aadc [low low low high low high low low rdy cmp en rst_n clk]
-+ [trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 rdy_d cmp_d en_d rst_n_d clk_d] to_digital
+aadc [low low low high low high low low above below cmp en rst_n clk]
++ [trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 above_d below_d cmp_d en_d rst_n_d clk_d] to_digital
 * Give the bridge one threshold. Between two thresholds it sends X, and
 * Icarus counts 0 to X and X to 1 as two rising edges, so a slow clock edge
 * would step the registers twice.
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 
-afr [trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 rdy_d cmp_d en_d rst_n_d clk_d]
+afr [trim5 trim4 trim3 trim2 trim1 trim0 ratio1 ratio0 above_d below_d cmp_d en_d rst_n_d clk_d]
 + [dac6 dac5 dac4 dac3 dac2 dac1 dac0 s10 s9p s9n s8 s7 s6p s6n s5p s5n s4p s4n s3p s3n
 + s2_5 s2_4 s2_3 s2_2 s2_1 s2_0 s1_5 s1_4 s1_3 s1_2 s1_1 s1_0] fr_control
 * The 1 ns output delay is the slowest clock to output path of the

@@ -18,7 +18,7 @@ module fr_control #(
   parameter int STRONGEST_HALF = fr_levels::STRONGEST_HALF,
   parameter int STRONGEST_TWO_THIRDS = fr_levels::STRONGEST_TWO_THIRDS
 ) (
-  input  logic [12:0] ctl_in,
+  input  logic [13:0] ctl_in,
   output wire  [31:0] ctl_out
 );
 

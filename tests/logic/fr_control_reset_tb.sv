@@ -7,8 +7,9 @@ module fr_control_reset_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'bx;
   logic        en = 1'bx;
-  logic        cmp = 1'bx;
-  logic        rdy = 1'bx;
+  logic        low = 1'bx;
+  logic        below = 1'bx;
+  logic        above = 1'bx;
   logic [1:0]  ratio = 2'bxx;
   logic [5:0]  trim = 6'bxxxxxx;
   wire  [31:0] ctl_out;
@@ -19,7 +20,7 @@ module fr_control_reset_tb;
   int cases = 0;
 
   fr_control dut (
-    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_in({trim, ratio, above, below, low, en, rst_n, clk}),
     .ctl_out(ctl_out)
   );
 
@@ -32,8 +33,9 @@ module fr_control_reset_tb;
   // Scramble every data input, unknowns included
   task automatic scramble();
     en = draw_bit();
-    cmp = draw_bit();
-    rdy = draw_bit();
+    low = draw_bit();
+    below = draw_bit();
+    above = draw_bit();
     ratio = {draw_bit(), draw_bit()};
     for (int bit_index = 0; bit_index < 6; bit_index++) trim[bit_index] = draw_bit();
   endtask
@@ -69,13 +71,18 @@ module fr_control_reset_tb;
   // Run one period with known inputs and the given decision
   task automatic run_period(input logic decision);
     clk = 1'b1;
-    rdy = 1'b0;
-    #10 cmp = decision;
-    rdy = 1'b1;
+    below = 1'b0;
+    above = 1'b0;
+    #9.7;
+    if (decision) below = 1'b1;
+    else above = 1'b1;
+    #0.3 low = decision;
     #20 sample(0);
     #32.5 clk = 1'b0;
-    #1 rdy = 1'b0;
-    #30 sample(0);
+    #0.2;
+    below = 1'b0;
+    above = 1'b0;
+    #30.8 sample(0);
     #31.5;
   endtask
 
@@ -96,8 +103,9 @@ module fr_control_reset_tb;
         en = 1'(enable_after);
         ratio = 2'(ratio_after);
         trim = 6'($urandom);
-        cmp = 1'b0;
-        rdy = 1'b0;
+        low = 1'b0;
+        below = 1'b0;
+        above = 1'b0;
         #20 rst_n = 1'b1;
         #20;
 

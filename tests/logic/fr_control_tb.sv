@@ -13,8 +13,9 @@ module fr_control_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        en = 1'b0;
-  logic        cmp = 1'b0;
-  logic        rdy = 1'b0;
+  logic        low = 1'b0;
+  logic        below = 1'b0;
+  logic        above = 1'b0;
   logic [1:0]  ratio = QUARTER;
   logic [5:0]  trim = 6'd0;
   logic [31:0] ctl_out;
@@ -29,6 +30,7 @@ module fr_control_tb;
   int unknown_errors = 0;
   int periods = 0;
   logic [5:0] last_code = '0;  // S1 code of the last period that closed S1
+  int high_phases = 0;         // periods whose high half closed a switch
 
   // Put every rated and light-load level at the bottom, so that the climb and
   // the fall walk the whole table one level at a time
@@ -42,13 +44,13 @@ module fr_control_tb;
     .LIGHT_HALF(0),
     .LIGHT_TWO_THIRDS(0)
   ) dut (
-    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_in({trim, ratio, above, below, low, en, rst_n, clk}),
     .ctl_out(ctl_out)
   );
 
   // The same logic with the product's own rated and light-load levels
   fr_control product (
-    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_in({trim, ratio, above, below, low, en, rst_n, clk}),
     .ctl_out(product_out)
   );
 
@@ -57,7 +59,7 @@ module fr_control_tb;
     .LIGHT_HALF(7),
     .STRONGEST_HALF(7)
   ) holding (
-    .ctl_in({trim, ratio, rdy, cmp, en, rst_n, clk}),
+    .ctl_in({trim, ratio, above, below, low, en, rst_n, clk}),
     .ctl_out(held_out)
   );
 
@@ -135,25 +137,41 @@ module fr_control_tb;
   endfunction
 
   // Run one 125 ns clock period with the given decision
-  // The edge opens every switch, the decision arrives 10 ns later with rdy,
-  // and rdy falls 1 ns after the clock. held is the low-half sample.
-  task automatic run_period(input logic decision);
+  // The edge opens every switch. The strobe of the decision rises 9.7 ns
+  // later and LOW follows it 0.3 ns after, and the strobe falls 0.2 ns after
+  // the clock. A slow decision raises both strobes at once, or ABOVE first
+  // when above_first is set, and LOW settles last. held is the low-half sample.
+  task automatic run_period(input logic decision, input bit slow = 0, input bit above_first = 0);
     logic [24:0] high_sample;
     clk = 1'b1;
-    rdy = 1'b0;
     #1;
     if (ctl_out[24:0] !== '0) break_errors++;
-    #9 cmp = decision;
-    rdy = 1'b1;
+    #8.7;
+    if (slow) begin
+      above = 1'b1;
+      if (above_first) #0.1;
+      below = 1'b1;
+      if (!above_first) #0.1;
+    end else if (decision) begin
+      below = 1'b1;
+      #0.1;
+    end else begin
+      above = 1'b1;
+      #0.1;
+    end
+    #0.2 low = decision;
     #20 high_sample = ctl_out[24:0];
+    if (high_sample !== '0) high_phases++;
     if ($isunknown(ctl_out) && rst_n) unknown_errors++;
     #32.5 clk = 1'b0;
-    #1 rdy = 1'b0;
-    #30 held = ctl_out[24:0];
+    #0.2;
+    below = 1'b0;
+    above = 1'b0;
+    #30.8 held = ctl_out[24:0];
     held_product = product_out[24:0];
     if (held[5:0] != 6'd0) last_code = held[5:0];
     if ($isunknown(ctl_out) && rst_n) unknown_errors++;
-    if (held !== high_sample) break_errors++;
+    if (!slow && held !== high_sample) break_errors++;
     #31.5;
     periods++;
   endtask
@@ -203,7 +221,7 @@ module fr_control_tb;
     // Reset with EN high and a decision pending
     // rst_n falls after time 0 so that the asynchronous reset sees an edge.
     en = 1'b1;
-    cmp = 1'b1;
+    low = 1'b1;
     ratio = THIRD;
     #1 rst_n = 1'b0;
     #4;
@@ -329,17 +347,60 @@ module fr_control_tb;
     run_period(1'b1);
     run_period(1'b1);
     clk = 1'b1;
-    rdy = 1'b0;
-    #10 cmp = 1'b1;
-    rdy = 1'b1;
+    #9.7 below = 1'b1;
+    #0.3 low = 1'b1;
     #20 en = 1'b1;
     #1 check("no phase in the period in which EN rises", ctl_out[24:0] === '0);
     #31.5 clk = 1'b0;
-    #1 rdy = 1'b0;
-    #30 check("no phase in its low half either", ctl_out[24:0] === '0);
+    #0.2 below = 1'b0;
+    #30.8 check("no phase in its low half either", ctl_out[24:0] === '0);
     #31.5;
     run_period(1'b1);
     expect_phase("first phase after EN is phase 1", HALF, 0, level_code(0));
+    idle_periods(1);
+
+    // Drop EN in the middle of a burst
+    start(HALF);
+    run_period(1'b1);
+    run_period(1'b1);
+    run_period(1'b1);
+    clk = 1'b1;
+    #9.7 below = 1'b1;
+    #0.3 low = 1'b1;
+    #10 check("burst fires before EN falls", ctl_out[24:0] !== '0);
+    en = 1'b0;
+    #0.5 check("EN low mid-burst opens every switch at once", ctl_out[24:0] === '0);
+    #42 clk = 1'b0;
+    #0.2 below = 1'b0;
+    #30.8 check("no phase in the low half after EN falls", ctl_out[24:0] === '0);
+    #31.5;
+    en = 1'b1;
+    #5;
+    run_period(1'b1);
+    expect_phase("EN high after a burst restarts at phase 1 and the lowest code", HALF, 0, level_code(0));
+    run_period(1'b1);
+    expect_phase("the next phase after the restart is phase 2", HALF, 1, level_code(0));
+    idle_periods(1);
+
+    // Take a slow decision that raises both strobes inside a burst
+    // ABOVE blocks the strobe term, so no phase runs while CLK is high. When
+    // LOW settles high the phase runs in the low half and the pointer steps
+    // once, and when it settles low no phase runs and the pointer holds. A
+    // slow decision counts as fired or idle as LOW settles, so the level
+    // climbs as in any burst.
+    start(HALF);
+    high_phases = 0;
+    run_period(1'b1);
+    run_period(1'b1, 1, 0);
+    expect_phase("slow decision to fire with both strobes at once runs phase 2 in the low half", HALF, 1, level_code(0));
+    run_period(1'b1, 1, 1);
+    expect_phase("slow decision with ABOVE first runs phase 3 in the low half", HALF, 2, level_code(1));
+    check("slow decisions start no phase while CLK is high", high_phases == 1,
+          $sformatf("%0d periods with a high-half phase", high_phases));
+    run_period(1'b0, 1, 0);
+    check("slow idle decision runs no phase", held === '0);
+    run_period(1'b1);
+    expect_phase("pointer held through the slow idle decision", HALF, 3, level_code(2));
     idle_periods(1);
 
     // Keep the product's 1/2 throttle between its light-load and strongest codes

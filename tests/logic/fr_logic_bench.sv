@@ -31,23 +31,28 @@ module fr_logic_bench;
   wire  [31:0] ctl_out;
   real         vout;
   logic        low;
-  logic        rdy;
+  logic        below;
+  logic        above;
   real         charge_in;
   real         energy_in;
 
   // Comparator override for the rule sequences
   logic        forcing = 1'b0;
   logic        forced_low = 1'b0;
-  logic        forced_rdy = 1'b0;
+  logic        forced_below = 1'b0;
+  logic        forced_above = 1'b0;
   logic        next_decision = 1'b0;
+  logic        next_slow = 1'b0;
   logic        cmp;
-  logic        ready;
+  logic        below_in;
+  logic        above_in;
 
   assign cmp = forcing ? forced_low : low;
-  assign ready = forcing ? forced_rdy : rdy;
+  assign below_in = forcing ? forced_below : below;
+  assign above_in = forcing ? forced_above : above;
 
   fr_control dut (
-    .ctl_in({trim, ratio, ready, cmp, en, rst_n, clk}),
+    .ctl_in({trim, ratio, above_in, below_in, cmp, en, rst_n, clk}),
     .ctl_out(ctl_out)
   );
 
@@ -60,7 +65,8 @@ module fr_logic_bench;
     .iload(iload),
     .vout(vout),
     .low(low),
-    .rdy(rdy),
+    .below(below),
+    .above(above),
     .charge_in(charge_in),
     .energy_in(energy_in)
   );
@@ -84,11 +90,34 @@ module fr_logic_bench;
   always #62.5 clk = !clk;
 
   // Drive the forced decision as the comparator would
+  // The strobe of the decision rises 0.3 ns ahead of LOW, and a slow decision
+  // raises both strobes before LOW settles.
   always @(posedge clk) begin
-    #10 forced_low = next_decision;
-    forced_rdy = 1'b1;
+    #9.7;
+    if (next_slow) begin
+      forced_above = 1'b1;
+      forced_below = 1'b1;
+    end else if (next_decision) begin
+      forced_below = 1'b1;
+    end else begin
+      forced_above = 1'b1;
+    end
+    #0.3 forced_low = next_decision;
   end
-  always @(negedge clk) forced_rdy = 1'b0;
+  always @(negedge clk) begin
+    #0.2;
+    forced_below = 1'b0;
+    forced_above = 1'b0;
+  end
+
+  // Count the slow periods whose high half closes a switch
+  int high_phases = 0;
+  always @(posedge clk) begin
+    logic slow_now;
+    #9.7 slow_now = next_slow;
+    #20.3;
+    if (slow_now && ctl_out[24:0] != 0) high_phases++;
+  end
 
   // Switches of each phase, bit i - 1 = Si
   function automatic logic [10:1] phase_switches(input logic [1:0] r, input int phase);
@@ -248,6 +277,17 @@ module fr_logic_bench;
     end
   endtask
 
+  // Drive slow decisions that raise both strobes
+  task automatic force_slow(input int count, input logic decision);
+    repeat (count) begin
+      @(posedge clk);
+      next_decision = decision;
+      next_slow = 1'b1;
+    end
+    @(posedge clk);
+    next_slow = 1'b0;
+  endtask
+
   // Code of the next fired phase that closes S1
   task automatic next_s1_code(output int code);
     code = -1;
@@ -257,6 +297,15 @@ module fr_logic_bench;
       if (ctl_out[5:0] != 0) code = ctl_out[5:0];
     end
   endtask
+
+  // Watch the level at light load
+  // A level clock with once low is a fall, which is gated off at height 0.
+  int idle_level_clocks = 0;
+  int lowest_level = UNLOADED;
+  always @(negedge dut.burst.level_clk)
+    if (!dut.burst.once && dut.burst.height == 0) idle_level_clocks++;
+  always @(posedge clk)
+    if (en && dut.burst.level < lowest_level) lowest_level = dut.burst.level;
 
   // Regulate one ratio at light and rated load
   task automatic regulate(input string name, input logic [1:0] code, input real supply, input real reference,
@@ -290,6 +339,19 @@ module fr_logic_bench;
           && (level_at_step != light[code] || peak_level >= rated[code]),
           $sformatf("fire rate %.2f, level %0d at the step, highest level %0d", fire_rate, level_at_step,
                     peak_level));
+
+    // Fall back to the light-load level at 5 uA
+    // The fall is gated off at the light-load level, so the level's clock
+    // must stay still through the idle periods there.
+    iload = 5e-6;
+    clocks_of(160);
+    idle_level_clocks = 0;
+    lowest_level = UNLOADED;
+    clocks_of(LIGHT_PERIODS / 2);
+    check($sformatf("%s falls to the light-load level at 5 uA", name), lowest_level == light[code],
+          $sformatf("lowest level %0d, light-load level %0d", lowest_level, light[code]));
+    check($sformatf("%s leaves the level's clock still while idle at the light-load level", name),
+          idle_level_clocks == 0, $sformatf("%0d level clocks", idle_level_clocks));
     check_rules(name);
   endtask
 
@@ -366,6 +428,57 @@ module fr_logic_bench;
     clocks_of(40);
     check("RATIO is ignored while EN is high", dut.sequencer.ratio_q === THIRD && ratio_held == THIRD);
     check_rules("ratio change");
+
+    // Drop EN in the middle of a fired period at rated load
+    // The counts clear while EN is low, so the first phase after EN runs at
+    // the light-load code and starts no jump.
+    start(HALF, 1.8, 0.55);
+    iload = 100e-6;
+    clocks_of(120);
+    code = 0;
+    for (int period = 0; period < 40 && code == 0; period++) begin
+      @(posedge clk);
+      #30;
+      if (ctl_out[24:0] != 0 && dut.burst.once) code = 1;
+    end
+    en = 1'b0;
+    #1 check("EN low mid-burst opens every switch at once", code == 1 && ctl_out[24:0] === '0,
+             $sformatf("burst found %0d", code));
+    check("EN low mid-burst clears the counts and the level",
+          dut.burst.once === 1'b0 && dut.burst.twice === 1'b0 && dut.burst.height === 4'd0);
+    @(negedge clk);
+    #40 check("no phase in the low half after EN falls", ctl_out[24:0] === '0);
+    clocks_of(2);
+    #57.5 en = 1'b1;
+    code = -1;
+    for (int period = 0; period < 40 && code < 0; period++) begin
+      @(negedge clk);
+      #40;
+      if (ctl_out[24:0] != 0) code = (ctl_out[24:0] === phase_gates(HALF, 0, codes[light[HALF]])) ? 1 : 0;
+    end
+    check("first phase after EN low mid-burst is phase 1 at the light-load code", code == 1);
+    @(negedge clk);
+    #40 check("second phase after EN low mid-burst stays at the light-load code",
+              ctl_out[24:0] === '0 || ctl_out[24:0] === phase_gates(HALF, 1, codes[light[HALF]]),
+              $sformatf("got %h", ctl_out[24:0]));
+    check_rules("EN low mid-burst");
+
+    // Take slow decisions that raise both strobes inside forced bursts
+    // ABOVE blocks fire while CLK is high, so a slow decision to fire closes
+    // its phase in the low half only and the pointer steps once.
+    start(HALF, 1.8, 0.55);
+    forcing = 1'b1;
+    force_pattern(4, 1'b0);
+    force_pattern(2, 1'b1);
+    high_phases = 0;
+    force_slow(3, 1'b1);
+    check("slow decisions to fire close no switch while CLK is high", high_phases == 0,
+          $sformatf("%0d periods", high_phases));
+    force_slow(2, 1'b0);
+    force_pattern(3, 1'b1);
+    force_pattern(1, 1'b0);
+    forcing = 1'b0;
+    check_rules("slow decisions");
 
     // Show the hysteresis band at 5 uA
     start(HALF, 1.8, 0.55);

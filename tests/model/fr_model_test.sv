@@ -19,7 +19,8 @@ module fr_model_test;
   real         start_vout;
   real         start_charge;
   logic        low;
-  logic        rdy;
+  logic        below;
+  logic        above;
   int          passed = 0;
   int          failed = 0;
 
@@ -38,7 +39,8 @@ module fr_model_test;
     .iload(0.0),
     .vout(vout),
     .low(low),
-    .rdy(rdy),
+    .below(below),
+    .above(above),
     .charge_in(charge_in),
     .energy_in(energy_in)
   );
@@ -93,18 +95,21 @@ module fr_model_test;
     // Decide below the threshold, code 0, EN low: threshold 0.55 V + 1 mV
     #13.75;
     clk = 1'b1;
-    #4.9;
+    #4.6;
+    check_bit("BELOW before the strobe lead", below, 1'b0);
+    #0.2;
+    check_bit("BELOW within the strobe lead of LOW", below, 1'b1);
     check_bit("LOW before the decision delay", low, 1'b0);
-    check_bit("RDY before the decision delay", rdy, 1'b0);
-    #0.15;
+    check_bit("ABOVE still low on a decision to fire", above, 1'b0);
+    #0.25;
     check_bit("LOW after the decision delay", low, 1'b1);
-    check_bit("RDY before the ready margin", rdy, 1'b0);
-    #0.1;
-    check_bit("RDY after the ready margin", rdy, 1'b1);
-    #57.35;
+    #57.45;
     clk = 1'b0;
-    #1;
-    check_bit("RDY falls with the clock", rdy, 1'b0);
+    #0.1;
+    check_bit("BELOW held just after the clock falls", below, 1'b1);
+    #0.2;
+    check_bit("BELOW falls after the clock", below, 1'b0);
+    #0.7;
 
     // Lower the threshold by the DAC code with EN high and LOW high
     // VOUT (538.07 mV) sits above 550 + 1 + 2 - 16 mV. Once LOW is low, code -12 puts the
@@ -117,6 +122,8 @@ module fr_model_test;
     clk = 1'b1;
     #6;
     check_bit("LOW falls above the trimmed threshold", low, 1'b0);
+    check_bit("ABOVE strobes an idle decision", above, 1'b1);
+    check_bit("BELOW stays low on an idle decision", below, 1'b0);
     #56.5;
     clk = 1'b0;
     #62.5;
