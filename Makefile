@@ -8,7 +8,7 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := rtl/fr_levels.sv rtl/fr_sequencer.sv rtl/fr_burst.sv rtl/fr_control.sv
 IVERILOG_FLAGS := -g2012 -Wall
 
-.PHONY: cosim synth flow logic-test logic-gate-test cosim-smoke
+.PHONY: cosim synth flow logic-test logic-gate-test cosim-smoke logic-power
 
 # Control logic
 cosim: $(LOGIC_DIR)/fr_control.vvp
@@ -25,6 +25,10 @@ logic-test: $(LOGIC_DIR)/fr_control_tb.vvp
 # The same testbench on the synthesised netlists of its three parameter sets
 logic-gate-test:
 	bash tests/logic/gate_level.sh
+
+# Logic power on the routed netlist from the model's activity at the budget points
+logic-power: flow
+	python3 benches/logic_model_power.py
 
 cosim-smoke: $(LOGIC_DIR)/fr_control.vvp
 	ngspice -b tests/logic/cosim_smoke.sp > $(LOGIC_DIR)/cosim_smoke.log

@@ -51,8 +51,9 @@ set_output_delay -clock clk -max 25 [all_outputs]
 # Let LOW settle while ABOVE is high
 # LOW follows ABOVE by a gate when a decision turns idle, which only delays
 # the rise of the idle strobe. The counts act on its fall at the end of
-# ABOVE, by when LOW has held for the rest of the high half.
-set_false_path -to [get_pins {idle_gate/A_N}]
+# ABOVE, by when LOW has held for the rest of the high half. LOW reaches the
+# clocks of ABOVE only through that gate, so the cut leaves no other path.
+set_false_path -from [get_ports {ctl_in[3]}] -to [get_clocks above]
 
 # Release the state on either side of a decision
 # RST_N and EN may rise up to a fifth of the period after the rising edge,

@@ -108,11 +108,12 @@ module fr_burst #(
   // 1/4 and 2/3) and the two periods before it fired, and jumps from the
   // light-load level to the rated level when the period before it fired. An
   // idle period falls one level when the period before it was idle, down to
-  // the light-load level. A climb needs once and a fall needs it low, so once
-  // selects the step at either edge.
+  // the light-load level. A fall needs once low, so climb is low at every
+  // fall and selects the step at either edge. once itself toggles in most
+  // periods at rated load, and selecting on it would toggle the whole step.
   assign climb = once & (twice & throttled | height == 4'd0) & height < ceiling;
   assign fall = !once & height != 4'd0;
-  assign height_next = !once ? height - 4'd1 : (height == 4'd0 && jump != 4'd0) ? jump : height + 4'd1;
+  assign height_next = !climb ? height - 4'd1 : (height == 4'd0 && jump != 4'd0) ? jump : height + 4'd1;
 
   // Step the level at the end of the period that moves it
   fr_event_gate level_gate (

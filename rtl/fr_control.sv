@@ -87,11 +87,13 @@ module fr_control #(
   // Arm fire on the first decision to fire after EN rises
   // A decision held from EN low would otherwise fire in the low half of the
   // clock in which EN rises, so the first phase waits for BELOW.
+  // The flop takes run_n as its data, which is high whenever it is clocked,
+  // so that no tie cell hangs on an unextracted net.
   always_ff @(posedge below or negedge run_n) begin
     if (!run_n)
       armed <= 1'b0;
     else
-      armed <= 1'b1;
+      armed <= run_n;
   end
 
   fr_burst #(

@@ -25,7 +25,7 @@ module fr_packet_probe;
   always #0.5 charge += fr_model_tb.dut.analog.charge_step;
 
   // Book each fired period by its phase and code, and each burst by its length
-  // A period is read 20 ns after its edge, once RDY has let the phase close.
+  // A period is read 20 ns after its edge, once BELOW has let the phase close.
   always @(posedge fr_model_tb.clk) begin
     if ($realtime * 1e-9 > fr_model_tb.start && $realtime * 1e-9 < fr_model_tb.stop) begin
       if (fired) begin
