@@ -49,10 +49,11 @@ def write_logic(tmp_path, busy, name="logic.txt", stop=RUN):
     return path
 
 
-# Idle power from the tt Liberty and the routed SPEF: the two dlclkp_1 clock
-# gates and the flop clocked on CLK directly, with every enable low. The pins
-# and wire behind CLK are the macro netlist's load on its clkbuf_1.
-IDLE_WATTS = 0.75e-6
+# Idle power from the tt Liberty and the routed SPEF: the idle strobe gate,
+# which ABOVE toggles in every period, and the three count gates behind it,
+# with every enable low. The pins and wire behind the inputs are the macro
+# netlist's load on its receivers.
+IDLE_WATTS = 0.42e-6
 
 
 # input_words

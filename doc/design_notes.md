@@ -356,20 +356,74 @@ The same replay splits the power of the netlist now in place as follows.
 
 The level does not move in this window, so its flops take nothing. The logic keeps 10 flops (pointer 2, ratio 2, level 4, history 2) and two clock gates in 140 cells. The 2.0 uW budget at rated load is still not met. About half of what remains is clocking that the rule needs, namely the two clock gates and the last-decision flop on every edge and three flops in every fired period. Note that the Liberty puts the clock of a dfrtp_1 at 0.33 uW at 8 MHz, where the transistor-level run above gives 0.14 uW, so the replayed figures overstate the clocking.
 
+### Logic off the free-running clock
+
+The logic now runs from the comparator's outputs. The comparator gives LOW, the held decision of its SR latch (high to fire), and two strobes, BELOW for a decision to fire and ABOVE for an idle one, each of which rises ahead of LOW and falls just after CLK falls. Both strobes are low at every rising edge of CLK. The logic's input vector is 14 bits wide.
+
+| ctl_in | signal | use |
+|---|---|---|
+| 0 | clk | fire gate only, beside the inverted BELOW |
+| 1, 2 | rst_n, en | asynchronous clear of every count, the pointer and the arming flop, and the gate of the ratio latches |
+| 3 | low | fire gate, idle strobe |
+| 4 | below | fire gate, arming flop |
+| 5 | above | fire gate, idle strobe |
+| 7:6 | ratio | ratio latches, open while EN is low or in reset |
+| 13:8 | trim | DAC code |
+
+Fire is `armed & LOW & !ABOVE & (BELOW | !CLK)`, built as a nand2, an inverter and one a211oi. It rises when BELOW rises, about 10 ns after VOUT was sampled, and falls at the next rising edge. ABOVE blocks both terms of the gate, not only the clock-high term, so that fire and ABOVE are never high together. The counts below merge fire and ABOVE onto the same flops through a22o gates, and an overlap would let an enable move while its clock is high. ABOVE enters the last gate directly and BELOW through an inverter, so when a slow decision raises both strobes together ABOVE wins and no phase starts while CLK is high. A decision whose LOW then settles high fires in the low half once the strobes have fallen, and the pointer steps once.
+
+| register | cells | clock | moves |
+|---|---|---|---|
+| pointer (2 bits, Gray) | dfrtn_1 | fire through an and2 per bit, on the bits that change | on fire's falling edge at the end of a fired period |
+| once, twice (run of fired periods) | dfrtn_1 | fire or the idle strobe through an a22o, only when the bit changes | once toggles whenever the decision changes |
+| height (4 bits, the level above the light-load level) | dfrtn_1 | fire when the level climbs, the idle strobe when it falls, through an a22o | on a climb or a fall |
+| armed | dfrtp_1 | BELOW | set by the first decision to fire after EN rises |
+| ratio (2 bits) | dlxtn_1 | transparent while EN is low or in reset | none while running |
+
+The idle strobe is `ABOVE & !LOW` (an and2b), so a slow decision that settles high is counted as fired and not also as idle. The level is kept as a height above the ratio's light-load level, so EN low and reset clear it to the light-load level without a clock edge, and the burst rule of the section above is kept. The rule's conditions all stand in `rtl/fr_burst.sv` under "Choose the next level". The arming flop keeps a decision held from EN low from firing in the low half of the clock in which EN rises, so the first phase after EN still starts at a decision. No kit cell except the fire gate sees CLK.
+
+The top level (`cells/funnel_rail.spice`) must change with the comparator. It needs a kit buf_1 receiver on each of BELOW and ABOVE (`below_buf`, `above_buf`, in place of `rdy_buf`), each loaded with its routed net as the other receivers are. The receiver bridge then takes `clk_core rst_n_buf en_buf low_buf below_buf above_buf ratio0_buf ratio1_buf` and `trim0_buf` to `trim5_buf`, and `Acontrol` takes `d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ratio1 d_ratio0 d_above d_below d_low d_en d_rst_n d_clk`, MSB first.
+
+The logic's power comes from the model's activity. `make logic-power` (`benches/logic_model_power.py`) runs `model/fr_model_tb.sv` around the RTL at each budget point from VOUT = VREF over 2 to 10 us with the model's tt defaults, writes the 14 inputs as the replay reads them (`+logic_trace`), and replays them on the routed netlist with its SPEF in OpenSTA with the kit's tt_025C_1v80 Liberty (`benches/logic_replay.py`). The nets behind the inputs are left out, as in the efficiency benches, because the macro's netlist loads its receivers with them.
+
+| point | fire rate in the model | logic, routed netlist and SPEF | budget |
+|---|---|---|---|
+| 0.55 V, 100 uA, 1/2, 1.8 V | 0.484 | 4.49 uW | 2.0 uW |
+| 0.35 V, 50 uA, 1/4, 1.8 V | 0.547 | 6.67 uW | 4.5 uW |
+| no load, 1.0 V, 2/3 | 0 | 0.42 uW | 0.9 uW |
+| no load, 0.55 V, 1/2 | 0 | 0.42 uW | 0.9 uW |
+
+The idle budget is met, and both rated-load budgets are missed. At 0.55 V the replay splits as follows: the once flop 0.84 uW, the fire gate 0.58 uW (0.50 uW of it the fire net), the once gate 0.30 uW, the idle strobe gate 0.24 uW, the inverter of once 0.23 uW, the pointer flops 0.35 uW, the arming flop 0.17 uW, and the other gates about 1.8 uW. At rated load the decision changes in about every other period, so the record of the last decision toggles at that rate whatever clocks it, and fire and its fanout move in every fired period. At 0.35 V on 1/4 every phase counts toward a climb, so the level register moves often as well (1.6 uW in the height flops and the level gate). The earlier figures (4.53 and 7.1 uW) came from transistor runs of the old logic at other fire rates, so they do not compare like for like.
+
+The attempts, each replayed as above:
+
+1. The structure above with the level's step selected on once gave 5.01 uW at 0.55 V, 6.88 uW at 0.35 V and 0.50 uW idle. once toggles in most periods at rated load, and the whole step of the height toggled with it.
+2. The step selected on the climb enable, which is low at every fall, gave 4.49, 6.67 and 0.42 uW. This is the netlist in place.
+
+Two cells could still be cut: the arming flop's clock (0.17 uW), which a gate on its own output would stop after the first decision at the cost of a self-timed pulse, and the idle strobe gate (0.24 uW at rated load, 0.40 uW idle), which could move into the three count gates. Neither closes the gap to 2.0 uW.
+
+**A slow decision stepped the level past zero.** With fire's clock-low term free of ABOVE, a slow decision that settled high raised fire while ABOVE was still high. The fall of ABOVE then cleared once while fire was high, the level gate fell with it, and the height stepped down from 0 to 15 (code 63). ABOVE now blocks both terms of fire, and the idle strobe excludes a LOW that settled high. The directed testbench keeps the case.
+
+**Both strobes together gave a runt on fire in the gate-level test.** ABOVE went through an and3b and BELOW through an inverter, so when both rose at once the inverter won and fire pulsed for a gate delay, which stepped the pointer. ABOVE now enters the fire gate directly. A BELOW that leads ABOVE by more than the fire gate's delay still gives a runt phase and a pointer step, so the comparator must raise the two strobes of a slow decision within about a gate of each other.
+
+**An unknown reset toggled the pointer forever in the RTL reset test.** With rst_n unknown, each toggle of a pointer bit changed its own gate's enable, and Icarus took every 0 to x and x to 0 of the gated clock as an edge. An unknown reset now gives an unknown bit in the RTL.
+
+**The arming flop's tie cell left a net without parasitics.** The flop's data was a conb_1 tie, whose net the SPEF does not annotate, and the replay refuses an unannotated driver. The flop now takes run_n, which is high whenever it is clocked.
+
 ### Flow and logic benches
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` into build/flow). The flow takes the netlist that `make synth` writes, so the hand-placed kit cells reach the layout, and the gate-level testbench and the power replay check the very cells that are routed. It repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners with a 0.1 ns hold margin, and `benches/logic_flow.py` then times the routed netlist with its OpenRCX SPEF in OpenSTA, one corner at a time, with 5% early and late derates from `flow/fr_control.sdc`. The figures below are from `signoff sim signoff/funnel_rail.toml flow --corner tt_27C_1v80 --out build/logic_runs/flow`.
+The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` into build/flow). The flow takes the netlist that `make synth` writes, so the hand-placed kit cells reach the layout, and the gate-level testbench and the power replay check the very cells that are routed. It repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners with a 0.1 ns hold margin, and `benches/logic_flow.py` then times the routed netlist with its OpenRCX SPEF in OpenSTA, one corner at a time, with 5% early and late derates from `flow/fr_control.sdc`. The figures below are from `python3 benches/logic_flow.py` after `make flow` on the logic off the free-running clock.
 
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| worst slack at ss_n40C_1v60 | 0.418 ns (hold, removal of RST_N), setup 34.58 ns |
-| worst slack at ff_100C_1v95 | 0.103 ns (hold), setup 36.57 ns |
-| cells | 148 from synthesis, 7 hold buffers, no clock buffers, no port buffers |
+| worst slack at ss_n40C_1v60 | 0.674 ns (hold), setup 31.5 ns |
+| worst slack at ff_100C_1v95 | 0.187 ns (hold), setup 35.6 ns |
+| cells | 132 from synthesis, no hold buffers, no clock buffers, no port buffers |
 
-**The tree builder buffered the switch enables as clock nets.** The fire gate takes CLK so that fire falls at the rising edge, and the tree builder follows every timing arc from the clock and ignores set_sense. The first run built trees on fire and on every switch enable, with 56 clkbuf_16 and 13 delay buffers, and then needed 20 hold buffers. The SDC now cuts the clock arc of the fire gate (set_disable_timing), so the path from CLK through that gate is untimed.
+**The tree builder buffered the switch enables as clock nets.** The fire gate takes CLK so that fire falls at the rising edge, and the tree builder follows every timing arc from the clock and ignores set_sense. The first run built trees on fire and on every switch enable, with 56 clkbuf_16 and 13 delay buffers, and then needed 20 hold buffers. That SDC cut the clock arc of the fire gate. The SDC now cuts no arc through the fire gate. Fire is a clock generated from CLK at the fire gate's output, BELOW and ABOVE are clocks at their ports, and the tree builder skips every clock net (`flow/pre_cts.tcl`). Its exceptions each carry their reason in the SDC: fire and ABOVE are logically exclusive, LOW may settle while ABOVE is high at the idle strobe gate, and the release of RST_N and EN is not timed against BELOW or for removal against fire.
 
-**A clock tree cost more than it gave.** With the arc cut, the tree builder still placed 27 clock buffers and 15 delay buffers that balance the gated flops against the flop on CLK. CLK drives two clock gates, one flop and the fire gate, and each gate drives three or six flops within 60 um, so no tree is built (`flow/pre_cts.tcl` skips the clock nets) and the macro's clkbuf_1 on CLK is the root. Hold is met by 7 dlygate4sd3_1 on RST_N, EN and RATIO, which hold still while the loop runs.
+**A clock tree cost more than it gave.** In the earlier logic, with the arc cut, the tree builder still placed 27 clock buffers and 15 delay buffers that balance the gated flops against the flop on CLK. CLK drives two clock gates, one flop and the fire gate, and each gate drives three or six flops within 60 um, so no tree is built (`flow/pre_cts.tcl` skips the clock nets) and the macro's clkbuf_1 on CLK is the root. Hold is met by 7 dlygate4sd3_1 on RST_N, EN and RATIO, which hold still while the loop runs.
 
 **The timing-driven placer kept buffers on busy nets.** Its trial repairs left a buf_4 on fire, which moves in every fired period. The placer now works for wire length alone (GPL_TIMING_DRIVEN = 0), and the core is filled to 50% so that the wires stay short. repair_design still sizes the fire gate up from o21ai_0 to o21ai_1, because fire drives ten gates.
 
@@ -392,9 +446,9 @@ The same efficiency_055 run at tt_27C_1v80 with these loads (`signoff sim signof
 
 A denser core (75% utilisation, placement density 0.90, in a copy of the flow) gave 5.27 uW where the 50% core gives 5.07 uW in the replay with the input nets counted, because the input nets grew from 0.12 to 0.25 uW of wire while the wires between cells shrank by less. The 50% core is kept.
 
-The reset test (`benches/logic_reset.py`, `tests/logic/fr_control_reset_tb.sv`) holds RST_N low for three clocks from an unknown start while every data input moves between 0, 1 and x, releases it with known inputs in each of the eight EN and RATIO settings, and then counts every output bit that is unknown in the next 25 periods, with the decision random. It runs on the RTL and on the synthesised netlist with the kit's Verilog models, and prints the larger count as `unknown_outputs`. Both give 0. The netlist view matters: with the planted fault (`tests/faults/pointer_without_reset.patch`, the pointer without its reset) the RTL still gives 0, because the phase decode's default branch turns an unknown pointer into phase 1, while the netlist gives 25.
+The reset test (`benches/logic_reset.py`, `tests/logic/fr_control_reset_tb.sv`) holds RST_N low for three clocks from an unknown start while every data input moves between 0, 1 and x, releases it with known inputs in each of the eight EN and RATIO settings, and then counts every output bit that is unknown in the next 25 periods, with the decision random. It runs on the RTL and on the synthesised netlist with the kit's Verilog models, and prints the larger count as `unknown_outputs`. Both give 0. The netlist view matters: with the planted fault (`tests/faults/pointer_without_reset.patch`, the pointer bits without their reset) the RTL still gives 0 and the netlist gives 24, in a patched copy with `make synth` and `python3 benches/logic_reset.py`.
 
-The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs the RTL around the real-number model `model/fr_analog.sv` at tt in Icarus. A reference of the burst and throttle rules, written in the testbench, predicts the switch enables and the DAC code of every period and compares them late in the period. The named checks are listed below, with the figures of the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/logic_runs/logic_bench` (44 checks, 0 failures, with the model's conductance measured at each supply as the Model section's "Light load" describes).
+The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs the RTL around the real-number model `model/fr_analog.sv` at tt in Icarus. A reference of the burst and throttle rules, written in the testbench, predicts the switch enables and the DAC code of every period and compares them late in the period. The named checks are listed below. The run `python3 benches/logic_bench.py` on the logic off the free-running clock gives 60 checks and 0 failures.
 
 | check | expected |
 |---|---|
@@ -409,6 +463,9 @@ The logic bench (`benches/logic_bench.py`, `tests/logic/fr_logic_bench.sv`) runs
 | TRIM at -32 and +31 | mean VOUT moved by 1.287 mV a code, within 6 mV |
 | EN low, EN high and RATIO | every switch opens at once, no phase before the next edge, the first phase is phase 1 at the light-load code, RATIO is ignored while EN is high |
 | reset with EN tied high | the first clock loads RATIO, then the loop regulates |
+| EN low in a fired period at rated load | every switch opens at once, the counts and the level clear, the first phase after EN is phase 1 at the light-load code and the second stays there |
+| slow decisions that raise both strobes | no switch closes while CLK is high, and the reference follows every period |
+| fall at 5 uA after rated load, on every ratio | the level reaches the light-load level, and the level's clock takes no fall there |
 
 The model puts the mean at 5 uA at +0.68 mV on 1/4, +0.61 mV on 1/2, +1.52 mV on 1/3 and +1.31 mV on 2/3 (the run `signoff sim signoff/funnel_rail.toml logic_bench --corner tt_27C_1v80 --out build/fidelity/logic_bench`), and the transistor runs give up to +3.9 mV, so the bench allows 6 mV. Its rule sequences drive the decision from the testbench and the regulation checks take it from the model. The bench takes 12.5 s, the reset test 1.1 s and the timing of the routed netlist 2.1 s. The flow takes about 80 s of wall time and 90 s of CPU time on two threads, of which detailed routing takes 16 s. Two runs wrote the same netlist and the same SPEF apart from its date line.
 
