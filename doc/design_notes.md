@@ -691,7 +691,7 @@ The regulation runs still take about 70% of the CPU time, and the whole run stay
 
 ## Model
 
-The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, interpolated in VIN between the supplies at which it was measured, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision, and raises RDY after its decision delay.
+The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, interpolated in VIN between the supplies at which it was measured, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision. LOW changes the decision delay (`cmp_delay`) after the edge, the strobe of the decision (BELOW to fire, ABOVE to idle) rises `cmp_strobe_lead` ahead of it (0.3 ns by default, which the comparator's block run is to give), and both strobes fall `cmp_strobe_fall` (0.2 ns) after CLK falls.
 
 The parameters come from block runs at the run's own corner (`benches/model_blocks.py`), written as `name value` lines and read through `+fr_params=FILE`. Without the plusarg the model uses the tt values below.
 
