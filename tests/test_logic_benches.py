@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import fr_measure as m
 import logic_bench
 import logic_flow
+import logic_model_power
 import logic_reset
 
 ANNOTATED = "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
@@ -95,3 +96,17 @@ def test_bench_log_that_disagrees_fails():
                 bench_log(44, 0).replace("failures = 0", ""), bench_log(44, 0).replace("logic_bench: 44 checks", "")]:
         with pytest.raises(m.MeasureError):
             logic_bench.failures(log, expected_checks=44)
+
+
+# model power
+
+
+def test_model_fire_rate_read_from_a_finished_run():
+    assert logic_model_power.fire_rate("window_us = 8.0\nfire_rate = 0.4844\n") == pytest.approx(0.4844)
+    assert logic_model_power.fire_rate("fire_rate = 0.0000\n") == 0.0
+
+
+def test_missing_or_impossible_fire_rate_fails():
+    for output in ["", "fire_rate = x\n", "fire_rate = 1.5\n", "fire_rate = -0.1\n", "window_us = 8.0\n"]:
+        with pytest.raises(m.MeasureError):
+            logic_model_power.fire_rate(output)

@@ -417,7 +417,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, wh
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| worst slack at ss_n40C_1v60 | 0.674 ns (hold), setup 31.5 ns |
+| worst slack at ss_n40C_1v60 | 0.674 ns (hold), setup 32.0 ns |
 | worst slack at ff_100C_1v95 | 0.187 ns (hold), setup 35.6 ns |
 | cells | 132 from synthesis, no hold buffers, no clock buffers, no port buffers |
 
