@@ -61,7 +61,9 @@ def power_parts(output):
     parts = {}
     for name in POWER_PARTS:
         value = found.get(f"logic_replay_{name}_uw")
-        if value is None or not value >= 0:
+        # The kit's Liberty has negative internal energy on some arcs, so an idle
+        # replay can sum to a little below zero there, but to nowhere else.
+        if value is None or not (value >= 0 or name == "internal" and value > -1e-3):
             raise measure.MeasureError(f"OpenSTA printed no {name} power: {output.strip()[-400:]}")
         parts[name] = value * 1e-6
     total = parts["internal"] + parts["switching"] + parts["leakage"]

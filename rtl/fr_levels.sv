@@ -12,10 +12,10 @@ package fr_levels;
   localparam int RATED_HALF = 7;
   localparam int RATED_TWO_THIRDS = 9;
 
-  localparam int LIGHT_QUARTER = 2;
-  localparam int LIGHT_THIRD = 2;
-  localparam int LIGHT_HALF = 1;
-  localparam int LIGHT_TWO_THIRDS = 2;
+  localparam int LIGHT_QUARTER = 3;
+  localparam int LIGHT_THIRD = 3;
+  localparam int LIGHT_HALF = 2;
+  localparam int LIGHT_TWO_THIRDS = 3;
 
   localparam int STRONGEST_QUARTER = 14;
   localparam int STRONGEST_THIRD = 14;

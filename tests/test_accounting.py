@@ -335,3 +335,16 @@ def test_table_without_its_branch_currents_fails(tmp_path):
     point = {"supply": 1.8, "logic_dynamic": 4e-6, "logic_leakage": 0.0}
     with pytest.raises(m.MeasureError):
         efficiency.loss_table(str(tmp_path), point, 100e-6, 0.5, 2e-6, 10e-6, efficiency.STAGE_NETLIST)
+
+
+def test_power_parts_take_a_slightly_negative_idle_internal_power():
+    log = STA_LOG.replace("= 2.000000", "= -0.000092").replace("= 3.500000", "= 1.499908")
+    assert replay.power_parts(log)["internal"] == pytest.approx(-0.092e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["internal", "switching", "leakage"])
+def test_power_parts_with_a_real_negative_part_fail(name):
+    values = {"internal": "2.000000", "switching": "1.000000", "leakage": "0.500000"}
+    log = STA_LOG.replace(f"{name}_uw = {values[name]}", f"{name}_uw = -0.5")
+    with pytest.raises(m.MeasureError):
+        replay.power_parts(log)

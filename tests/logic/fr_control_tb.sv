@@ -178,14 +178,14 @@ module fr_control_tb;
 
   // Level of the k-th fired period of a burst that starts at level 0, with
   // every rated and light-load level at 0
-  // The second fired period climbs one level, and from the third on each
-  // fired phase that closes S1 or S2 climbs one more, as does every phase
-  // of 1/4.
+  // On 1/2 and 1/3 the second fired period climbs one level. From the
+  // third on each fired phase that closes S1 or S2 climbs one more, as does
+  // every phase of 1/4 and 2/3.
   function automatic int walk_level(input logic [1:0] r, input int k);
     int phases = (r == QUARTER) ? 3 : (r == HALF) ? 4 : 2;
     int level = 0;
     logic [10:1] s;
-    if (k >= 2) level = 1;
+    if (k >= 2 && (r == THIRD || r == HALF)) level = 1;
     for (int j = 2; j < k; j++) begin
       s = phase_switches(r, j % phases);
       if (s[1] || s[2] || r == QUARTER || r == TWO_THIRDS) level++;
@@ -241,8 +241,8 @@ module fr_control_tb;
     idle_periods(2);
 
     // Walk every ratio through two cycles of a long burst
-    // The third phase of a burst runs one level up, and the level climbs
-    // again after each later phase that closes S1 or S2.
+    // The third phase of a burst on 1/2 and 1/3 runs one level up, and the
+    // level climbs again after each later phase that closes S1 or S2.
     for (int i = 0; i < 4; i++) begin
       logic [1:0] r;
       int phases;

@@ -16,8 +16,10 @@ module fr_logic_bench;
   localparam int LIGHT_PERIODS = 800;
 
   // Levels of the product, in ratio code order
-  int rated [4] = '{12, 11, 7, 9};
-  int light [4] = '{2, 2, 1, 2};
+  int rated [4] = '{fr_levels::RATED_QUARTER, fr_levels::RATED_THIRD, fr_levels::RATED_HALF,
+                    fr_levels::RATED_TWO_THIRDS};
+  int light [4] = '{fr_levels::LIGHT_QUARTER, fr_levels::LIGHT_THIRD, fr_levels::LIGHT_HALF,
+                    fr_levels::LIGHT_TWO_THIRDS};
   int codes [15] = '{1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20, 24, 32, 48, 63};
 
   logic        clk = 1'b0;
@@ -178,10 +180,14 @@ module fr_logic_bench;
     twice = 1'b0;
   end
 
+  function automatic bit jumps(input logic [1:0] code);
+    return code == THIRD || code == HALF;
+  endfunction
+
   // Step the expected state at each rising edge
   // The rules: a fired period after two fired periods climbs one level if it
   // closed S1 or S2 (any phase of 1/4 and 2/3), the second fired period at
-  // the light-load level jumps to the rated level, and an idle period after
+  // the light-load level of 1/2 and 1/3 jumps to the rated level, and an idle period after
   // an idle period falls one level, down to the light-load level.
   always @(posedge clk) begin
     logic fired;
@@ -200,8 +206,9 @@ module fr_logic_bench;
         level = light[ratio];
         ratio_held = ratio;
       end else if (cmp) begin
-        if (once && (twice && throttled || level == light[ratio_held]) && level < STRONGEST)
-          level = (level == light[ratio_held] && rated[ratio_held] > level) ? rated[ratio_held] : level + 1;
+        if (once && (twice && throttled || jumps(ratio_held) && level == light[ratio_held]) && level < STRONGEST)
+          level = (jumps(ratio_held) && level == light[ratio_held] && rated[ratio_held] > level) ?
+                  rated[ratio_held] : level + 1;
       end else if (!once && level > light[ratio_held]) begin
         level--;
       end
@@ -330,13 +337,14 @@ module fr_logic_bench;
           $sformatf("mean %.2f mV from VREF", (mean - reference) * 1e3));
 
     // Check the climb that the rule promises
-    // Only a step that finds the light-load level jumps to the rated level.
+    // Only a step that finds the light-load level of 1/2 or 1/3 jumps to the
+    // rated level.
     // From a higher level, which a light-load burst of two phases leaves for a
     // few clocks, the level climbs one step at a time until the load is carried,
     // and check_rules follows that period by period.
     check($sformatf("%s climbs to a level that carries %.0f uA", name, rated_load * 1e6),
           fire_rate < 0.9 && peak_level != UNLOADED
-          && (level_at_step != light[code] || peak_level >= rated[code]),
+          && (level_at_step != light[code] || !jumps(code) || peak_level >= rated[code]),
           $sformatf("fire rate %.2f, level %0d at the step, highest level %0d", fire_rate, level_at_step,
                     peak_level));
 
@@ -513,11 +521,12 @@ module fr_logic_bench;
       forcing = 1'b1;
       force_pattern(20, 1'b0);
 
-      // Third phase of a burst at the rated level
+      // Third phase of a burst at the rated level on 1/2, and still at the
+      // light-load level on 2/3, which climbs one level at a time
       force_pattern(3, 1'b1);
       @(negedge clk);
-      #40 check($sformatf("%s third phase of a burst at the rated level", name),
-                ctl_out[11:6] === 6'(codes[rated[r]]), $sformatf("code %0d", ctl_out[11:6]));
+      #40 check($sformatf("%s third phase of a burst at the %s level", name, jumps(r) ? "rated" : "light-load"),
+                ctl_out[11:6] === 6'(codes[jumps(r) ? rated[r] : light[r]]), $sformatf("code %0d", ctl_out[11:6]));
       force_pattern(1, 1'b1);
 
       // Climb to the strongest code in a burst that does not end
