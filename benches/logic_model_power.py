@@ -64,11 +64,12 @@ def main():
         raise measure.MeasureError(f"iverilog failed: {result.stderr.strip()[-600:]}")
 
     # Replay each point on the routed netlist with its SPEF
+    # The budgets are stated at tt, so the replay reads the tt Liberty.
     over = 0
     for name, vin, vref, load, ratio, budget in POINTS:
         say(f"{name}: model at {vref} V, {load * 1e6:.0f} uA, ratio code {ratio}, {vin} V")
         trace, rate = run_point(program, name, vin, vref, load, ratio)
-        power = logic_replay.replay_power(trace, vin, WINDOW, folder=WORK) * 1e6
+        power = logic_replay.replay_power(trace, vin, WINDOW, folder=WORK, process="tt") * 1e6
         verdict = "within" if power <= budget else "over"
         over += power > budget
         say(f"{name}: fire rate {rate:.3f}, logic {power:.3f} uW, {verdict} the {budget} uW budget")
