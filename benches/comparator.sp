@@ -1,4 +1,4 @@
-fr_comparator thresholds, DAC step, hysteresis, decision time and power
+fr_comparator thresholds, DAC step, hysteresis, decision time, strobes and power
 .include cells/fr_comparator.spice
 .include benches/comparator_fixture.spice
 
@@ -93,11 +93,12 @@ if hyst_mv lt 1.5 or hyst_mv gt 4 or abs(hyst_off_mv) gt 0.15
   let failures = failures + 1
 end
 
-* time the decision at 1 mV overdrive on either side, from CLK to RDY at half supply
+* time the decision at 1 mV overdrive on either side, from CLK to LOW at half supply
 * The input sits on the other side at the edge before, so LOW changes at the third edge.
-* The ready margin runs from LOW within 10% of its new level to RDY at half supply.
+* The strobe lead runs from BELOW to LOW at half supply, the least over the three common
+* modes, and both strobes must sit under 10% of VDD just ahead of the timed edge.
 let decisions = vector(3)
-let margins = vector(2) + 1
+let lead = 1
 let icm = 0
 while icm < 3
   let cm = job_cm[3 * icm]
@@ -109,23 +110,28 @@ while icm < 3
     let first = $side * 0.001
     let second = -1 * first
     alter @vtoggle[pulse] = [ $&first $&second 45n 1n 1n 124n 250n ]
-    let settle = supply * (0.1 + 0.8 * ($side lt 0))
-    let index = ($side lt 0)
     tran 0.1n 380n
     let tclock = -1
-    let tready = -1
-    let tsettle = -1
+    let tlow = -1
+    let tstrobe = -1
     meas tran tclock when v(clk)=$&half rise=3
-    meas tran tready when v(rdy)=$&half rise=3
-    meas tran tsettle when v(low)=$&settle td=$&tclock
+    meas tran tlow when v(low)=$&half td=$&tclock
     meas tran lowlevel find v(low) at=330n
-    meas tran rdyidle max v(rdy) from=215n to=265n
-    if (tclock lt 0) or (tready lt tclock) or (tsettle lt tclock) or (rdyidle gt 0.1 * supply)
+    meas tran belowidle max v(below) from=215n to=265n
+    meas tran aboveidle max v(above) from=215n to=265n
+    if $side lt 0
+      meas tran tstrobe when v(below)=$&half rise=1 td=$&tclock
+    else
+      meas tran tstrobe when v(above)=$&half rise=1 td=$&tclock
+    end
+    if (tclock lt 0) or (tlow lt tclock) or (tstrobe lt tclock) or (max(belowidle, aboveidle) gt 0.1 * supply)
       echo "comparator: no clean decision at $&cm V, side $side"
       let failures = failures + 1
     else
-      let worst = max(worst, tready - tclock)
-      let margins[index] = min(margins[index], tready - tsettle)
+      let worst = max(worst, tlow - tclock)
+      if $side lt 0
+        let lead = min(lead, tlow - tstrobe)
+      end
     end
     if (lowlevel gt half) eq ($side gt 0)
       echo "comparator: wrong decision at $&cm V, side $side"
@@ -139,12 +145,45 @@ end
 let decision_035_ns = decisions[0]
 let decision_055_ns = decisions[1]
 let decision_100_ns = decisions[2]
-let ready_margin_low_fall_ps = margins[0] * 1e12
-let ready_margin_low_rise_ps = margins[1] * 1e12
-if vecmin(margins) le 0
-  echo "comparator: RDY rose before LOW settled"
+let strobe_lead_ps = lead * 1e12
+if lead le 0
+  echo "comparator: BELOW did not rise ahead of LOW"
   let failures = failures + 1
 end
+
+* decide 0.1 mV from the threshold at 0.55 V and see how far both strobes rise together
+* The lesser of BELOW and ABOVE is taken from the timed edge to the end of the period.
+alter vref dc = 0.55
+let level = 0.55 + thresholds[3]
+alter vinp dc = $&level
+let overlap = 0
+let overlap_time = 0
+let slow = 0
+foreach side 1 -1
+  let first = $side * 0.0001
+  let second = -1 * first
+  alter @vtoggle[pulse] = [ $&first $&second 45n 1n 1n 124n 250n ]
+  tran 0.02n 330n 0 0.02n
+  let tclock = -1
+  let tlow = -1
+  meas tran tclock when v(clk)=$&half rise=3
+  meas tran tlow when v(low)=$&half td=$&tclock
+  let window = (time gt tclock) * (time lt tclock + 60n)
+  let lesser = window * ((v(below) lt v(above)) * v(below) + (v(below) ge v(above)) * v(above))
+  let overlap = max(overlap, vecmax(lesser))
+  let both = lesser gt half
+  let overlap_time = max(overlap_time, mean(both) * length(both) * 0.02e-9)
+  if (tclock lt 0) or (tlow lt tclock)
+    echo "comparator: no decision at 0.1 mV, side $side"
+    let failures = failures + 1
+  else
+    let slow = max(slow, tlow - tclock)
+  end
+  destroy all
+end
+let strobe_overlap_v = overlap
+let strobe_overlap_ns = overlap_time * 1e9
+let decision_slow_ns = slow * 1e9
 
 * take the power over eight periods at 0.55 V with LOW toggling, HYST low then high
 * The square wave changes 100 ns before each edge, so the 1 nF input has settled.
@@ -153,6 +192,8 @@ let level = 0.55 + thresholds[3]
 alter vinp dc = $&level
 alter @vtoggle[pulse] = [ 0.01 -0.01 45n 1n 1n 124n 250n ]
 let powers = vector(2)
+let kicks = vector(2)
+let shifts = vector(2)
 foreach hyst 0 1
   let level = $hyst * supply
   alter vh dc = $&level
@@ -160,6 +201,11 @@ foreach hyst 0 1
   meas tran current avg i(vdd) from=270n to=1270n
   meas tran after2 find v(low) at=330n
   meas tran after3 find v(low) at=455n
+  meas tran reftop max v(inm) from=270n to=1270n
+  meas tran refbottom min v(inm) from=270n to=1270n
+  meas tran refmean avg v(inm) from=270n to=1270n
+  let kicks[$hyst] = max(reftop - 0.55, 0.55 - refbottom)
+  let shifts[$hyst] = refmean - 0.55
   let powers[$hyst] = -1 * current * supply * 1e6
   if (after2 gt half) or (after3 lt half)
     echo "comparator: LOW did not toggle in the power run"
@@ -169,6 +215,8 @@ foreach hyst 0 1
 end
 let power_uw = powers[0]
 let power_hyst_uw = powers[1]
+let kickback_peak_mv = max(kicks[0], kicks[1]) * 1000
+let kickback_shift_mv = shifts[1] * 1000
 
 echo "offset_035_mv = $&offset_035_mv"
 echo "offset_055_mv = $&offset_055_mv"
@@ -185,10 +233,14 @@ echo "hyst_mv = $&hyst_mv"
 echo "decision_035_ns = $&decision_035_ns"
 echo "decision_055_ns = $&decision_055_ns"
 echo "decision_100_ns = $&decision_100_ns"
-echo "ready_margin_low_fall_ps = $&ready_margin_low_fall_ps"
-echo "ready_margin_low_rise_ps = $&ready_margin_low_rise_ps"
+echo "strobe_lead_ps = $&strobe_lead_ps"
+echo "strobe_overlap_v = $&strobe_overlap_v"
+echo "strobe_overlap_ns = $&strobe_overlap_ns"
+echo "decision_slow_ns = $&decision_slow_ns"
 echo "power_uw = $&power_uw"
 echo "power_hyst_uw = $&power_hyst_uw"
+echo "kickback_peak_mv = $&kickback_peak_mv"
+echo "kickback_shift_mv = $&kickback_shift_mv"
 echo "failures = $&failures"
 .endc
 .end

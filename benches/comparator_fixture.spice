@@ -43,7 +43,10 @@ Xb5 c5 0 0 aux aux d5 sky130_fd_sc_hd__buf_2
 Xb6 c6 0 0 aux aux d6 sky130_fd_sc_hd__buf_2
 Xbh h 0 0 aux aux hyst sky130_fd_sc_hd__buf_1
 
-* comparator and its loads
-Xdut inp inm clk d0 d1 d2 d3 d4 d5 d6 hyst low rdy vdd 0 fr_comparator
+* comparator and its receivers, as the macro places them
+Xdut inp inm clk d0 d1 d2 d3 d4 d5 d6 hyst low below above vdd 0 fr_comparator
 Xlowload low 0 0 aux aux lowbuf sky130_fd_sc_hd__buf_1
-Xrdyload rdy 0 0 aux aux rdybuf sky130_fd_sc_hd__buf_1
+Xbelowload below 0 0 aux aux belowbuf sky130_fd_sc_hd__buf_1
+Xaboveload above 0 0 aux aux abovebuf sky130_fd_sc_hd__buf_1
+Xcmppin lowbuf 0 0 aux aux cmp sky130_fd_sc_hd__buf_2
+Ccmp cmp 0 5f

@@ -78,6 +78,13 @@ def worst(values):
     return key, values[key]
 
 
+def residual_steps(figures):
+    """Threshold after trim at 0.55 V in steps of the die's own DAC."""
+    if figures["lsb_055_mv"] <= 0:
+        raise SampleError(f"step of {figures['lsb_055_mv']} mV")
+    return figures["trimmed_055_mv"] / figures["lsb_055_mv"]
+
+
 def report(samples):
     """Markdown tables of each corner and the summary lines."""
     lines = []
@@ -96,6 +103,8 @@ def report(samples):
         for level in LEVELS:
             number, value = worst({number: figures[f"trimmed_{level}_mv"] for number, figures in runs.items()})
             lines.append(f"{corner}: trimmed_{level}_worst_mv = {value:.3f} (sample {number})")
+        number, value = worst({number: residual_steps(figures) for number, figures in runs.items()})
+        lines.append(f"{corner}: trimmed_055_worst_steps = {value:.3f} (sample {number})")
         lines.append("")
     return lines
 

@@ -29,10 +29,38 @@ while job < 8
   let cm = job_cm[job]
   let code = job_code[job]
 
-  * round the offset over this die's step, within the 6-bit TRIM range, then go to the corner
+  * search the code as the product does, then go to the corner
+  * VOUT sits half a nominal step above VREF, and the search keeps the largest code that
+  * leaves LOW low, so the threshold after trim lands within half a step of VREF.
   if job eq 5
     let lsb = (thresholds[3] - thresholds[4]) / 32
-    let trim = max(min(-1 * floor(thresholds[1] / lsb + 0.5), 31), -32)
+    alter vref dc = 0.55
+    let level = 0.55 + 0.00064
+    alter vinp dc = $&level
+    let trial = 32
+    let span = 32
+    let bit = 0
+    while bit < 6
+      let code = trial - 32
+      let word = code + 128 * (code lt 0)
+      foreach place 0 1 2 3 4 5 6
+        let level = (floor(word / 2^$place) - 2 * floor(word / 2^($place + 1))) * supply
+        alter vc$place dc = $&level
+      end
+      tran 0.1n 170n 0 0.25n
+      let lowlevel = v(low)[length(v(low)) - 1]
+      echo "comparator_trim: trial code $&code, LOW $&lowlevel V"
+      if lowlevel gt supply / 2
+        let trial = trial - span
+      end
+      let span = span / 2
+      if span ge 1
+        let trial = trial + span
+      end
+      destroy all
+      let bit = bit + 1
+    end
+    let trim = trial - 32
     option temp=$corner_temp
     let supply = corner_vdd
     alter vdd dc = $&supply
@@ -51,15 +79,19 @@ while job < 8
   end
   alter vref dc = $&cm
 
-  * bisect V(INP) - VREF to 0.08 mV in runs of two clocks, within 10 mV of the offset plus
-  * the step when the code is set, else within 20 mV
+  * bisect V(INP) - VREF to 0.16 mV in runs of two clocks, within 20 mV of VREF for the
+  * offsets, 10 mV of the offset plus the step for codes 16 and -16, and 5 mV of VREF after trim
   let centre = 0
   let width = 0.02
-  let iteration = 1
+  let iteration = 2
   if job ge 3
     let centre = (thresholds[1] + code * 0.00125) * (job lt 5)
     let width = 0.01
-    let iteration = 2
+    let iteration = 3
+  end
+  if job ge 5
+    let width = 0.005
+    let iteration = 4
   end
   let lo = centre - width
   let hi = centre + width

@@ -151,34 +151,43 @@ def run_gates(tool, run_dir, header, netlist, vhold=0.55):
     return {name: found[name] for name in names}
 
 
-COMPARATOR_FIGURES = ["cmp_offset", "cmp_step", "cmp_hysteresis", "cmp_delay", "cmp_energy_clock",
-                      "cmp_energy_change", "cmp_energy_clock_hyst", "cmp_energy_change_hyst",
-                      "cells_energy_clock", "cells_energy_change"]
+COMPARATOR_FIGURES = ["cmp_offset", "cmp_step", "cmp_hysteresis", "cmp_delay", "cmp_strobe_lead",
+                      "cmp_energy_clock", "cmp_energy_change", "cmp_energy_clock_hyst",
+                      "cmp_energy_change_hyst", "cells_energy_clock", "cells_energy_change"]
 
 
-def run_comparator(tool, run_dir, header, netlist):
-    """Offset, DAC step, hysteresis, decision delay and energies of the comparator and its cells."""
-    deck = os.path.join(run_dir, "comparator", "model_comparator.sp")
-    bench.write_deck(deck, "* fr_comparator model parameters", header, netlist,
-                     bench.expand("benches/model_comparator.sp"))
-    found = measure.figures(bench.run_ngspice(tool, deck))
+COMPARATOR_RANGES = {"cmp_step": (0.5e-3, 3e-3), "cmp_hysteresis": (0.5e-3, 10e-3), "cmp_delay": (0.5e-9, 30e-9),
+                     "cmp_strobe_lead": (10e-12, 2e-9), "cmp_energy_clock": (0, 2e-12),
+                     "cmp_energy_clock_hyst": (0, 2e-12), "cells_energy_clock": (0, 1e-12)}
+
+
+def comparator_figures(found):
+    """The comparator run's figures, each present and within its plausible range."""
     missing = [name for name in COMPARATOR_FIGURES + ["comparator_failures"] if name not in found]
     if missing:
         raise measure.MeasureError(f"the comparator run printed no {', '.join(missing)}")
     if found["comparator_failures"] != 0:
         raise measure.MeasureError(f"the comparator run reported {found['comparator_failures']:.0f} failures")
-    checks = {"cmp_step": (0.5e-3, 3e-3), "cmp_hysteresis": (0.5e-3, 10e-3), "cmp_delay": (0.5e-9, 30e-9),
-              "cmp_energy_clock": (0, 2e-12), "cmp_energy_clock_hyst": (0, 2e-12), "cells_energy_clock": (0, 1e-12)}
-    for name, (low, high) in checks.items():
+    for name, (low, high) in COMPARATOR_RANGES.items():
         if not low < found[name] < high:
             raise measure.MeasureError(f"implausible {name} = {found[name]}")
+    return {name: found[name] for name in COMPARATOR_FIGURES}
+
+
+def run_comparator(tool, run_dir, header, netlist):
+    """Offset, DAC step, hysteresis, decision delay, strobe lead and energies of the comparator and its cells."""
+    deck = os.path.join(run_dir, "comparator", "model_comparator.sp")
+    bench.write_deck(deck, "* fr_comparator model parameters", header, netlist,
+                     bench.expand("benches/model_comparator.sp"))
+    found = comparator_figures(measure.figures(bench.run_ngspice(tool, deck)))
     say(tool, f"comparator offset {found['cmp_offset'] * 1e3:.3f} mV, step {found['cmp_step'] * 1e3:.4f} mV, "
-              f"hysteresis {found['cmp_hysteresis'] * 1e3:.3f} mV, decision {found['cmp_delay'] * 1e9:.2f} ns")
+              f"hysteresis {found['cmp_hysteresis'] * 1e3:.3f} mV, decision {found['cmp_delay'] * 1e9:.2f} ns, "
+              f"BELOW ahead of LOW by {found['cmp_strobe_lead'] * 1e12:.0f} ps")
     say(tool, f"comparator energy per clock {found['cmp_energy_clock'] * 1e12:.4f} pJ "
               f"({found['cmp_energy_clock_hyst'] * 1e12:.4f} pJ with hysteresis), per change "
               f"{found['cmp_energy_change'] * 1e12:.4f} pJ ({found['cmp_energy_change_hyst'] * 1e12:.4f} pJ), "
               f"kit cells {found['cells_energy_clock'] * 1e12:.4f} and {found['cells_energy_change'] * 1e12:.4f} pJ")
-    return {name: found[name] for name in COMPARATOR_FIGURES}
+    return found
 
 
 # Logic patterns for the replay: decision per period

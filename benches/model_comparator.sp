@@ -47,9 +47,10 @@ Xb6 c6 0 0 aux aux d6 sky130_fd_sc_hd__buf_1
 Xbh h 0 0 aux aux hyst sky130_fd_sc_hd__buf_1
 
 * Comparator, its receivers and the CMP pin buffer, as cells/funnel_rail.spice places them
-Xdut inp inm clk d0 d1 d2 d3 d4 d5 d6 hyst low rdy vcmp 0 fr_comparator
+Xdut inp inm clk d0 d1 d2 d3 d4 d5 d6 hyst low below above vcmp 0 fr_comparator
 Xlow low 0 0 vcells vcells lowbuf sky130_fd_sc_hd__buf_1
-Xrdy rdy 0 0 vcells vcells rdybuf sky130_fd_sc_hd__buf_1
+Xbelow below 0 0 vcells vcells belowbuf sky130_fd_sc_hd__buf_1
+Xabove above 0 0 vcells vcells abovebuf sky130_fd_sc_hd__buf_1
 Xpin lowbuf 0 0 vcells vcells cmp sky130_fd_sc_hd__buf_2
 Ccmp cmp 0 5f
 
@@ -120,12 +121,14 @@ echo "cmp_step = $&value"
 let value = thresholds[2] - thresholds[0]
 echo "cmp_hysteresis = $&value"
 
-* Time the decision at 1 mV overdrive on either side, HYST low
+* Time the decision at 1 mV overdrive on either side, HYST low, from CLK to LOW
 * The square wave puts the opposite side on the second edge, so LOW changes at the third.
+* The strobe lead runs from BELOW to LOW, on the side where LOW rises.
 alter vh dc = 0
 let vin = 0.55 + thresholds[0]
 alter vinp dc = $&vin
-let delays = vector(2)
+let delays = vector(2) * 0
+let lead = 0
 let index = 0
 foreach side 1 -1
   let first = $side * 0.001
@@ -133,20 +136,31 @@ foreach side 1 -1
   alter @vtoggle[pulse] = [ $&first $&second 45n 1n 1n 124n 250n ]
   tran 0.1n 380n
   let tclock = -1
-  let tready = -1
+  let tlow = -1
+  let tbelow = -1
   meas tran tclock when v(clk)=$&half rise=3
-  meas tran tready when v(rdy)=$&half rise=3
-  if (tclock lt 0) or (tready lt tclock)
+  meas tran tlow when v(low)=$&half td=$&tclock
+  meas tran tbelow when v(below)=$&half rise=1 td=$&tclock
+  if (tclock lt 0) or (tlow lt tclock)
     echo "decision missing on side $side"
     let failures = failures + 1
   else
-    let delays[index] = tready - tclock
+    let delays[index] = tlow - tclock
+  end
+  if $side lt 0
+    if (tbelow lt tclock) or (tbelow gt tlow)
+      echo "BELOW did not rise ahead of LOW"
+      let failures = failures + 1
+    else
+      let lead = tlow - tbelow
+    end
   end
   destroy all
   let index = index + 1
 end
 let value = mean(delays)
 echo "cmp_delay = $&value"
+echo "cmp_strobe_lead = $&lead"
 
 * Take the energy per clock over four periods, the decision held and toggling, HYST low and high
 * The square wave changes 80 ns before each edge, so the 1 nF input has settled.

@@ -16,6 +16,16 @@ XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 CY Y VSS 1f ; wire estimate
 .ends fr_comparator_nand2
 
+* Three-input NAND
+.subckt fr_comparator_nand3 A B C Y VDD VSS
+XMNA Y A MID1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; minimum, two units of load
+XMNB MID1 B MID2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.70 ps=0.70 ; minimum, two units of load
+XMNC MID2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; minimum, two units of load
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one device pulls up
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, static input, low leakage
+XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, slow input, low leakage
+.ends fr_comparator_nand3
+
 * Two-input NOR
 .subckt fr_comparator_nor2 A B Y VDD VSS wn=0.42 wp=0.84
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; minimum, light loads
@@ -72,6 +82,15 @@ XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0588
 XMPB Y B MID VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; hvt, low leakage
 .ends fr_comparator_static_nor2
 
+.subckt fr_comparator_static_nor3 A B C Y VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
+XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, low leakage
+XMPA MID1 A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; hvt, low leakage
+XMPB MID2 B MID1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.70 ps=0.70 ; hvt, low leakage
+XMPC Y C MID2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; hvt, low leakage
+.ends fr_comparator_static_nor3
+
 * Positive DAC bit, pulls its capacitor down with RAIL while selected
 .subckt fr_comparator_dac_pos D SIGNB RAIL BOT VDD VSS w=0.42
 XSELB D SIGNB SELB VDD VSS fr_comparator_static_nand2
@@ -115,35 +134,41 @@ XA PLATE GATE VSS fr_comparator_cap16
 XB PLATE GATE VSS fr_comparator_cap16
 .ends fr_comparator_cap32
 
-.subckt fr_comparator INP INM CLK D0 D1 D2 D3 D4 D5 D6 HYST LOW RDY VDD VSS
+.subckt fr_comparator INP INM CLK D0 D1 D2 D3 D4 D5 D6 HYST LOW BELOW ABOVE VDD VSS
 
 * Clock phases
-* CLKB and CLKD open the sampling switches before the rails move the DAC plates, and the tail
-* turns on one gate later. Each rail toggles only when its set can be selected.
+* CLKB opens the NMOS sampling switches, CLKD opens the PMOS switches, ends the precharge
+* and drops the DAC rails, and LATE starts the tail once the rails have fallen.
 XCK1 CLK CLKB VDD VSS fr_comparator_inv
 XCK2 CLKB CLKD VDD VSS fr_comparator_inv
-XCK3 CLKD LATE VDD VSS fr_comparator_inv
+XCK3 CLKD LATE VDD VSS fr_comparator_inv wp=0.42
 
-* Tail gate, NOR of CLKB and LATE
-* The pull-up runs through a long PMOS with its gate on VSS, so the tail switch turns on
-* softly and the DAC plates finish settling early in the integration.
-XTGN1 TAILG CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, fast turn-off
-XTGN2 TAILG LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, fast turn-off
-XTGW TGW VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow pull-up, static gate costs no charge
-XTGP1 TGM CLKB TGW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate load on CLKB
-XTGP2 TAILG LATE TGM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate load on LATE
+* Tail gate, an inverter of LATE
+* The tail must not conduct before the DAC plates have moved, so it waits for LATE. Its
+* pull-up runs through a PMOS of L 1 um with its gate on VSS. Longer pull-ups (L 4 and 8 um)
+* let the pair integrate in weak inversion before the plates settled, and the step at 1.0 V
+* common mode fell by 1.7% and 4.8% against 0.35 V.
+XTGN TAILG LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XTGW TGW VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; limits the turn-on edge, static gate costs no charge
+XTGP TAILG LATE TGW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate load on LATE
 CTG TAILG VSS 1f ; wire estimate
 
+* Positive rail enable, high while any of D0 to D5 is selected with D6 low
+XNONELO D0 D1 D2 NONELO VDD VSS fr_comparator_static_nor3
+XNONEHI D3 D4 D5 NONEHI VDD VSS fr_comparator_static_nor3
+XANY NONELO NONEHI ANY VDD VSS fr_comparator_static_nand2
+XENPB ANY SIGNB ENPB VDD VSS fr_comparator_static_nand2
+XENP ENPB ENP VDD VSS fr_comparator_static_inv
+
 * DAC rails
-* The rail pull-downs and the two large bits' switches are doubled, so the plates settle
+* Each rail falls only when one of its plates is selected, so neither moves at code 0. The
+* rail pull-downs and the two large bits' switches are doubled, so the plates settle
 * before the pair has integrated much. With minimum devices the step fell from 1.22 mV at
 * 0.35 V to 0.98 mV at 1.0 V, because the strong pair at 1.0 V decided on a partial step.
-XRP CLKD SIGNB RAILP VDD VSS fr_comparator_nand2 wn=0.84
+XRP CLKD ENP RAILP VDD VSS fr_comparator_nand2 wn=0.84
 XRN CLKD D6 RAILN VDD VSS fr_comparator_nand2 wn=0.84
-XRH CLKD HYST RAILH VDD VSS fr_comparator_nand2
 CRP RAILP VSS 1f ; wire estimate
 CRN RAILN VSS 1f ; wire estimate
-CRH RAILH VSS 0.5f ; wire estimate
 
 * Sampling switches
 * A native NMOS with an lvt PMOS conducts from 0 to 1.05 V at ss, -40 C, 1.62 V. INM is
@@ -182,14 +207,11 @@ XMSGP RAILN SIGNB BS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMSGH BS D6 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high, hvt for leakage
 
 * Hysteresis
-* While HYST is high, two units follow RAILH on GP while LOW is high (threshold up) and on
-* GM while LOW is low (threshold down). LOW changes only after the decision.
-XMHPN RAILH LOW BHP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
-XMHPP RAILH LOWB BHP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
-XMHPH BHP LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high
-XMHMN RAILH LOWB BHM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
-XMHMP RAILH LOW BHM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two unit loads
-XMHMH BHM LOWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the idle plate high
+* While HYST is high, two units on GP fall with CLKD while LOW is high (threshold up), and
+* two on GM while LOW is low (threshold down). LOW changes only after the decision, so a
+* swap in the evaluation phase moves the gates when the latch has already decided.
+XHP CLKD HYST LOW BHP VDD VSS fr_comparator_nand3
+XHM CLKD HYST LOWB BHM VDD VSS fr_comparator_nand3
 
 * DAC and hysteresis capacitors, plates first
 XCP0 BP0 GP VSS fr_comparator_cap1
@@ -234,10 +256,10 @@ XMT TAIL TAILG FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMTL FOOT VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak on purpose, static gate costs no charge
 XM1 DP GP TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
 XM2 DM GM TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
-XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt leaves the pair headroom at 1.0 V and ss, longer L for matching
-XM4 OUTM OUTP DM VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt leaves the pair headroom at 1.0 V and ss, longer L for matching
-XM5 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch PMOS, longer L for matching
-XM6 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch PMOS, longer L for matching
+XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt leaves the pair headroom at 1.0 V and ss, minimum W for charge
+XM4 OUTM OUTP DM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt leaves the pair headroom at 1.0 V and ss, minimum W for charge
+XM5 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch PMOS, minimum W for charge
+XM6 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch PMOS, minimum W for charge
 XM7 OUTP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum
 XM8 OUTM CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum
 XM9 DP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum
@@ -248,21 +270,16 @@ COP OUTP VSS 1f ; wire estimate
 COM OUTM VSS 1f ; wire estimate
 CTL TAIL VSS 1f ; wire estimate
 
-* Output latch and ready
+* Strobes and output latch
 * Equal inverters isolate OUTP and OUTM from the SR latch, whose stored state would
-* otherwise steer the next decision.
+* otherwise steer the next decision. BELOW sets LOW through LOWB, so it rises two NOR
+* delays ahead of LOW. Both strobes fall with the precharge while CLK is low.
 XOP OUTP ABOVE VDD VSS fr_comparator_out_inv wp=0.42
 XOM OUTM BELOW VDD VSS fr_comparator_out_inv wp=0.42
-XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2 wp=1.26 ; LOW settles before RDY at ff
-XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2 wp=1.26 ; LOW settles before RDY at ff
-
-* Ready once LOW holds the decision
-* RDY is taken behind the SR latch, so the logic never sees it ahead of LOW. While CLK is
-* low ABOVE and BELOW are both low, and so is RDY.
-XRDA ABOVE LOWB READYA VDD VSS fr_comparator_out_nand2
-XRDB BELOW LOW READYB VDD VSS fr_comparator_out_nand2
-XRDY READYA READYB RDY VDD VSS fr_comparator_out_nand2
+XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2 wp=0.84
+XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2 wp=0.84
 CLOW LOW VSS 3f ; wire estimate to the next cell
-CRDY RDY VSS 3f ; wire estimate to the next cell
+CBELOW BELOW VSS 3f ; wire estimate to the next cell
+CABOVE ABOVE VSS 3f ; wire estimate to the next cell
 
 .ends fr_comparator

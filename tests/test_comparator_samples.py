@@ -9,9 +9,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import comparator_samples as samples
 
 
-def figures(offset=1.0, code=-1, trimmed=(0.1, 0.2, 0.3), failures=0):
+def figures(offset=1.0, code=-1, trimmed=(0.1, 0.2, 0.3), failures=0, lsb=1.287):
     values = {"offset_035_mv": offset - 0.2, "offset_055_mv": offset, "offset_100_mv": offset + 0.5,
-              "lsb_055_mv": 1.287, "trim_code": code, "trimmed_035_mv": trimmed[0],
+              "lsb_055_mv": lsb, "trim_code": code, "trimmed_035_mv": trimmed[0],
               "trimmed_055_mv": trimmed[1], "trimmed_100_mv": trimmed[2], "failures": failures}
     return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
 
@@ -94,6 +94,23 @@ def test_report_groups_corners_and_samples(tmp_path):
     assert "tt_27C_1v80: offset_055_mean_mv = 3.050" in text
     assert "tt_27C_1v80: trimmed_100_worst_mv = 1.100 (sample 2)" in text
     assert "ss_n40C_1v62: trimmed_035_worst_mv = -0.800 (sample 1)" in text
+
+
+def test_residual_in_steps_both_orders(tmp_path):
+    # Half a step below VREF on sample 2 outweighs a larger residual in millivolts on a larger step
+    write_run(tmp_path, "tt_27C_1v80", 1, figures(trimmed=(0.1, -0.60, 0.3), lsb=1.5))
+    write_run(tmp_path, "tt_27C_1v80", 2, figures(trimmed=(0.1, -0.55, 0.3), lsb=1.0))
+    text = "\n".join(samples.report(samples.read_samples(tmp_path)))
+    assert "tt_27C_1v80: trimmed_055_worst_steps = -0.550 (sample 2)" in text
+    assert samples.residual_steps(samples.read_figures(tmp_path / "spec" / "comparator_trim" /
+                                                       "tt_27C_1v80_sample_1" / "run.log")) == pytest.approx(-0.4)
+
+
+def test_zero_step_fails(tmp_path):
+    write_run(tmp_path, "tt_27C_1v80", 1, figures(lsb=0))
+    write_run(tmp_path, "tt_27C_1v80", 2, figures())
+    with pytest.raises(samples.SampleError, match="step"):
+        samples.report(samples.read_samples(tmp_path))
 
 
 def test_empty_folder_fails(tmp_path):
