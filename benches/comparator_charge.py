@@ -12,6 +12,7 @@ import fr_measure as measure
 TOOL = "comparator_charge"
 CELL = "fr_comparator"
 PERIODS = 8
+SWING_LEAST = 0.2
 CODES = [0, 15]
 LINE = re.compile(r"^(toggled|total|charge|swing|rises) (\d+)(?: (\w+))? = (\S+)\s*$")
 
@@ -46,6 +47,7 @@ foreach code {codes}
   echo "total $code = $&total"
 
   * take each node's supply charge, swing and rises over the same eight periods
+  * The scratch vectors must not share a name with a net of the fixture, or v() reads them.
   let window = (time gt 270n) * (time lt 1270n)
 {measures}
   destroy all
@@ -58,9 +60,9 @@ NODE = """  meas tran charge integ i(v.xdut.vsplit_{label}) from=270n to=1270n
   let wave = v({probe})
   let top = vecmax(wave * window - 10 * (1 - window))
   let bottom = vecmin(wave * window + 10 * (1 - window))
-  let above = (wave gt (top + bottom) / 2) * window
-  let samples = length(above)
-  let rises = (above[1,samples - 1] gt above[0,samples - 2]) * window[0,samples - 2]
+  let upper = (wave gt (top + bottom) / 2) * window
+  let samples = length(upper)
+  let rises = (upper[1,samples - 1] gt upper[0,samples - 2]) * window[0,samples - 2]
   let count = mean(rises) * length(rises)
   let swing = top - bottom
   echo "charge $code {label} = $&charge"
@@ -151,7 +153,10 @@ def charge_table(found, code, vdd, groups):
         if missing:
             raise measure.MeasureError(f"the run printed no {', '.join(missing)} at code {code}")
         charge, swing, rises = (found[key] for key in keys)
-        capacitance = charge / (rises * swing) if rises > 0 and swing > 0.05 else None
+        # A node that only wiggles with its neighbours has no rises
+        if swing < SWING_LEAST:
+            rises = 0
+        capacitance = charge / (rises * swing) if rises > 0 else None
         rows.append((label, capacitance, swing, rises / PERIODS, charge * vdd / PERIODS))
     rest = (total - sum(row[4] for row in rows) * PERIODS / vdd) * vdd / PERIODS
     return rows, rest, total * vdd / PERIODS

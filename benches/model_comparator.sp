@@ -140,7 +140,9 @@ foreach side 1 -1
   let tbelow = -1
   meas tran tclock when v(clk)=$&half rise=3
   meas tran tlow when v(low)=$&half td=$&tclock
-  meas tran tbelow when v(below)=$&half rise=1 td=$&tclock
+  if $side lt 0
+    meas tran tbelow when v(below)=$&half rise=1 td=$&tclock
+  end
   if (tclock lt 0) or (tlow lt tclock)
     echo "decision missing on side $side"
     let failures = failures + 1

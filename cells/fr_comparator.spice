@@ -26,15 +26,6 @@ XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, slow input, low leakage
 .ends fr_comparator_nand3
 
-* Two-input NOR
-.subckt fr_comparator_nor2 A B Y VDD VSS wn=0.42 wp=0.84
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; minimum, light loads
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58} ; minimum, light loads
-XMPA MID A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.14} pd={2*wp+0.58} ps={2*wp+0.28} ; stacked pair at twice the NMOS
-XMPB Y B MID VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.14} pd={2*wp+0.58} ps={2*wp+0.28} ; stacked pair at twice the NMOS
-CY Y VSS 1f ; wire estimate
-.ends fr_comparator_nor2
-
 * Output gates
 * They sit after the latch and toggle once a period, so hvt PMOS cost little delay and cut
 * their leakage at ff and 85 C.
@@ -43,14 +34,6 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58} ; hvt, low leakage
 CY Y VSS 1f ; wire estimate
 .ends fr_comparator_out_inv
-
-.subckt fr_comparator_out_nand2 A B Y VDD VSS
-XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0588 pd=1.42 ps=0.70 ; minimum
-XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.70 ps=1.42 ; minimum
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; hvt, low leakage
-CY Y VSS 1f ; wire estimate
-.ends fr_comparator_out_nand2
 
 .subckt fr_comparator_out_nor2 A B Y VDD VSS wp=0.84
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
@@ -141,7 +124,7 @@ XB PLATE GATE VSS fr_comparator_cap16
 * and drops the DAC rails, and LATE starts the tail once the rails have fallen.
 XCK1 CLK CLKB VDD VSS fr_comparator_inv
 XCK2 CLKB CLKD VDD VSS fr_comparator_inv
-XCK3 CLKD LATE VDD VSS fr_comparator_inv wp=0.42
+XCK3 CLKD LATE VDD VSS fr_comparator_inv wp=0.42 ; minimum, drives one inverter
 
 * Tail gate, an inverter of LATE
 * The tail must not conduct before the DAC plates have moved, so it waits for LATE. Its
@@ -256,8 +239,8 @@ XMT TAIL TAILG FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMTL FOOT VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak on purpose, static gate costs no charge
 XM1 DP GP TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
 XM2 DM GM TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
-XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt leaves the pair headroom at 1.0 V and ss, minimum W for charge
-XM4 OUTM OUTP DM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt leaves the pair headroom at 1.0 V and ss, minimum W for charge
+XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt leaves the pair headroom at 1.0 V and ss, W 0.84 for matching there
+XM4 OUTM OUTP DM VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt leaves the pair headroom at 1.0 V and ss, W 0.84 for matching there
 XM5 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch PMOS, minimum W for charge
 XM6 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch PMOS, minimum W for charge
 XM7 OUTP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum
@@ -276,8 +259,8 @@ CTL TAIL VSS 1f ; wire estimate
 * delays ahead of LOW. Both strobes fall with the precharge while CLK is low.
 XOP OUTP ABOVE VDD VSS fr_comparator_out_inv wp=0.42
 XOM OUTM BELOW VDD VSS fr_comparator_out_inv wp=0.42
-XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2 wp=0.84
-XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2 wp=0.84
+XSR1 BELOW LOW LOWB VDD VSS fr_comparator_out_nor2 wp=0.84 ; stacked PMOS at twice the NMOS
+XSR2 ABOVE LOWB LOW VDD VSS fr_comparator_out_nor2 wp=0.84 ; stacked PMOS at twice the NMOS
 CLOW LOW VSS 3f ; wire estimate to the next cell
 CBELOW BELOW VSS 3f ; wire estimate to the next cell
 CABOVE ABOVE VSS 3f ; wire estimate to the next cell

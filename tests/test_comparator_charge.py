@@ -86,6 +86,13 @@ def test_node_without_rises_has_no_capacitance():
     assert dict((row[0], row[1]) for row in rows)["dp"] is None
 
 
+def test_wiggle_is_not_a_rise():
+    rows, rest, energy = split.charge_table(split.read_log(log(swings=(1.8, 0.06))), 0, 1.8, GROUPS)
+    found = {row[0]: row for row in rows}
+    assert found["dp"][1] is None and found["dp"][3] == 0
+    assert found["clkb"][3] == 1.0
+
+
 def test_no_toggle_fails():
     with pytest.raises(measure.MeasureError, match="toggle"):
         split.charge_table(split.read_log(log(toggled=0)), 0, 1.8, GROUPS)

@@ -65,19 +65,157 @@ The schematic, which has no plate or wire capacitance now, gives figures within 
 
 ## Comparator
 
-fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs are sampled onto about 1.09 pF (GP and GM) while CLK is low, and the decision is taken at the rising edge. The offset DAC and the hysteresis are MOM units (cap_vpp_01p8x01p8_m1m2_noshield, 0.78 fF) on GP and GM, whose plates are pulled from VDD to VSS by a rail after the sampling switches open, so the step is a capacitor ratio times VDD. A NOR latch holds the decision in LOW until the next edge, and RDY rises once LOW and LOWB hold the new decision.
+fr_comparator is a StrongARM latch on a native nfet_03v3_nvt pair. Both inputs are sampled onto about 1.09 pF (GP and GM) while CLK is low, and the decision is taken at the rising edge. The offset DAC and the hysteresis are MOM units (cap_vpp_01p8x01p8_m1m2_noshield, 0.78 fF) on GP and GM, whose plates are pulled from VDD to VSS after the sampling switches open, so the step is a capacitor ratio times VDD. The latch outputs drive two strobes through equal inverters, and a NOR latch holds the decision in LOW until the next edge.
 
 | port | direction | function |
 |---|---|---|
 | INP, INM | analog input | VOUT and VREF |
 | CLK | input | decides at the rising edge |
 | D0 to D6 | input | offset code, two's complement, a positive code raises the threshold |
-| HYST | input | high: threshold VREF + H while LOW is high and VREF - H while LOW is low |
+| HYST | input | high: threshold VREF + H while LOW is high and VREF - H while LOW is low. Low: no hysteresis |
 | LOW | output | high when INP was below the threshold at the last decision |
-| RDY | output | high once LOW holds the last decision, low while CLK is low |
+| BELOW | output | rises when the decision is INP below the threshold, two NOR delays ahead of LOW, and falls while CLK is low |
+| ABOVE | output | rises when the decision is INP above the threshold, and falls while CLK is low |
 | VDD, VSS | supply | VIN and ground |
 
-The macro ties HYST to the buffered EN pin, so the trim search (EN low) sees the offset code alone, and the logic drives D0 to D6 with the sign-extended TRIM.
+The macro ties HYST to the buffered EN pin, so the trim search (EN low) sees the offset code alone, and the logic drives D0 to D6 with the sign-extended TRIM. Each of LOW, BELOW and ABOVE drives one kit buf_1 and 3 fF of wire, and LOW also drives the CMP pin's buf_2 through its buf_1. The testbenches load the outputs the same way.
+
+### Timing
+
+Three inverters make the clock phases. CLKB opens the native sampling switches, and CLKD opens the lvt PMOS switches, ends the precharge and drops the DAC rails. LATE, one gate later, turns on the tail, so the pair integrates only once the plates have moved. Both strobes are low at every rising edge of CLK. BELOW sets LOW through LOWB, so it leads LOW by two NOR delays, and ABOVE clears LOW through one NOR. A decision taken within a fraction of a millivolt could raise both strobes for a while, so the logic qualifies a fire by ABOVE being low. With 0.1 mV of overdrive at ss_n40C_1v62 the lesser strobe rises only 3 mV and LOW settles 8.2 ns after CLK (table below).
+
+The positive DAC rail (RAILP) falls only while D6 is low and one of D0 to D5 is high, and the negative rail (RAILN) only while D6 is high, so at code 0 neither moves. The enable of RAILP comes from static gates on the code (hvt PMOS, L 0.5 um NMOS). Each hysteresis pair of units is driven by its own NAND of CLKD, HYST and LOW (or LOWB), so no rail moves while HYST is low.
+
+### Figures
+
+Figures from `signoff sim benches/review.toml comparator --corner CORNER` (benches/comparator.sp, schematic). Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32. The decision time runs from CLK to LOW at half supply with 1 mV of overdrive, and the input sits on the other side at the edge before, so LOW changes at the timed edge. The strobe lead runs from BELOW to LOW at half supply, the least over the three common modes. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period. Kickback is read on INM, which sits behind the 1 kohm source and 2 pF of VREF, in the same runs.
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| DAC step at 0.35 / 0.55 / 1.0 V | 1.284 / 1.282 / 1.270 mV | 1.252 / 1.252 / 1.247 mV | 1.253 / 1.246 / 1.224 mV |
+| DAC step spread over the common mode | 1.15% | 0.39% | 2.36% |
+| TRIM range (32 codes either side at 0.55 V) | +-41.0 mV | +-40.1 mV | +-39.9 mV |
+| hysteresis H, HYST high (after LOW high / low) | +2.58 / -2.66 mV | +2.50 / -2.58 mV | +2.50 / -2.58 mV |
+| threshold shift with HYST low | 0.04 mV | 0.04 mV | 0.04 mV |
+| decision, CLK to LOW at 1 mV overdrive, 0.35 / 0.55 / 1.0 V | 6.3 / 4.8 / 4.2 ns | 9.0 / 6.8 / 6.9 ns | 5.1 / 3.9 / 3.1 ns |
+| BELOW ahead of LOW, least | 353 ps | 730 ps | 227 ps |
+| decision at 0.1 mV overdrive, 0.55 V | 5.6 ns | 8.2 ns | 4.2 ns |
+| lesser strobe at 0.1 mV, peak / time above half supply | 4 mV / 0.00 ns | 3 mV / 0.00 ns | 20 mV / 0.00 ns |
+| kickback on VREF, peak / mean shift | 0.26 / 0.000 mV | 0.22 / 0.000 mV | 0.27 / 0.000 mV |
+| power, decision toggling, HYST low / high | 1.54 / 1.77 uW | 1.20 / 1.40 uW | 2.26 / 2.50 uW |
+
+The step's spread over the common mode is 1.15% at tt and 2.36% at ff, against 0.57% and 1.05% for the previous netlist. A code of 15 therefore moves the threshold by about 0.4 mV between 0.35 and 1.0 V at ff. The cause was not traced in a waveform. The mean shift of VREF is below the bench's printed resolution at every corner.
+
+### Charge per clock
+
+`signoff sim benches/review.toml comparator_charge --corner tt_27C_1v80` (benches/comparator_charge.py, schematic) splits the comparator's supply. Each node's pull-up devices (or the gate that drives it) get their own 0 V source from VDD in a copy of the cell, and the run takes eight periods at 0.55 V with HYST high and the input stepping 5 mV either side of the code's threshold, so that the decision alternates and the fire duty is one half. Energy is the node's supply charge times VDD per clock, and its capacitance is that charge over the node's rises and swing. The static gates, the plate holds and leakage are what remains on the common VDD, given in the last row but one. The same script with the device names of the previous netlist gave its columns, so the two netlists are compared on the same bench, window and loads.
+
+The previous netlist, with RDY and the hysteresis rail:
+
+| node | capacitance | swing | rises per clock | code 0 | code 15 |
+|---|---|---|---|---|---|
+| CLKD | 9.8 fF | 1.81 V | 1.00 | 31.9 fJ | 32.0 fJ |
+| DM | 7.5 fF | 1.90 V | 1.00 | 25.7 fJ | 25.3 fJ |
+| DP | 7.5 fF | 1.90 V | 1.00 | 25.7 fJ | 26.2 fJ |
+| RAILP | 7.6 fF | 1.85 V | 1.00 | 25.4 fJ | 92.2 fJ |
+| RAILH | 7.1 fF | 1.85 V | 1.00 | 23.5 fJ | 23.5 fJ |
+| RDY | 6.8 fF | 1.84 V | 1.00 | 22.5 fJ | 22.8 fJ |
+| LOW | 12.0 fF | 1.85 V | 0.50 | 20.0 fJ | 20.4 fJ |
+| CLKB | 5.2 fF | 1.86 V | 1.00 | 17.4 fJ | 17.4 fJ |
+| OUTP | 7.9 fF | 1.97 V | 0.50 | 14.0 fJ | 14.1 fJ |
+| OUTM | 7.9 fF | 1.97 V | 0.50 | 14.0 fJ | 14.0 fJ |
+| LOWB | 7.6 fF | 1.86 V | 0.50 | 12.8 fJ | 12.6 fJ |
+| TAILG | 3.4 fF | 1.87 V | 1.00 | 11.4 fJ | 11.4 fJ |
+| LATE | 2.6 fF | 1.94 V | 1.00 | 9.2 fJ | 9.2 fJ |
+| ABOVE | 4.8 fF | 1.93 V | 0.50 | 8.3 fJ | 8.3 fJ |
+| BELOW | 4.7 fF | 1.93 V | 0.50 | 8.3 fJ | 8.3 fJ |
+| BHP | 2.4 fF | 1.84 V | 1.00 | 8.0 fJ | 8.1 fJ |
+| BHM | 2.0 fF | 1.89 V | 1.00 | 6.7 fJ | 7.1 fJ |
+| READYA | 3.0 fF | 1.96 V | 0.50 | 5.4 fJ | 5.3 fJ |
+| READYB | 3.1 fF | 1.87 V | 0.50 | 5.2 fJ | 5.0 fJ |
+| RAILN |  | 0.06 V | 0 | 0.1 fJ | 0.1 fJ |
+| static gates, plate holds and leakage | | | | 7.4 fJ | 6.4 fJ |
+| total from VDD | | | | 302.8 fJ | 369.7 fJ |
+
+The first cut of this netlist, with the latch NMOS at W 0.42 um and otherwise as described above:
+
+| node | capacitance | swing | rises per clock | code 0 | code 15 |
+|---|---|---|---|---|---|
+| CLKD | 9.2 fF | 1.84 V | 1.00 | 30.6 fJ | 32.8 fJ |
+| DM | 7.3 fF | 1.89 V | 1.00 | 24.8 fJ | 24.2 fJ |
+| DP | 7.3 fF | 1.90 V | 1.00 | 24.8 fJ | 25.1 fJ |
+| LOW | 10.1 fF | 1.82 V | 0.50 | 16.6 fJ | 16.3 fJ |
+| CLKB | 4.1 fF | 1.91 V | 1.00 | 13.9 fJ | 13.9 fJ |
+| BHP | 4.0 fF | 1.88 V | 1.00 | 13.6 fJ | 12.8 fJ |
+| ABOVE | | | 0.50 | 13.2 fJ | 13.2 fJ |
+| BELOW | 8.0 fF | 1.83 V | 0.50 | 13.2 fJ | 13.1 fJ |
+| BHM | 3.8 fF | 1.88 V | 1.00 | 12.8 fJ | 12.9 fJ |
+| OUTP | 6.6 fF | 1.90 V | 0.50 | 11.2 fJ | 11.3 fJ |
+| OUTM | 6.6 fF | 1.90 V | 0.50 | 11.2 fJ | 11.1 fJ |
+| LATE | 2.7 fF | 1.95 V | 1.00 | 9.3 fJ | 9.4 fJ |
+| LOWB | 5.3 fF | 1.85 V | 0.50 | 8.9 fJ | 8.6 fJ |
+| TAILG | 2.1 fF | 2.01 V | 1.00 | 7.7 fJ | 7.8 fJ |
+| RAILN |  | 0.06 V | 0 | 0.1 fJ | 0.1 fJ |
+| RAILP |  | 0.06 V | 0 | 0.1 fJ | 92.1 fJ |
+| static gates, plate holds and leakage | | | | 4.8 fJ | 5.9 fJ |
+| total from VDD | | | | 216.9 fJ | 310.8 fJ |
+
+That run read the swing of ABOVE from a scratch vector of the same name, so its capacitance is left out, while its energy, taken from the split supply, is right. The script now names its scratch vectors apart from the fixture's nets.
+
+In the previous netlist a selected unit cost 36 nW, because RAILP moved at code 0 anyway and the code added only its plates. In the present one RAILP moves only with a code, so its own 28 fF (the rail, the 12 pass-gate diffusions on it and its driver) is charged to the first selected unit, and code 15 costs about 50 nW a unit on average.
+
+### Trim
+
+Eight mismatch samples (seeds 1 to 8, the corner's _mm models, schematic) are each trimmed at 0.55 V, 27 C and 1.8 V as the product does (`signoff sim benches/review.toml comparator_trim --corner CORNER --samples 8`, benches/comparator_trim.sp). VOUT is held 0.64 mV above VREF, half a nominal step, and the search tries each bit from the sign bit down and keeps the largest code that leaves LOW low, with HYST low. The die is then taken to the corner's temperature and supply with the code held, and its threshold found at the three common modes. The search runs on the corner's own process models at 27 C and 1.8 V, so a die's code can differ by one between the corner runs. `python3 benches/comparator_samples.py FOLDER` prints the tables.
+
+| sample | offset before trim at tt, 0.35 / 0.55 / 1.0 V | code at tt / ss / ff | after trim, tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|---|---|
+| 1 | -10.39 / -10.70 / -12.11 mV | 8 / 8 / 9 | -0.08 / -0.39 / -1.80 mV | -0.39 / -0.70 / -3.67 mV | 0.86 / 0.39 / -1.33 mV |
+| 2 | -1.48 / -1.64 / -2.58 mV | 1 / 1 / 2 | -0.23 / -0.39 / -1.33 mV | -0.08 / -0.23 / -1.95 mV | 0.70 / 0.70 / -0.08 mV |
+| 3 | -9.61 / -9.61 / -9.77 mV | 8 / 7 / 9 | 0.55 / 0.55 / 0.55 mV | -0.86 / -0.86 / -0.86 mV | 1.48 / 1.33 / 1.02 mV |
+| 4 | -6.33 / -6.48 / -7.11 mV | 5 / 5 / 6 | 0.23 / -0.08 / -0.70 mV | -0.23 / -0.39 / -1.95 mV | 1.33 / 1.17 / 0.55 mV |
+| 5 | 1.33 / 1.02 / 0.08 mV | -1 / -1 / -1 | 0.08 / -0.23 / -1.48 mV | 0.23 / -0.08 / -2.27 mV | 0.08 / -0.08 / -1.17 mV |
+| 6 | -4.14 / -3.98 / -3.52 mV | 3 / 3 / 3 | -0.23 / -0.08 / 0.39 mV | -0.39 / -0.23 / 0.70 mV | -0.23 / -0.23 / 0.23 mV |
+| 7 | -2.27 / -1.95 / -0.08 mV | 2 / 1 / 2 | 0.23 / 0.55 / 2.42 mV | -1.17 / -0.70 / 3.05 mV | 0.39 / 0.55 / 1.95 mV |
+| 8 | -7.73 / -7.73 / -7.73 mV | 6 / 5 / 7 | 0.08 / 0.08 / -0.08 mV | -1.33 / -1.33 / -1.33 mV | 0.86 / 0.86 / 0.86 mV |
+
+The offset before trim at 0.55 V is 4.16 mV sigma at tt (mean -5.14 mV). After trim the threshold at 0.55 V and tt is within 0.43 of the die's own step of VREF on every sample, so the search lands within half a step as intended. The worst threshold after trim at 1.0 V is +2.42 mV (sample 7) at tt, -3.67 mV (sample 1) at ss and +1.95 mV (sample 7) at ff, and at 0.35 V it is +0.55 mV (sample 3), -1.33 mV (sample 8) and +1.48 mV (sample 3). At ss_n40C_1v62 and 1.0 V common mode two samples miss the 3 mV of the error budget (-3.67 and +3.05 mV), so the comparator_trimmed row of benches/review.toml is not met there. The previous netlist, whose latch PMOS were W 0.84 um, reached 2.77 mV on its own eight dies at that corner. The latch PMOS at W 0.42 um most likely cost the margin, but no run with them back at W 0.84 um was made, and the dies of the two netlists are not the same draws.
+
+### Input range and start-up
+
+`signoff sim benches/review.toml comparator_range --corner CORNER` (benches/comparator_range.sp, schematic, code 0, HYST low) times the decision on its strobe at the third edge with 1 mV of overdrive at both ends of the common-mode range, and with VOUT at 0 and VREF at 0.35 V (start-up).
+
+| case | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| start-up, VOUT 0 V, VREF 0.35 V | 3.8 ns | 5.7 ns | 3.1 ns |
+| 0 V common mode, VOUT above | 21.6 ns | no decision (wrong) | 12.8 ns |
+| 0 V common mode, VOUT below | 21.6 ns | no decision | 12.8 ns |
+| 1.05 V common mode, VOUT above | 3.7 ns | 6.2 ns | 2.8 ns |
+| 1.05 V common mode, VOUT below | 3.7 ns | 6.2 ns | 2.8 ns |
+
+At ss_n40C_1v62 the pair gives no decision at 0 V common mode with 1 mV of overdrive, as in the previous netlist, so that case stays a listed miss and the range deck reports it as a failure there. VOUT passes through that range only in the first clocks of a start-up, when the overdrive is the whole of VREF, and the start-up case decides at every corner. At tt the 0 V case takes 21.6 ns, just over 20 ns, where the previous netlist took 24 ns. Between 0.35 and 1.05 V every decision at 1 mV of overdrive is taken within 9 ns at every corner.
+
+### Power budget
+
+The specification's comparator budget is 1.0 uW at the 0.55 V, 100 uA point at tt and code 0, plus 20 nW for each selected unit, and 1.5 uW at ff_85C_1v98. The present comparator takes 1.77 uW at tt with HYST high (1.54 uW with HYST low), 1.40 uW at ss_n40C_1v62 and 2.50 uW at ff_85C_1v98, leakage included (comparator bench, schematic, code 0), against 2.40, 1.87 and 3.53 uW for the previous netlist on the same bench. With the previous netlist the whole circuit's efficiency_055 run at tt gave 2.39 uW on its comparator branch, so the block figure stands for the whole-circuit one within 0.5%.
+
+The figure is not met. The attempts of this revision continue the numbering of the earlier ones below:
+
+7. Strobes in place of RDY, RAILP idle at code 0, each hysteresis pair on its own NAND, all four latch devices at W 0.42 um, and the tail taken from a slow inverter of CLKB with LATE removed: 1.65 uW at code 0 with HYST high (the charge bench's operating point, tt, schematic, one run outside the benches). Not kept, because the step at 1.0 V fell by 6% (the tail record below).
+8. The same with LATE back, which is the first cut of this revision: 1.73 uW (comparator_charge, tt, code 0), of which 217 fJ a clock against 303 fJ for the previous netlist. Not kept, because the trimmed threshold at ss and 1.0 V reached 4.9 mV (the latch record below).
+9. The latch NMOS back at W 0.84 um, the design in place: 1.77 uW at tt with HYST high and 2.50 uW at ff_85C_1v98 against 1.5 uW (comparator bench, schematic). It falls short for the reasons below, and its trimmed threshold at ss and 1.0 V still misses on two of eight dies (see Trim).
+
+The terms that remain are structural. CLKD carries 9 fF of gates (the four precharge PMOS, the two PMOS switches, the rail and hysteresis drivers and LATE), DP and DM are precharged and discharged in every clock (7 fF each), the strobes, LOW and LOWB with their receivers take about 50 fJ, and with the decision alternating the hysteresis pair is charged on both sides in every clock, because LOW changes while CLKD is still high. A 1.0 uW comparator (125 fJ a clock) needs a latch whose internal nodes are not precharged in every clock and a hysteresis select that holds through the evaluation, each with a mismatch run at the three corners. The cost of a code is not met either. RAILP and its 12 pass-gate diffusions (28 fF) move once any positive bit is selected, so code 15 adds about 50 nW a unit against the 20 nW of the budget, and a rail for each bit would be needed to bring a code's cost down to its own units.
+
+**The tail turned on ahead of the DAC plates.** With LATE removed and the tail switch driven by a slow inverter of CLKB, the tail conducted one gate before the rails fell. The pair then integrated part of the period on the gates as sampled, and the step at tt fell from 1.235 mV at 0.35 V to 1.211 mV at 0.55 V and 1.162 mV at 1.0 V (comparator bench, tt_27C_1v80, schematic). LATE is back, as a minimum inverter that loads only the tail gate's inverter, and the tail waits for it. A softer tail then made the step worse, not better, because the tail starts to conduct in weak inversion while its gate is still rising. On the nominal schematic at tt, bisected to 0.06 mV, the step at 0.35 and 1.0 V was 1.272 and 1.251 mV with a tail pull-up of L 4 um, 1.261 and 1.200 mV with L 8 um, and 1.286 and 1.276 mV with L 1 um, which is kept.
+
+**The smaller latch lost the trim at ss and 1.0 V.** With all four latch devices (XM3 to XM6) at W 0.42 um, the trimmed threshold at ss_n40C_1v62 and 1.0 V common mode was -4.92 mV on sample 1, where the search window ended, and +4.61 mV on sample 7 (comparator_trim, eight samples, schematic). At tt and ff the worst was 2.42 and 1.80 mV, within the 3 mV. The widening runs of the earlier netlist had shown that an imbalance of the latch NMOS counts most at ss and 1.0 V, while the latch PMOS count about an eighth as much. The latch NMOS are back at W 0.84 um, and the latch PMOS stay at W 0.42 um.
+
+**The device currents overstated the charge of each node.** Integrating the drain current that ngspice reports for each PMOS (`@m...[id]`) gave node rows that added up to 14 to 18% more than the comparator's supply charge. In a test of two inverters, the reported current of a 4 um PMOS integrated to 22% more than the current through a 0 V source in series with its source. The split therefore puts each group behind its own 0 V source, and its rows add up to the supply within the static gates' share.
+
+### Earlier netlists
+
+The figures and records below were taken on the netlist that this revision replaced. It raised RDY behind the SR latch in place of the strobes, moved its hysteresis units from a rail of their own (RAILH) through pass gates, let RAILP fall in every clock whenever D6 was low, and had latch devices (XM3 to XM6) of W 0.84 um. `make comparator` then ran benches/comparator.sh around benches/comparator.sp, and the trim rounded each die's offset over its own step.
 
 Figures from `make comparator` (benches/comparator.sh around benches/comparator.sp), schematic, with the lvt latch NMOS and RDY behind the SR latch. Each threshold is V(INP) - VREF found by bisection to 0.08 mV in runs of two clock periods, and the step is the difference between codes 16 and -16 over 32, so the step is resolved to 0.005 mV and its spread to about 0.4%. The decision time runs from CLK to RDY at half supply with 1 mV of overdrive, and the input sits on the other side at the edge before, so LOW changes at the timed edge. The ready margin runs from LOW within 10% of its new level to RDY at half supply, the least over the three common modes. Power is the average of the comparator's own supply over 8 whole periods at 0.55 V and code 0, with the input stepping 10 mV either side of the threshold so that LOW toggles in every period.
 
