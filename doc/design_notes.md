@@ -104,7 +104,7 @@ Figures from `signoff sim benches/review.toml comparator --corner CORNER` (bench
 | kickback on VREF, peak / mean shift | 0.26 / 0.000 mV | 0.22 / 0.000 mV | 0.27 / 0.000 mV |
 | power, decision toggling, HYST low / high | 1.54 / 1.77 uW | 1.20 / 1.40 uW | 2.26 / 2.50 uW |
 
-The step's spread over the common mode is 1.15% at tt and 2.36% at ff, against 0.57% and 1.05% for the previous netlist. A code of 15 therefore moves the threshold by about 0.4 mV between 0.35 and 1.0 V at ff. The cause was not traced in a waveform. The mean shift of VREF is below the bench's printed resolution at every corner.
+The step's spread over the common mode is 1.15% at tt and 2.36% at ff, against 0.57% and 1.05% for the previous netlist. A code of 15 therefore moves the threshold by about 0.4 mV between 0.35 and 1.0 V at ff. The cause was not traced in a waveform. The mean shift of VREF is below the bench's printed resolution at every corner. The model's deck (benches/model_comparator.sp through `run_comparator` of benches/model_blocks.py, tt, schematic, its own kit cells) gives `cmp_delay` 4.32 ns from CLK to LOW at 1 mV of overdrive, `cmp_strobe_lead` 346 ps, a step of 1.284 mV, a hysteresis of 2.58 mV and 0.166 pJ a clock (0.180 pJ with HYST high).
 
 ### Charge per clock
 
