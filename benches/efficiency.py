@@ -50,7 +50,7 @@ UNDRAWN_WIRES = {"clk", "rst_n", "en", "ratio0", "ratio1", "vref", "vout"} | {f"
 STATIC_WIRES = {f"dac{bit}" for bit in range(7)}
 
 # Comparator outputs, read from their receivers' outputs in logic.txt
-COMPARATOR_OUTPUTS = {"low", "rdy", "below", "above"}
+COMPARATOR_OUTPUTS = {"low", "below", "above"}
 
 SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 

@@ -241,8 +241,8 @@ XM1 DP GP TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58
 XM2 DM GM TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native pair, longest binned L
 XM3 OUTP OUTM DP VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt leaves the pair headroom at 1.0 V and ss, W 0.84 for matching there
 XM4 OUTM OUTP DM VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; lvt leaves the pair headroom at 1.0 V and ss, W 0.84 for matching there
-XM5 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch PMOS, minimum W for charge
-XM6 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; latch PMOS, minimum W for charge
+XM5 OUTP OUTM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch PMOS, W 0.84 for matching at ss and 1.0 V
+XM6 OUTM OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch PMOS, W 0.84 for matching at ss and 1.0 V
 XM7 OUTP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum
 XM8 OUTM CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum
 XM9 DP CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge, minimum

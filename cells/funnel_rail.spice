@@ -13,7 +13,7 @@ Xcore VIN VIN VIN VIN VSS VOUT VREF CLK RST_N EN RATIO0 RATIO1
 + RATIO0 RATIO1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CMP
 
 * comparator first, so a die's mismatch draw does not depend on the bench around it
-Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 en_buf low rdy VIN_CMP VSS fr_comparator
+Xcomparator VOUT VREF clk_core dac0 dac1 dac2 dac3 dac4 dac5 dac6 en_buf low below above VIN_CMP VSS fr_comparator
 
 * clock buffer
 Xclock CLK VSS VSS VIN_CELLS VIN_CELLS clk_core sky130_fd_sc_hd__clkbuf_1
@@ -30,7 +30,8 @@ Xtrim3 TRIM3 VSS VSS VIN_CELLS VIN_CELLS trim3_buf sky130_fd_sc_hd__buf_1
 Xtrim4 TRIM4 VSS VSS VIN_CELLS VIN_CELLS trim4_buf sky130_fd_sc_hd__buf_1
 Xtrim5 TRIM5 VSS VSS VIN_CELLS VIN_CELLS trim5_buf sky130_fd_sc_hd__buf_1
 Xlow low VSS VSS VIN_CELLS VIN_CELLS low_buf sky130_fd_sc_hd__buf_1
-Xrdy rdy VSS VSS VIN_CELLS VIN_CELLS rdy_buf sky130_fd_sc_hd__buf_1
+Xbelow below VSS VSS VIN_CELLS VIN_CELLS below_buf sky130_fd_sc_hd__buf_1
+Xabove above VSS VSS VIN_CELLS VIN_CELLS above_buf sky130_fd_sc_hd__buf_1
 Xcmp_pin low_buf VSS VSS VIN_CELLS VIN_CELLS CMP sky130_fd_sc_hd__buf_2
 
 * routed inputs of fr_control
@@ -38,16 +39,17 @@ Xcmp_pin low_buf VSS VSS VIN_CELLS VIN_CELLS CMP sky130_fd_sc_hd__buf_2
 * the SPEF of make flow (logic_replay_input lines of the power replay). OpenSTA
 * charges these nets to their drivers, which are here, so the replayed logic
 * power leaves them out.
-Cin_clk clk_core VSS 15.9f
-Cin_rst_n rst_n_buf VSS 2.7f
-Cin_en en_buf VSS 14.1f
-Cin_low low_buf VSS 10.6f
-Cin_rdy rdy_buf VSS 2.9f
-Cin_ratio0 ratio0_buf VSS 8.6f
-Cin_ratio1 ratio1_buf VSS 8.1f
+Cin_clk clk_core VSS 3.4f
+Cin_rst_n rst_n_buf VSS 2.1f
+Cin_en en_buf VSS 2.1f
+Cin_low low_buf VSS 6.0f
+Cin_below below_buf VSS 5.6f
+Cin_above above_buf VSS 5.8f
+Cin_ratio0 ratio0_buf VSS 2.7f
+Cin_ratio1 ratio1_buf VSS 2.7f
 Cin_trim0 trim0_buf VSS 0.2f
 Cin_trim1 trim1_buf VSS 0.2f
-Cin_trim2 trim2_buf VSS 0.3f
+Cin_trim2 trim2_buf VSS 0.2f
 Cin_trim3 trim3_buf VSS 0.2f
 Cin_trim4 trim4_buf VSS 0.2f
 Cin_trim5 trim5_buf VSS 0.3f
@@ -117,7 +119,8 @@ Cw_dac5 dac5 VSS 1.7f $ 20 um at 0.0857 fF/um
 Cw_dac6 dac6 VSS 1.7f $ 20 um at 0.0857 fF/um
 * comparator outputs to their receivers
 Cw_low low VSS 1.7f $ 20 um at 0.0857 fF/um
-Cw_rdy rdy VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_below below VSS 1.7f $ 20 um at 0.0857 fF/um
+Cw_above above VSS 1.7f $ 20 um at 0.0857 fF/um
 * clock, pin to the clock buffer and on to the comparator and the logic
 Cw_clk CLK VSS 3.4f $ 40 um at 0.0857 fF/um
 Cw_clk_core clk_core VSS 2.6f $ 30 um at 0.0857 fF/um
@@ -140,13 +143,13 @@ Cw_vref VREF VSS 3.4f $ 40 um at 0.0857 fF/um
 * logic boundary
 * The bridges only translate levels at cell outputs and inputs, so each one
 * sits between a kit cell and the cosimulated netlist.
-Areceive [clk_core rst_n_buf en_buf low_buf rdy_buf ratio0_buf ratio1_buf
+Areceive [clk_core rst_n_buf en_buf low_buf below_buf above_buf ratio0_buf ratio1_buf
 + trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf trim5_buf]
-+ [d_clk d_rst_n d_en d_cmp d_rdy d_ratio0 d_ratio1
++ [d_clk d_rst_n d_en d_low d_below d_above d_ratio0 d_ratio1
 + d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_trim5] fr_receive
 * d_cosim takes each vector port MSB first
 Acontrol [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_ratio1
-+ d_ratio0 d_rdy d_cmp d_en d_rst_n d_clk]
++ d_ratio0 d_above d_below d_low d_en d_rst_n d_clk]
 + [d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 + d_s10 d_s9p d_s9n d_s8 d_s7 d_s6p d_s6n d_s5p d_s5n d_s4p d_s4n d_s3p d_s3n
 + d_s2_5 d_s2_4 d_s2_3 d_s2_2 d_s2_1 d_s2_0 d_s1_5 d_s1_4 d_s1_3 d_s1_2 d_s1_1 d_s1_0] fr_logic

@@ -256,7 +256,7 @@ def test_a_netlist_without_wires_fails(tmp_path):
 def test_the_macro_carries_a_wire_on_every_listed_net():
     loads = efficiency.wire_loads(efficiency.TOP_NETLIST)
     enables = {"e" + gate[1:] for gate in efficiency.STRESS_VECTORS if gate.startswith("g")}
-    expected = enables | {f"dac{bit}" for bit in range(7)} | {"low", "rdy", "clk", "clk_core", "cmp", "vout",
+    expected = enables | {f"dac{bit}" for bit in range(7)} | {"low", "below", "above", "clk", "clk_core", "cmp", "vout",
                                                              "vref", "rst_n", "en", "ratio0", "ratio1"}
     expected |= {f"trim{bit}" for bit in range(6)}
     assert len(enables) == 25

@@ -42,8 +42,7 @@ Each length is the Manhattan route from the driving cell to the receiver, vertic
 | enables of S6N, S6P, S8 | logic | drivers above C2 | 513 to 527 um | 44.0 to 45.2 fF |
 | switch gates (25) | driver | gate pin, across the rails | 30 um | 2.6 fF |
 | DAC selects (7) | logic's output cells | comparator | 20 um | 1.7 fF |
-| LOW, RDY | comparator | receivers | 20 um | 1.7 fF |
-| BELOW, ABOVE (after the strobes are integrated) | comparator | receivers | 20 um | 1.7 fF |
+| LOW, BELOW, ABOVE | comparator | receivers | 20 um | 1.7 fF |
 | CLK | pin | clock buffer | 40 um | 3.4 fF |
 | clock, buffered | clock buffer | comparator and logic | 30 um | 2.6 fF |
 | RST_N, EN, RATIO0, RATIO1, TRIM0 to TRIM5 | pin | receivers | 40 um | 3.4 fF |
@@ -55,7 +54,7 @@ The existing Cin_* capacitors of the netlist carry the logic's own routed input 
 
 ## Switched wiring
 
-The efficiency post script (`benches/efficiency.py --table`) takes each wire out of the supply branch that charges it: the enables, the clock and CMP from the kit cells, the gate stubs from the drivers and LOW and RDY from the comparator. The pins, VREF and VOUT are charged from outside the macro or only add to the domain load, and the DAC selects hold still after reset, so these draw nothing in the window. An enable's swings are counted on its switch gate, because the driver turns each enable edge into one gate edge. The budget is 0.3 pJ per fired phase at 1.8 V.
+The efficiency post script (`benches/efficiency.py --table`) takes each wire out of the supply branch that charges it: the enables, the clock and CMP from the kit cells, the gate stubs from the drivers and LOW, BELOW and ABOVE from the comparator. The pins, VREF and VOUT are charged from outside the macro or only add to the domain load, and the DAC selects hold still after reset, so these draw nothing in the window. An enable's swings are counted on its switch gate, because the driver turns each enable edge into one gate edge. The budget is 0.3 pJ per fired phase at 1.8 V.
 
 | run | ratio | wiring | per fired phase | at 1.8 V |
 |---|---|---|---|---|
