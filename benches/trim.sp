@@ -91,19 +91,38 @@ repeat 6
   * apply the next trial in two's complement, each pin with a 1 ns edge 5 ns on
   let pattern = trial + 32 - 64 * floor((trial + 32) / 64)
   let previous = tried + 32 - 64 * floor((tried + 32) / 64)
-  let t_edge = time[n - 1] + 5n
-  let t_done = t_edge + 1n
+  let new_levels = vector(6)
+  let old_levels = vector(6)
   let b = 0
   repeat 6
-    let bitvalue = floor(pattern / 2) * 2
-    let level = (pattern - bitvalue) * supply
-    let old_bit = floor(previous / 2) * 2
-    let old_level = (previous - old_bit) * supply
-    alter @vtrim$&b[pwl] = [ 0 $&old_level $&t_edge $&old_level $&t_done $&level ]
+    let new_levels[b] = (pattern - 2 * floor(pattern / 2)) * supply
+    let old_levels[b] = (previous - 2 * floor(previous / 2)) * supply
     let pattern = floor(pattern / 2)
     let previous = floor(previous / 2)
     let b = b + 1
   end
+
+  * alter takes no indexed vector in its list, so each level is a scalar
+  let t_edge = time[n - 1] + 5n
+  let t_done = t_edge + 1n
+  let n0 = new_levels[0]
+  let n1 = new_levels[1]
+  let n2 = new_levels[2]
+  let n3 = new_levels[3]
+  let n4 = new_levels[4]
+  let n5 = new_levels[5]
+  let o0 = old_levels[0]
+  let o1 = old_levels[1]
+  let o2 = old_levels[2]
+  let o3 = old_levels[3]
+  let o4 = old_levels[4]
+  let o5 = old_levels[5]
+  alter @vtrim0[pwl] = [ 0 $&o0 $&t_edge $&o0 $&t_done $&n0 ]
+  alter @vtrim1[pwl] = [ 0 $&o1 $&t_edge $&o1 $&t_done $&n1 ]
+  alter @vtrim2[pwl] = [ 0 $&o2 $&t_edge $&o2 $&t_done $&n2 ]
+  alter @vtrim3[pwl] = [ 0 $&o3 $&t_edge $&o3 $&t_done $&n3 ]
+  alter @vtrim4[pwl] = [ 0 $&o4 $&t_edge $&o4 $&t_done $&n4 ]
+  alter @vtrim5[pwl] = [ 0 $&o5 $&t_edge $&o5 $&t_done $&n5 ]
   let k = k + 1
 end
 

@@ -2,9 +2,12 @@
 
 // Throttle levels 0 to 14 are the codes 1, 2, 3, 4, 6, 8, 10, 12, 14, 16, 20,
 // 24, 32, 48 and 63. The light-load level of each ratio is the floor of its
-// throttle and the strongest level its ceiling, and a climb from the floor
-// goes straight to the rated level. The light-load levels aim at a packet
-// under 5 pC at 5 uA, and the rated levels at 18 to 25 pC at 100 uA at tt.
+// throttle and the strongest level its ceiling. On 1/2 and 1/3 the second
+// fired period of a burst below the rated level jumps to it, and 1/4 and
+// 2/3 climb one level at a time, so their rated levels only mark a rated
+// phase for the load sweep. The rated levels aim at 18 to 25 pC at 100 uA
+// at tt, and the light-load levels at a packet that crosses the hysteresis
+// band in two phases at ss, which takes it past 5 pC at ff.
 package fr_levels;
 
   localparam int RATED_QUARTER = 12;

@@ -178,14 +178,13 @@ module fr_control_tb;
 
   // Level of the k-th fired period of a burst that starts at level 0, with
   // every rated and light-load level at 0
-  // On 1/2 and 1/3 the second fired period climbs one level. From the
-  // third on each fired phase that closes S1 or S2 climbs one more, as does
-  // every phase of 1/4 and 2/3.
+  // With the rated level at the light-load level no jump is left, so from
+  // the third fired period on each phase that closes S1 or S2 climbs one
+  // level, as does every phase of 1/4 and 2/3.
   function automatic int walk_level(input logic [1:0] r, input int k);
     int phases = (r == QUARTER) ? 3 : (r == HALF) ? 4 : 2;
     int level = 0;
     logic [10:1] s;
-    if (k >= 2 && (r == THIRD || r == HALF)) level = 1;
     for (int j = 2; j < k; j++) begin
       s = phase_switches(r, j % phases);
       if (s[1] || s[2] || r == QUARTER || r == TWO_THIRDS) level++;
@@ -241,8 +240,8 @@ module fr_control_tb;
     idle_periods(2);
 
     // Walk every ratio through two cycles of a long burst
-    // The third phase of a burst on 1/2 and 1/3 runs one level up, and the
-    // level climbs again after each later phase that closes S1 or S2.
+    // The fourth phase of a burst runs one level up, and the level climbs
+    // again after each later phase that closes S1 or S2.
     for (int i = 0; i < 4; i++) begin
       logic [1:0] r;
       int phases;
@@ -394,7 +393,7 @@ module fr_control_tb;
     run_period(1'b1, 1, 0);
     expect_phase("slow decision to fire with both strobes at once runs phase 2 in the low half", HALF, 1, level_code(0));
     run_period(1'b1, 1, 1);
-    expect_phase("slow decision with ABOVE first runs phase 3 in the low half", HALF, 2, level_code(1));
+    expect_phase("slow decision with ABOVE first runs phase 3 in the low half", HALF, 2, level_code(0));
     check("slow decisions start no phase while CLK is high", high_phases == 1,
           $sformatf("%0d periods with a high-half phase", high_phases));
     run_period(1'b0, 1, 0);

@@ -186,8 +186,8 @@ module fr_logic_bench;
 
   // Step the expected state at each rising edge
   // The rules: a fired period after two fired periods climbs one level if it
-  // closed S1 or S2 (any phase of 1/4 and 2/3), the second fired period at
-  // the light-load level of 1/2 and 1/3 jumps to the rated level, and an idle period after
+  // closed S1 or S2 (any phase of 1/4 and 2/3), the second fired period
+  // below the rated level of 1/2 and 1/3 jumps to it, and an idle period after
   // an idle period falls one level, down to the light-load level.
   always @(posedge clk) begin
     logic fired;
@@ -206,9 +206,8 @@ module fr_logic_bench;
         level = light[ratio];
         ratio_held = ratio;
       end else if (cmp) begin
-        if (once && (twice && throttled || jumps(ratio_held) && level == light[ratio_held]) && level < STRONGEST)
-          level = (jumps(ratio_held) && level == light[ratio_held] && rated[ratio_held] > level) ?
-                  rated[ratio_held] : level + 1;
+        if (once && (twice && throttled || jumps(ratio_held) && level < rated[ratio_held]) && level < STRONGEST)
+          level = (jumps(ratio_held) && level < rated[ratio_held]) ? rated[ratio_held] : level + 1;
       end else if (!once && level > light[ratio_held]) begin
         level--;
       end
@@ -337,14 +336,14 @@ module fr_logic_bench;
           $sformatf("mean %.2f mV from VREF", (mean - reference) * 1e3));
 
     // Check the climb that the rule promises
-    // Only a step that finds the light-load level of 1/2 or 1/3 jumps to the
-    // rated level.
+    // On 1/2 and 1/3 a step that finds the level below the rated level jumps
+    // to it.
     // From a higher level, which a light-load burst of two phases leaves for a
     // few clocks, the level climbs one step at a time until the load is carried,
     // and check_rules follows that period by period.
     check($sformatf("%s climbs to a level that carries %.0f uA", name, rated_load * 1e6),
           fire_rate < 0.9 && peak_level != UNLOADED
-          && (level_at_step != light[code] || !jumps(code) || peak_level >= rated[code]),
+          && (!jumps(code) || peak_level >= rated[code]),
           $sformatf("fire rate %.2f, level %0d at the step, highest level %0d", fire_rate, level_at_step,
                     peak_level));
 
@@ -437,7 +436,8 @@ module fr_logic_bench;
     check("RATIO is ignored while EN is high", dut.sequencer.ratio_q === THIRD && ratio_held == THIRD);
     check_rules("ratio change");
 
-    // Drop EN in the middle of a fired period at rated load
+    // Drop EN in the middle of a fired period at rated load, with the counts
+    // or the level away from zero
     // The counts clear while EN is low, so the first phase after EN runs at
     // the light-load code and starts no jump.
     start(HALF, 1.8, 0.55);
@@ -447,7 +447,7 @@ module fr_logic_bench;
     for (int period = 0; period < 40 && code == 0; period++) begin
       @(posedge clk);
       #30;
-      if (ctl_out[24:0] != 0 && dut.burst.once) code = 1;
+      if (ctl_out[24:0] != 0 && (dut.burst.once || dut.burst.height != 0)) code = 1;
     end
     en = 1'b0;
     #1 check("EN low mid-burst opens every switch at once", code == 1 && ctl_out[24:0] === '0,

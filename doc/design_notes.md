@@ -548,6 +548,27 @@ Two cells could still be cut: the arming flop's clock (0.17 uW), which a gate on
 
 **The arming flop's tie cell left a net without parasitics.** The flop's data was a conb_1 tie, whose net the SPEF does not annotate, and the replay refuses an unannotated driver. The flop now takes run_n, which is high whenever it is clocked.
 
+### Light-load rule
+
+The accuracy row samples 5 uA and the rated load, and a light-load phase can carry less than the comparator's band. The rule was therefore worked on the model first, over the whole load range. Each point below is one model run (`model/fr_model_tb.sv` with the packet probe, started at VOUT = VREF, 5 to 40 us, 5 to 80 us below 3 uA) at the table point of each ratio, with the parameters of the block runs at each sign-off corner (`signoff sim benches/review.toml model_parameters --corner C`). `make load-sweep` runs the same sweep (`benches/load_sweep.py`), and it counts a point as a miss when its mean is more than 6 mV from VREF, or when a load of 5 uA or less fires a phase at the rated code or above. The load step is the model with 100 mV of 2 MHz ripple and a 5 to 100 uA step placed at eight times over a microsecond, on 1/2 at tt and ss and on 1/3 at ff.
+
+| rule | worst mean, 1 uA to rated, three corners | rated phases at 5 uA or less | worst load step |
+|---|---|---|---|
+| the rule before this revision | +10.7 mV (2/3 at 50 uA, ff) | 1/4, 1/2 and 2/3 at ss | -31.6 mV (tt) |
+| every light-load level one higher | +7.8 mV (2/3 at 37.5 uA, ff) | 1/4, 1/2 and 2/3 at ss | -26.7 mV (tt) |
+| the same, and the jump from the light-load level at the third fired period on 2/3 and the fourth on 1/4 | +5.9 mV (1/2 at 25 uA, tt) | 1/2 at ss | -26.7 mV (tt) |
+| the same, the jump on 1/2 and 1/3 only, the rule in place | +5.9 mV (1/2 at 25 uA, tt) | 1/2 at ss | -26.7 mV (tt) |
+
+The levels are the light-load level of each ratio, codes 4 on 1/4, 1/3 and 2/3 and 3 on 1/2. On 1/4 and 2/3 a jump that waits for the fourth fired period is no jump at all, because the climb of one level from the third fired period comes first, so the rule in place drops the jump on those ratios and climbs one level at a time there. On 1/2 and 1/3 the jump stays at the second fired period, which the load step at 0.55 V needs.
+
+Three rules that were tried on the model and not kept:
+
+1. A fall of one level for each idle run, in place of one for each idle period after the first: the load step improved to -16.8 mV, because the level stays high at 5 uA, but 2/3 at 1 uA sat +8.2 mV high and 1/4 and 2/3 missed at several mid loads, because after a jump the level needs many bursts to come down.
+2. No jump at all, and a climb of two levels for every fired period from the second: the worst mean fell to +5.2 mV, but the load step reached -38.5 mV.
+3. A light-load level that adapts, raised by one when a burst at it reaches the jump and lowered by one after a single-phase burst: -34.3 mV at ss on the load step, with no better mean.
+
+Raising the light-load level of 1/2 to code 4 as well removed the last rated phase at 5 uA at ss (+0.45 mV there) and gave +5.1 mV at worst over the load range, but the load step at ss grew to -30.8 mV. At 5 uA the level then sits at its light-load level, where the step has to start from, while with code 3 a three-phase light-load burst at ss leaves the level raised for a few clocks. On 1/2 at ss_n40C_1v62 a light-load burst at 5 uA therefore still fires its third phase at the rated code (12) in the model, and the rule is not met there. The packet at ff grows with the higher light-load levels: 7.5 pC on 1/4 (phase 3 15 pC) and 16 pC on 2/3 (phase 1) at 5 uA, against the 5 pC budget, with the mean within 3.6 mV of VREF there.
+
 ### Flow and logic benches
 
 The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`, which runs `flow/run.sh` into build/flow). The flow takes the netlist that `make synth` writes, so the hand-placed kit cells reach the layout, and the gate-level testbench and the power replay check the very cells that are routed. It repairs at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) corners with a 0.1 ns hold margin, and `benches/logic_flow.py` then times the routed netlist with its OpenRCX SPEF in OpenSTA, one corner at a time, with 5% early and late derates from `flow/fr_control.sdc`. The figures below are from `python3 benches/logic_flow.py` after `make flow` on the logic off the free-running clock.
