@@ -1,7 +1,7 @@
 funnel-rail design review
 =========================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4, a review of the plan for closing the corners, drawing the stage and building the model added cases S1 to S7, and an independent review of the burst-control rule that replaced the first cut's added cases B1 to B5. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and it was fixed afterwards. A second review of the fixed plan added cases C1 to C4, a review of the plan for closing the corners, drawing the stage and building the model added cases S1 to S7, and an independent review of the burst-control rule that replaced the first cut's added cases B1 to B5. A review of the built design added cases D1 to D11, a review of the plan revised from them added E1 to E5, and an independent review of the revised comparator, logic and light-load rule, which worked cases through the change with small models of its own, added F1 to F5. Each finding below gives the failing case, its severity, the fix, and the run that covers it. A run marked pending is on the pending list (signoff/pending) and is not yet part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,108 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Minor
      - None yet. The datasheet's ratio table changes ratio only with VREF or the supply, and a change of VREF is a start-up of the new output.
      - ``make ratio-change`` runs 1/2 to 1/3 at 0.55 V only; 2/3 to 1/4 is not run.
+   * - D1
+     - The logic's power came from the tt 25 C Liberty at every corner, so its leakage at ff (1.3 uW in ff_100C_1v95) was left out, and efficiency_035 at ff rested on that.
+     - Serious
+     - The replay reads the Liberty nearest the run's corner (ss_n40C_1v60, tt_025C_1v80, ff_100C_1v95) and prints the logic's dynamic and leakage power apart. The ff file is 15 C hotter than the corner. Under this count efficiency_035 at ff fell from 45.6% to 42.42% on the design before this revision.
+     - ``efficiency_035``, ``efficiency_055`` and ``noload`` at three corners (logic_dynamic_uw, logic_leakage_uw), and tests/test_accounting.py.
+   * - D2
+     - No top-level net carried a wire load, although the upper row's enables run about 500 um.
+     - Serious
+     - A floorplan (doc/floorplan.md) gives each top-level net's length, and cells/funnel_rail.spice carries a wire capacitor on every net at 0.0857 fF/um. The wiring is a term of the loss table: 0.26 pJ a fired phase on 1/2 at tt against 0.3 pJ, and 0.33 to 0.43 pJ on 1/4 and 1/3, which miss. A 110 um channel between the arrays was drawn and signed off (SIGNOFF PASS), but it moved the lower row's enables as far as it brought the upper row's in and was not kept.
+     - ``efficiency_055`` and ``efficiency_035`` (wiring_power_uw, wiring_pj_per_phase). The wiring on 1/4 and 1/3 is open.
+   * - D3
+     - The comparator spent about 300 fJ a decision against 125 fJ, and each selected DAC unit added about 0.78 fF of switched charge.
+     - Serious
+     - BELOW and ABOVE strobes in place of RDY, DAC rails that stay still at code 0, a hysteresis pair on its own gates and smaller latch PMOS kept at W 0.84 um for matching. 1.80 uW at tt on the efficiency_055 run against 1.0 uW, and 2.50 uW at ff on the comparator bench against 1.5 uW. Three attempts are recorded in the design notes, and the budget is open.
+     - ``efficiency_055`` (comparator_power_uw), ``comparator`` and ``comparator_charge`` in benches/review.toml.
+   * - D4
+     - Three logic cells on the free-running clock took 1.5 uW before any useful work.
+     - Serious
+     - No logic cell sees CLK except the fire gate. The pointer moves on fire's falling edge and the run counts on fire or the idle strobe. The routed logic takes 4.29 uW at 0.55 V and 100 uA on the efficiency_055 run at tt against 2.0 uW, 6.2 uW on 1/4 at 0.35 V against 4.5 uW (model activity, `make logic-power`) and 0.45 uW idle against 0.9 uW. The record of the last decision still toggles in most periods at rated load. The rated-load budgets are open.
+     - ``efficiency_055``, ``efficiency_035``, ``noload``, ``make logic-power``, ``logic_bench``, ``logic_reset``, ``make logic-gate-test`` and ``flow``.
+   * - D5
+     - The trim search kept the largest code with CMP low, so a trimmed threshold landed 0 to 1 step below VREF, and the load-step margins rested on an untrimmed die.
+     - Serious
+     - The search runs with VOUT held 0.6 mV above VREF (benches/trim.sp, the datasheet's procedure), so the threshold lands within half a step. The trim pins change through 1 kohm with a 1 ns edge.
+     - ``regulation`` (trim_code), ``comparator_trim`` in benches/review.toml (residual in steps), and ``make step-sweep`` on the nominal die, whose search gives code 0.
+   * - D6
+     - A light-load burst on 2/3 at ss and on 1/4 could fire a phase at the rated level and overshoot by 20 to 28 mV.
+     - Serious
+     - Every light-load level is one level higher, and 1/4 and 2/3 climb one level at a time with no jump. On the model no load at or below 5 uA fires a rated-level phase on 1/4, 1/3 or 2/3 at any corner. On 1/2 at ss a three-phase light-load burst still fires its third phase at the rated code, which the load step at 0.55 V needs, so the finding stays open there.
+     - ``make load-sweep`` (model at three corners, transistors at tt and ff), ``make weak-light`` and ``regulation``.
+   * - D7
+     - A change of ratio into 1/4 starts from stale capacitor voltages, about +28 mV in the first phase 3 by hand and -43.6 mV in the model from 2/3.
+     - Serious
+     - None yet.
+     - Open: 1/2 into 1/4 and 2/3 into 1/4 on transistors at tt are not run.
+   * - D8
+     - RATIO and TRIM were ideal sources, and the trim search stepped TRIM by alter.
+     - Minor
+     - The harness drives RATIO and TRIM through 1 kohm with 1 ns edges, and the trim search sets each pin's edge through its own source.
+     - Every bench that uses benches/harness.spice, and ``regulation``.
+   * - D9
+     - The measurement code behind four binding figures had no tests.
+     - Minor
+     - Known-answer tests of the efficiency post script's operating point and no-load arithmetic, the quarter bench's gain, the regulation bench's trim-code parse and the load sweep, with both orders where a worst is picked and garbled inputs that fail.
+     - tests/test_accounting.py, tests/test_regulation.py, tests/test_load_sweep.py.
+   * - D10
+     - The constraints cut the clock's arc through the fire gate.
+     - Minor
+     - Fire is a generated clock in flow/fr_control.sdc, no arc through the fire gate is cut, and each exception carries its reason.
+     - ``flow`` (slack at both corners). F2 finds what the constraints still leave out.
+   * - D11
+     - Accuracy was shown at two loads only, and bursts of one or two phases above the light-load level sit half a packet high.
+     - Serious
+     - The light-load levels and the rule above. The model's worst mean from 1 uA to rated load is 5.7 mV at the three corners.
+     - ``make load-sweep``.
+   * - E1
+     - Trim fingers on the native pair are about 4.5 mV, three times the step.
+     - Serious
+     - The MOM DAC stays, and its cost is budgeted per code. A selected code still costs about 50 nW a unit against 20 nW, because the positive rail moves as soon as any bit is set.
+     - ``comparator`` and ``comparator_charge`` at codes 0 and 15. The per-code budget is open.
+   * - E2
+     - The throttle cannot fall without a free-running clock.
+     - Serious
+     - The fall counts idle periods at the end of the idle strobe (ABOVE and not LOW), gated off at the light-load level, the climb counts fired periods on fire's falling edge, and both clear while EN is low.
+     - ``logic_bench`` (fall to the light-load level at 5 uA, level clock still there), ``make logic-test``.
+   * - E3
+     - Comparing neighbouring codes cannot end the search within half a step.
+     - Serious
+     - VOUT is held half a nominal step above VREF during the search.
+     - As D5.
+   * - E4
+     - A slow decision can raise BELOW and ABOVE together.
+     - Minor
+     - ABOVE blocks both terms of fire. On the comparator at ss with 0.1 mV of overdrive the lesser strobe peaks at 3 mV, so both strobes never rise together there.
+     - ``make logic-test`` (slow decisions), ``comparator`` at ss (strobe overlap). F1 works the case further.
+   * - E5
+     - The fixed budget at 0.35 V was inconsistent.
+     - Minor
+     - The logic's budget there is 4.5 uW and the fixed budget 6 uW.
+     - ``efficiency_035`` loss table.
+   * - F1
+     - A slow decision in which BELOW rises before ABOVE by more than an inverter delay fires a runt phase and a second phase in one period, and steps the pointer twice (Icarus, with strobes timed by hand).
+     - Serious
+     - None in the logic. On the transistor comparator the lesser strobe of a decision at 0.1 mV at ss peaks at 3 mV, because the latch's outputs regenerate before either falls to an inverter's threshold, so the case needs strobes that the comparator does not make. A mutual-exclusion element between the latch and the strobe inverters would remove it for any comparator.
+     - ``comparator`` at ss (strobe overlap at 0.1 mV). Open until the comparator is drawn and extracted.
+   * - F2
+     - The enables of the a22o count gates are not timed. A fall enable launched on fire's falling edge settles 2.0 to 3.7 ns after CLK at ss, while the constraints allow the idle strobe from 2 ns, so a level could fall one period early.
+     - Serious
+     - None yet. The comparator's fastest decision at large overdrive (comparator_range, start-up case) is 6.07 ns at ss and 3.27 ns at ff, and at 1 mV at 1.05 V 2.93 ns at ff, so the strobe arrives after the enable at every corner run, with about 2.4 ns to spare at ss. The margin is not in the constraints, and the pointer's gate check is taken against fire's clock-low edge.
+     - Open: explicit constraints on the enable pins of the count gates.
+   * - F3
+     - The 5 to 100 uA step at 0.55 V reaches the rated level in the third fired period, which by hand gives -30.1 mV on 1/2 and -32.6 mV on 1/3 in the worst placement before ripple.
+     - Serious
+     - The light-load levels one higher. On transistors line_load_step gives 23.5, 25.4 and 23.4 mV at ss, tt and ff, within the 27 mV aim.
+     - ``line_load_step`` at every corner and ``make step-sweep`` at ss and ff.
+   * - F4
+     - The jump came only from the light-load level itself, so a step that finds the level one above it climbed one level a clock (-65 mV by hand on 1/3).
+     - Minor
+     - On 1/2 and 1/3 the jump now comes from any level below the rated level. The model's load sweep and load step did not move.
+     - ``logic_bench`` (climb check), ``make load-sweep``.
+   * - F5
+     - The level package's comment was stale, and D5 equals D6 for every code, so the positive side's 32-unit DAC group is never selected.
+     - Minor
+     - The comment is corrected. The DAC group stays until the comparator is drawn.
+     - None.

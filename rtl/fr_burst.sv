@@ -106,17 +106,17 @@ module fr_burst #(
 
   // Choose the next level
   // A fired period climbs one level when it closed S1 or S2 (any phase on
-  // 1/4 and 2/3) and the two periods before it fired. On 1/2 and 1/3 it
-  // jumps from any level below the rated level to the rated level when the
-  // period before it fired, so that a load step at 0.55 V is met within
-  // three clocks, also from a level that a light-load burst has raised. On 1/4 and 2/3 a light-load phase can carry less than the
-  // hysteresis band at ss, and a jump there would fire a rated phase inside
-  // a light-load burst, so these climb one level at a time. An
+  // 1/4 and 2/3) and the two periods before it fired. On 1/4, 1/3 and
+  // 1/2 it jumps from any level below the rated level to the rated level
+  // when the period before it fired, so that a load step is met within three
+  // clocks and rated-load packets stay large. On 2/3 a light-load phase can
+  // carry less than the hysteresis band at ss, and a jump there would fire a
+  // rated phase inside a light-load burst, so 2/3 climbs one level at a time. An
   // idle period falls one level when the period before it was idle, down to
   // the light-load level. A fall needs once low, so climb is low at every
   // fall and selects the step at either edge. once itself toggles in most
   // periods at rated load, and selecting on it would toggle the whole step.
-  assign jumps = ratio_q == 2'b01 || ratio_q == 2'b10;
+  assign jumps = ratio_q != 2'b11;
   assign climb = once & (twice & throttled | jumps & height < jump) & height < ceiling;
   assign fall = !once & height != 4'd0;
   assign height_next = !climb ? height - 4'd1 : (jumps && height < jump) ? jump : height + 4'd1;

@@ -181,13 +181,13 @@ module fr_logic_bench;
   end
 
   function automatic bit jumps(input logic [1:0] code);
-    return code == THIRD || code == HALF;
+    return code != TWO_THIRDS;
   endfunction
 
   // Step the expected state at each rising edge
   // The rules: a fired period after two fired periods climbs one level if it
   // closed S1 or S2 (any phase of 1/4 and 2/3), the second fired period
-  // below the rated level of 1/2 and 1/3 jumps to it, and an idle period after
+  // below the rated level of 1/4, 1/3 and 1/2 jumps to it, and an idle period after
   // an idle period falls one level, down to the light-load level.
   always @(posedge clk) begin
     logic fired;
@@ -336,8 +336,8 @@ module fr_logic_bench;
           $sformatf("mean %.2f mV from VREF", (mean - reference) * 1e3));
 
     // Check the climb that the rule promises
-    // On 1/2 and 1/3 a step that finds the level below the rated level jumps
-    // to it.
+    // On 1/4, 1/3 and 1/2 a step that finds the level below the rated level
+    // jumps to it.
     // From a higher level, which a light-load burst of two phases leaves for a
     // few clocks, the level climbs one step at a time until the load is carried,
     // and check_rules follows that period by period.

@@ -61,16 +61,16 @@ The bottom of each span is set by the light-load packet, which overshoots where 
 
 ## Operation
 
-EN low opens every switch, and the comparator keeps deciding, so that CMP can be used for the trim. While EN is low, and at the first rising edge of CLK after RST_N rises, the logic loads RATIO. The first phase after EN rises starts at a rising edge of CLK, at the first phase of the ratio and at the ratio's light-load throttle level. You can therefore tie EN high and start the converter with RST_N alone.
+EN low opens every switch at once, clears the burst state and turns the comparator's hysteresis off, and the comparator keeps deciding, so that CMP can be used for the trim. RATIO is taken while EN is low or RST_N is low. The first phase after EN rises waits for the comparator's next decision to fire, and runs the first phase of the ratio at its light-load throttle level. You can therefore tie EN high and start the converter with RST_N alone.
 
-At each rising edge the comparator compares VOUT with VREF plus its trim and a hysteresis of about 2.6 mV, whose sign follows the last decision. If VOUT is low, the next phase of the ratio closes until the next rising edge. The throttle level of the input switches persists from burst to burst. It jumps from the light-load level to the rated level at the second fired clock of a burst, climbs one level at each further fired clock after two fired clocks in a row, and falls one level at each idle clock after an idle clock, down to the light-load level. The table gives the levels as throttle codes (weights of the six input segments).
+At each rising edge the comparator compares VOUT with VREF plus its trim and a hysteresis of about 2.6 mV, whose sign follows the last decision. If VOUT is low, the next phase of the ratio closes about 5 ns later and stays closed until the next rising edge. No logic cell runs from the free-running clock: the phase pointer moves at the end of each fired period, and the burst counts move at the end of a fired period or of an idle decision. The throttle level of the input switches persists from burst to burst. On 1/2 and 1/3 it jumps to the rated level at the second fired clock of a burst that finds it below the rated level, so that a load step at 0.55 V is met within three clocks. On 1/4 and 2/3 it climbs one level at a time, because a light-load phase there can carry less than the hysteresis band at the slow corner. On every ratio it climbs one level at each further fired clock after two fired clocks in a row, and falls one level at each idle clock after an idle clock, down to the light-load level. The table gives the levels as throttle codes (weights of the six input segments).
 
 | ratio | light-load code | rated code | strongest code |
 |---|---|---|---|
-| 1/4 | 3 | 32 | 63 |
-| 1/3 | 3 | 24 | 63 |
-| 1/2 | 2 | 12 | 63 |
-| 2/3 | 3 | 16 | 63 |
+| 1/4 | 4 | 32 (no jump) | 63 |
+| 1/3 | 4 | 24 | 63 |
+| 1/2 | 3 | 12 | 63 |
+| 2/3 | 4 | 16 (no jump) | 63 |
 
 To change the ratio, drive EN low for at least one clock, change RATIO, and drive EN high again. VOUT is not regulated while EN is low, so it falls by the load current over 1 nF (50 mV per microsecond at 50 uA).
 
@@ -149,8 +149,10 @@ line_load_step bench at tt_27C_1v80, extracted stage, drawn by `make datasheet-p
 The comparator's offset before trim at 0.55 V has a mean of -1.0 mV and a standard deviation of 6.2 mV over the eight mismatch samples of `make comparator` at 27 C and 1.8 V (schematic), with the largest at -11.8 mV. Eight samples give the standard deviation to within about a quarter of its value. After trim the worst threshold is 0.7 mV at 0.35 V, 0.6 mV at 0.55 V and 1.6 mV at 1.0 V from VREF, because the offset moves a little with the common mode, and with the code held at ss and ff the worst is 2.3 mV. The DAC step is about 1.29 mV at 1.8 V, so the 6-bit code covers about -41 to +40 mV, and a trimmed part is within half a step at the trim point.
 
 Trim each part once, at 27 C and 1.8 V:
-1. Hold EN low, drive VREF to 0.55 V and force VOUT to VREF.
-2. Search TRIM by successive approximation from the sign bit down, keeping each bit while CMP stays low.
+1. Hold EN low, drive VREF to 0.55 V and force VOUT to VREF plus 0.6 mV, half a nominal DAC step.
+2. Search TRIM by successive approximation from the sign bit down, keeping each bit while CMP stays low. Hold each trial code for three clocks and read CMP in the third.
+
+The largest code that leaves CMP low then puts the threshold within half a step of VREF. Forcing VOUT to VREF itself would leave it 0 to 1 step below.
 3. Store the code and hold it for every VREF, supply and temperature.
 
 The DAC step is a ratio of MOM to MIM capacitance times the supply, and at the ss and ff corners the capacitor corner and the supply nearly cancel (1.25 mV at 0.55 V at both), so the held code stays within the error budget at every corner.
