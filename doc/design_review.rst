@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D6
      - A light-load burst on 2/3 at ss and on 1/4 could fire a phase at the rated level and overshoot by 20 to 28 mV.
      - Serious
-     - Every light-load level is one level higher, and 1/4 and 2/3 climb one level at a time with no jump. On the model no load at or below 5 uA fires a rated-level phase on 1/4, 1/3 or 2/3 at any corner. On 1/2 at ss a three-phase light-load burst still fires its third phase at the rated code, which the load step at 0.55 V needs, so the finding stays open there.
+     - Every light-load level is one level higher, and 2/3 climbs one level at a time with no jump. On the model no load at or below 5 uA fires a rated-level phase on 1/3 or 2/3 at any corner. On 1/2 and 1/4 at ss a light-load burst at 5 uA still fires a phase at the rated code, because the jump that the load step at 0.55 V and efficiency_035 need stays on those ratios, so the finding stays open there (means within 4.3 mV of VREF in the model).
      - ``make load-sweep`` (model at three corners, transistors at tt and ff), ``make weak-light`` and ``regulation``.
    * - D7
      - A change of ratio into 1/4 starts from stale capacitor voltages, about +28 mV in the first phase 3 by hand and -43.6 mV in the model from 2/3.

@@ -63,11 +63,11 @@ The bottom of each span is set by the light-load packet, which overshoots where 
 
 EN low opens every switch at once, clears the burst state and turns the comparator's hysteresis off, and the comparator keeps deciding, so that CMP can be used for the trim. RATIO is taken while EN is low or RST_N is low. The first phase after EN rises waits for the comparator's next decision to fire, and runs the first phase of the ratio at its light-load throttle level. You can therefore tie EN high and start the converter with RST_N alone.
 
-At each rising edge the comparator compares VOUT with VREF plus its trim and a hysteresis of about 2.6 mV, whose sign follows the last decision. If VOUT is low, the next phase of the ratio closes about 5 ns later and stays closed until the next rising edge. No logic cell runs from the free-running clock: the phase pointer moves at the end of each fired period, and the burst counts move at the end of a fired period or of an idle decision. The throttle level of the input switches persists from burst to burst. On 1/2 and 1/3 it jumps to the rated level at the second fired clock of a burst that finds it below the rated level, so that a load step at 0.55 V is met within three clocks. On 1/4 and 2/3 it climbs one level at a time, because a light-load phase there can carry less than the hysteresis band at the slow corner. On every ratio it climbs one level at each further fired clock after two fired clocks in a row, and falls one level at each idle clock after an idle clock, down to the light-load level. The table gives the levels as throttle codes (weights of the six input segments).
+At each rising edge the comparator compares VOUT with VREF plus its trim and a hysteresis of about 2.6 mV, whose sign follows the last decision. If VOUT is low, the next phase of the ratio closes about 5 ns later and stays closed until the next rising edge. No logic cell runs from the free-running clock: the phase pointer moves at the end of each fired period, and the burst counts move at the end of a fired period or of an idle decision. The throttle level of the input switches persists from burst to burst. On 1/4, 1/3 and 1/2 it jumps to the rated level at the second fired clock of a burst that finds it below the rated level, so that a load step is met within three clocks. On 2/3 it climbs one level at a time, because a light-load phase there can carry less than the hysteresis band at the slow corner. On every ratio it climbs one level at each further fired clock after two fired clocks in a row, and falls one level at each idle clock after an idle clock, down to the light-load level. The table gives the levels as throttle codes (weights of the six input segments).
 
 | ratio | light-load code | rated code | strongest code |
 |---|---|---|---|
-| 1/4 | 4 | 32 (no jump) | 63 |
+| 1/4 | 4 | 32 | 63 |
 | 1/3 | 4 | 24 | 63 |
 | 1/2 | 3 | 12 | 63 |
 | 2/3 | 4 | 16 (no jump) | 63 |

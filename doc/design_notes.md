@@ -536,9 +536,10 @@ The idle budget is met, and both rated-load budgets are missed. At 0.55 V the re
 The attempts, each replayed as above:
 
 1. The structure above with the level's step selected on once gave 5.01 uW at 0.55 V, 6.88 uW at 0.35 V and 0.50 uW idle. once toggles in most periods at rated load, and the whole step of the height toggled with it.
-2. The step selected on the climb enable, which is low at every fall, gave 4.49, 6.67 and 0.42 uW. This is the netlist in place.
+2. The step selected on the climb enable, which is low at every fall, gave 4.49, 6.67 and 0.42 uW.
+3. The arming flop clocked by BELOW only until it is armed, through an and2b on its own output: 4.14 uW at 0.55 V, 6.64 uW at 0.35 V and 0.43 uW idle, with the light-load rule of the section below (jump on 1/4, 1/3 and 1/2 from any level below the rated level), so the 0.35 V figure also carries the level's larger moves on 1/4. The self-timed pulse was checked on the kit's transistor netlists of the and2b_1 and dfrtp_1 behind a buf_1 at ss, -40 C and 1.62 V: 0.56 ns wide at half supply against the Liberty's 0.34 ns minimum, and the flop set. This is the netlist in place. The rated-load budgets stay missed by a factor of two, because the record of the last decision and fire's fanout move in most periods, and at 0.35 V the height of the level moves on most bursts.
 
-Two cells could still be cut: the arming flop's clock (0.17 uW), which a gate on its own output would stop after the first decision at the cost of a self-timed pulse, and the idle strobe gate (0.24 uW at rated load, 0.40 uW idle), which could move into the three count gates. Neither closes the gap to 2.0 uW.
+A logic that reads the previous decision from LOW at the strobe's rising edge, where LOW still holds it for a gate, would replace the toggling once flop and its gate (about 1.1 uW at 0.55 V) by flops clocked on each strobe that rarely toggle (about 0.5 uW by the Liberty's clock energy). Its climb enable would then change within a gate of fire's rise, which the count gates' a22o cannot take, so it needs a second register stage or a level update at the strobe, and it was not built. One more cell could still be cut: the idle strobe gate (0.24 uW at rated load, 0.40 uW idle), which could move into the three count gates. It would not close the gap to 2.0 uW.
 
 **A slow decision stepped the level past zero.** With fire's clock-low term free of ABOVE, a slow decision that settled high raised fire while ABOVE was still high. The fall of ABOVE then cleared once while fire was high, the level gate fell with it, and the height stepped down from 0 to 15 (code 63). ABOVE now blocks both terms of fire, and the idle strobe excludes a LOW that settled high. The directed testbench keeps the case.
 
@@ -557,9 +558,12 @@ The accuracy row samples 5 uA and the rated load, and a light-load phase can car
 | the rule before this revision | +10.7 mV (2/3 at 50 uA, ff) | 1/4, 1/2 and 2/3 at ss | -31.6 mV (tt) |
 | every light-load level one higher | +7.8 mV (2/3 at 37.5 uA, ff) | 1/4, 1/2 and 2/3 at ss | -26.7 mV (tt) |
 | the same, and the jump from the light-load level at the third fired period on 2/3 and the fourth on 1/4 | +5.9 mV (1/2 at 25 uA, tt) | 1/2 at ss | -26.7 mV (tt) |
-| the same, the jump on 1/2 and 1/3 only, the rule in place | +5.9 mV (1/2 at 25 uA, tt) | 1/2 at ss | -26.7 mV (tt) |
+| the same, the jump on 1/2 and 1/3 only | +5.9 mV (1/2 at 25 uA, tt) | 1/2 at ss | -26.7 mV (tt) |
+| the jump on 1/4, 1/3 and 1/2 from any level below the rated level, none on 2/3, the rule in place | +5.9 mV (1/2 at 37.5 uA, ff) | 1/4 and 1/2 at ss | -29.8 mV (ss) |
 
-The levels are the light-load level of each ratio, codes 4 on 1/4, 1/3 and 2/3 and 3 on 1/2. On 1/4 and 2/3 a jump that waits for the fourth fired period is no jump at all, because the climb of one level from the third fired period comes first, so the rule in place drops the jump on those ratios and climbs one level at a time there. On 1/2 and 1/3 the jump stays at the second fired period, which the load step at 0.55 V needs.
+The levels are the light-load level of each ratio, codes 4 on 1/4, 1/3 and 2/3 and 3 on 1/2. A jump that waits for the fourth fired period is no jump at all, because the climb of one level from the third fired period comes first, so the third and fourth rows drop the jump and climb one level at a time. The first four rows were run on the logic of the previous revision with the rule changed, and the last on the logic of this revision with this revision's comparator parameters (`make load-sweep`).
+
+Without its jump 1/4 lost its efficiency at 0.35 V. On transistors efficiency_035 at ff_85C_1v98 fell to 41.29%, with 11 pC packets at a fire rate of 0.58, because the level then settles where bursts of one and two phases hold it. With the jump back on 1/4 the same run gives 43.55% with 19.4 pC packets at a fire rate of 0.33 (efficiency_035, ff_85C_1v98, extracted stage), and 50.04% at tt. The model gave 42.7% and 49.2% at ff for the two rules. The jump on 1/4 costs a rated phase in light-load bursts at ss (code 48 at 5 uA in the model, with the mean 1.5 mV from VREF), and the efficiency row is binding where the light-load rule is a design rule, so the jump stays on 1/4. On 2/3 no efficiency row applies, and the climb of one level at a time stays. On 1/2 and 1/3 the jump comes from any level below the rated level (review case F4), which moved no figure of the model.
 
 Three rules that were tried on the model and not kept:
 
@@ -567,7 +571,7 @@ Three rules that were tried on the model and not kept:
 2. No jump at all, and a climb of two levels for every fired period from the second: the worst mean fell to +5.2 mV, but the load step reached -38.5 mV.
 3. A light-load level that adapts, raised by one when a burst at it reaches the jump and lowered by one after a single-phase burst: -34.3 mV at ss on the load step, with no better mean.
 
-Raising the light-load level of 1/2 to code 4 as well removed the last rated phase at 5 uA at ss (+0.45 mV there) and gave +5.1 mV at worst over the load range, but the load step at ss grew to -30.8 mV. At 5 uA the level then sits at its light-load level, where the step has to start from, while with code 3 a three-phase light-load burst at ss leaves the level raised for a few clocks. On 1/2 at ss_n40C_1v62 a light-load burst at 5 uA therefore still fires its third phase at the rated code (12) in the model, and the rule is not met there. The packet at ff grows with the higher light-load levels: 7.5 pC on 1/4 (phase 3 15 pC) and 16 pC on 2/3 (phase 1) at 5 uA, against the 5 pC budget, with the mean within 3.6 mV of VREF there.
+Raising the light-load level of 1/2 to code 4 as well removed the last rated phase at 5 uA at ss (+0.45 mV there) and gave +5.1 mV at worst over the load range, but the load step at ss grew to -30.8 mV. At 5 uA the level then sits at its light-load level, where the step has to start from, while with code 3 a three-phase light-load burst at ss leaves the level raised for a few clocks. On 1/2 at ss_n40C_1v62 a light-load burst at 5 uA therefore still fires its third phase at the rated code (12) in the model, and with the jump on 1/4 so does a light-load burst on 1/4 at ss, so the rule is not met on those two ratios at the slow corner. The packet at ff grows with the higher light-load levels: 7.5 pC on 1/4 (phase 3 15 pC) and 16 pC on 2/3 (phase 1) at 5 uA, against the 5 pC budget, with the mean within 3.6 mV of VREF there.
 
 ### Flow and logic benches
 
@@ -762,6 +766,29 @@ The terms add up within 0.4% and 1.8% of the measured input at 0.55 V and at ff,
 2. A channel of 110 um between the arrays with the logic and the comparator in it (`layout/fr_power_stage.tcl` with the gap widened, the A2 riser kept at C1's edge and both rows' switches moved toward the channel). The stage gave SIGNOFF PASS in `signoff run signoff/fr_power_stage.toml`, with stage_rated_load at 5.912 mV at ss and 1.0 V and every other figure within 0.1 mV of the stage in place, and its extraction gave A1 107.3 fF, A2 159.3 fF, B1 1263.0 fF and B2 1246.2 fF to every other net. With the channel's lengths on the switching of the runs above, the wiring came to 1.23 against 1.01 uW at efficiency_055 tt and 1.25 against 1.40 uW at efficiency_035 tt. Both rows are about 200 um from the logic there, so every lower-row enable and the CMP pin's wire grow by about as much as the upper row's shrink. The stage was kept as drawn, which is 15% smaller.
 3. Every switch in one row, with both plate buses at the lower edge, was estimated and not drawn: with each enable at the lower row's distance, the same runs' wiring falls to about 0.5 uW at efficiency_055 tt and efficiency_035 tt and ff, 0.11 to 0.17 pJ per fired phase. The two met4 plate buses then cross at every column, so the top-plate bus must pass over the bottom-plate strips on met5, and S9 and S10 need new jogs between the buses. That would take about 0.7 uW off the input of efficiency_035 at ff, for about 43.1% in place of 42.4%, which still misses.
 
+### Loss table of this revision
+
+The table below is the design of this revision under the same count: the comparator with BELOW and ABOVE strobes and idle DAC rails, the logic off the free-running clock, and the light-load levels one level higher with the jump kept on 1/4, 1/3 and 1/2. Each column is one `signoff sim signoff/funnel_rail.toml BENCH --corner CORNER` run (stage extracted, other blocks schematic, logic from the routed netlist and its SPEF at the corner's Liberty), in uW. The whole run's figures are in the README.
+
+| term | efficiency_055, tt | efficiency_035, tt | efficiency_035, ff |
+|---|---|---|---|
+| ideal stage | 90.00 | 22.50 | 24.75 |
+| plate parasitics | 1.01 | 1.26 | 1.17 |
+| stage leakage | 0.02 | 0.01 | 0.01 |
+| gate charge | 0.54 | 0.72 | 0.69 |
+| drivers | 0.62 | 0.48 | 0.57 |
+| kit cells | 0.93 | 0.75 | 1.19 |
+| comparator | 1.80 | 1.58 | 2.73 |
+| wiring | 1.05 | 1.10 | 1.12 |
+| logic, dynamic | 4.23 | 7.12 | 7.77 |
+| logic, leakage | 0.00 | 0.00 | 1.18 |
+| sum of terms | 100.20 | 35.52 | 41.17 |
+| measured input | 100.47 | 35.22 | 40.72 |
+| output | 55.07 | 17.62 | 17.73 |
+| efficiency | 54.81% | 50.04% | 43.55% |
+
+The terms add up within 0.3%, 0.8% and 1.1% of the measured input. The logic is the largest loss at every point, and at 0.35 V on 1/4 it takes 40% of the output at tt and half of it at ff, where its Liberty adds 1.2 uW of leakage. The height of the level register moves on most bursts there, because the jump raises it by eight or nine levels and each idle period after the first lowers it by one, and its four flops with their gate take about 2.1 uW at ff (replay of the ff run, per cell). The comparator is the second loss, and the wiring, kit cells and drivers follow at about 1 uW each.
+
 ## Crossings
 
 `make crossings` runs the stage's own bench and the whole circuit's start-up at the crossings that the specification's ranges allow: ss at -40 C and 1.98 V, ff at 85 C and 1.62 V, and each of the two extreme corners with the passives of the other (`benches/review.toml`).
@@ -842,6 +869,9 @@ The row is met, but the case of review finding B2 is still in the design at the 
 9. The logic's power from the routed netlist and its SPEF, with the nets behind its inputs added (logic section, flow and logic benches): 54.39% at tt on the waveforms of attempt 8, with 5.07 uW of logic. Of the 1.16 uW more, 0.63 uW is wire and 0.48 uW is pin charge that the earlier figure never counted.
 10. Each logic net counted once, with the receivers loaded by their routed nets in the macro's netlist and the outputs by a buf_1 input in the replay: 54.51% at tt (efficiency_055, tt), with 4.53 uW of logic and 1.24 uW in the kit cells.
 11. A denser core for the logic (75% utilisation): 0.2 uW more than the 50% core in the replay, because the input nets grew. Not kept.
+12. The honest count (logic at its corner's Liberty, a wire on every top-level net, real sources on every pin), before any design change: 53.99% at tt (efficiency_055, tt, the section "Every loss at its own corner"). Met at ss (59.99%) and ff (58.49%).
+13. The comparator with BELOW and ABOVE strobes, idle DAC rails and smaller latch PMOS, and the logic off the free-running clock: 54.78% at tt (efficiency_055, tt), with 1.80 uW of comparator and 4.29 uW of logic. The comparator saved 0.6 uW against its 1.4 uW gap, and the logic's record of the last decision still toggles in most periods at rated load, so the logic saved almost nothing.
+14. The jump from any level below the rated level on 1/2 and 1/3 (review case F4), and the light-load levels one higher: 54.81% at tt (efficiency_055, tt). The rated-load pattern did not change. The row misses by 0.19 points, about 0.35 uW of input power, with the comparator 0.8 uW and the logic 2.2 uW over their budgets.
 
 The row misses by 0.49 points at tt, about 0.9 uW of input power. The routed wires and the pin charge are real costs, so the row was met only while they were left out. The comparator (2.39 against 1.0 uW) and the logic (4.53 against 2.0 uW) remain the two terms over their budgets. The logic spends about half of its power on clocking that the burst rule needs in every clock (two clock gates and the last-decision flop), and the Liberty puts a flop's clocking at about twice what its transistor netlist draws. Meeting the row needs a logic that clocks fewer cells in every period, or a comparator nearer its 1.0 uW budget, and a whole rerun of regulation for either.
 
@@ -850,7 +880,10 @@ The row misses by 0.49 points at tt, about 0.9 uW of input power. The routed wir
 2. Rated code 32 on 1/4: 51.9% at tt. Larger packets mean fewer fired periods, each of which costs logic, gate and bottom-plate energy.
 3. With the first cut's final cells: 51.6% at tt, 54.4% at ss, 41.7% at ff. At ff the logic (6.9 uW) and the comparator (5.5 uW) together were more than a third of the 17.5 uW output.
 4. The cheaper comparator and logic of the following revision and the extracted stage: 47.1% at ff in the whole sign-off run, which meets the row.
-5. The design in place (lvt latch NMOS, RDY behind the SR latch, the decision in one NAND): 45.7% at ff in the whole sign-off run, 51.8% at tt and 56.1% at ss. At ff the loss table of that run gives 24.75 uW for the ideal stage, 7.05 uW for the logic, 3.25 uW for the comparator, 1.18 uW for the plate parasitics and 2.50 uW for the gates, drivers and kit cells, against 17.7 uW of output. The logic fires 37% of the clocks there with 17.3 pC packets. Replaying the same run's logic inputs through the netlist of the earlier revision gives 6.03 uW at 1.8 V against 5.77 uW for the present one, so the drop from attempt 4 comes from the burst pattern of this run and the comparator, not from the logic's netlist. The row holds with 0.7 points to spare.
+5. The design of the previous revision (lvt latch NMOS, RDY behind the SR latch, the decision in one NAND): 45.7% at ff in the whole sign-off run, 51.8% at tt and 56.1% at ss. At ff the loss table of that run gives 24.75 uW for the ideal stage, 7.05 uW for the logic, 3.25 uW for the comparator, 1.18 uW for the plate parasitics and 2.50 uW for the gates, drivers and kit cells, against 17.7 uW of output. The logic fires 37% of the clocks there with 17.3 pC packets. Replaying the same run's logic inputs through the netlist of the earlier revision gives 6.03 uW at 1.8 V against 5.77 uW for the present one, so the drop from attempt 4 comes from the burst pattern of this run and the comparator, not from the logic's netlist. The row holds with 0.7 points to spare.
+6. The honest count of the section "Every loss at its own corner": 42.42% at ff (efficiency_035, ff). The ff Liberty adds 1.36 uW of leakage at 100 C, 15 C above the corner, and the wires 1.17 uW, which took 1.8 and 1.3 points. The row, met under the old count, misses.
+7. The comparator and logic of this revision with 1/4 climbing one level at a time: 41.29% at ff (efficiency_035, ff). The level settled where the packet is 11 pC, at a fire rate of 0.58, and the logic took 9.8 uW.
+8. The jump to the rated level kept on 1/4: 43.55% at ff and 50.04% at tt (efficiency_035). The logic takes 7.77 uW of dynamic and 1.18 uW of leakage power at ff, half of the output, and the row misses by 1.45 points, about 1.3 uW.
 
 **quarter_over_third (limit 10 points).** With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt). With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which meets the row, and the whole sign-off run with the extracted stage gave 10.3 points.
 
