@@ -98,6 +98,15 @@ def transistor_cases():
     return cases
 
 
+def point_logs(folder):
+    """The deck's and the post script's logs of one load point's run."""
+    runs = os.path.join(folder, "spec", "load_point")
+    if not os.path.isdir(runs):
+        return []
+    return [os.path.join(runs, run, name) for run in sorted(os.listdir(runs))
+            for name in ("run.log", "post.log") if os.path.isfile(os.path.join(runs, run, name))]
+
+
 def run_transistors(case, out):
     corner, ratio, vref, load, stop = case
     folder = os.path.join(out, f"{corner}_v{vref}_i{load * 1e6:g}u")
@@ -105,7 +114,7 @@ def run_transistors(case, out):
                "--at", f"load={load:.6g}", "--at", f"tstop={stop:.6g}", "--out", folder]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     found = {}
-    for log in sorted(os.popen(f"ls {folder}/spec/load_point/*/run.log 2>/dev/null").read().split()):
+    for log in point_logs(folder):
         with open(log) as handle:
             found.update(measure.figures(handle.read()))
     if result.returncode != 0 or "mean_point_mv" not in found:

@@ -56,3 +56,13 @@ def test_transistor_points_cover_every_ratio():
     assert len(cases) == 24
     light = [case for case in cases if case[3] == 1e-6]
     assert all(case[4] == pytest.approx(21.5e-6) for case in light)
+
+
+def test_point_logs_take_the_deck_and_the_post_script(tmp_path):
+    run = tmp_path / "spec" / "load_point" / "tt_27C_1v80_load_1e-06"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("trough_mv = -3\n")
+    (run / "post.log").write_text("mean_point_mv = 0.814\n")
+    logs = load_sweep.point_logs(str(tmp_path))
+    assert [os.path.basename(log) for log in logs] == ["run.log", "post.log"]
+    assert load_sweep.point_logs(str(tmp_path / "missing")) == []

@@ -885,7 +885,11 @@ The row misses by 0.49 points at tt, about 0.9 uW of input power. The routed wir
 7. The comparator and logic of this revision with 1/4 climbing one level at a time: 41.29% at ff (efficiency_035, ff). The level settled where the packet is 11 pC, at a fire rate of 0.58, and the logic took 9.8 uW.
 8. The jump to the rated level kept on 1/4: 43.55% at ff and 50.04% at tt (efficiency_035). The logic takes 7.77 uW of dynamic and 1.18 uW of leakage power at ff, half of the output, and the row misses by 1.45 points, about 1.3 uW.
 
-**quarter_over_third (limit 10 points).** With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt). With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which meets the row, and the whole sign-off run with the extracted stage gave 10.3 points.
+**quarter_over_third (limit 10 points).**
+1. With rated code 8 on 1/4 the gain was 0.7 points (quarter_gain, tt).
+2. With code 32 on 1/4 and code 32 on 1/3 it is 11.0 points (51.6% against 40.6%), which met the row, and the whole sign-off run with the extracted stage gave 10.3 points, and 10.2 points in the previous revision's whole run.
+3. The honest count of the section "Every loss at its own corner": 9.91 points (quarter_gain, tt). The wiring and the logic's input nets cost 1/4 more than 1/3, because 1/4 fires more clocks for the same charge.
+4. The comparator and logic of this revision, with the jump kept on 1/4: 8.98 points (quarter_gain, tt), 50.04% on 1/4 against 41.06% on 1/3. Both ratios gained from the cheaper comparator, and 1/3 gained more, because at 0.35 V its packets (21.9 pC) are larger and its fire rate lower (0.29 against 0.41). 1/3 also regulates 9.4 mV above VREF there, which raises its output power by 2.7%. The row misses by 1.0 point. The logic's cost per fired clock is what separates the two ratios, and it is the term over its budget.
 
 ## CPU time
 
