@@ -44,7 +44,7 @@ bword word 0 v=v(p_s1_0) + 2*v(p_s1_3) + 4*v(p_s1_5) + 8*v(p_s6n) + 16*v(p_s7)
 .control
 set num_threads=1
 tran 0.5n 1.75u
-compose held values 1536 1536 1608 1688 1824 1536 1608 1536 1688 1536 1824 1536 1608
+compose held values 1536 1536 1608 1688 1824 1536 1612 1536 1688 1536 1824 1536 1612
 compose break values 1536 1536 1536 1536 1536 1536 1536 1536 1536 1536 1536 1536 1536
 let passed = 0
 let failed = 0

@@ -1104,6 +1104,24 @@ The benches that record design figures outside sign-off are short decks that `si
 | `make open-loop` | benches/stage_open_loop.sp | schematic stage | VOUT, output impedance and energy per cycle at code 63 on each ratio, then the charge of one cycle at codes 63 and 1 |
 | `make comparator` | benches/comparator.sp, benches/comparator_trim.sp, benches/comparator_range.sp | schematic comparator | thresholds, DAC step, hysteresis, decision time and power at three common modes, then eight mismatch samples, then the input range |
 
+### Load step, load range and weak-corner light load of this revision
+
+`make step-sweep` moves the 5 to 100 uA step of line_load_step over eight times across a clock period and a burst, on the nominal die, whose trim search with VOUT held 0.6 mV above VREF gives code 0 (regulation at tt_27C_1v80, 0.55 V, `--samples 0`), so the die is trimmed as the product trims it. Stage extracted, other blocks schematic:
+
+| step at | ss_n40C_1v62 (1/2) | ff_85C_1v98 (1/3) |
+|---|---|---|
+| 4.0000 us | 25.62 mV | 22.10 mV |
+| 4.1406 us | 25.08 mV | 23.38 mV |
+| 4.2812 us | 24.36 mV | 23.48 mV |
+| 4.4219 us | 22.89 mV | 24.52 mV |
+| 4.5625 us | 23.16 mV | 27.47 mV |
+| 4.7031 us | 22.73 mV | 26.14 mV |
+| 4.8438 us | 21.77 mV | 23.89 mV |
+| 4.9844 us | 20.75 mV | 23.13 mV |
+| worst | 25.62 mV | 27.47 mV |
+
+Both corners are within the 28 mV aim, where the previous revision gave 29.99 and 29.56 mV on an untrimmed die. line_load_step at the three corners gave 23.54 mV at ss, 25.40 mV at tt and 23.40 mV at ff in single runs of the same design (`signoff sim signoff/funnel_rail.toml line_load_step --corner C`).
+
 ### Figures against the old benches
 
 **On-resistance.** `make ron` gives every resistance and every leakage entry of the old `make ron` unchanged at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98, for example 331, 432 and 295 ohm for all of S1 at VIN, and 116, 209 and 101 ohm for S3N at 0.55 V. The throttle weights are within 4% of binary at tt and ss and within 10% at ff, where the weight-32 segment reads 0.900 (the note on the throttle segments above says 9%).
