@@ -227,4 +227,4 @@ load-sweep: all | $(MODEL_DIR)
 weak-light:
 	signoff sim $(SIGNOFF_CONFIG) regulation --corner ss_n40C_1v62 --at vref=1.0 --samples 8 -j $(JOBS) \
 		--out $(RUNS)/weak_light
-	@$(call SHOW,$(RUNS)/weak_light)
+	@grep -H '^trim_code\|^mean_light_mv\|^packet_light_pc\|^mean_rated_mv' $(RUNS)/weak_light/spec/regulation/*/command.log

@@ -27,7 +27,7 @@ Bdone done 0 v = time > {tstop} ? 1 : 0
 set num_threads=1
 save v(vout) v(cmp) v(xbench.clk) v(done)
 stop when v(done) > 0.5
-tran 1n 40u 0 10n
+tran 1n 45u 0 10n
 wrdata point.txt v(vout) v(cmp) v(xbench.clk)
 .endc
 .end

@@ -93,7 +93,7 @@ def transistor_cases():
             if supply not in supplies:
                 continue
             for load in (1e-6, 0.25 * rated_load, 0.5 * rated_load, 0.75 * rated_load):
-                window = min(20e-6, max(8e-6, 3 * 8e-12 / load))
+                window = min(40e-6, max(8e-6, 3 * 13e-12 / load))
                 cases.append((corner, ratio, vref, load, 1.5e-6 + window))
     return cases
 
@@ -118,7 +118,8 @@ def run_transistors(case, out):
         with open(log) as handle:
             found.update(measure.figures(handle.read()))
     if result.returncode != 0 or "mean_point_mv" not in found:
-        raise measure.MeasureError(f"the run in {folder} gave no mean")
+        print(f"load_sweep: the run in {folder} gave no mean", flush=True)
+        return None
     return found["mean_point_mv"], found.get("packet_point_pc", float("nan"))
 
 
@@ -152,13 +153,20 @@ def main():
         rows = []
         print("| corner | ratio | VREF | load | mean | packet |")
         print("|---|---|---|---|---|---|")
-        for (corner, ratio, vref, load, _), (error, packet) in zip(cases, results):
+        for (corner, ratio, vref, load, _), result in zip(cases, results):
+            if result is None:
+                misses += 1
+                print(f"| {corner} | {ratio} | {vref} V | {load * 1e6:g} uA | no mean | |")
+                continue
+            error, packet = result
             rows.append((corner, ratio, vref, load, error))
             print(f"| {corner} | {ratio} | {vref} V | {load * 1e6:g} uA | {error:+.2f} mV | {packet:.2f} pC |")
         far = worst(rows, 4)
         print(f"load_sweep: transistors worst {far[4]:+.2f} mV at {far[0]}, ratio {far[1]}, {far[3] * 1e6:g} uA")
         misses += sum(abs(row[4]) > LIMIT_MV for row in rows)
-    print(f"load_sweep: {misses} points beyond {LIMIT_MV} mV or with a rated phase at light load")
+    print(f"load_sweep: {misses} points beyond {LIMIT_MV} mV, without a mean or with a rated phase at light load")
+    if misses:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

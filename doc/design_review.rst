@@ -160,12 +160,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D3
      - The comparator spent about 300 fJ a decision against 125 fJ, and each selected DAC unit added about 0.78 fF of switched charge.
      - Serious
-     - BELOW and ABOVE strobes in place of RDY, DAC rails that stay still at code 0, a hysteresis pair on its own gates and smaller latch PMOS kept at W 0.84 um for matching. 1.80 uW at tt on the efficiency_055 run against 1.0 uW, and 2.50 uW at ff on the comparator bench against 1.5 uW. Three attempts are recorded in the design notes, and the budget is open.
+     - BELOW and ABOVE strobes in place of RDY, DAC rails that stay still at code 0, a hysteresis pair on its own gates and smaller latch PMOS kept at W 0.84 um for matching. 1.80 uW at tt in the whole run's efficiency_055 against 1.0 uW, and 2.36 uW at ff there against 1.5 uW. Three attempts are recorded in the design notes, and the budget is open.
      - ``efficiency_055`` (comparator_power_uw), ``comparator`` and ``comparator_charge`` in benches/review.toml.
    * - D4
      - Three logic cells on the free-running clock took 1.5 uW before any useful work.
      - Serious
-     - No logic cell sees CLK except the fire gate. The pointer moves on fire's falling edge and the run counts on fire or the idle strobe. The routed logic takes 4.29 uW at 0.55 V and 100 uA on the efficiency_055 run at tt against 2.0 uW, 6.2 uW on 1/4 at 0.35 V against 4.5 uW (model activity, `make logic-power`) and 0.45 uW idle against 0.9 uW. The record of the last decision still toggles in most periods at rated load. The rated-load budgets are open.
+     - No logic cell sees CLK except the fire gate. The pointer moves on fire's falling edge and the run counts on fire or the idle strobe. The routed logic takes 4.13 uW at 0.55 V and 100 uA in the whole run's efficiency_055 at tt against 2.0 uW, 6.98 uW on 1/4 at 0.35 V in efficiency_035 at tt against 4.5 uW, and 0.43 uW idle against 0.9 uW (model activity, `make logic-power`). The record of the last decision still toggles in most periods at rated load. The rated-load budgets are open.
      - ``efficiency_055``, ``efficiency_035``, ``noload``, ``make logic-power``, ``logic_bench``, ``logic_reset``, ``make logic-gate-test`` and ``flow``.
    * - D5
      - The trim search kept the largest code with CMP low, so a trimmed threshold landed 0 to 1 step below VREF, and the load-step margins rested on an untrimmed die.
@@ -176,7 +176,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A light-load burst on 2/3 at ss and on 1/4 could fire a phase at the rated level and overshoot by 20 to 28 mV.
      - Serious
      - Every light-load level is one level higher, and 2/3 climbs one level at a time with no jump. On the model no load at or below 5 uA fires a rated-level phase on 1/3 or 2/3 at any corner. On 1/2 and 1/4 at ss a light-load burst at 5 uA still fires a phase at the rated code, because the jump that the load step at 0.55 V and efficiency_035 need stays on those ratios, so the finding stays open there (means within 4.3 mV of VREF in the model).
-     - ``make load-sweep`` (model at three corners, transistors at tt and ff), ``make weak-light`` and ``regulation``.
+     - ``make load-sweep`` (model at three corners, transistors at tt and ff), ``make weak-light`` (eight dies at ss and 1.0 V within 5.05 mV at 5 uA) and ``regulation``.
    * - D7
      - A change of ratio into 1/4 starts from stale capacitor voltages, about +28 mV in the first phase 3 by hand and -43.6 mV in the model from 2/3.
      - Serious
@@ -200,7 +200,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - D11
      - Accuracy was shown at two loads only, and bursts of one or two phases above the light-load level sit half a packet high.
      - Serious
-     - The light-load levels and the rule above. The model's worst mean from 1 uA to rated load is 5.7 mV at the three corners.
+     - The light-load levels and the rule above. The model's worst mean from 1 uA to rated load is 5.9 mV at the three corners (`make load-sweep`, model part).
      - ``make load-sweep``.
    * - E1
      - Trim fingers on the native pair are about 4.5 mV, three times the step.
@@ -240,7 +240,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - F3
      - The 5 to 100 uA step at 0.55 V reaches the rated level in the third fired period, which by hand gives -30.1 mV on 1/2 and -32.6 mV on 1/3 in the worst placement before ripple.
      - Serious
-     - The light-load levels one higher. On transistors line_load_step gives 23.5, 25.4 and 23.4 mV at ss, tt and ff, within the 27 mV aim.
+     - The light-load levels one higher. In the whole run line_load_step gives 23.5, 25.4 and 23.4 mV at ss, tt and ff, within the 27 mV aim, and `make step-sweep` on the nominal die 25.6 mV at ss and 27.5 mV at ff, within the 28 mV aim.
      - ``line_load_step`` at every corner and ``make step-sweep`` at ss and ff.
    * - F4
      - The jump came only from the light-load level itself, so a step that finds the level one above it climbed one level a clock (-65 mV by hand on 1/3).

@@ -55,7 +55,7 @@ def test_transistor_points_cover_every_ratio():
     assert {case[1] for case in cases} == {0, 1, 2, 3}
     assert len(cases) == 24
     light = [case for case in cases if case[3] == 1e-6]
-    assert all(case[4] == pytest.approx(21.5e-6) for case in light)
+    assert all(case[4] == pytest.approx(40.5e-6) for case in light)
 
 
 def test_point_logs_take_the_deck_and_the_post_script(tmp_path):

@@ -50,28 +50,28 @@ Hold EN low, drive VREF to 0.55 V, force VOUT to VREF plus 0.6 mV (half a nomina
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the electrical characteristics, the ratio table over the whole output range, the efficiency against load, the trim and the timing. Every figure in the table below comes from the whole `signoff run signoff/funnel_rail.toml` of this revision's design, as `.ci/run` runs it on a clean clone. That run simulated the power stage as extracted from its layout and the other blocks from their schematics, with the logic cosimulated and its power added by OpenSTA from a gate-level replay of the routed netlist with its parasitics. The verdict is SIGNOFF OPEN, and the row that misses stands in `signoff/pending` with its reason. `signoff run signoff/fr_power_stage.toml` gives SIGNOFF PASS on the drawn stage, with its three planted faults caught. The sign-off tool labels every row "on the schematic", because the converter's configuration is of kind models, although the stage in these runs is its Magic extraction.
+The datasheet (doc/datasheet.md) gives the electrical characteristics, the ratio table over the whole output range, the efficiency against load, the trim and the timing. Every figure in the table below comes from the whole `signoff run signoff/funnel_rail.toml` of this revision's design, as `.ci/run` runs it on a clean clone. That run simulated the power stage as extracted from its layout and the other blocks from their schematics, with the logic cosimulated and its power added by OpenSTA from a gate-level replay of the routed netlist with its parasitics, read at the Liberty nearest each corner. Every top-level net carries a wire estimate from the floorplan (doc/floorplan.md), and every pin is driven through 1 kohm with real edges. The verdict is SIGNOFF OPEN, and the three rows that miss stand in `signoff/pending` with their reasons. `signoff run signoff/fr_power_stage.toml` gives SIGNOFF PASS on the drawn stage, with its three planted faults caught. The sign-off tool labels every row "on the schematic", because the converter's configuration is of kind models, although the stage in these runs is its Magic extraction.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| output_accuracy, 4 samples | 8 mV | 5.25 mV | ss, 1.0 V, 5 uA | met |
-| efficiency_035 | 45% | 45.6% | ff | met |
-| quarter_over_third | 10 points | 10.2 | tt | met |
-| efficiency_055 | 55% | 54.51% | tt | missed |
-| line_load_step | 30 mV | 28.7 mV | ff | met |
-| noload_current | 5 uA | 2.01 uA | tt, 1.0 V | met |
-| function_typical | 8 mV | 0.03 mV | tt | met |
-| function_corners | 20 us | 2.45 us | ss | met |
-| model_agreement | 4 points | 0.74 (model 48.06%, transistors 47.32%) | tt | met |
-| logic_bench | 0 failures | 0 of 44 checks | RTL around the model | met |
+| output_accuracy, 4 samples | 8 mV | 7.30 mV | ff, 0.35 V | met |
+| efficiency_035 | 45% | 43.67% | ff | missed |
+| quarter_over_third | 10 points | 9.07 | tt | missed |
+| efficiency_055 | 55% | 54.87% | tt | missed |
+| line_load_step | 30 mV | 25.4 mV | tt | met |
+| noload_current | 5 uA | 1.46 uA | tt, 1.0 V | met |
+| function_typical | 8 mV | 3.19 mV | tt | met |
+| function_corners | 20 us | 2.44 us | ss | met |
+| model_agreement | 4 points | 3.13 | tt | met |
+| logic_bench | 0 failures | 0 | RTL around the model | met |
 | logic_reset | 0 outputs | 0, RTL and synthesised netlist | Icarus | met |
 | logic_route | 0 violations | 0 | routed logic | met |
-| logic_slack_slow | 0 ns | 0.418 ns (hold) | ss_n40C_1v60, 5% derate | met |
-| logic_slack_fast | 0 ns | 0.103 ns (hold) | ff_100C_1v95, 5% derate | met |
+| logic_slack_slow | 0 ns | 0.599 ns (hold) | ss_n40C_1v60, 5% derate | met |
+| logic_slack_fast | 0 ns | 0.169 ns (hold) | ff_100C_1v95, 5% derate | met |
 | stage_rated_load, extracted | 0 mV | 5.9 mV | ss, 1.0 V | met |
-| peak efficiency (stretch) | 75% | 71.2% | tt | missed |
+| peak efficiency (stretch) | 75% | not measured | tt, 1.0 V, 2/3 | the post script found fewer than two whole cycles in its window |
 
-efficiency_055 was met at 55.03% while the logic's power came from the synthesised netlist. The routed wires and the charge of the pins behind the logic's inputs cost about 0.9 uW more, and the comparator (2.4 uW) and the logic (4.5 uW) are each over twice their budgets, so the row misses by 0.49 points. The load step swept over eight times across a clock period and a burst (`make step-sweep`, nominal die, extracted stage) gave 29.99 mV at worst at ss and 29.56 mV at ff in the previous revision, against the 30 mV limit.
+The efficiency rows were met under the previous count, which took the logic's power from the typical Liberty at every corner and put no wire on the top-level nets. Counted honestly, the logic's leakage at ff (1.2 uW in the 100 C Liberty), the wires (about 1.1 uW) and the logic's power in every fired clock take the three efficiency rows under their limits. The comparator (1.80 uW at tt against 1.0 uW) and the logic (4.13 uW at 0.55 V against 2.0 uW) stay over their budgets, each with three recorded attempts in doc/design_notes.md. The load step swept over eight times across a clock period and a burst on the nominal die, which the trim search gives code 0 (`make step-sweep`), reaches 25.6 mV at ss and 27.5 mV at ff.
 
 The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py), which runs the benches it needs and names the run behind each plot as it draws it. The start-up and the load step come from the whole circuit at tt_27C_1v80 with the stage extracted from its layout, and the comparator's offsets from its schematic.
 
@@ -108,6 +108,9 @@ Other targets record runs outside CI. Each writes its own folder under build/ben
 | `make ratio-change` | 1/2 to 1/3 at 0.55 V through EN low |
 | `make light-after-rated` | 5 uA after rated load on 1/3 and 2/3 |
 | `make crossings` | the stage and the start-up at the crossings of process, supply, temperature and passives |
+| `make load-sweep` | the output mean from 1 uA to rated load on every ratio, on the model at three corners and on transistors at tt and ff |
+| `make weak-light` | regulation at ss_n40C_1v62, 1.0 V and 5 uA on eight trimmed dies |
+| `make logic-power` | the logic's power on the routed netlist from the model's activity at its budget points |
 | `make datasheet-plots` | the datasheet's plots in doc/, with matplotlib installed in build/venv |
 | `make layout` | the stage's GDS under build/layout |
 | `make logic-test` | the logic testbench on the RTL |

@@ -84,61 +84,63 @@ Conditions are VIN 1.62 to 1.98 V, -40 to 85 C, 1 nF on VOUT and an 8 MHz clock.
 | output voltage | set by VREF and RATIO | 0.35 | | 1.0 | V | |
 | load current | 0.35 V on 1/4 | 0 | | 50 | uA | |
 | load current | 0.55 and 1.0 V | 0 | | 100 | uA | |
-| output error after trim, mean VOUT less VREF | 0.35, 0.55 and 1.0 V, 5 uA and rated load, four mismatch dies a corner | | 2.8 | 5.3 | mV | extracted, regulation |
-| efficiency | 0.35 V, 50 uA, 1/4 | 45.6 | 50.5 | 54.3 | % | extracted, efficiency_035 |
-| efficiency | 0.55 V, 100 uA, 1/2 (1/3 at 1.98 V) | 54.5 | 54.5 | 60.8 | % | extracted, efficiency_055 |
-| efficiency | 1.0 V, 100 uA, 2/3 | | 71.2 | | % | extracted, peak_efficiency |
-| 1/4 less 1/3 | 0.35 V, 50 uA | | 10.2 | | points | extracted, quarter_gain |
-| supply current with no load | 0.35 / 0.55 / 1.0 V | | 1.91 / 1.93 / 2.01 | | uA | extracted, noload |
-| start-up time to VREF - 8 mV | 0.55 V, 50 uA, from VOUT = 0 | 1.38 | 1.80 | 2.45 | us | extracted, startup |
-| output error once regulating after start-up | 0.55 V, 50 uA | | 0.03 | | mV | extracted, startup |
-| peak deviation, 5 to 100 uA step with 100 mV peak-to-peak of 2 MHz on VIN | 0.55 V | | 16.3 | 28.7 | mV | extracted, line_load_step |
-| comparator offset before trim, standard deviation | 0.55 V, 27 C, 1.8 V, eight mismatch samples | | 6.2 | | mV | schematic, `make comparator` |
-| comparator threshold after trim, worst | 0.35 to 1.0 V, code held at every corner | | 1.6 | 2.3 | mV | schematic, `make comparator` |
-| DAC step | 0.55 V | 1.25 | 1.29 | 1.29 | mV | schematic, `make comparator` |
-| hysteresis, after LOW high / low | EN high | +2.50 / -2.58 | +2.58 / -2.66 | | mV | schematic, `make comparator` |
-| comparator decision time, 1 mV overdrive | 0.55 V | 4.3 | 5.3 | 8.0 | ns | schematic, `make comparator` |
-| comparator power, decision changing in every clock | EN high | 1.89 | 2.40 | 3.53 | uW | schematic, `make comparator` |
-| logic power, OpenSTA on the routed netlist | 0.55 V, 100 uA, fire rate 0.51 | | 4.53 | | uW | extracted, efficiency_055 |
-| logic power, OpenSTA on the routed netlist | 0.35 V, 50 uA, 1/4 | | 7.09 | 7.55 | uW | extracted, efficiency_035 |
+| output error after trim, mean VOUT less VREF | 0.35, 0.55 and 1.0 V, 5 uA and rated load, four mismatch dies a corner | | 3.3 | 7.3 | mV | extracted, regulation |
+| efficiency | 0.35 V, 50 uA, 1/4 | 43.7 | 50.2 | 54.6 | % | extracted, efficiency_035 |
+| efficiency | 0.55 V, 100 uA, 1/2 (1/3 at 1.98 V) | 54.9 | 54.9 | 59.6 | % | extracted, efficiency_055 |
+| efficiency | 1.0 V, 100 uA, 2/3 | | not measured | | % | extracted, peak_efficiency |
+| 1/4 less 1/3 | 0.35 V, 50 uA | | 9.1 | | points | extracted, quarter_gain |
+| supply current with no load | 0.35 / 0.55 / 1.0 V | | 1.35 / 1.37 / 1.46 | | uA | extracted, noload |
+| start-up time to VREF - 8 mV | 0.55 V, 50 uA, from VOUT = 0 | 1.36 | 1.80 | 2.44 | us | extracted, startup |
+| output error once regulating after start-up | 0.55 V, 50 uA | | 3.19 | | mV | extracted, startup |
+| peak deviation, 5 to 100 uA step with 100 mV peak-to-peak of 2 MHz on VIN | 0.55 V | 23.4 | 25.4 | 25.4 | mV | extracted, line_load_step |
+| comparator offset before trim, standard deviation | 0.55 V, 27 C, 1.8 V, eight mismatch samples | | 4.2 | | mV | schematic, `make comparator` |
+| comparator threshold after trim, worst | 0.35 to 1.0 V, code held at every corner | | 1.95 | 3.67 | mV | schematic, `make comparator` |
+| DAC step | 0.55 V | 1.14 | 1.29 | 1.39 | mV | schematic, `make comparator` |
+| hysteresis, between the two thresholds | EN high | | 2.55 | | mV | schematic, model_parameters block run |
+| comparator decision time to LOW, 1 mV overdrive | 0.55 V | | 5.0 | | ns | schematic, model_parameters block run |
+| comparator power at the 0.55 V, 100 uA point, code 0 | EN high | 1.31 | 1.80 | 2.36 | uW | extracted, efficiency_055 |
+| logic power, OpenSTA on the routed netlist | 0.55 V, 100 uA | 4.13 | 4.13 | 11.31 | uW | extracted, efficiency_055 |
+| logic power, OpenSTA on the routed netlist | 0.35 V, 50 uA, 1/4 | 4.77 | 6.98 | 8.83 | uW | extracted, efficiency_035 |
 | drivers' dead time | | 1.19 | 1.67 | 2.56 | ns | schematic, `make driver` |
 
-The logic's power is OpenSTA's on the routed netlist with its SPEF, from the kit's Liberty nearest each corner (ss_n40C_1v60, tt_025C_1v80 and ff_100C_1v95), with its dynamic part scaled by the square of the run's supply over the Liberty's and its leakage by the ratio of the two. The ff figure comes from a Liberty 15 C hotter than the ff_85C_1v98 corner, so its leakage reads high, and it is 1.36 uW of the logic's 9.32 uW at 0.35 V and 50 uA (efficiency_035, ff_85C_1v98, extracted stage).
+The logic's power is OpenSTA's on the routed netlist with its SPEF, from the kit's Liberty nearest each corner (ss_n40C_1v60, tt_025C_1v80 and ff_100C_1v95), with its dynamic part scaled by the square of the run's supply over the Liberty's and its leakage by the ratio of the two. The ff figure comes from a Liberty 15 C hotter than the ff_85C_1v98 corner, so its leakage reads high, and it is 1.19 uW of the logic's 8.83 uW at 0.35 V and 50 uA (efficiency_035, ff_85C_1v98, extracted stage). At 0.55 V at ff the ratio is 1/3 at 1.98 V, and the logic takes 11.31 uW there, 1.24 uW of it leakage.
 
-The output error is the larger of the means at 5 uA and at the rated load, over steady bursts. Its worst case sits at ss and 1.0 V at 5 uA, where the light-load packet on 2/3 is smaller than the hysteresis band (see the last section). At 0.55 V and 100 uA the worst corner is tt, because the ratio's no-load output is nearer VOUT at 1.62 V on 1/2 (0.81 V) and at 1.98 V on 1/3 (0.66 V) than at 1.8 V on 1/2 (0.90 V). Where a row is given at tt alone, the specification states it at the typical corner only.
+The output error is the larger of the means at 5 uA and at the rated load, over steady bursts. Its worst case sits at ff and 0.35 V at the rated load, where one die sits 7.3 mV high, because bursts of one or two phases of 17.5 pC on 1/4 leave the mean about half a packet above the comparator's upper threshold. At 0.55 V and 100 uA the worst corner is tt, because the ratio's no-load output is nearer VOUT at 1.62 V on 1/2 (0.81 V) and at 1.98 V on 1/3 (0.66 V) than at 1.8 V on 1/2 (0.90 V). Where a row is given at tt alone, the specification states it at the typical corner only.
 
 ## Efficiency
 
 ![Efficiency against load, model, tt](efficiency_load.png)
 
-The plot is drawn by `make datasheet-plots` from `make model-sweep` (build/model/efficiency_load.csv): the real-number model at 1.8 V with tt parameters from its own block runs on the extracted stage. The model agrees with the transistors within 0.74 points at 0.55 V and 50 uA (model_agreement, tt).
+The plot is drawn by `make datasheet-plots` from `make model-sweep` (build/model/efficiency_load.csv): the real-number model at 1.8 V with tt parameters from its own block runs on the extracted stage. The model agrees with the transistors within 3.13 points at 0.55 V and 50 uA (model_agreement, tt), and reads high, because its gate block runs carry no top-level wire.
 
-The transistor-level figures at the specification's points are in the table above. At light load the energy that the comparator, the kit cells and the logic take in every clock dominates. By the model's tt parameters it is about 3.2 uW with EN high (comparator 0.253 pJ, kit cells 0.058 pJ and logic 0.095 pJ a clock at 8 MHz), so the efficiency falls with the load on every ratio. The loss at the points of the table splits as follows (efficiency benches at tt, extracted, uW):
+The transistor-level figures at the specification's points are in the table above. At light load the energy that the comparator, the kit cells and the logic take in every clock dominates, so the efficiency falls with the load on every ratio. The loss at the points of the table splits as follows (efficiency benches, extracted, single runs of this revision's design, uW):
 
-| term | 0.55 V, 100 uA, 1/2 | 0.35 V, 50 uA, 1/4 |
-|---|---|---|
-| ideal stage (load times ratio times VIN) | 90.00 | 22.50 |
-| plate parasitics | 1.03 | 1.57 |
-| stage leakage | 0.02 | 0.01 |
-| switch gate charge | 0.54 | 1.00 |
-| drivers | 0.63 | 0.72 |
-| kit cells (clock, receivers, output buffers) | 1.24 | 1.09 |
-| comparator | 2.39 | 2.17 |
-| logic | 4.53 | 7.09 |
-| measured input | 100.81 | 34.75 |
-| output | 54.95 | 17.54 |
+| term | 0.55 V, 100 uA, 1/2, tt | 0.35 V, 50 uA, 1/4, tt | 0.35 V, 50 uA, 1/4, ff |
+|---|---|---|---|
+| ideal stage (load times ratio times VIN) | 90.00 | 22.50 | 24.75 |
+| plate parasitics | 1.01 | 1.26 | 1.17 |
+| stage leakage | 0.02 | 0.01 | 0.01 |
+| switch gate charge | 0.54 | 0.72 | 0.69 |
+| drivers | 0.62 | 0.48 | 0.57 |
+| kit cells (clock, receivers, output buffers) | 0.93 | 0.75 | 1.19 |
+| comparator | 1.80 | 1.58 | 2.73 |
+| top-level wiring | 1.05 | 1.10 | 1.12 |
+| logic, dynamic | 4.23 | 7.12 | 7.77 |
+| logic, leakage | 0.00 | 0.00 | 1.18 |
+| measured input | 100.47 | 35.22 | 40.72 |
+| output | 55.07 | 17.62 | 17.73 |
 
-The ideal stage is the input of a lossless stage at the ratio, so its gap to the output is the loss that the ratio itself sets, which is why the ratio should be the lowest that carries the load. The terms add up within 0.4% of the measured input at 0.55 V and 4% at 0.35 V, where the plate estimate is high because part of the plate charge on 1/4 is recovered through the other capacitor. Of the rest, the logic and the comparator are the largest terms, and they are paid in every clock, so they set the efficiency at light load.
+The ideal stage is the input of a lossless stage at the ratio, so its gap to the output is the loss that the ratio itself sets, which is why the ratio should be the lowest that carries the load. The terms add up within 1.1% of the measured input. Of the rest, the logic is the largest term at every point, and at 0.35 V it takes 40 to 50% of the output. The wiring is 0.26 pJ per fired phase on 1/2 and 0.34 pJ on 1/4 at 1.8 V (doc/floorplan.md).
 
 ## Start-up, load step and line
 
-The converter starts from VOUT = 0 when EN rises, or at the first clock after RST_N rises with EN tied high. The first clock fires at the light-load level, the second jumps to the rated level, and the level climbs from there while the loop fires in every clock. VOUT reaches VREF - 8 mV at 0.55 V and 50 uA in 1.80 us at tt, 2.45 us at ss and 1.38 us at ff.
+The converter starts from VOUT = 0 when EN rises, or at the first clock after RST_N rises with EN tied high. The first clock fires at the light-load level, the second jumps to the rated level, and the level climbs from there while the loop fires in every clock. VOUT reaches VREF - 8 mV at 0.55 V and 50 uA in 1.80 us at tt, 2.44 us at ss and 1.36 us at ff.
 
 ![Start-up at 0.55 V and 50 uA, tt](startup_tt.png)
 
 Start-up bench at tt_27C_1v80, extracted stage, drawn by `make datasheet-plots`.
 
-A step of the load from 5 to 100 uA at 0.55 V, with 100 mV peak-to-peak of 2 MHz ripple on VIN at the same time, moves VOUT by at most 28.7 mV (ff), 26.9 mV (ss) and 16.3 mV (tt). The loop answers within one clock, and the throttle climbs to the rated level at the second fired clock.
+A step of the load from 5 to 100 uA at 0.55 V, with 100 mV peak-to-peak of 2 MHz ripple on VIN at the same time, moves VOUT by at most 25.4 mV (tt), 23.5 mV (ss) and 23.4 mV (ff). The loop answers within one clock, and the throttle jumps to the rated level at the second fired clock. Swept over eight step times across a clock period and a burst on the nominal die, which the trim search gives code 0, the worst is 25.6 mV at ss and 27.5 mV at ff (`make step-sweep`).
 
 ![Load step and line ripple at 0.55 V, tt](line_load_step_tt.png)
 
@@ -146,16 +148,16 @@ line_load_step bench at tt_27C_1v80, extracted stage, drawn by `make datasheet-p
 
 ## Offset trim
 
-The comparator's offset before trim at 0.55 V has a mean of -1.0 mV and a standard deviation of 6.2 mV over the eight mismatch samples of `make comparator` at 27 C and 1.8 V (schematic), with the largest at -11.8 mV. Eight samples give the standard deviation to within about a quarter of its value. After trim the worst threshold is 0.7 mV at 0.35 V, 0.6 mV at 0.55 V and 1.6 mV at 1.0 V from VREF, because the offset moves a little with the common mode, and with the code held at ss and ff the worst is 2.3 mV. The DAC step is about 1.29 mV at 1.8 V, so the 6-bit code covers about -41 to +40 mV, and a trimmed part is within half a step at the trim point.
+The comparator's offset before trim at 0.55 V has a mean of -5.1 mV and a standard deviation of 4.2 mV over the eight mismatch samples of `make comparator` at 27 C and 1.8 V (schematic), with the largest at -10.7 mV. Eight samples give the standard deviation to within about a quarter of its value. After trim the worst threshold at tt is 1.0 mV at 0.35 V, 0.7 mV at 0.55 V and 1.95 mV at 1.0 V from VREF, because the offset moves a little with the common mode. With the code held at ff the worst is 1.95 mV, and at ss it is 3.67 mV at 1.0 V on one die and 3.20 mV on another, which is over the 3 mV that the error budget gives the trim. The DAC step is about 1.29 mV at 1.8 V, so the 6-bit code covers about -41 to +40 mV.
 
 Trim each part once, at 27 C and 1.8 V:
 1. Hold EN low, drive VREF to 0.55 V and force VOUT to VREF plus 0.6 mV, half a nominal DAC step.
 2. Search TRIM by successive approximation from the sign bit down, keeping each bit while CMP stays low. Hold each trial code for three clocks and read CMP in the third.
-
-The largest code that leaves CMP low then puts the threshold within half a step of VREF. Forcing VOUT to VREF itself would leave it 0 to 1 step below.
 3. Store the code and hold it for every VREF, supply and temperature.
 
-The DAC step is a ratio of MOM to MIM capacitance times the supply, and at the ss and ff corners the capacitor corner and the supply nearly cancel (1.25 mV at 0.55 V at both), so the held code stays within the error budget at every corner.
+The largest code that leaves CMP low puts the threshold within half a step of VREF. Forcing VOUT to VREF itself would leave it 0 to 1 step below.
+
+The DAC step is a ratio of MOM to MIM capacitance times the supply, and the step follows the capacitor corner and the supply (1.39 mV at 0.55 V at ss and 1.14 mV at ff), so the held code moves the threshold by up to a tenth of its offset at the corners.
 
 ## Timing
 
@@ -184,9 +186,11 @@ The figures below miss the specification's limits in the last whole run, and sta
 
 | figure | limit | result | reason |
 |---|---|---|---|
-| efficiency at 0.55 V, 100 uA | 55% | 54.5% at tt | The logic (4.5 uW) and the comparator (2.4 uW) each take more than twice their budgets of 2.0 and 1.0 uW, and the routed logic's wires and input pins cost about 0.9 uW more than the synthesised netlist showed. |
-| peak efficiency (stretch) | 75% | 71.2% at tt | The same fixed losses of the comparator and the logic. |
+| efficiency at 0.55 V, 100 uA | 55% | 54.87% at tt | The logic (4.1 uW) and the comparator (1.8 uW) take about twice their budgets of 2.0 and 1.0 uW, and the top-level wiring adds 1.05 uW. |
+| efficiency at 0.35 V, 50 uA | 45% | 43.67% at ff | The logic takes 8.8 uW there, 1.2 uW of it the leakage of the 100 C Liberty, against 17.7 uW of output. |
+| 1/4 less 1/3 at 0.35 V, 50 uA | 10 points | 9.07 points | 1/4 fires more clocks than 1/3 for the same charge, and each fired clock costs logic power over its budget. |
+| peak efficiency (stretch) | 75% | not measured | At 1.0 V and 100 uA on 2/3 the post script found fewer than two whole cycles in its window. |
 
-The output error after trim is met with 2.7 mV to spare, but on 2/3 at ss the light-load throttle code gives a packet of 2 to 4 pC, under the comparator's hysteresis band of about 4.6 mV on 1 nF. A light-load burst can then need a third phase, which runs at the rated level and overshoots. In the previous revision's whole run one of four dies missed by 17.2 mV this way, so expect the light-load mean at 1.0 V at the slow corner to be the first figure to move. The load step at ff keeps 1.3 mV to spare.
+The output error after trim is met, with 0.7 mV to spare at ff and 0.35 V at the rated load. The comparator's trimmed threshold at ss and 1.0 V is 3.67 mV on one of eight dies, over the trim's 3 mV budget. On 1/2 and 1/4 at ss a light-load burst at 5 uA can still fire a phase at the rated code, which the model shows with the mean within 4.3 mV of VREF.
 
 The comparator gives no decision at 0 V common mode at ss with 1 mV of overdrive. VOUT passes through that range only in the first clocks of a start-up, when the overdrive is the whole of VREF, so the start-up decides at every corner. The drivers' dead time at ff is 1.19 ns (`benches/review.toml` driver bench, schematic).

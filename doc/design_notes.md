@@ -207,6 +207,8 @@ The figure is not met. The attempts of this revision continue the numbering of t
 
 The terms that remain are structural. CLKD carries 9 fF of gates (the four precharge PMOS, the two PMOS switches, the rail and hysteresis drivers and LATE), DP and DM are precharged and discharged in every clock (7 fF each), the strobes, LOW and LOWB with their receivers take about 50 fJ, and with the decision alternating the hysteresis pair is charged on both sides in every clock, because LOW changes while CLKD is still high. A 1.0 uW comparator (125 fJ a clock) needs a latch whose internal nodes are not precharged in every clock and a hysteresis select that holds through the evaluation, each with a mismatch run at the three corners. The cost of a code is not met either. RAILP and its 12 pass-gate diffusions (28 fF) move once any positive bit is selected, so code 15 adds about 50 nW a unit against the 20 nW of the budget, and a rail for each bit would be needed to bring a code's cost down to its own units.
 
+**The trimmed threshold at ss and 1.0 V is 3.67 mV on one die.** With the latch NMOS back at W 0.84 um the threshold after trim at ss_n40C_1v62 and 1.0 V was still -3.67 mV on sample 1 and +3.20 mV on sample 7 (comparator_trim, eight samples, schematic). The latch PMOS back at W 0.84 um gave the same -3.67 and +3.20 mV, and is kept for the PMOS's matching at a cost of 0.03 uW. The tail's pull-up at L 4, 6 and 8 um gave -3.52, -3.52 and -3.67 mV on sample 1, and L 2 um with the LATE inverter at its old size -3.67 mV, so the tail is not the cause, and L 1 um is kept. On sample 1 the code of 8 moves the threshold by 8.3 mV at 1.0 V against 10.0 mV at 0.55 V, so at ss the DAC's step at 1.0 V common mode is about a fifth smaller than at 0.55 V. Which change of this revision caused it was not found. The previous netlist met 3 mV there with 2.8 mV at worst. The figure stays over its budget, and output_accuracy holds (5.05 mV at worst over the eight dies at ss and 1.0 V in `make weak-light`).
+
 **The tail turned on ahead of the DAC plates.** With LATE removed and the tail switch driven by a slow inverter of CLKB, the tail conducted one gate before the rails fell. The pair then integrated part of the period on the gates as sampled, and the step at tt fell from 1.235 mV at 0.35 V to 1.211 mV at 0.55 V and 1.162 mV at 1.0 V (comparator bench, tt_27C_1v80, schematic). LATE is back, as a minimum inverter that loads only the tail gate's inverter, and the tail waits for it. A softer tail then made the step worse, not better, because the tail starts to conduct in weak inversion while its gate is still rising. On the nominal schematic at tt, bisected to 0.06 mV, the step at 0.35 and 1.0 V was 1.272 and 1.251 mV with a tail pull-up of L 4 um, 1.261 and 1.200 mV with L 8 um, and 1.286 and 1.276 mV with L 1 um, which is kept.
 
 **The smaller latch lost the trim at ss and 1.0 V.** With all four latch devices (XM3 to XM6) at W 0.42 um, the trimmed threshold at ss_n40C_1v62 and 1.0 V common mode was -4.92 mV on sample 1, where the search window ended, and +4.61 mV on sample 7 (comparator_trim, eight samples, schematic). At tt and ff the worst was 2.42 and 1.80 mV, within the 3 mV. The widening runs of the earlier netlist had shown that an imbalance of the latch NMOS counts most at ss and 1.0 V, while the latch PMOS count about an eighth as much. The latch NMOS are back at W 0.84 um, and the latch PMOS stay at W 0.42 um.
@@ -947,6 +949,8 @@ The whole `.ci/run` of this revision on a clean clone with an empty HOME took 33
 
 The regulation runs still take about 70% of the CPU time, and the whole run stays above the 30-minute aim and under the 45-minute limit.
 
+The whole `.ci/run` of this revision on a clean clone with an empty HOME (commit 9244beb) ended with exit 0 after 67 minutes 38 s of wall time. The converter's sign-off gave SIGNOFF OPEN with the three rows of the pending list, its spec group taking 3755 s, and the drawn stage's gave SIGNOFF PASS. The machine was shared during the whole run with the transistor load sweep (six ngspice runs), the datasheet plots (two) and the weak-corner light-load runs (two), all at the lowest priority, so the load was 10 to 13 on 8 cores and the time says nothing of the 30-minute aim or the 45-minute limit. The benches that CI runs are the same ones as in the previous revision, whose whole run took 33 minutes 49 s alone.
+
 ## Model
 
 The real-number model (`model/fr_analog.sv`, with `model/funnel_rail.sv` around the real `rtl/fr_control.sv`) runs in Icarus. It holds VOUT on the 1 nF domain and steps it every 0.5 ns. Each closed phase is named from the gate vector, and it moves the current `share x phases x G(code) x (ratio x VIN - VOUT)` into the domain, where G is the stage's conductance at the last throttle code seen on S1 or S2, interpolated in VIN between the supplies at which it was measured, and share is the phase's part of the output charge of a whole cycle (1/4: 1/4, 1/4 and 1/2; 1/3: 1/3 and 2/3; 1/2: 1/4 each; 2/3: 2/3 and 1/3). VIN supplies the ratio times the output charge, the plate charge `C_plate x VOUT` once per cycle and the idle current, and every clock, decision change, fired phase and gate line that closes draws its energy. The comparator decides at each rising edge of CLK against VREF plus its offset, the DAC code times its step and, while EN is high, the hysteresis on the side of the last decision. LOW changes the decision delay (`cmp_delay`) after the edge, the strobe of the decision (BELOW to fire, ABOVE to idle) rises `cmp_strobe_lead` ahead of it (0.3 ns by default, which the comparator's block run is to give), and both strobes fall `cmp_strobe_fall` (0.2 ns) after CLK falls.
@@ -1121,6 +1125,21 @@ The benches that record design figures outside sign-off are short decks that `si
 | worst | 25.62 mV | 27.47 mV |
 
 Both corners are within the 28 mV aim, where the previous revision gave 29.99 and 29.56 mV on an untrimmed die. line_load_step at the three corners gave 23.54 mV at ss, 25.40 mV at tt and 23.40 mV at ff in single runs of the same design (`signoff sim signoff/funnel_rail.toml line_load_step --corner C`).
+
+`make weak-light` runs the regulation bench at ss_n40C_1v62 and 1.0 V on eight mismatch dies, each trimmed by the product's search at 27 C and 1.8 V (stage extracted, other blocks schematic):
+
+| die | trim code | mean at 5 uA | light-load packet | mean at 100 uA |
+|---|---|---|---|---|
+| 1 | 9 | +0.58 mV | 2.27 pC | -0.05 mV |
+| 2 | 7 | +0.97 mV | 2.27 pC | +0.80 mV |
+| 3 | -3 | +1.01 mV | 2.27 pC | +0.94 mV |
+| 4 | -5 | +5.05 mV | 2.19 pC | +4.26 mV |
+| 5 | 0 | +0.05 mV | 2.27 pC | -0.39 mV |
+| 6 | 3 | +2.06 mV | 2.13 pC | +1.03 mV |
+| 7 | -2 | -1.93 mV | 2.34 pC | -6.49 mV |
+| 8 | 0 | +0.48 mV | 2.34 pC | -0.39 mV |
+
+Every die holds within 5.05 mV of VREF at 5 uA, inside the 6 mV aim, and the light-load packet of 2.1 to 2.3 pC stays under the band without a rated phase, because 2/3 climbs one level at a time. Die 7 sits 6.49 mV low at rated load, inside the 8 mV limit and outside the 6 mV aim.
 
 ### Figures against the old benches
 
