@@ -201,7 +201,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Accuracy was shown at two loads only, and bursts of one or two phases above the light-load level sit half a packet high.
      - Serious
      - The light-load levels and the rule above. The model's worst mean from 1 uA to rated load is 5.9 mV at the three corners (`make load-sweep`, model part).
-     - ``make load-sweep``.
+     - ``make load-sweep``: the model's sweep is within 6 mV; on transistors at tt, 1/2 at 25 uA gives +6.31 mV, and the ff points are not finished, so the finding stays open.
    * - E1
      - Trim fingers on the native pair are about 4.5 mV, three times the step.
      - Serious

@@ -1141,6 +1141,16 @@ Both corners are within the 28 mV aim, where the previous revision gave 29.99 an
 
 Every die holds within 5.05 mV of VREF at 5 uA, inside the 6 mV aim, and the light-load packet of 2.1 to 2.3 pC stays under the band without a rated phase, because 2/3 climbs one level at a time. Die 7 sits 6.49 mV low at rated load, inside the 8 mV limit and outside the 6 mV aim.
 
+The transistor half of `make load-sweep` (`benches/load_point.sp` through `signoff sim benches/review.toml load_point`, stage extracted, nominal die) was not finished in this revision. Its first run stopped at the first point that printed its mean only in the post script's log, which the runner did not read, and at 1 uA on 2/3 at tt a window of 20 us held fewer than two bursts. The runner now reads both logs, lists a point without a mean as a miss and carries on, and a point at 1 uA runs for 40.5 us. The points that finished, at tt_27C_1v80:
+
+| ratio, VREF | 1 uA | a quarter of rated | a half | three quarters |
+|---|---|---|---|---|
+| 1/4, 0.35 V (rated 50 uA) | +0.81 mV, 3.0 pC (first run, 20 us window) | +3.34 mV, 12.3 pC | +2.71 mV, 14.3 pC (37.5 uA) | not finished |
+| 1/2, 0.55 V (rated 100 uA) | +0.63 mV, 6.2 pC | +6.31 mV, 14.6 pC | +2.95 mV, 16.7 pC | +0.82 mV, 20.9 pC |
+| 2/3, 1.0 V (rated 100 uA) | no mean in 20 us, not finished at 40.5 us | +0.24 mV, 6.9 pC | +0.53 mV, 11.1 pC | not finished |
+
+The 1/4 points are at 1 uA, 12.5 uA (+4.59 mV, 9.6 pC), 25 uA and 37.5 uA, so its columns read one step to the left of the others. 1/2 at 25 uA sits +6.31 mV from VREF, over the 6 mV aim and inside the 8 mV limit. It is the case of review finding D11: bursts of one or two 14.6 pC phases at a level above the light-load level leave the mean about half a packet above the upper threshold. The model gave +5.7 mV at the same point. The ff points and 1/3 were not run to the end, so the sweep stays open.
+
 ### Figures against the old benches
 
 **On-resistance.** `make ron` gives every resistance and every leakage entry of the old `make ron` unchanged at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98, for example 331, 432 and 295 ohm for all of S1 at VIN, and 116, 209 and 101 ohm for S3N at 0.55 V. The throttle weights are within 4% of binary at tt and ss and within 10% at ff, where the weight-32 segment reads 0.900 (the note on the throttle segments above says 9%).
