@@ -1145,11 +1145,11 @@ The transistor half of `make load-sweep` (`benches/load_point.sp` through `signo
 
 | ratio, VREF | 1 uA | a quarter of rated | a half | three quarters |
 |---|---|---|---|---|
-| 1/4, 0.35 V (rated 50 uA) | +0.81 mV, 3.0 pC (first run, 20 us window) | +3.34 mV, 12.3 pC | +2.71 mV, 14.3 pC (37.5 uA) | not finished |
+| 1/4, 0.35 V (rated 50 uA) | +0.81 mV, 3.0 pC (first run, 20 us window) | +4.59 mV, 9.6 pC | +3.34 mV, 12.3 pC | +2.71 mV, 14.3 pC |
 | 1/2, 0.55 V (rated 100 uA) | +0.63 mV, 6.2 pC | +6.31 mV, 14.6 pC | +2.95 mV, 16.7 pC | +0.82 mV, 20.9 pC |
 | 2/3, 1.0 V (rated 100 uA) | no mean in 20 us, not finished at 40.5 us | +0.24 mV, 6.9 pC | +0.53 mV, 11.1 pC | not finished |
 
-The 1/4 points are at 1 uA, 12.5 uA (+4.59 mV, 9.6 pC), 25 uA and 37.5 uA, so its columns read one step to the left of the others. 1/2 at 25 uA sits +6.31 mV from VREF, over the 6 mV aim and inside the 8 mV limit. It is the case of review finding D11: bursts of one or two 14.6 pC phases at a level above the light-load level leave the mean about half a packet above the upper threshold. The model gave +5.7 mV at the same point. The ff points and 1/3 were not run to the end, so the sweep stays open.
+1/2 at 25 uA sits +6.31 mV from VREF, over the 6 mV aim and inside the 8 mV limit. It is the case of review finding D11: bursts of one or two 14.6 pC phases at a level above the light-load level leave the mean about half a packet above the upper threshold. The model gave +5.7 mV at the same point. The ff points and 1/3 were not run to the end, so the sweep stays open.
 
 ### Figures against the old benches
 
