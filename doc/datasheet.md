@@ -57,7 +57,7 @@ These are the points at which the sign-off runs the transistors. The model sweep
 | 1.8 V | 0.35 to 0.40 V | 0.40 to 0.55 V | 0.40 to 0.85 V | 0.65 to 1.00 V |
 | 1.98 V | 0.35 to 0.40 V | 0.45 to 0.60 V | 0.45 to 0.90 V | 0.85 to 1.00 V |
 
-The bottom of each span is set by the light-load packet, which overshoots where the headroom is large, and the top by the strongest throttle code, which can no longer carry the rated load. On 2/3 at 1.62 V the model misses by 0.3 mV at 0.90 V and 5 uA. These spans come from the model at tt only, and the model's conductance is measured at one VOUT for each ratio, so keep to the table's points where you can.
+The bottom of each span is set by the light-load packet, which overshoots where the headroom is large, and the top by the strongest throttle code, which can no longer carry the rated load. On 2/3 at 1.62 V the model misses by 0.3 mV at 0.90 V and 5 uA. These spans come from the model at tt only, from the previous revision's comparator and burst rule, and were not run again for this revision. The model's conductance is measured at one VOUT for each ratio, so keep to the table's points where you can.
 
 ## Operation
 
@@ -110,6 +110,8 @@ The output error is the larger of the means at 5 uA and at the rated load, over 
 ## Efficiency
 
 ![Efficiency against load, model, tt](efficiency_load.png)
+
+The plots in this datasheet were drawn for the previous revision's design and were not redrawn for this one.
 
 The plot is drawn by `make datasheet-plots` from `make model-sweep` (build/model/efficiency_load.csv): the real-number model at 1.8 V with tt parameters from its own block runs on the extracted stage. The model agrees with the transistors within 3.13 points at 0.55 V and 50 uA (model_agreement, tt), and reads high, because its gate block runs carry no top-level wire.
 
