@@ -1151,6 +1151,16 @@ The transistor half of `make load-sweep` (`benches/load_point.sp` through `signo
 
 1/2 at 25 uA sits +6.31 mV from VREF, over the 6 mV aim and inside the 8 mV limit. It is the case of review finding D11: bursts of one or two 14.6 pC phases at a level above the light-load level leave the mean about half a packet above the upper threshold. The model gave +5.7 mV at the same point. The ff points and 1/3 were not run to the end, so the sweep stays open.
 
+### Bench faults of this revision
+
+**The trim search stopped at its first trial edge.** `alter @vtrim$&b[pwl]` read `$&b[` as an index into a vector, and a vector inside alter's list is not expanded either, so ngspice printed an error for every pin and the search ran on with TRIM at 0. The regulation bench failed on the error lines, as it must. Each pin now has its own alter line with scalar levels.
+
+**The cosimulation smoke test kept the expectation of a rule that was dropped.** Its expected words were changed for a 1/4 without the jump and not changed back when the jump returned, so the first whole `.ci/run` of this revision stopped in `make cosim-smoke`. The words now follow the rule in place, and `make unit-test` is run before a whole run.
+
+**The load sweep read only the deck's log.** The load point prints its mean from the post script, whose log the runner did not read, so the first transistor sweep stopped at its first point with a mean. The runner now reads both logs, and a test covers it.
+
+**The datasheet plots stopped on a review row.** `make datasheet-plots` builds the comparator's trim runs through `signoff sim`, which exits non-zero when that bench's own review row misses (3.67 mV against 3 mV at ss), so make stopped before the model sweep and the plots. The plots of this datasheet were not redrawn.
+
 ### Figures against the old benches
 
 **On-resistance.** `make ron` gives every resistance and every leakage entry of the old `make ron` unchanged at tt_27C_1v80, ss_n40C_1v62 and ff_85C_1v98, for example 331, 432 and 295 ohm for all of S1 at VIN, and 116, 209 and 101 ohm for S3N at 0.55 V. The throttle weights are within 4% of binary at tt and ss and within 10% at ff, where the weight-32 segment reads 0.900 (the note on the throttle segments above says 9%).
