@@ -46,7 +46,7 @@ funnel-rail is a SKY130 hard macro that powers a microcontroller's always-on dom
 
 ## Trim procedure
 
-Hold EN low, drive VREF to 0.55 V, force VOUT to VREF plus 0.6 mV (half a nominal DAC step), and run the part at 27 C and 1.8 V. Search TRIM by successive approximation from the sign bit down, keeping each bit while CMP stays low, so that the threshold ends within half a step of VREF. Hold the code found for every VREF, supply and temperature. The regulation testbench does exactly this on each mismatch sample (`benches/trim.sp`).
+Hold EN low, drive VREF to 0.55 V, force VOUT to VREF plus 0.6 mV (half a nominal DAC step), and run the part at 27 C and 1.8 V. Search TRIM by successive approximation on its offset-binary form (TRIM + 32, which is TRIM with its sign bit inverted), from the top bit down, keeping each bit while CMP stays low. The first trial is TRIM = 0, and the search ends at the largest code that leaves CMP low, which puts the threshold within half a step of VREF. Hold the code found for every VREF, supply and temperature. The regulation testbench does exactly this on each mismatch sample (`benches/trim.sp`).
 
 ## Results
 

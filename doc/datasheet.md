@@ -96,7 +96,7 @@ Conditions are VIN 1.62 to 1.98 V, -40 to 85 C, 1 nF on VOUT and an 8 MHz clock.
 | comparator offset before trim, standard deviation | 0.55 V, 27 C, 1.8 V, eight mismatch samples | | 4.2 | | mV | schematic, `make comparator` |
 | comparator threshold after trim, worst | 0.35 to 1.0 V, code held at every corner | | 1.95 | 3.67 | mV | schematic, `make comparator` |
 | DAC step | 0.55 V | 1.14 | 1.29 | 1.39 | mV | schematic, `make comparator` |
-| hysteresis, between the two thresholds | EN high | | 2.55 | | mV | schematic, model_parameters block run |
+| hysteresis, each threshold from VREF plus the trim (above it after a low VOUT, below it after a high one) | EN high | | 2.55 | | mV | schematic, model_parameters block run |
 | comparator decision time to LOW, 1 mV overdrive | 0.55 V | | 5.0 | | ns | schematic, model_parameters block run |
 | comparator power at the 0.55 V, 100 uA point, code 0 | EN high | 1.31 | 1.80 | 2.36 | uW | extracted, efficiency_055 |
 | logic power, OpenSTA on the routed netlist | 0.55 V, 100 uA | 4.13 | 4.13 | 11.31 | uW | extracted, efficiency_055 |
@@ -154,10 +154,10 @@ The comparator's offset before trim at 0.55 V has a mean of -5.1 mV and a standa
 
 Trim each part once, at 27 C and 1.8 V:
 1. Hold EN low, drive VREF to 0.55 V and force VOUT to VREF plus 0.6 mV, half a nominal DAC step.
-2. Search TRIM by successive approximation from the sign bit down, keeping each bit while CMP stays low. Hold each trial code for three clocks and read CMP in the third.
+2. Search TRIM by successive approximation on its offset-binary form (TRIM + 32, which is TRIM with its sign bit inverted), from the top bit down, keeping each bit while CMP stays low. The first trial is TRIM = 0, and the search ends at the largest code that leaves CMP low. Hold each trial code for three clocks and read CMP in the third.
 3. Store the code and hold it for every VREF, supply and temperature.
 
-The largest code that leaves CMP low puts the threshold within half a step of VREF. Forcing VOUT to VREF itself would leave it 0 to 1 step below.
+That code puts the threshold within half a step of VREF. Forcing VOUT to VREF itself would leave it 0 to 1 step below.
 
 The DAC step is a ratio of MOM to MIM capacitance times the supply, and the step follows the capacitor corner and the supply (1.39 mV at 0.55 V at ss and 1.14 mV at ff), so the held code moves the threshold by up to a tenth of its offset at the corners.
 

@@ -166,7 +166,7 @@ In the previous netlist a selected unit cost 36 nW, because RAILP moved at code 
 
 ### Trim
 
-Eight mismatch samples (seeds 1 to 8, the corner's _mm models, schematic) are each trimmed at 0.55 V, 27 C and 1.8 V as the product does (`signoff sim benches/review.toml comparator_trim --corner CORNER --samples 8`, benches/comparator_trim.sp). VOUT is held 0.64 mV above VREF, half a nominal step, and the search tries each bit from the sign bit down and keeps the largest code that leaves LOW low, with HYST low. The die is then taken to the corner's temperature and supply with the code held, and its threshold found at the three common modes. The search runs on the corner's own process models at 27 C and 1.8 V, so a die's code can differ by one between the corner runs. `python3 benches/comparator_samples.py FOLDER` prints the tables.
+Eight mismatch samples (seeds 1 to 8, the corner's _mm models, schematic) are each trimmed at 0.55 V, 27 C and 1.8 V as the product does (`signoff sim benches/review.toml comparator_trim --corner CORNER --samples 8`, benches/comparator_trim.sp). VOUT is held 0.64 mV above VREF, half a nominal step, and the search tries each bit of the offset-binary code (TRIM + 32) from the top bit down, starting at TRIM = 0, and keeps the largest code that leaves LOW low, with HYST low. The die is then taken to the corner's temperature and supply with the code held, and its threshold found at the three common modes. The search runs on the corner's own process models at 27 C and 1.8 V, so a die's code can differ by one between the corner runs. `python3 benches/comparator_samples.py FOLDER` prints the tables.
 
 | sample | offset before trim at tt, 0.35 / 0.55 / 1.0 V | code at tt / ss / ff | after trim, tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|---|---|
